@@ -1,0 +1,67 @@
+# ============================================================================
+#  Makefile - build targets of the Passim macro
+# ============================================================================
+
+PYTHON ?= python3
+YOSYS  ?= yosys
+BUILD  := build
+
+.PHONY: all tables sequencer netlists benches sequencer-smoke test signoff check clean
+
+all: tables sequencer netlists benches
+
+# ----------------------------------------------------------------------------
+#  Sizing tables
+# ----------------------------------------------------------------------------
+
+tables: $(BUILD)/sizing/gmid.csv $(BUILD)/sizing/gate_delay.csv
+
+$(BUILD)/sizing/gmid.csv: sizing/gmid.py
+	$(PYTHON) sizing/gmid.py --out $(BUILD)/sizing
+
+$(BUILD)/sizing/gate_delay.csv: sizing/gate_delay.py
+	$(PYTHON) sizing/gate_delay.py --out $(BUILD)/sizing
+
+# ----------------------------------------------------------------------------
+#  Sequencer
+# ----------------------------------------------------------------------------
+
+sequencer: $(BUILD)/rtl/passim_sequencer.sp
+
+$(BUILD)/rtl/passim_sequencer_syn.v: rtl/passim_sequencer.sv scripts/synth_sequencer.tcl
+	@mkdir -p $(BUILD)/rtl
+	$(YOSYS) -q -l $(BUILD)/rtl/synth_sequencer.log -c scripts/synth_sequencer.tcl
+
+$(BUILD)/rtl/passim_sequencer.sp: $(BUILD)/rtl/passim_sequencer_syn.v scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py --netlist $< --output $@
+
+# ----------------------------------------------------------------------------
+#  Generated netlists and benches
+# ----------------------------------------------------------------------------
+
+netlists: spice/passim_array.sp spice/passim_macro.sp
+
+spice/passim_array.sp spice/passim_macro.sp &: scripts/gen_netlists.py
+	$(PYTHON) scripts/gen_netlists.py
+
+benches: netlists
+	$(PYTHON) scripts/gen_benches.py
+
+# ----------------------------------------------------------------------------
+#  Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/passim.toml; status=$$?; \
+	$(PYTHON) scripts/cpu_times.py build/signoff/passim; exit $$status
+
+check: test signoff
+
+sequencer-smoke:
+	tests/sequencer/run_smoke.sh
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,127 @@
+=====================
+Passim design review
+=====================
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete
+cases by hand. A second reading of the plan added cases C1 to C5. Each case is listed below with
+its severity, the fix taken and the run that covers it. A run named as pending stands in the
+sign-off pending list until it exists.
+
+1. Findings on the plan
+=======================
+
+The findings below changed the plan before any circuit was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The replica bitline starts discharging before the selected row, because the replica
+       enable skips the predecode and row gates. The split falls to about 66 mV and the
+       test-mode ratio to about 32 % at tt.
+     - high
+     - A dummy decode row of the real gate types and loads enables the replica. Test mode
+       selects stacks through a static registered select, so no gate is added to the enable.
+     - split bench at every corner (split_mv, tm_ratio_pct, rl_skew_ps); macro bench
+       (se_split_mv, tm_ratio_pct); tm_proof at tt
+   * - R2
+     - In retention a source line held high by a periphery gate forward-biases that gate's
+       PMOS drain into the VDDP well, so the sleep switch isolates nothing.
+     - high
+     - The source line is held by an always-on keeper. Periphery logic drives only the gate
+       of an NMOS pull-down whose shared footer is off in retention. No node held high in
+       retention touches a drain or well of a VDDP PMOS.
+     - retention bench at ff (vddp_ret_v, leak_per_bit_na); the split of the leakage by
+       domain is pending
+   * - R3
+     - The only reset is released while VDDP ramps, so the sequencer can wake in a write state
+       with a random address and overwrite a retained word.
+     - high
+     - Reset, clamps and diode mode are held until VDDP is good. The reset is released through
+       two flops on CLK, and RDY rises when the sequencer leaves reset.
+     - retention bench at every corner (errors, wl_wake_max_v); the start in a forced write
+       state and the Icarus reset test are pending
+   * - R4
+     - A sleep switch small enough to leak 30 nA droops VDDP by 0.16 to 0.34 V in a read at ss.
+     - high
+     - A long-channel switch sized for 50 mV mean droop, with decoupling on VDDP, and a new
+       leakage budget (array 120 nA, switch 60 nA, control 40 nA).
+     - macro bench at ss (vddp_min_v, access_ns); retention bench at ff
+   * - R5
+     - The retention bench would measure while the cell supplies are still near VDD.
+     - medium
+     - The bench starts from a DC solve of the retention state with the stored words set.
+     - retention bench (vddc0_v to vddc15_v, vddc_drift_mv_per_us)
+   * - R6
+     - The DC write margin credits an assist that a fast transient write does not get.
+     - medium
+     - Header, assist and write timer are sized from a transient complement write.
+     - write_margin bench (flip_ps) at every corner, beside the DC row at ss; the pulsed
+       word-line margin is pending
+   * - R7
+     - Precharge returns while the word line is still high at the end of a write.
+     - medium
+     - Precharge returns only after a dummy word line, a copy of the decode and driver path,
+       has fallen.
+     - macro bench at every corner (wl_pre_overlap_ns, zero or less)
+   * - R8
+     - The offset budget counted only delvto.
+     - medium
+     - All four mismatch terms are budgeted, and input and latch pairs take L of 0.5 um or more.
+     - offset bench, 30 samples at tt; the run at ff is pending
+   * - R9
+     - The whole-macro runs and the offset samples did not fit the CPU budget.
+     - medium
+     - Capacitance-only extraction, an offset search of at most eight steps, one thread a run,
+       and the CPU time of every bench printed in CI.
+     - CI prints each bench's CPU time
+
+2. Cases from the second reading
+================================
+
+These cases were found by reading the plan and were each run on the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Rows 0, 5, 10 and 15 cannot show two predecoders wired to the same address bits,
+       since A[3:2] equals A[1:0] in each of them.
+     - high
+     - The macro bench writes rows 0, 1, 2, 4 and 8 with a different word in each, and a
+       decoder bench steps all 16 addresses.
+     - decoder bench at every corner (errors, project row decoder_select); macro bench
+   * - C2
+     - RDY rises once precharge is switched on, not once it has restored the bitlines, so a read
+       clocked at RDY can start on a leftover split.
+     - high
+     - A precharge timer (PDONE) gates RDY after reads and writes.
+     - the macro read clocked at RDY's rise after a write is pending
+   * - C3
+     - A CLK edge during a write can move the open word line to another row.
+     - high
+     - Input registers hold while an access runs, and the edge is ignored.
+     - macro bench at every corner (stray_wl, project row write_edge_ignored)
+   * - C4
+     - The retention bench can wake before VDDP and the cell supplies have settled.
+     - medium
+     - The bench starts from a DC solve with VDDP collapsed and prints the drift of both.
+     - retention bench at every corner (vddc_drift_mv_per_us, vddp_drift_mv_per_us)
+   * - C5
+     - After extraction the split would compare an extracted bitline with an estimated replica
+       bitline.
+     - medium
+     - When the column is extracted, the replica bitline takes the extracted bitline load.
+     - pending with the drawn column

@@ -1,0 +1,187 @@
+#!/usr/bin/env python3
+# ============================================================================
+#  verilog_to_spice.py - gate-level Verilog to kit-cell SPICE subcircuit
+# ============================================================================
+
+import argparse
+import os
+import re
+import sys
+
+SEQUENCER_PORTS = (
+    ["CLK"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(16)]
+    + ["RE", "WE", "TM", "VGOOD", "DONE", "TA", "TW", "DWL", "PDONE",
+       "RD", "WR", "ASSIST", "PRE", "TMQ"]
+    + [f"AQ{i}" for i in range(4)] + [f"DQ{i}" for i in range(16)]
+    + ["RDY", "VDD", "VSS"]
+)
+
+SUPPLY_PINS = ("VDD", "VSS")
+
+
+# ----------------------------------------------------------------------------
+#  Kit cell pin order
+# ----------------------------------------------------------------------------
+
+def read_kit_pins(spice_path):
+    pins = {}
+    with open(spice_path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) > 2 and fields[0].lower() == ".subckt":
+                pins[fields[1]] = fields[2:]
+    if not pins:
+        raise SystemExit(f"no .subckt found in {spice_path}")
+    return pins
+
+
+# ----------------------------------------------------------------------------
+#  Structural Verilog
+# ----------------------------------------------------------------------------
+
+def net_name(text):
+    text = text.strip()
+    if text.startswith("\\"):
+        text = text[1:]
+    if re.fullmatch(r"\d+'[bh][01]", text):
+        raise SystemExit(f"constant {text} left in the netlist, map it to a tie cell")
+    text = re.sub(r"\[(\d+)\]", r"_\1", text)
+    return re.sub(r"[^A-Za-z0-9_]", "_", text)
+
+
+def parse_netlist(path, module):
+    source = open(path).read()
+    source = re.sub(r"/\*.*?\*/", "", source, flags=re.S)
+    source = re.sub(r"//[^\n]*", "", source)
+
+    match = re.search(rf"\bmodule\s+{module}\s*\((.*?)\);(.*?)\bendmodule", source, re.S)
+    if not match:
+        raise SystemExit(f"module {module} not found in {path}")
+    body = match.group(2)
+
+    aliases = []
+    for left, right in re.findall(r"\bassign\s+(\S+)\s*=\s*(\S+)\s*;", body):
+        aliases.append((net_name(left), net_name(right)))
+
+    instances = []
+    pattern = re.compile(r"^\s*(\w+)\s+(\\?\S+)\s*\((.*?)\)\s*;", re.S | re.M)
+    for cell, name, connections in pattern.findall(body):
+        if cell in ("input", "output", "wire", "assign", "inout"):
+            continue
+        pins = {}
+        for pin, net in re.findall(r"\.(\w+)\s*\(([^()]*)\)", connections):
+            pins[pin] = net_name(net) if net.strip() else None
+        instances.append((cell, net_name(name), pins))
+    return aliases, instances
+
+
+# ----------------------------------------------------------------------------
+#  Net aliases
+# ----------------------------------------------------------------------------
+
+def resolve_aliases(aliases, ports):
+    parent = {}
+
+    def find(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for left, right in aliases:
+        a, b = find(left), find(right)
+        if a == b:
+            continue
+        if a in ports and b in ports:
+            raise SystemExit(f"ports {a} and {b} are one net, buffer one of them")
+        if b in ports:
+            a, b = b, a
+        parent[b] = a
+    return find
+
+
+# ----------------------------------------------------------------------------
+#  SPICE writer
+# ----------------------------------------------------------------------------
+
+def write_spice(args):
+    kit = read_kit_pins(args.kit)
+    ports = SEQUENCER_PORTS
+    aliases, instances = parse_netlist(args.netlist, args.top)
+    find = resolve_aliases(aliases, set(ports))
+
+    lines = []
+    counts = {}
+    spare = 0
+    for cell, name, pins in instances:
+        if cell not in kit:
+            raise SystemExit(f"cell {cell} is not in the kit SPICE {args.kit}")
+        nodes = []
+        for pin in kit[cell]:
+            if pin in SUPPLY_PINS:
+                nodes.append(pin)
+            elif pins.get(pin):
+                nodes.append(find(pins[pin]))
+            else:
+                spare += 1
+                nodes.append(f"open_{spare}")
+        unknown = set(pins) - set(kit[cell])
+        if unknown:
+            raise SystemExit(f"{name}: pins {sorted(unknown)} not on kit cell {cell}")
+        lines.append(f"X{name.strip('_')} {' '.join(nodes)} {cell}")
+        counts[cell] = counts.get(cell, 0) + 1
+
+    used = {node for line in lines for node in line.split()[1:-1]}
+    missing = [p for p in ports if p not in used]
+    if missing:
+        raise SystemExit(f"ports with no cell pin: {missing}")
+
+    generator = os.path.relpath(os.path.abspath(__file__), args.root)
+    source = os.path.relpath(os.path.abspath(args.netlist), args.root)
+    header = [
+        "* " + "=" * 76,
+        f"*  {os.path.basename(args.output)} - sequencer as sg13g2_stdcell instances",
+        "* " + "=" * 76,
+        f"* Generated by {generator} from {source} (Yosys, scripts/synth_sequencer.tcl).",
+        "* Do not edit; rebuild with make sequencer.",
+        "* Cells: " + ", ".join(f"{cell} {n}" for cell, n in sorted(counts.items()))
+        + f"; {len(lines)} in all.",
+        "",
+    ]
+    port_lines = []
+    row = []
+    for port in ports:
+        row.append(port)
+        if len(row) == 12:
+            port_lines.append(" ".join(row))
+            row = []
+    if row:
+        port_lines.append(" ".join(row))
+
+    body = [f".subckt {args.top} {port_lines[0]}"]
+    body += [f"+ {text}" for text in port_lines[1:]]
+    body.append("")
+    body += lines
+    body.append("")
+    body.append(f".ends {args.top}")
+
+    os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
+    with open(args.output, "w") as handle:
+        handle.write("\n".join(header + body) + "\n")
+    print(f"{args.output}: {len(lines)} cells")
+
+
+def main():
+    root = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default=os.path.join(root, "build/rtl/passim_sequencer_syn.v"))
+    parser.add_argument("--output", default=os.path.join(root, "build/rtl/passim_sequencer.sp"))
+    parser.add_argument("--top", default="passim_sequencer")
+    parser.add_argument("--kit", default=os.path.join(
+        pdk, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"))
+    parser.add_argument("--root", default=root)
+    write_spice(parser.parse_args())
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+* ============================================================
+*  passim_rowsupply.sp - row cell supply, clamps and SL hold
+* ============================================================
+
+.subckt passim_rowsupply VDDC WL RL SL FOOT ASSIST HOLD VDD VSS
+
+* ------------------------------------------------------------
+*  Header
+* ------------------------------------------------------------
+XMHDR   VDDC  HG    VDD   VDD   sg13_lv_pmos  w=0.60u  l=0.13u  ng=1   $ restores VDDC after a 16-cell write
+
+* ------------------------------------------------------------
+*  Header mode, DN = !((WL & ASSIST) | HOLD)
+* ------------------------------------------------------------
+* Built from devices rather than a kit a21oi_1, which leaks 9.2 nA at
+* ff 1.32 V 105 C with HOLD high (0.57 nA a bit over 16 rows). Here only
+* XMDPH is off in retention, and its long l holds it to 0.5 nA.
+XMDNH   DN    HOLD    VSS   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+XMDNW   DN    WL      DNX   VSS   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
+XMDNA   DNX   ASSIST  VSS   VSS   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
+XMDPW   DPX   WL      VDD   VDD   sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
+XMDPA   DPX   ASSIST  VDD   VDD   sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
+XMDPH   DN    HOLD    DPX   VDD   sg13_lv_pmos  w=0.30u  l=0.30u  ng=1   $ the only device off in retention
+
+XMHGN   HG    DN    VSS   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1   $ header on
+XMHGP   HG    DN    VDDC  VDD   sg13_lv_pmos  w=0.30u  l=0.13u  ng=1   $ header as diode
+
+* ------------------------------------------------------------
+*  Retention clamps
+* ------------------------------------------------------------
+XMWLC   WL    HOLD  VSS   VSS   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
+XMRLC   RL    HOLD  VSS   VSS   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
+
+* ------------------------------------------------------------
+*  Source line
+* ------------------------------------------------------------
+XMSLK   SL    VSS   VDD   VDD   sg13_lv_pmos  w=0.15u  l=2.00u  ng=1   $ keeper, always on
+XMSLD   SL    RL    FOOT  VSS   sg13_lv_nmos  w=6.00u  l=0.13u  ng=6   $ 25 mV at 16 cells reading, rest for the footer
+
+.ends passim_rowsupply

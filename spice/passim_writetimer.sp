@@ -1,0 +1,60 @@
+* ============================================================
+*  passim_writetimer.sp - write phase and precharge timers
+* ============================================================
+
+.subckt passim_writetimer WR TA TW DWL PRE PDONE VDDP VSS
+
+XTIEHI  HI     VDDP VSS                      sg13g2_tiehi
+XTIELO  LO     VDDP VSS                      sg13g2_tielo
+
+* ------------------------------------------------------------
+*  Dummy word line
+* ------------------------------------------------------------
+XDPRE   PREW   WR     HI     HI   VDDP VSS   sg13g2_and3_1    $ predecode copy
+XDROW   WSELN  PREW   HI          VDDP VSS   sg13g2_nand2_1   $ row gate copy
+XDWL    DWL    WSELN              VDDP VSS   sg13g2_inv_4     $ same inverter as the WL driver
+
+* Three more row gates on the predecode output, as on a real PRE_W line
+XDLD1   NCL1   PREW   LO          VDDP VSS   sg13g2_nand2_1
+XDLD2   NCL2   PREW   LO          VDDP VSS   sg13g2_nand2_1
+XDLD3   NCL3   PREW   LO          VDDP VSS   sg13g2_nand2_1
+
+* One row of access gates (16 cells), the row supply's assist gates and WL clamp
+XMWLLD  VSS    DWL    VSS    VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1  m=32
+XMWLAN  VSS    DWL    VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+XMWLAP  VDDP   DWL    VDDP   VDDP sg13_lv_pmos  w=0.15u  l=0.50u  ng=1
+XMWLCL  VSS    DWL    VSS    VSS  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
+
+* Estimated wire load, removed once drawn
+CDWL    DWL    VSS    10f
+
+* ------------------------------------------------------------
+*  Assist and write taps
+* ------------------------------------------------------------
+* Every tap is an and2 with WR, so TA and TW fall with WR and a short
+* write never leaves a stale tap high for the next one.
+XTAD1   TAD1   WR                 VDDP VSS   sg13g2_dlygate4sd3_1
+XTAD2   TAD2   TAD1               VDDP VSS   sg13g2_dlygate4sd1_1
+XTA     TA     WR     TAD2        VDDP VSS   sg13g2_and2_1    $ WL rise plus worst flip at ss
+XTWD    TWD    TA                 VDDP VSS   sg13g2_dlygate4sd1_1
+XTW     TW     WR     TWD         VDDP VSS   sg13g2_and2_1    $ about twice the worst flip after WL
+
+* ------------------------------------------------------------
+*  Precharge timer
+* ------------------------------------------------------------
+* Each stage is gated by PRE, so PDONE drops at once with PRE and rises
+* only after PRE has stayed high through the whole chain. The delay
+* elements are short (dlygate4sd1) because one longer than the shortest
+* PRE low pulse would swallow it and pass an early PDONE.
+XPD1    PD1    PRE                VDDP VSS   sg13g2_dlygate4sd1_1
+XPA1    PA1    PRE    PD1         VDDP VSS   sg13g2_and2_1
+XPD2    PD2    PA1                VDDP VSS   sg13g2_dlygate4sd1_1
+XPA2    PA2    PRE    PD2         VDDP VSS   sg13g2_and2_1
+XPD3    PD3    PA2                VDDP VSS   sg13g2_dlygate4sd1_1
+XPA3    PA3    PRE    PD3         VDDP VSS   sg13g2_and2_1
+XPD4    PD4    PA3                VDDP VSS   sg13g2_dlygate4sd1_1
+XPA4    PA4    PRE    PD4         VDDP VSS   sg13g2_and2_1
+XPD5    PD5    PA4                VDDP VSS   sg13g2_dlygate4sd1_1
+XPDONE  PDONE  PRE    PD5         VDDP VSS   sg13g2_and2_1    $ full bitline restore at fs
+
+.ends passim_writetimer
