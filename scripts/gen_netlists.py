@@ -11,7 +11,8 @@ ROWS = 16
 BITS = 16
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Estimated wire loads of one row line across 16 columns (about 40 um of Metal2 at 0.2 fF/um)
+# Estimated wire load of a source line across 16 columns (about 40 um of Metal2 at 0.2 fF/um).
+# The row driver carries the word and read line wires.
 ROW_WIRE_FF = 8
 
 
@@ -38,8 +39,7 @@ def array():
                      f"PRE_N D{bit} WR SE Q{bit} VDD VDDP VSS passim_column")
     lines += ["", "* " + "-" * 60, "*  Estimated wire loads, removed once drawn", "* " + "-" * 60]
     for row in range(ROWS):
-        for net in ("WL", "RL", "SL"):
-            lines.append(f"CW{net}{row:<3d} {net}{row} VSS {ROW_WIRE_FF}f")
+        lines.append(f"CWSL{row:<3d} SL{row} VSS {ROW_WIRE_FF}f")
     lines += ["", ".ends passim_array", ""]
     return "\n".join(lines)
 
@@ -55,7 +55,8 @@ def macro():
     for row in range(ROWS):
         lines.append(f"XDRV{row:<3d} WL{row} RL{row} WSEL_N{row} RSEL_N{row} VDDP VSS passim_rowdriver")
     lines += ["", "* " + "-" * 60, "*  Array", "* " + "-" * 60]
-    lines.append(f"XARRAY {indexed('WL')} {indexed('RL')} ASSIST HOLD FOOT PRE_N WR SE {indexed('DQ', BITS)} "
+    lines.append("XWRBUF WRD WR VDDP VSS sg13g2_buf_4   $ WR to the 16 write drivers")
+    lines.append(f"XARRAY {indexed('WL')} {indexed('RL')} ASSIST HOLD FOOT PRE_N WRD SE {indexed('DQ', BITS)} "
                  f"{indexed('Q', BITS)} VDD VDDP VSS passim_array")
     lines += ["", "* " + "-" * 60, "*  Replica timing", "* " + "-" * 60]
     lines.append("XDUMMY RD RLD SLD FOOT VDD VDDP VSS passim_dummyrow")

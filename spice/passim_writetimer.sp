@@ -10,14 +10,14 @@ XTIELO  LO     VDDP VSS                      sg13g2_tielo
 * ------------------------------------------------------------
 *  Dummy word line
 * ------------------------------------------------------------
-XDPRE   PREW   WR     HI     HI   VDDP VSS   sg13g2_and3_1    $ predecode copy
-XDROW   WSELN  PREW   HI          VDDP VSS   sg13g2_nand2_1   $ row gate copy
+XDPRE   PREW   WR     HI     HI   VDDP VSS   sg13g2_and3_2    $ predecode copy, as in the decoder
+XDROW   WSELN  PREW   HI          VDDP VSS   sg13g2_nand2_2   $ row gate copy, as in the decoder
 XDWL    DWL    WSELN              VDDP VSS   sg13g2_inv_4     $ same inverter as the WL driver
 
 * Three more row gates on the predecode output, as on a real PRE_W line
-XDLD1   NCL1   PREW   LO          VDDP VSS   sg13g2_nand2_1
-XDLD2   NCL2   PREW   LO          VDDP VSS   sg13g2_nand2_1
-XDLD3   NCL3   PREW   LO          VDDP VSS   sg13g2_nand2_1
+XDLD1   NCL1   PREW   LO          VDDP VSS   sg13g2_nand2_2
+XDLD2   NCL2   PREW   LO          VDDP VSS   sg13g2_nand2_2
+XDLD3   NCL3   PREW   LO          VDDP VSS   sg13g2_nand2_2
 
 * One row of access gates (16 cells), the row supply's assist gates and WL clamp
 XMWLLD  VSS    DWL    VSS    VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1  m=32

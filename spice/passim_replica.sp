@@ -1,0 +1,103 @@
+* ============================================================
+*  passim_replica.sp - replica bitline, SE generation and DONE
+* ============================================================
+
+.subckt passim_replica RLD SLD TMQ PRE_N SE DONE VDD VDDP VSS
+
+* ------------------------------------------------------------
+*  Replica read stacks
+* ------------------------------------------------------------
+* Copies of the bit cell read stack. The first eight always conduct,
+* the other eight join in test mode through TMQ.
+XMRL0   RBL    RLD    RN0   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD0   RN0    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL1   RBL    RLD    RN1   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD1   RN1    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL2   RBL    RLD    RN2   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD2   RN2    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL3   RBL    RLD    RN3   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD3   RN3    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL4   RBL    RLD    RN4   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD4   RN4    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL5   RBL    RLD    RN5   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD5   RN5    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL6   RBL    RLD    RN6   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD6   RN6    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL7   RBL    RLD    RN7   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD7   RN7    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL8   RBL    RLD    RN8   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD8   RN8    TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL9   RBL    RLD    RN9   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD9   RN9    TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL10  RBL    RLD    RN10  VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD10  RN10   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL11  RBL    RLD    RN11  VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD11  RN11   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL12  RBL    RLD    RN12  VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD12  RN12   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL13  RBL    RLD    RN13  VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD13  RN13   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL14  RBL    RLD    RN14  VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD14  RN14   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL15  RBL    RLD    RN15  VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRD15  RN15   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+
+* ------------------------------------------------------------
+*  Bitline load copy
+* ------------------------------------------------------------
+* Write access drains of 16 cells, held off
+XMAX0   RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMAX1   RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMAX2   RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMAX3   RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMAX4   RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMAX5   RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMAX6   RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMAX7   RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMAX8   RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMAX9   RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMAX10  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMAX11  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMAX12  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMAX13  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMAX14  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMAX15  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+
+* Precharge, equalise and write driver drains, sense amplifier input
+XMPRE   RBL    PRE_N  VDD    VDD   sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XMEQD   RBL    VDD    VDD    VDD   sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMWRD   RBL    VSS    WRN    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
+XMWDD   WRN    VSS    VSS    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
+XMSAD   VDDP   RBL    VDDP   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2   $ gate load of one input device
+
+* Estimated wire load, removed once drawn (same as one bitline)
+CWRBL   RBL    VSS    12f
+
+* Extra load, sets the replica part of the split
+CRBLX   RBL    VSS    20f                   $ 116 mV split at sf, 61 to 67% in test mode
+
+* ------------------------------------------------------------
+*  SE generation
+* ------------------------------------------------------------
+* Trip near mid-rail. RBL keeps falling through the SE buffer delay,
+* which adds the fixed part of the split.
+XMTRN   SEN1   RBL    VSS    VSS   sg13_lv_nmos w=1u    l=0.13u ng=1   $ equal widths put the trip near 0.5 VDD
+XMTRP   SEN1   RBL    VDDP   VDDP  sg13_lv_pmos w=1u    l=0.13u ng=1
+XSEB1   SEN2   SEN1   VDDP   VSS   sg13g2_inv_2
+XSEB2   SE     SEN2   VDDP   VSS   sg13g2_inv_8
+
+* Estimated wire load, SE across 16 columns at about 5 um pitch
+CWSE    SE     VSS    20f
+
+* ------------------------------------------------------------
+*  Dummy sense amplifier and DONE
+* ------------------------------------------------------------
+* Inputs fixed at VDDP and VSS, so it resolves on the SE edge. DONE
+* follows the same gate types as Q.
+XSADUM  VDDP   VSS    SE     DOUT   DOUTB  VDDP   VSS   passim_senseamp
+XDBUF   DSETN  DOUT   VDDP   VSS   sg13g2_buf_1
+XDBUFB  DRSTN  DOUTB  VDDP   VSS   sg13g2_buf_1
+XDNAND  DNEG   DSETN  VDDP   VDDP  VSS   sg13g2_nand2_1
+XDDRV   DONE   DNEG   VDDP   VSS   sg13g2_buf_2
+
+.ends passim_replica

@@ -1,0 +1,40 @@
+* ============================================================
+*  passim_senseamp.sp - StrongARM bitline sense amplifier
+* ============================================================
+
+.subckt passim_senseamp BL BLB SE OUTBL OUTBLB VDDP VSS
+
+* ------------------------------------------------------------
+*  Input pair
+* ------------------------------------------------------------
+XMIN1   X1     BL     TAIL   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2   $ 2 um2, 2.8 mV delvto each
+XMIN2   X2     BLB    TAIL   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2
+
+* ------------------------------------------------------------
+*  Two-step tail
+* ------------------------------------------------------------
+* The narrow tail alone sets the integration current, so the pair works
+* at low overdrive and the first phase has enough gain to hide the latch
+* offset. The wide tail joins after a kit delay gate to finish the
+* regeneration; fired with SE it doubled the latch share of the offset.
+XMTAILI TAIL   SE     VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMTAILR TAIL   SEDLY  VSS    VSS   sg13_lv_nmos w=2u    l=0.13u ng=1
+XSEDLY  SEDLY  SE     VDDP   VSS   sg13g2_dlygate4sd2_1
+
+* ------------------------------------------------------------
+*  Cross-coupled latch
+* ------------------------------------------------------------
+XMLN1   OUTBL  OUTBLB X1     VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2   $ 2 um2, largest offset term
+XMLN2   OUTBLB OUTBL  X2     VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2
+XMLP1   OUTBL  OUTBLB VDDP   VDDP  sg13_lv_pmos w=1u    l=0.5u  ng=1   $ 0.5 um2
+XMLP2   OUTBLB OUTBL  VDDP   VDDP  sg13_lv_pmos w=1u    l=0.5u  ng=1
+
+* ------------------------------------------------------------
+*  Reset while SE is low
+* ------------------------------------------------------------
+XMRO1   OUTBL  SE     VDDP   VDDP  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMRO2   OUTBLB SE     VDDP   VDDP  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMRX1   X1     SE     VDDP   VDDP  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMRX2   X2     SE     VDDP   VDDP  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+
+.ends passim_senseamp
