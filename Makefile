@@ -39,9 +39,8 @@ $(BUILD)/rtl/passim_sequencer.sp: $(BUILD)/rtl/passim_sequencer_syn.v scripts/ve
 #  Generated netlists and benches
 # ----------------------------------------------------------------------------
 
-netlists: spice/passim_array.sp spice/passim_macro.sp
-
-spice/passim_array.sp spice/passim_macro.sp &: scripts/gen_netlists.py
+netlists:
+	$(PYTHON) scripts/gen_column.py
 	$(PYTHON) scripts/gen_netlists.py
 
 benches: netlists

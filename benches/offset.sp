@@ -1,7 +1,7 @@
 * Passim sense amplifier offset: flip-point search on the column
 
 .param vdd=1.2
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/passim_bitcell.sp
 .include ../spice/passim_precharge.sp
@@ -64,6 +64,7 @@ XFLOP   QF QFN 0 Q VDDP VDDP 0 sg13g2_dfrbp_1
 let lo = -0.027
 let hi = 0.027
 let step = 0
+let flips = 0
 while step < 8
   let mid = (lo + hi) / 2
   alter vdiff dc = mid
@@ -72,14 +73,24 @@ while step < 8
   let resolved = v(xcol.outblb)[last] - v(xcol.outbl)[last]
   if resolved > 0
     let hi = mid
+    let flips = flips + 1
   else
     let lo = mid
   end
   destroy
   let step = step + 1
 end
-let offset_mv = 1000 * (lo + hi) / 2
-echo "offset_mv = $&offset_mv"
+* A search that saw only one decision never bracketed the flip point
+if flips = 0
+  echo "Error: offset above the search range"
+else
+  if flips = 8
+    echo "Error: offset below the search range"
+  else
+    let offset_mv = 1000 * (lo + hi) / 2
+    echo "offset_mv = $&offset_mv"
+  end
+end
 .endc
 
 .end

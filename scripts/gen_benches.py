@@ -42,6 +42,12 @@ MACRO_PROGRAM = [
 ]
 STRAY_ROW = 3
 
+# Threshold shift of the BL input device of the shifted amplifier: 85% of the normal-mode split
+# at tt (258 mV, split bench at tt). The offset bench with this shift alone gives an offset equal
+# to the shift within its 1.6 mV step (0.05 V gave 50.8 mV, 0.10 V gave 100.8 mV).
+TM_SHIFT_V = 0.219
+TM_DEVICE = "xsense.xmin1"
+
 
 def seconds(value):
     return f"{value * 1e9:.4f}n"
@@ -104,7 +110,15 @@ def drivers(pins):
 
 def macro_instance():
     return ["", "XMACRO CLK A0 A1 A2 A3 " + " ".join(f"D{bit}" for bit in range(BITS)) + " RE WE TM RET "
-            + " ".join(f"Q{bit}" for bit in range(BITS)) + " RDY VDD VSS passim_macro", ""]
+            + " ".join(f"Q{bit}" for bit in range(BITS)) + " RDY VDD VSS passim_macro", ""] + idle_guesses()
+
+
+def idle_guesses():
+    """Read lines low and source lines high. The source-line pull-ups are gated by RL, and the
+    operating point stalls in gmin stepping without these guesses."""
+    lines = ["* Idle state guesses for the operating point", ".nodeset v(xmacro.rld)=0 v(xmacro.sld)={vdd}"]
+    lines += [f".nodeset v(xmacro.rl{row})=0 v(xmacro.xarray.sl{row})={{vdd}}" for row in range(ROWS)]
+    return lines + [""]
 
 
 def program_stimulus(program, start, ret_fall=RET_FALL, clock_from=0.0):
@@ -187,8 +201,9 @@ def macro_bench():
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
     lines += ["", "* " + "-" * 60, "*  Analysis", "* " + "-" * 60,
-              ".option method=gear reltol=1e-4",
-              f".tran 5p {seconds(stop)}",
+              "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints",
+              ".option method=gear reltol=1e-4 trtol=20",
+              f".tran 100p {seconds(stop)}",
               ".save v(clk) v(rdy) " + " ".join(f"v(q{bit})" for bit in range(BITS))
               + " v(xmacro.vddp) v(xmacro.se) v(xmacro.xarray.bl0) v(xmacro.xarray.blb0) v(xmacro.pre_n)"
               + f" v(xmacro.wl{STRAY_ROW}) v(xmacro.wl8) i(vvdd)", ""]
@@ -216,8 +231,8 @@ def macro_bench():
               f".meas tran vddp_min_v min v(xmacro.vddp) from={seconds(first_read)} to={seconds(stop)}"]
     normal = edges[[(kind, row) for kind, row, _ in program].index(("read", 4))]
     margin = edges[[kind for kind, _, _ in program].index("read_tm")]
-    lines += [f".meas tran splitn find v(xmacro.xarray.bl0,xmacro.xarray.blb0) when v(xmacro.se)='vdd/2' rise=1 td={seconds(normal)}",
-              f".meas tran splitt find v(xmacro.xarray.bl0,xmacro.xarray.blb0) when v(xmacro.se)='vdd/2' rise=1 td={seconds(margin)}",
+    lines += [f".meas tran splitn find par('v(xmacro.xarray.bl0)-v(xmacro.xarray.blb0)') when v(xmacro.se)='vdd/2' rise=1 td={seconds(normal)}",
+              f".meas tran splitt find par('v(xmacro.xarray.bl0)-v(xmacro.xarray.blb0)') when v(xmacro.se)='vdd/2' rise=1 td={seconds(margin)}",
               ".meas tran se_split_mv param='abs(splitn) * 1e3'",
               ".meas tran tm_ratio_pct param='abs(splitt) / abs(splitn) * 100'"]
     write_edge = edges[[kind for kind, _, _ in program].index("write_edge")]
@@ -262,8 +277,9 @@ def retention_bench():
             cells.append((row, bit, cell, level))
             lines.append(f".nodeset v({cell}.q)='{level}*vdd' v({cell}.qb)='{1 - level}*vdd'")
     lines += ["", "* " + "-" * 60, "*  Analysis", "* " + "-" * 60,
-              ".option method=gear reltol=1e-4",
-              f".tran 5p {seconds(stop)}",
+              "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints",
+              ".option method=gear reltol=1e-4 trtol=20",
+              f".tran 100p {seconds(stop)}",
               ".save v(clk) v(rdy) i(vvdd) v(xmacro.vddp) v(xmacro.rdy) "
               + " ".join(f"v(q{bit})" for bit in range(BITS)) + " "
               + " ".join(f"v(xmacro.xarray.vddc{row})" for row in range(ROWS)) + " "
@@ -344,7 +360,7 @@ def tm_proof_bench(device, shift_v):
     lines += ["", shifted_copies()]
     lines += drivers(pins)
     lines += ["", "XMACRO CLK A0 A1 A2 A3 " + " ".join(f"D{bit}" for bit in range(BITS)) + " RE WE TM RET "
-              + " ".join(f"Q{bit}" for bit in range(BITS)) + " RDY VDD VSS passim_macro_shifted", ""]
+              + " ".join(f"Q{bit}" for bit in range(BITS)) + " RDY VDD VSS passim_macro_shifted", ""] + idle_guesses()
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
     lines += ["", "* " + "-" * 60, "*  Read-back of the shifted column (bit 0)", "* " + "-" * 60]
@@ -362,11 +378,12 @@ def tm_proof_bench(device, shift_v):
     lines += ["", "* " + "-" * 60, "*  Analysis with the threshold shift", "* " + "-" * 60,
               f".param shift={shift_v}",
               ".csparam shift={shift}",
-              ".option method=gear reltol=1e-4",
+              "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints",
+              ".option method=gear reltol=1e-4 trtol=20",
               ".save v(clk) v(rdy) v(q0)",
               ".control",
               f"alter @n.xmacro.xarray.xcol0.{device}.nsg13_lv_nmos[delvto]=$&shift",
-              f"tran 5p {seconds(stop)}",
+              f"tran 100p {seconds(stop)}",
               ".endc", "", ".end", ""]
     return "\n".join(lines)
 
@@ -378,7 +395,8 @@ def _max(names):
 
 
 def main():
-    for name, text in (("macro.sp", macro_bench()), ("retention.sp", retention_bench())):
+    for name, text in (("macro.sp", macro_bench()), ("retention.sp", retention_bench()),
+                       ("tm_proof.sp", tm_proof_bench(TM_DEVICE, TM_SHIFT_V))):
         path = ROOT / "benches" / name
         path.write_text(text)
         print(f"wrote {path.relative_to(ROOT)}", file=sys.stderr)

@@ -48,7 +48,8 @@ CRLWIRE  RLD  VSS  10f                                               $ Estimated
 * ------------------------------------------------------------
 *  Dummy source line
 * ------------------------------------------------------------
-XMSLK    SLD  VSS  VDD   VDD  sg13_lv_pmos  w=0.15u  l=2.00u  ng=1   $ keeper copy
+XMSLP    SLD  RLD  VDD   VDD  sg13_lv_pmos  w=1.00u  l=0.13u  ng=1   $ pull-up copy
 XMSLD    SLD  RLD  FOOT  VSS  sg13_lv_nmos  w=6.00u  l=0.13u  ng=6   $ pull-down copy
+CSLD     SLD  VSS  8f                                                $ Estimated wire load
 
 .ends passim_dummyrow

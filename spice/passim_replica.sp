@@ -9,38 +9,38 @@
 * ------------------------------------------------------------
 * Copies of the bit cell read stack. The first eight always conduct,
 * the other eight join in test mode through TMQ.
-XMRL0   RBL    RLD    RN0   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD0   RN0    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRL1   RBL    RLD    RN1   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD1   RN1    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRL2   RBL    RLD    RN2   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD2   RN2    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRL3   RBL    RLD    RN3   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD3   RN3    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRL4   RBL    RLD    RN4   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD4   RN4    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRL5   RBL    RLD    RN5   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD5   RN5    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRL6   RBL    RLD    RN6   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD6   RN6    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRL7   RBL    RLD    RN7   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD7   RN7    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRL8   RBL    RLD    RN8   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD8   RN8    TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRL9   RBL    RLD    RN9   VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD9   RN9    TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRL10  RBL    RLD    RN10  VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD10  RN10   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRL11  RBL    RLD    RN11  VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD11  RN11   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRL12  RBL    RLD    RN12  VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD12  RN12   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRL13  RBL    RLD    RN13  VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD13  RN13   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRL14  RBL    RLD    RN14  VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD14  RN14   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRL15  RBL    RLD    RN15  VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XMRD15  RN15   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XMRL0   RBL    RLD    RN0   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD0   RN0    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
+XMRL1   RBL    RLD    RN1   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD1   RN1    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
+XMRL2   RBL    RLD    RN2   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD2   RN2    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
+XMRL3   RBL    RLD    RN3   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD3   RN3    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
+XMRL4   RBL    RLD    RN4   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD4   RN4    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
+XMRL5   RBL    RLD    RN5   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD5   RN5    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
+XMRL6   RBL    RLD    RN6   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD6   RN6    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
+XMRL7   RBL    RLD    RN7   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD7   RN7    VDD    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
+XMRL8   RBL    RLD    RN8   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD8   RN8    TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
+XMRL9   RBL    RLD    RN9   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD9   RN9    TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
+XMRL10  RBL    RLD    RN10  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD10  RN10   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
+XMRL11  RBL    RLD    RN11  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD11  RN11   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
+XMRL12  RBL    RLD    RN12  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD12  RN12   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
+XMRL13  RBL    RLD    RN13  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD13  RN13   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
+XMRL14  RBL    RLD    RN14  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD14  RN14   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
+XMRL15  RBL    RLD    RN15  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRD15  RN15   TMQ    SLD    VSS  sg13_lv_nmos w=0.15u l=1.40u ng=1
 
 * ------------------------------------------------------------
 *  Bitline load copy
@@ -74,7 +74,7 @@ XMSAD   VDDP   RBL    VDDP   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2   $ gate lo
 CWRBL   RBL    VSS    12f
 
 * Extra load, sets the replica part of the split
-CRBLX   RBL    VSS    20f                   $ 116 mV split at sf, 61 to 67% in test mode
+CRBLX   RBL    VSS    50f                   $ t_rep near 1.5 t_fix keeps the test-mode ratio under 70%
 
 * ------------------------------------------------------------
 *  SE generation

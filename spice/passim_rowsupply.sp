@@ -34,7 +34,10 @@ XMRLC   RL    HOLD  VSS   VSS   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
 * ------------------------------------------------------------
 *  Source line
 * ------------------------------------------------------------
-XMSLK   SL    VSS   VDD   VDD   sg13_lv_pmos  w=0.15u  l=2.00u  ng=1   $ keeper, always on
+* The pull-up is gated by RL, so it never fights the pull-down and puts
+* SL back at VDD within the precharge time. A weak always-on keeper left
+* SL half low into the next read of the row.
+XMSLP   SL    RL    VDD   VDD   sg13_lv_pmos  w=1.00u  l=0.13u  ng=1   $ restores 40 fF in about 0.1 ns, holds SL in retention
 XMSLD   SL    RL    FOOT  VSS   sg13_lv_nmos  w=6.00u  l=0.13u  ng=6   $ 25 mV at 16 cells reading, rest for the footer
 
 .ends passim_rowsupply

@@ -1,0 +1,99 @@
+===================
+Passim design notes
+===================
+
+Each design failure met while building the first cut is kept here with its cause and fix. The
+run that showed it is named where one exists.
+
+1. Bit cell and row blocks
+==========================
+
+1.1 Long-channel NMOS leak more in retention
+   At ff, 1.32 V, 105 C an off sg13_lv_nmos of 0.15/0.13 um leaks about 1.1 nA and one of
+   0.15/0.5 um about 10 nA (hand sweep of a single device). Every NMOS that is off in retention
+   therefore takes minimum L, and only PMOS take long L to cut leakage.
+
+1.2 Retention operating point on the wrong state
+   A DC solve of the retention state with the cell nodes guessed at VDD found 7.8 uA and VDDC at
+   0.71 V, a state with no stored data. The guesses must start the stored nodes near the
+   expected VDDC, which the retention bench does.
+
+1.3 Assist ended after the word line
+   The header returned to on about 400 ps after ASSIST fell at ss, after WL had fallen, because
+   the long-L pull-ups of the header-mode gate were slow. Short-L pull-ups fixed it, with long L
+   kept only on the device that is off in retention.
+
+1.4 Kit gate in the always-on header control leaked
+   A kit sg13g2_a21oi_1 on VDD leaks 9.2 nA at ff with HOLD high, 0.57 nA a bit. The same
+   function is built from devices in the row supply and leaks 0.5 nA.
+
+1.5 Source line left half low into the next read
+   split bench at tt: the test-mode split came out larger than the normal one (185 against
+   174 mV). The weak always-on SL keeper recharged SL so slowly that the row's SL was still at
+   0.35 V when the next read began, so the cells started discharging at once. SL is now pulled
+   up by a PMOS gated by RL, which never fights the pull-down and restores SL within the
+   precharge time. The dummy row carries the same pull-up.
+
+1.6 Decoder too slow with small gates
+   RD to RL took 295 ps at tt with and3_1 predecode gates, at the 300 ps budget. and3_2 and
+   nand2_2 give 272 ps (decoder bench, tt).
+
+1.7 SNM code failed on flat curve ends
+   Sorting a mirrored transfer curve by its output broke on repeated values at ss and fs. The
+   sweep order is reversed instead, and a monostable cell gives a negative SNM.
+
+2. Column and sensing
+=====================
+
+2.1 Sense amplifier without first-phase gain
+   A strong tail pulled the integration nodes to ground before the outputs separated, giving
+   wrong decisions at 90 mV and about 20 mV of offset. A narrow integration tail with a wide
+   tail delayed through a kit delay gate fixed it.
+
+2.2 Offset that depended on the previous read
+   NAND inputs sat directly on the amplifier outputs, and their Miller load depends on the
+   latch state (26 mV systematic offset). A buffer now isolates each output.
+
+2.3 Offset dominated by the latch NMOS
+   Offset sigma in the column grew with sampling time to about 13 mV. The latch NMOS were raised
+   to 2 um2, giving 7.9 mV over 30 samples at tt.
+
+2.4 Write driver too weak
+   The driver at 2 um took 249 ps at ss to pull 40 fF to 50 mV. 5 um with four fingers takes 121 ps.
+
+2.5 Replica stacks out of step with the cell
+   The replica first copied an older read stack (two devices of 0.15/0.5 um). It now copies the
+   cell's stack (0.15/0.13 um read-line device, 0.15/1.4 um data device).
+
+2.6 Test-mode ratio set by the SE path delay
+   split bench at tt: SE rose about 0.37 ns after RBL crossed the trip point, longer than half
+   the replica discharge time, so the test-mode ratio sat near 75 %. The replica load was raised
+   so that the replica time is about 1.5 times the SE path delay.
+
+3. Sequencer, timers and sleep switch
+=====================================
+
+3.1 Early PDONE through a delay gate
+   A chain of dlygate4sd3 swallowed a short PRE low pulse and raised PDONE 78 ps after it. The
+   precharge timer is a PRE-gated chain of short dlygate4sd1 stages, so PDONE falls at once with
+   PRE and rises 0.94 ns after it at tt.
+
+3.2 Decoupling capacitor oxide leakage
+   An NMOS capacitor on VDDP drew about 7 nA/um2 at ff, 105 C. A PMOS capacitor, which has no
+   oxide bias in retention, replaced it.
+
+3.3 Kit gates on the always-on supply leaked
+   At ff, 105 C a buf_2 leaks 14 nA and an inv_4 11 nA. The always-on control uses devices of its
+   own and small kit gates.
+
+3.4 VGOOD rose before VDDP was up
+   After the leakage fixes VGOOD came at 76 % of VDDP at ff. A stacked detector pull-down and a
+   larger delay capacitor put it at 90 %.
+
+3.5 Precharge returned with RD still high
+   The first sequencer raised PRE one flop delay ahead of the fall of RD. PRE now waits for RD to
+   fall (term read_ended and not RD).
+
+3.6 Tool notes
+   Yosys reported all outputs undriven until the Liberty file was read with read_liberty -lib.
+   Icarus does not compile the kit's Verilog models, so the sequencer's smoke bench runs on the RTL.
