@@ -246,9 +246,10 @@ def macro_bench():
     return "\n".join(lines)
 
 
-RETENTION_START = 2e-9      # leakage is averaged from here, the state being a DC solve
-RETENTION_END = 22e-9
-RETENTION_WAKE = 24e-9      # RET falls
+RETENTION_START = 8e-6      # leakage and drift are taken over the last 2 us of retention
+RETENTION_END = 10e-6
+RETENTION_WAKE = 10.002e-6  # RET falls
+RETENTION_LEVEL = 0.85      # stored ones start at this share of VDD, near the lowered cell supply
 RETENTION_READS = [0, 5, 10, 15]
 
 
@@ -267,19 +268,20 @@ def retention_bench():
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
     lines += ["", "* " + "-" * 60, "*  Retention state: stored words, periphery collapsed", "* " + "-" * 60,
-              "* The run starts from a DC solve of retention, so the cell supplies and VDDP are settled.",
-              ".nodeset v(xmacro.vddp)=0"]
+              "* The operating point holds the stored words by .ic, with RET high and VDDP collapsed.",
+              "* A DC solve from .nodeset guesses landed on the metastable state of every cell, so",
+              "* the run instead settles for 10 us with steps of up to 20 ns and prints the drift."]
     cells = []
     for row in range(ROWS):
         for bit in range(BITS):
             level = bus(stored_word(row), bit)
             cell = f"xmacro.xarray.xcol{bit}.xcell{row}"
             cells.append((row, bit, cell, level))
-            lines.append(f".nodeset v({cell}.q)='{level}*vdd' v({cell}.qb)='{1 - level}*vdd'")
+            lines.append(f".ic v({cell}.q)='{level * RETENTION_LEVEL:g}*vdd' v({cell}.qb)='{(1 - level) * RETENTION_LEVEL:g}*vdd'")
     lines += ["", "* " + "-" * 60, "*  Analysis", "* " + "-" * 60,
               "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints",
               ".option method=gear reltol=1e-4 trtol=20",
-              f".tran 100p {seconds(stop)}",
+              f".tran 100p {seconds(stop)} 0 20n",
               ".save v(clk) v(rdy) i(vvdd) v(xmacro.vddp) v(xmacro.rdy) "
               + " ".join(f"v(q{bit})" for bit in range(BITS)) + " "
               + " ".join(f"v(xmacro.xarray.vddc{row})" for row in range(ROWS)) + " "
@@ -303,7 +305,7 @@ def retention_bench():
     lost = []
     for row, bit, cell, level in cells:
         name = f"c{row}x{bit}"
-        lines.append(f".meas tran {name} find v({cell}.q,{cell}.qb) at={seconds(RETENTION_WAKE)}")
+        lines.append(f".meas tran {name} find par('v({cell}.q)-v({cell}.qb)') at={seconds(RETENTION_WAKE)}")
         lost.append(f"({name} {'<' if level else '>'} 0 ? 1 : 0)")
     lines.append(f".meas tran lost param='{' + '.join(lost)}'")
     lines += ["", "* " + "-" * 60, "*  Wake-up and read-back", "* " + "-" * 60,
@@ -363,18 +365,17 @@ def tm_proof_bench(device, shift_v):
               + " ".join(f"Q{bit}" for bit in range(BITS)) + " RDY VDD VSS passim_macro_shifted", ""] + idle_guesses()
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
-    lines += ["", "* " + "-" * 60, "*  Read-back of the shifted column (bit 0)", "* " + "-" * 60]
+    # The shift is applied by alter, so the analysis and its measures run from .control
+    control = []
     normal_terms, tm_terms, stored = [], [], {}
     for index, ((kind, row, data), edge) in enumerate(zip(program, edges)):
         if kind == "write":
             stored[row] = data
             continue
         end = edge + PERIOD - SAMPLE_AHEAD
-        lines.append(f".meas tran col0r{index} find v(q0) at={seconds(end)}")
-        term = f"(col0r{index} {'<' if bus(stored[row], 0) else '>'} vdd/2 ? 1 : 0)"
+        control.append(f"meas tran col0r{index} find v(q0) at={seconds(end)}")
+        term = f"(col0r{index} {'lt' if bus(stored[row], 0) else 'gt'} vdd/2)"
         (tm_terms if kind == "read_tm" else normal_terms).append(term)
-    lines.append(f".meas tran normal_errors param='{' + '.join(normal_terms)}'")
-    lines.append(f".meas tran tm_errors param='{' + '.join(tm_terms)}'")
     lines += ["", "* " + "-" * 60, "*  Analysis with the threshold shift", "* " + "-" * 60,
               f".param shift={shift_v}",
               ".csparam shift={shift}",
@@ -384,6 +385,12 @@ def tm_proof_bench(device, shift_v):
               ".control",
               f"alter @n.xmacro.xarray.xcol0.{device}.nsg13_lv_nmos[delvto]=$&shift",
               f"tran 100p {seconds(stop)}",
+              "* Read-back of the shifted column (bit 0)",
+              *control,
+              f"let normal_errors = {' + '.join(normal_terms)}",
+              f"let tm_errors = {' + '.join(tm_terms)}",
+              'echo "normal_errors = $&normal_errors"',
+              'echo "tm_errors = $&tm_errors"',
               ".endc", "", ".end", ""]
     return "\n".join(lines)
 
