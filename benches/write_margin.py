@@ -4,60 +4,32 @@
 # ============================================================
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from passim.bench import CORNERS, PDK, fail as stop, run as simulate, supply as read_supply, work_files  # noqa: E402
 from passim.write_margin import write_margin  # noqa: E402
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_GATES = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-CORNERS = {"tt": (1.20, 25), "ss": (1.08, -40), "ff": (1.32, 105), "sf": (1.08, 105), "fs": (1.08, -40)}
 CELLS = 16
 STEP = 0.001
 DRIVER = ["sg13g2_inv_1", "sg13g2_inv_4"]
 
 
+BENCH = "write_margin"
+
+
 def fail(message):
-    print(f"write_margin: {message}", file=sys.stderr)
-    sys.exit(1)
+    stop(BENCH, message)
 
 
 # ------------------------------------------------------------
-#  Header, netlist and work folder
+#  Kit gates and runs
 # ------------------------------------------------------------
-
-def setup(arguments):
-    """Use the sign-off files when they are given, else build a hand-run set."""
-    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.dir or ROOT / "build" / "write_margin")
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header:
-        volts, temp = CORNERS[arguments.corner]
-        volts = arguments.vdd if arguments.vdd is not None else volts
-        temp = arguments.temp if arguments.temp is not None else temp
-        header = folder / "header.spice"
-        header.write_text(
-            f".lib {PDK}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{arguments.corner}\n"
-            f".temp {temp}\n.param vdd={volts}\n")
-    if not netlist:
-        netlist = folder / "cells.spice"
-        netlist.write_text("".join((ROOT / "spice" / f"{name}.sp").read_text()
-                                   for name in ("passim_bitcell", "passim_rowsupply")))
-    environment = dict(os.environ)
-    if "SPICE_USERINIT_DIR" not in environment:
-        osdi = sorted((PDK / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-        lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
-        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-        environment["SPICE_USERINIT_DIR"] = str(folder)
-    return folder, Path(header), Path(netlist), environment
-
 
 def driver_gates(folder, netlist):
     """Kit gates of the word-line driver that the netlist does not define already."""
@@ -75,28 +47,8 @@ def driver_gates(folder, netlist):
     return gates
 
 
-def supply(header):
-    """The vdd that the header sets (the last .param vdd wins)."""
-    volts = None
-    for line in header.read_text().splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) >= 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
-            volts = float(words[2])
-    if volts is None:
-        fail(f"no .param vdd in {header}")
-    return volts
-
-
 def run(folder, name, deck, environment):
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                              stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|aborted", text):
-        fail(f"ngspice failed on {name}.sp, see {log}")
-    return text
+    return simulate(BENCH, folder, name, deck, environment)
 
 
 # ------------------------------------------------------------
@@ -179,9 +131,10 @@ def main():
     parser.add_argument("--dir", help="work folder for a hand run")
     arguments = parser.parse_args()
 
-    folder, header, netlist, environment = setup(arguments)
+    folder, header, netlist, environment = work_files(BENCH, ["passim_bitcell", "passim_rowsupply"], arguments.corner,
+                                                      arguments.vdd, arguments.temp, arguments.dir)
     gates = driver_gates(folder, netlist)
-    vdd = supply(header)
+    vdd = read_supply(BENCH, header)
     cells, settle = row(vdd)
     common = COMMON.format(header=header, netlist=netlist, gates=gates, row=cells)
 

@@ -305,8 +305,8 @@ def retention_bench():
     lost = []
     for row, bit, cell, level in cells:
         name = f"c{row}x{bit}"
-        lines.append(f".meas tran {name} find par('v({cell}.q)-v({cell}.qb)') at={seconds(RETENTION_WAKE)}")
-        lost.append(f"({name} {'<' if level else '>'} 0 ? 1 : 0)")
+        lines.append(f".meas tran {name} find v({cell}.q) at={seconds(RETENTION_END)}")
+        lost.append(f"({name} {'<' if level else '>'} vddc{row}_v/2 ? 1 : 0)")
     lines.append(f".meas tran lost param='{' + '.join(lost)}'")
     lines += ["", "* " + "-" * 60, "*  Wake-up and read-back", "* " + "-" * 60,
               *(f".meas tran wlw{row} max v(xmacro.wl{row}) from={seconds(RETENTION_WAKE)} to={seconds(start)}" for row in range(ROWS)),

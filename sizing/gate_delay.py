@@ -12,9 +12,11 @@ import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+sys.path.insert(0, ROOT)
+
+from passim.bench import spiceinit  # noqa: E402
 MODELS = f"{PDK}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 CELLS = f"{PDK}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = f"{PDK}/ihp-sg13g2/libs.tech/ngspice/osdi"
 
 CORNERS = {
     "tt": (1.20, 25),
@@ -46,14 +48,6 @@ PERIOD = 10e-9
 # ----------------------------------------------------------------------------
 #  ngspice
 # ----------------------------------------------------------------------------
-
-def write_spiceinit(folder):
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\n")
-        for name in sorted(os.listdir(OSDI)):
-            if name.endswith(".osdi"):
-                handle.write(f"osdi {os.path.join(OSDI, name)}\n")
-
 
 def run_deck(folder, name, text):
     path = os.path.join(folder, name)
@@ -144,7 +138,7 @@ def main():
 
     work = os.path.join(args.out, "work")
     os.makedirs(work, exist_ok=True)
-    write_spiceinit(work)
+    spiceinit(work)
 
     rows = []
     for corner in args.corners:

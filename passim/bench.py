@@ -1,0 +1,76 @@
+# ==============================================================================
+#  bench.py - work files and ngspice runs of the command benches
+# ==============================================================================
+"""Shared plumbing of the command benches: header, netlist, work folder and ngspice runs.
+
+Under the sign-off tool the header and netlist come from SIGNOFF_HEADER and SIGNOFF_NETLIST;
+a hand run builds both from the kit and spice/.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+CORNERS = {"tt": (1.20, 25), "ss": (1.08, -40), "ff": (1.32, 105), "sf": (1.08, 105), "fs": (1.08, -40)}
+FAILED = re.compile(r"(?im)^\s*error|timestep too small|aborted")
+
+
+def fail(bench, message):
+    print(f"{bench}: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def work_files(bench, cells, corner, vdd=None, temp=None, directory=None):
+    """(folder, header, netlist, environment) for a run at one corner."""
+    folder = Path(os.environ.get("SIGNOFF_DIR") or directory or ROOT / "build" / bench)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header:
+        volts, degrees = CORNERS[corner]
+        header = folder / "header.spice"
+        header.write_text(f".lib {PDK}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner}\n"
+                          f".temp {degrees if temp is None else temp}\n"
+                          f".param vdd={volts if vdd is None else vdd}\n")
+    if not netlist:
+        netlist = folder / "cells.spice"
+        netlist.write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() for name in cells))
+    environment = dict(os.environ) if "SPICE_USERINIT_DIR" in os.environ else spiceinit(folder)
+    return folder, Path(header), Path(netlist), environment
+
+
+def spiceinit(folder):
+    """Write a start-up file with the kit's OSDI models and one thread; returns the environment."""
+    osdi = sorted((PDK / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+
+
+def supply(bench, header):
+    """The vdd that the header sets (the last .param vdd wins)."""
+    volts = None
+    for line in header.read_text().splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) >= 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
+            volts = float(words[2])
+    if volts is None:
+        fail(bench, f"no .param vdd in {header}")
+    return volts
+
+
+def run(bench, folder, name, deck, environment):
+    """Write the deck, run ngspice on it and return its log; any error ends the bench."""
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                              stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if done.returncode != 0 or FAILED.search(text):
+        fail(bench, f"ngspice failed on {name}.sp, see {log}")
+    return text
