@@ -22,16 +22,18 @@
 .include ../spice/passim_array.sp
 
 .param vdd=1.2
-.param tread1=6n
-.param tread2=16n
+.param tread1=16n
+.param tread2=26n
 .param width=3n
 .param edge=50p
 
 * ------------------------------------------------------------
 *  Supplies
 * ------------------------------------------------------------
-VVDD  VDD  VSS {vdd}
-VVDDB VDDB VSS {vdd}
+* The run powers up from zero (uic): a DC solve of this circuit fails at ss.
+* The first read waits for VGOOD, which rises about 11 ns after the ramp at ss.
+VVDD  VDD  VSS PWL(0 0 1n {vdd})
+VVDDB VDDB VSS PWL(0 0 1n {vdd})
 VVSS  VSS  0   0
 
 * ------------------------------------------------------------
@@ -88,31 +90,10 @@ XREPLICA RLD SLD TMQ PRE_N SE DONE VDD VDDP VSS passim_replica
 XLOAD0  LQ0  LQN0  VSS Q0  VDDB VDDB VSS sg13g2_dfrbp_1
 
 * ------------------------------------------------------------
-*  Idle state: read lines low, source lines high
+*  Stored data: row 5 starts with 1 in column 0, so BLB falls
 * ------------------------------------------------------------
-* The source-line pull-ups are gated by RL, and the operating point
-* stalls in gmin stepping without these guesses.
-.nodeset v(rld)=0 v(sld)={vdd}
-.nodeset v(rl0)=0 v(xarray.sl0)={vdd}
-.nodeset v(rl1)=0 v(xarray.sl1)={vdd}
-.nodeset v(rl2)=0 v(xarray.sl2)={vdd}
-.nodeset v(rl3)=0 v(xarray.sl3)={vdd}
-.nodeset v(rl4)=0 v(xarray.sl4)={vdd}
-.nodeset v(rl5)=0 v(xarray.sl5)={vdd}
-.nodeset v(rl6)=0 v(xarray.sl6)={vdd}
-.nodeset v(rl7)=0 v(xarray.sl7)={vdd}
-.nodeset v(rl8)=0 v(xarray.sl8)={vdd}
-.nodeset v(rl9)=0 v(xarray.sl9)={vdd}
-.nodeset v(rl10)=0 v(xarray.sl10)={vdd}
-.nodeset v(rl11)=0 v(xarray.sl11)={vdd}
-.nodeset v(rl12)=0 v(xarray.sl12)={vdd}
-.nodeset v(rl13)=0 v(xarray.sl13)={vdd}
-.nodeset v(rl14)=0 v(xarray.sl14)={vdd}
-.nodeset v(rl15)=0 v(xarray.sl15)={vdd}
-
-* ------------------------------------------------------------
-*  Stored data: row 5 holds 1 in column 0, so BLB falls
-* ------------------------------------------------------------
+* The cell powers up from these charges; the split is taken as a magnitude
+* so that either stored value gives the same figure.
 .ic v(xarray.xcol0.xcell5.q)={vdd} v(xarray.xcol0.xcell5.qb)=0
 
 * ------------------------------------------------------------
@@ -120,14 +101,14 @@ XLOAD0  LQ0  LQN0  VSS Q0  VDDB VDDB VSS sg13g2_dfrbp_1
 * ------------------------------------------------------------
 * A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints
 .option method=gear reltol=1e-4 trtol=20
-.tran 100p 22n
+.tran 100p 32n uic
 .save v(se) v(rd) v(rld) v(rl5) v(xarray.bl0) v(xarray.blb0) v(q0) v(done) v(vddp) v(vgood)
 
 .meas tran splitn find par('v(xarray.bl0)-v(xarray.blb0)') when v(se)='vdd/2' rise=1 td=tread1
 .meas tran splitt find par('v(xarray.bl0)-v(xarray.blb0)') when v(se)='vdd/2' rise=1 td=tread2
-.meas tran split_mv param='splitn * 1e3'
-.meas tran split_tm_mv param='splitt * 1e3'
-.meas tran tm_ratio_pct param='splitt / splitn * 100'
+.meas tran split_mv param='abs(splitn) * 1e3'
+.meas tran split_tm_mv param='abs(splitt) * 1e3'
+.meas tran tm_ratio_pct param='abs(splitt / splitn) * 100'
 
 .meas tran trl when v(rl5)='vdd/2' rise=1 td=tread1
 .meas tran trld when v(rld)='vdd/2' rise=1 td=tread1

@@ -63,6 +63,16 @@ module passim_sequencer (
     if (!busy_reset_n) busy <= 1'b0;
     else               busy <= busy | RE | WE;
 
+  // Three copies of busy hold the input registers, each loaded by seven or
+  // eight multiplexers. One flop driving all 22 rose in 1.5 ns at sf, so an
+  // edge 1 ns into a write loaded a new address. keep stops synthesis from
+  // merging the copies.
+  (* keep *) logic [2:0] hold;
+
+  always_ff @(posedge CLK or negedge busy_reset_n)
+    if (!busy_reset_n) hold <= '0;
+    else               hold <= hold | {3{RE | WE}};
+
   logic [3:0]  address_q;
   logic [15:0] data_q;
   logic        write_q;
@@ -70,16 +80,21 @@ module passim_sequencer (
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) begin
       address_q <= '0;
-      data_q    <= '0;
       write_q   <= 1'b0;
       TMQ       <= 1'b0;
-    end else if (!busy) begin
+    end else if (!hold[0]) begin
       address_q <= {A3, A2, A1, A0};
-      data_q    <= {D15, D14, D13, D12, D11, D10, D9, D8,
-                    D7, D6, D5, D4, D3, D2, D1, D0};
       write_q   <= WE;
       TMQ       <= TM;
     end
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n)      data_q[7:0] <= '0;
+    else if (!hold[1]) data_q[7:0] <= {D7, D6, D5, D4, D3, D2, D1, D0};
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n)      data_q[15:8] <= '0;
+    else if (!hold[2]) data_q[15:8] <= {D15, D14, D13, D12, D11, D10, D9, D8};
 
   assign {AQ3, AQ2, AQ1, AQ0} = address_q;
   assign {DQ15, DQ14, DQ13, DQ12, DQ11, DQ10, DQ9, DQ8,

@@ -16,7 +16,8 @@ BITS = 16
 ROWS = 16
 EDGE = 50e-12          # input edge before the kit buffers
 PERIOD = 10e-9         # clock period of the whole-macro benches
-WAKE = 34e-9           # first access edge, after RET falls and the reset synchroniser clears
+WAKE = 44e-9           # first access edge, after RET falls and the reset synchroniser clears
+POWER_UP = 1e-9        # supply ramp from zero
 RET_FALL = 2e-9        # RET falls here; it is high from power-up
 SETUP = 0.5            # inputs change this share of a period ahead of their edge
 SAMPLE_AHEAD = 0.3e-9  # Q and RDY are sampled this long before the next edge
@@ -99,7 +100,10 @@ def header(title):
 def drivers(pins):
     """Bench inputs through kit buffers on their own supply, so their current is not the macro's."""
     lines = ["* " + "-" * 60, "*  Supplies and input drivers", "* " + "-" * 60,
-             "VVDD  VDD  VSS {vdd}", "VVDDB VDDB VSS {vdd}", "VVSS  VSS  0   0"]
+             "* The run powers up from zero (uic): a DC solve of the whole macro fails at ss",
+             f"VVDD  VDD  VSS PWL(0 0 {seconds(POWER_UP)} {{vdd}})",
+             f"VVDDB VDDB VSS PWL(0 0 {seconds(POWER_UP)} {{vdd}})",
+             "VVSS  VSS  0   0"]
     for pin in pins:
         lines.append(f"XDRV{pin:<5s} {pin} S{pin} VDDB VSS sg13g2_buf_2")
     lines += ["", "* Each Q pin loaded by one flip-flop D input"]
@@ -110,15 +114,7 @@ def drivers(pins):
 
 def macro_instance():
     return ["", "XMACRO CLK A0 A1 A2 A3 " + " ".join(f"D{bit}" for bit in range(BITS)) + " RE WE TM RET "
-            + " ".join(f"Q{bit}" for bit in range(BITS)) + " RDY VDD VSS passim_macro", ""] + idle_guesses()
-
-
-def idle_guesses():
-    """Read lines low and source lines high. The source-line pull-ups are gated by RL, and the
-    operating point stalls in gmin stepping without these guesses."""
-    lines = ["* Idle state guesses for the operating point", ".nodeset v(xmacro.rld)=0 v(xmacro.sld)={vdd}"]
-    lines += [f".nodeset v(xmacro.rl{row})=0 v(xmacro.xarray.sl{row})={{vdd}}" for row in range(ROWS)]
-    return lines + [""]
+            + " ".join(f"Q{bit}" for bit in range(BITS)) + " RDY VDD VSS passim_macro", ""]
 
 
 def program_stimulus(program, start, ret_fall=RET_FALL, clock_from=0.0):
@@ -203,7 +199,7 @@ def macro_bench():
     lines += ["", "* " + "-" * 60, "*  Analysis", "* " + "-" * 60,
               "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints",
               ".option method=gear reltol=1e-4 trtol=20",
-              f".tran 100p {seconds(stop)}",
+              f".tran 100p {seconds(stop)} uic",
               ".save v(clk) v(rdy) " + " ".join(f"v(q{bit})" for bit in range(BITS))
               + " v(xmacro.vddp) v(xmacro.se) v(xmacro.xarray.bl0) v(xmacro.xarray.blb0) v(xmacro.pre_n)"
               + f" v(xmacro.wl{STRAY_ROW}) v(xmacro.wl8) i(vvdd)", ""]
@@ -260,7 +256,7 @@ def stored_word(row):
 
 def retention_bench():
     program = [("read", row, None) for row in RETENTION_READS]
-    start = RETENTION_WAKE + 3 * PERIOD
+    start = RETENTION_WAKE + 4 * PERIOD
     stimulus, pins, edges = program_stimulus(program, start, RETENTION_WAKE, RETENTION_WAKE - PERIOD)
     stop = edges[-1] + PERIOD
     lines = header("* Passim whole macro: retention leakage, data kept, wake-up and read-back")
@@ -268,7 +264,7 @@ def retention_bench():
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
     lines += ["", "* " + "-" * 60, "*  Retention state: stored words, periphery collapsed", "* " + "-" * 60,
-              "* The operating point holds the stored words by .ic, with RET high and VDDP collapsed.",
+              "* The stored words start as initial conditions while the supply ramps with RET high.",
               "* A DC solve from .nodeset guesses landed on the metastable state of every cell, so",
               "* the run instead settles for 10 us with steps of up to 20 ns and prints the drift."]
     cells = []
@@ -281,7 +277,7 @@ def retention_bench():
     lines += ["", "* " + "-" * 60, "*  Analysis", "* " + "-" * 60,
               "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints",
               ".option method=gear reltol=1e-4 trtol=20",
-              f".tran 100p {seconds(stop)} 0 20n",
+              f".tran 100p {seconds(stop)} 0 20n uic",
               ".save v(clk) v(rdy) i(vvdd) v(xmacro.vddp) v(xmacro.rdy) "
               + " ".join(f"v(q{bit})" for bit in range(BITS)) + " "
               + " ".join(f"v(xmacro.xarray.vddc{row})" for row in range(ROWS)) + " "
@@ -362,7 +358,7 @@ def tm_proof_bench(device, shift_v):
     lines += ["", shifted_copies()]
     lines += drivers(pins)
     lines += ["", "XMACRO CLK A0 A1 A2 A3 " + " ".join(f"D{bit}" for bit in range(BITS)) + " RE WE TM RET "
-              + " ".join(f"Q{bit}" for bit in range(BITS)) + " RDY VDD VSS passim_macro_shifted", ""] + idle_guesses()
+              + " ".join(f"Q{bit}" for bit in range(BITS)) + " RDY VDD VSS passim_macro_shifted", ""]
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
     # The shift is applied by alter, so the analysis and its measures run from .control
@@ -384,7 +380,7 @@ def tm_proof_bench(device, shift_v):
               ".save v(clk) v(rdy) v(q0)",
               ".control",
               f"alter @n.xmacro.xarray.xcol0.{device}.nsg13_lv_nmos[delvto]=$&shift",
-              f"tran 100p {seconds(stop)}",
+              f"tran 100p {seconds(stop)} uic",
               "* Read-back of the shifted column (bit 0)",
               *control,
               f"let normal_errors = {' + '.join(normal_terms)}",
