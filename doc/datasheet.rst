@@ -82,7 +82,28 @@ mode while it still reads right in normal mode.
 4. Characteristics
 ==================
 
-CHARACTERISTICS
+The characteristics below are taken on the schematic with estimated wire loads in the sign-off
+run of the first cut. Each names its bench and corner.
+
+==========================================  ===============  ==================================
+Characteristic                              Value            Bench, corner
+==========================================  ===============  ==========================================
+Read access, CLK to Q                       2.39 ns          macro, tt
+Read access, worst measured                 3.36 ns          macro, sf
+Read energy, 16-bit read                    6.67 pJ          macro, tt
+Split at SE, normal mode                    267 mV           split, tt
+Split at SE, worst corner                   211 mV           split, sf
+Test-mode split ratio                       58.0 to 61.1 %   split, all corners
+Sense amplifier offset sigma                7.9 mV           offset, tt, 30 samples
+Read SNM at 1.08 V, worst corner            342 mV           snm, ff
+Write margin with assist                    548 mV           write_margin, ss, -40 C
+Complement write flip time, worst           110 ps           write_margin, ss
+Retention leakage per bit                   2.35 nA          retention, ff (run from an operating point)
+Sleep switch off current                    28.8 nA          sleep, ff
+==========================================  ===============  ==========================================
+
+The read access at ss has no value yet, and the retention leakage is above the specification's
+1 nA. Both are listed in the pending list of the sign-off.
 
 5. Curves
 =========

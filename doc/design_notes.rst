@@ -94,6 +94,47 @@ run that showed it is named where one exists.
    The first sequencer raised PRE one flop delay ahead of the fall of RD. PRE now waits for RD to
    fall (term read_ended and not RD).
 
-3.6 Tool notes
+3.6 A clock edge during a write moved the word line at sf
+   macro bench at sf: a second CLK edge 1 ns into the write of row 8, with A = 3, raised WL3 and
+   the read-back missed 24 bits. One sequencer flop (busy) drove the hold multiplexers of all 22
+   input registers and rose in about 1.5 ns at sf, so at the second edge the registers still
+   loaded. Three copies of the flop, kept apart in synthesis, now hold the input registers.
+
+3.7 Tool notes
    Yosys reported all outputs undriven until the Liberty file was read with read_liberty -lib.
    Icarus does not compile the kit's Verilog models, so the sequencer's smoke bench runs on the RTL.
+
+4. Benches
+==========
+
+4.1 Operating point of the whole macro at ss
+   macro and split benches at ss: the DC operating point failed in gmin and source stepping
+   (-40 C), and the transient fallback stopped with a timestep too small after 30 minutes.
+   The benches now power up from zero with a 1 ns supply ramp (uic), as the silicon does, with
+   RET high, and the first access waits for VDDP good and the reset synchroniser.
+
+4.2 Retention state from a DC solve
+   retention bench at ff: a DC solve with .nodeset guesses for the stored words landed on the
+   metastable state of every cell (Q and QB at 0.32 V, 185 uA). The stored words now start as
+   initial conditions, and the bench settles for 10 us with steps of up to 20 ns and prints the
+   drift of every VDDC and of VDDP.
+
+4.3 CPU time of the whole-macro bench
+   macro bench at tt: the first run with a 5 ps step limit did not finish in 30 minutes. With
+   steps of up to 100 ps and trtol 20 it takes about 21 minutes of CPU at tt, still above the
+   15 minutes at ss that the plan allows.
+
+4.4 Bench clock shorter than a read cycle at ss (open)
+   macro bench at ss with its 10 ns clock: every read that followed a read was ignored (RDY
+   never fell), giving 34 errors, and the retention read-back at ss missed one read (11 errors).
+   The read cycle at ss, from CLK to RDY with the bitline restore and the precharge timer, ends
+   close to 10 ns, so the next edge still met a busy sequencer. A trial at a 15 ns bench clock
+   then read row 8 back as zero at tt and ss after the write with a second CLK edge, a case the
+   10 ns clock passes at tt, ff, fs and sf. Both stand open: the read cycle has to be shortened
+   or the bench clock lengthened with the stray-edge write understood first.
+
+4.5 Retention wake-up stops on a timestep at ff (open)
+   retention bench at ff: after 10 us of retention with steps of up to 20 ns, the wake-up stops
+   with a timestep too small at the first clock edges (node inside the bench CLK driver). A 2 ns
+   step limit did not cure it and broke the run at ss as well, so the 20 ns limit stays and the
+   ff run stands open.

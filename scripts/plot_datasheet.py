@@ -19,7 +19,7 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PLOTS = ROOT / "doc" / "plots"
-SIGNOFF = ROOT / "build" / "signoff" / "passim"
+SIGNOFF = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "passim"
 
 
 def butterfly():

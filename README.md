@@ -51,11 +51,44 @@ macro is idle.
 
 ## 3. Results
 
-RESULTS_TABLE
+The figures below come from the sign-off run of the first cut (`signoff run signoff/passim.toml`
+on the schematic with estimated wire loads; bench and corner named in each row). No figure comes
+from a drawn layout or from the model yet.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| Write and read-back errors at typical | 0 | 0 | macro, tt | met |
+| Write and read-back errors, every corner | 0 | 0 at tt, ff, fs, sf; 34 at ss | macro, ss | not met |
+| Read access, clock to data | 5.0 ns | 3.36 ns worst of tt, ff, fs, sf | macro, sf | no value at ss |
+| Sense amplifier offset sigma | 12 mV | 7.9 mV, 30 samples | offset, tt | met |
+| Split at SE, normal mode | 90 mV min | 211 mV | split, sf | met |
+| Test-mode split ratio | 50 to 75 % | 58.0 to 61.1 % | split, ff and ss | met |
+| Read SNM at 1.08 V | 250 mV min | 342 mV | snm, ff | met |
+| Write margin with assist | 300 mV min | 548 mV | write_margin, ss, -40 C | met |
+| Retention leakage per bit | 1 nA | 2.35 nA | retention, ff (earlier run from an operating point) | not met |
+| Retention data kept | 0 | 0 lost cells at every corner run; 11 read-back errors at ss | retention, ss | not met |
+| Read energy of a 16-bit read | 4 pJ | 6.67 pJ | macro, tt | not met |
+| Test-mode proof, normal mode | 0 | 0 | tm_proof, tt | met |
+| Test-mode proof, test mode | 1 min | 2 | tm_proof, tt | met |
+| Decoder over all 16 addresses (project row) | 0 | 0 | decoder, every corner | met |
+| Replica RL skew (project row) | 20 ps | 1.4 ps | split, sf | met |
+| Sleep switch off current (project row) | 60 nA | 28.8 nA | sleep, ff | met |
+| Input-referred latch noise (estimate from .noise) | none | 2.79 mV rms | sa_noise, tt | printed |
 
 ## 4. Not met or not built
 
-NOT_MET
+The rows below are not met or have no value yet. Each stands in `signoff/pending` with its
+figure and reason, and the design notes (doc/design_notes.rst) give the cause where it is known.
+
+- Function at ss: every read that follows a read is ignored, because the read cycle at ss ends
+  close to the 10 ns bench clock. Read access and the project rows of the macro bench have no
+  value at ss for the same reason.
+- Retention leakage: 2.35 nA a bit at ff against 1 nA. The minimum-length NMOS of the cell leak
+  0.7 to 1.0 nA a bit at ff, 105 C on their own. The retention run at ff stops with a timestep
+  too small at wake-up.
+- Read energy: 6.67 pJ at tt against 4 pJ.
+- Not built yet: the real-number model and its agreement row, the sequencer's self-checking bench,
+  reset test and OpenROAD flow, the drawn and extracted column, and the four planted faults.
 
 ## 5. Build and test
 
