@@ -85,7 +85,7 @@ mode while it still reads right in normal mode.
 The characteristics below are taken on the schematic with estimated wire loads in the sign-off
 run of the first cut. Each names its bench and corner.
 
-==========================================  ===============  ==================================
+==========================================  ===============  ==========================================
 Characteristic                              Value            Bench, corner
 ==========================================  ===============  ==========================================
 Read access, CLK to Q                       2.39 ns          macro, tt

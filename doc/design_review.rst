@@ -113,7 +113,8 @@ These cases were found by reading the plan and were each run on the first cut.
      - A CLK edge during a write can move the open word line to another row.
      - high
      - Input registers hold while an access runs, and the edge is ignored.
-     - macro bench at every corner (stray_wl, project row write_edge_ignored)
+     - macro bench (stray_wl, project row write_edge_ignored): 0 at tt, ff, fs and sf; no value
+       at ss yet, where reads that follow reads are skipped
    * - C4
      - The retention bench can wake before VDDP and the cell supplies have settled.
      - medium
