@@ -6,7 +6,6 @@
 import argparse
 import csv
 import os
-import re
 import subprocess
 import sys
 
