@@ -55,7 +55,7 @@ XCOL BL BLB
 + RL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + SL0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ PRE_N D WR SE Q VDD VDDP 0 passim_column
++ PRE_N D WR SE Q 0 VDD VDDP 0 passim_column
 
 * Q load, one flop D input
 XFLOP   QF QFN 0 Q VDDP VDDP 0 sg13g2_dfrbp_1

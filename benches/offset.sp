@@ -49,7 +49,7 @@ XCOL BL BLB
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ PRE_N D WR SE Q VDD VDDP 0 passim_column
++ PRE_N D WR SE Q 0 VDD VDDP 0 passim_column
 
 XFLOP   QF QFN 0 Q VDDP VDDP 0 sg13g2_dfrbp_1
 

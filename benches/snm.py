@@ -33,7 +33,7 @@ VBLB     blb  0  {{vdd}}
 VWL      wl   0  0
 VRL      rl   0  {{vdd}}
 VSL      sl   0  0
-XDUT  bl blb wl rl sl vdd 0  passim_bitcell
+XDUT  bl blb wl rl sl vdd 0 0  passim_bitcell
 
 * The loop is opened by forcing one storage node; the other inverter output
 * then feeds the forcing source and the free node traces one transfer curve.

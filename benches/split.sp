@@ -19,6 +19,7 @@
 .include ../spice/passim_dummyrow.sp
 .include ../spice/passim_replica.sp
 .include ../spice/passim_sleep.sp
+.include ../spice/passim_footer.sp
 .include ../spice/passim_array.sp
 
 .param vdd=1.2
@@ -81,7 +82,8 @@ XARRAY WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 +      RL0 RL1 RL2 RL3 RL4 RL5 RL6 RL7 RL8 RL9 RL10 RL11 RL12 RL13 RL14 RL15
 +      WRLO HOLD FOOT PRE_N WRLO SE
 +      DLO DLO DLO DLO DLO DLO DLO DLO DLO DLO DLO DLO DLO DLO DLO DLO
-+      Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VDDP VSS passim_array
++      Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VSSC VDD VDDP VSS passim_array
+XFOOTER VSSC VGOOD VSS passim_footer
 XTIEDLO DLO VDDB VSS sg13g2_tielo
 XDUMMY RD RLD SLD FOOT VDD VDDP VSS passim_dummyrow
 XREPLICA RLD SLD TMQ PRE_N SE DONE VDD VDDP VSS passim_replica

@@ -62,7 +62,7 @@ def row(vdd):
     lines = ["XSUPPLY  vddc wl rl sl foot assist hold vdd 0  passim_rowsupply"]
     settle = []
     for cell in range(CELLS):
-        lines.append(f"XCELL{cell}  bl{cell} blb{cell} wl rl sl vddc 0  passim_bitcell")
+        lines.append(f"XCELL{cell}  bl{cell} blb{cell} wl rl sl vddc 0 0  passim_bitcell")
         lines.append(f"RBL{cell}   bl{cell}  0    2k")
         lines.append(f"RBLB{cell}  blb{cell} vdd  2k")
         high = vdd if cell == 0 else 0.0

@@ -24,7 +24,7 @@ SAMPLE_AHEAD = 0.3e-9  # Q and RDY are sampled this long before the next edge
 
 BLOCKS = ["passim_bitcell", "passim_precharge", "passim_writedriver", "passim_senseamp", "passim_outlatch",
           "passim_column", "passim_rowsupply", "passim_rowdriver", "passim_decoder", "passim_dummyrow",
-          "passim_replica", "passim_writetimer", "passim_sleep", "passim_array", "passim_macro"]
+          "passim_replica", "passim_writetimer", "passim_sleep", "passim_footer", "passim_array", "passim_macro"]
 
 MACRO_PROGRAM = [
     # (kind, row, data); every write uses both polarities in every column across the set,

@@ -21,7 +21,7 @@ def column_netlist() -> str:
 
     ports = " ".join(
         ["BL", "BLB", indexed("WL"), indexed("RL"), indexed("SL"), indexed("VDDC"),
-         "PRE_N", "D", "WR", "SE", "Q", "VDD", "VDDP", "VSS"]
+         "PRE_N", "D", "WR", "SE", "Q", "VSSC", "VDD", "VDDP", "VSS"]
     )
     lines = [
         "* ============================================================",
@@ -37,7 +37,7 @@ def column_netlist() -> str:
     ]
     for row in range(ROWS):
         lines.append(
-            f"XCELL{row:<3d} BL BLB WL{row:<3d} RL{row:<3d} SL{row:<3d} VDDC{row:<3d} VSS  passim_bitcell"
+            f"XCELL{row:<3d} BL BLB WL{row:<3d} RL{row:<3d} SL{row:<3d} VDDC{row:<3d} VSSC VSS  passim_bitcell"
         )
     lines += [
         "",

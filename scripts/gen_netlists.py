@@ -29,14 +29,14 @@ def banner(file_name, description):
 def array():
     lines = [banner("passim_array.sp", "16 columns and 16 row supplies")]
     lines.append(f".subckt passim_array {indexed('WL')} {indexed('RL')} ASSIST HOLD FOOT PRE_N WR SE "
-                 f"{indexed('D', BITS)} {indexed('Q', BITS)} VDD VDDP VSS")
+                 f"{indexed('D', BITS)} {indexed('Q', BITS)} VSSC VDD VDDP VSS")
     lines += ["", "* " + "-" * 60, "*  Row supplies", "* " + "-" * 60]
     for row in range(ROWS):
         lines.append(f"XROW{row:<3d} VDDC{row} WL{row} RL{row} SL{row} FOOT ASSIST HOLD VDD VSS passim_rowsupply")
     lines += ["", "* " + "-" * 60, "*  Columns", "* " + "-" * 60]
     for bit in range(BITS):
         lines.append(f"XCOL{bit:<3d} BL{bit} BLB{bit} {indexed('WL')} {indexed('RL')} {indexed('SL')} {indexed('VDDC')} "
-                     f"PRE_N D{bit} WR SE Q{bit} VDD VDDP VSS passim_column")
+                     f"PRE_N D{bit} WR SE Q{bit} VSSC VDD VDDP VSS passim_column")
     lines += ["", "* " + "-" * 60, "*  Estimated wire loads, removed once drawn", "* " + "-" * 60]
     for row in range(ROWS):
         lines.append(f"CWSL{row:<3d} SL{row} VSS {ROW_WIRE_FF}f")
@@ -57,13 +57,14 @@ def macro():
     lines += ["", "* " + "-" * 60, "*  Array", "* " + "-" * 60]
     lines.append("XWRBUF WRD WR VDDP VSS sg13g2_buf_4   $ WR to the 16 write drivers")
     lines.append(f"XARRAY {indexed('WL')} {indexed('RL')} ASSIST HOLD FOOT PRE_N WRD SE {indexed('DQ', BITS)} "
-                 f"{indexed('Q', BITS)} VDD VDDP VSS passim_array")
+                 f"{indexed('Q', BITS)} VSSC VDD VDDP VSS passim_array")
     lines += ["", "* " + "-" * 60, "*  Replica timing", "* " + "-" * 60]
     lines.append("XDUMMY RD RLD SLD FOOT VDD VDDP VSS passim_dummyrow")
     lines.append("XREPLICA RLD SLD TMQ PRE_N SE DONE VDD VDDP VSS passim_replica")
     lines.append("XTIMER WR TA TW DWL PRE PDONE VDDP VSS passim_writetimer")
-    lines += ["", "* " + "-" * 60, "*  Sleep switch and always-on control", "* " + "-" * 60]
+    lines += ["", "* " + "-" * 60, "*  Sleep switch, cell ground footer and always-on control", "* " + "-" * 60]
     lines.append("XSLEEP RET PRE PRE_N VDDP VGOOD HOLD FOOT VDD VSS passim_sleep")
+    lines.append("XFOOTER VSSC VGOOD VSS passim_footer")
     lines += ["", ".ends passim_macro", ""]
     return "\n".join(lines)
 

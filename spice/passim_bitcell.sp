@@ -2,15 +2,15 @@
 *  passim_bitcell.sp - decoupled-read bit cell, ten devices
 * ============================================================
 
-.subckt passim_bitcell BL BLB WL RL SL VDDC VSS
+.subckt passim_bitcell BL BLB WL RL SL VDDC VSSC VSS
 
 * ------------------------------------------------------------
 *  Cross-coupled pair
 * ------------------------------------------------------------
 XMPU1  Q   QB  VDDC  VDDC  sg13_lv_pmos  w=0.15u  l=1.00u  ng=1   $ long l, 0.12 nA off at ff 105 C
 XMPU2  QB  Q   VDDC  VDDC  sg13_lv_pmos  w=0.15u  l=1.00u  ng=1
-XMPD1  Q   QB  VSS   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1   $ minimum l leaks least, see below
-XMPD2  QB  Q   VSS   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+XMPD1  Q   QB  VSSC  VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1   $ minimum l leaks least, see below
+XMPD2  QB  Q   VSSC  VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 
 * The lv NMOS leaks more as l grows, from 1.1 nA at l=0.13u to 10 nA at
 * l=0.5u (w=0.15u, ff 1.32 V 105 C), so every NMOS that is off in
