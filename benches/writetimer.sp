@@ -32,7 +32,7 @@ XPREB   PRE   PRER        VDDP VSS  sg13g2_buf_2
 * ------------------------------------------------------------
 *  Timer and its sequencer loads
 * ------------------------------------------------------------
-XTIMER  WR TA TW DWL PRE PDONE VDDP VSS  passim_writetimer
+XTIMER  WR TA TW DWL PRE PRDONE PDONE VDDP VSS  passim_writetimer
 
 XLDTA   NTA   TA          VDDP VSS  sg13g2_inv_1
 XLDTW   NTW   TW          VDDP VSS  sg13g2_inv_1

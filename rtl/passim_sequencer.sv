@@ -15,6 +15,7 @@ module passim_sequencer (
   input  logic TA,
   input  logic TW,
   input  logic DWL,
+  input  logic PRDONE,
   input  logic PDONE,
   output logic RD,
   output logic WR,
@@ -45,70 +46,73 @@ module passim_sequencer (
   assign reset_n = sync_second;
 
   // --------------------------------------------------------------------------
-  //  Access flag and input registers
+  //  Access clock
   // --------------------------------------------------------------------------
 
-  // The access ends when the bitlines are restored (PDONE) after an end
-  // phase flag is set. The flags are set only by DONE or by the fall of DWL,
-  // both long after PRE fell, so a PDONE still high just after the access
-  // edge can never end the access. A read also waits for DONE to fall, so
-  // the next read always sees a fresh DONE edge. Clearing busy clears the
-  // flags, so the reset pulse on busy ends by itself.
-  logic busy, read_ended, write_ended, finish, busy_reset_n;
+  // Every flop that an access edge loads hangs on one gated clock, so an
+  // edge is taken by all of them or by none. The kit clock gate latches its
+  // enable while CLK is low, which resolves an edge at the rise of RDY once,
+  // for every flop. Edges while busy, and idle edges, clock nothing.
+  logic busy, read_ended, write_ended;
+  logic take, access_clock_raw, access_clock;
 
-  assign finish       = PDONE & ((read_ended & ~DONE) | write_ended);
-  assign busy_reset_n = reset_n & ~finish;
+  assign take = RDY & (RE | WE);
 
-  always_ff @(posedge CLK or negedge busy_reset_n)
-    if (!busy_reset_n) busy <= 1'b0;
-    else               busy <= busy | RE | WE;
+  sg13g2_lgcp_1 access_gate   (.GCLK(access_clock_raw), .CLK(CLK), .GATE(take));
+  sg13g2_buf_8  access_buffer (.X(access_clock), .A(access_clock_raw));
 
-  // Three copies of busy hold the input registers, each loaded by seven or
-  // eight multiplexers. One flop driving all 22 rose in 1.5 ns at sf, so an
-  // edge 1 ns into a write loaded a new address. keep stops synthesis from
-  // merging the copies.
-  (* keep *) logic [2:0] hold;
-
-  always_ff @(posedge CLK or negedge busy_reset_n)
-    if (!busy_reset_n) hold <= '0;
-    else               hold <= hold | {3{RE | WE}};
+  // --------------------------------------------------------------------------
+  //  Input registers
+  // --------------------------------------------------------------------------
 
   logic [3:0]  address_q;
   logic [15:0] data_q;
   logic        write_q;
 
-  always_ff @(posedge CLK or negedge reset_n)
+  always_ff @(posedge access_clock or negedge reset_n)
     if (!reset_n) begin
       address_q <= '0;
+      data_q    <= '0;
       write_q   <= 1'b0;
       TMQ       <= 1'b0;
-    end else if (!hold[0]) begin
+    end else begin
       address_q <= {A3, A2, A1, A0};
+      data_q    <= {D15, D14, D13, D12, D11, D10, D9, D8,
+                    D7, D6, D5, D4, D3, D2, D1, D0};
       write_q   <= WE;
-      TMQ       <= TM;
+      TMQ       <= TM & ~WE;
     end
-
-  always_ff @(posedge CLK or negedge reset_n)
-    if (!reset_n)      data_q[7:0] <= '0;
-    else if (!hold[1]) data_q[7:0] <= {D7, D6, D5, D4, D3, D2, D1, D0};
-
-  always_ff @(posedge CLK or negedge reset_n)
-    if (!reset_n)      data_q[15:8] <= '0;
-    else if (!hold[2]) data_q[15:8] <= {D15, D14, D13, D12, D11, D10, D9, D8};
 
   assign {AQ3, AQ2, AQ1, AQ0} = address_q;
   assign {DQ15, DQ14, DQ13, DQ12, DQ11, DQ10, DQ9, DQ8,
           DQ7, DQ6, DQ5, DQ4, DQ3, DQ2, DQ1, DQ0} = data_q;
 
   // --------------------------------------------------------------------------
-  //  End phase flags
+  //  Access flag
+  // --------------------------------------------------------------------------
+
+  // A read ends once DONE has fallen and the short restore timer has run, a
+  // write once the dummy word line has fallen and the full restore timer has
+  // run. Clearing busy clears the end flags, which ends the reset pulse on
+  // busy by itself.
+  logic finish, busy_reset_n;
+
+  assign finish       = (read_ended & ~DONE & PRDONE) | (write_ended & PDONE);
+  assign busy_reset_n = reset_n & ~finish;
+
+  always_ff @(posedge access_clock or negedge busy_reset_n)
+    if (!busy_reset_n) busy <= 1'b0;
+    else               busy <= 1'b1;
+
+  // --------------------------------------------------------------------------
+  //  End flags
   // --------------------------------------------------------------------------
 
   always_ff @(posedge DONE or negedge busy)
     if (!busy) read_ended <= 1'b0;
     else       read_ended <= ~write_q;
 
-  // Clocked by the fall of the dummy word line.
+  // Clocked by the fall of the dummy word line
   logic dwl_low;
   assign dwl_low = ~DWL;
 
@@ -121,33 +125,37 @@ module passim_sequencer (
   // --------------------------------------------------------------------------
 
   // Each strobe is a flop of its own, set on the access edge and cleared
-  // through its reset, so no gate sits between a flop and RD, WR or ASSIST
-  // and a change of type between two accesses cannot glitch them.
+  // through its reset, so no gate sits between a flop and RD, WR or ASSIST.
+  // DONE clears RD directly.
   logic read_reset_n, write_reset_n, assist_reset_n;
 
-  assign read_reset_n   = reset_n & ~read_ended;
+  assign read_reset_n   = reset_n & ~DONE;
   assign write_reset_n  = reset_n & ~TW;
   assign assist_reset_n = reset_n & ~TA;
 
-  always_ff @(posedge CLK or negedge read_reset_n)
+  always_ff @(posedge access_clock or negedge read_reset_n)
     if (!read_reset_n) RD <= 1'b0;
-    else if (!busy)    RD <= RE & ~WE;
+    else               RD <= RE & ~WE;
 
-  always_ff @(posedge CLK or negedge write_reset_n)
+  always_ff @(posedge access_clock or negedge write_reset_n)
     if (!write_reset_n) WR <= 1'b0;
-    else if (!busy)     WR <= WE;
+    else                WR <= WE;
 
-  always_ff @(posedge CLK or negedge assist_reset_n)
+  always_ff @(posedge access_clock or negedge assist_reset_n)
     if (!assist_reset_n) ASSIST <= 1'b0;
-    else if (!busy)      ASSIST <= WE;
+    else                 ASSIST <= WE;
 
   // --------------------------------------------------------------------------
   //  Precharge and ready
   // --------------------------------------------------------------------------
 
-  // At the end of a read, PRE waits for RD to fall so that the selected row
-  // never meets a precharge device that is already on.
-  assign PRE = ~busy | (read_ended & ~RD) | write_ended;
-  assign RDY = reset_n & ~busy;
+  // Precharge returns with DONE at the end of a read, while RL is still
+  // falling: the read port never disturbs a cell, so the overlap costs only
+  // current. After a write it waits for the dummy word line to fall.
+  assign PRE = ~busy | DONE | read_ended | write_ended;
+
+  // RDY rises only after every reset of the access flops has been released:
+  // busy's with the end flags, RD's with DONE, WR's and ASSIST's long before.
+  assign RDY = reset_n & ~busy & ~read_ended & ~write_ended & ~DONE;
 
 endmodule

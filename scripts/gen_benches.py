@@ -2,7 +2,7 @@
 # ==============================================================================
 #  gen_benches.py - types out the whole-macro benches
 # ==============================================================================
-"""Writes benches/macro.sp and benches/retention.sp from an access program.
+"""Writes benches/macro.sp, handshake.sp, retention.sp and tm_proof.sp from access programs.
 
 The stimulus, the read-back checks and the timing measures are regular, one line for each
 bit and access, so they are generated here rather than typed.
@@ -33,7 +33,7 @@ MACRO_PROGRAM = [
     ("write", 1, 0xAAAA),
     ("write", 2, 0x33CC),
     ("write", 4, 0xCC33),
-    ("write_edge", 8, 0x0FF0),   # a second CLK edge during this write, with A = 3, must be ignored
+    ("write", 8, 0x0FF0),
     ("read", 0, None),
     ("read", 1, None),            # every Q bit toggles: read energy taken here
     ("read", 2, None),
@@ -41,13 +41,32 @@ MACRO_PROGRAM = [
     ("read", 8, None),
     ("read_tm", 4, None),         # TM read of a healthy word
 ]
+
+# Edges of the handshake bench that come from the macro itself: each one clocks a read of the
+# word opposite to the one just written, at the rise of RDY after the write. The read edge is
+# RDY through a bench buffer, or through one or two more delay gates, or the full restore timer
+# (PDONE) through a bench buffer, which reaches CLK within a few gate delays of RDY's own rise
+# and so races it. A raced edge may be taken or ignored, but never in part, so its read request
+# stays up for one more free edge.
+READY_TAPS = {"ready": "RDYB", "ready_late": "RDYD1", "ready_later": "RDYD2", "race": "PDONEB"}
 STRAY_ROW = 3
+STRAY_DATA = 0x5A5A
 
 # Threshold shift of the BL input device of the shifted amplifier: 85% of the normal-mode split
 # at tt (258 mV, split bench at tt). The offset bench with this shift alone gives an offset equal
 # to the shift within its 1.6 mV step (0.05 V gave 50.8 mV, 0.10 V gave 100.8 mV).
 TM_SHIFT_V = 0.219
 TM_DEVICE = "xsense.xmin1"
+HANDSHAKE_PROGRAM = [
+    ("write", 3, 0xF00F),
+    ("write_edge", 8, 0x0FF0),    # a second CLK edge 1 ns in, with A = 3 and new data, is ignored
+    ("read", 3, None),            # row 3 kept its word through the stray edge
+    ("write_ready_read", 5, 0xF00F, ("read_tm", 8, "ready")),
+    ("write_ready_read", 5, 0x0FF0, ("read_tm", 3, "ready_late")),
+    ("write_ready_read", 5, 0xF00F, ("read", 8, "ready_later")),
+    ("write_ready_read", 5, 0x0FF0, ("read_tm", 3, "race")),
+    ("read", 5, None),
+]
 
 
 def seconds(value):
@@ -68,7 +87,12 @@ class Stimulus:
     def source(self, pin):
         points = []
         previous = 0
+        last = -1.0
         for time, level in self.levels[pin]:
+            # A PWL whose times do not increase silently moves or drops an edge
+            if time <= last + EDGE and time != 0:
+                raise SystemExit(f"gen_benches: {pin} changes at {seconds(time)}, too close to {seconds(last)}")
+            last = time
             if time == 0:
                 points.append(f"0 {level}")
             else:
@@ -97,7 +121,7 @@ def header(title):
     return lines
 
 
-def drivers(pins):
+def drivers(pins, clock_source="SCLK"):
     """Bench inputs through kit buffers on their own supply, so their current is not the macro's."""
     lines = ["* " + "-" * 60, "*  Supplies and input drivers", "* " + "-" * 60,
              "* The run powers up from zero (uic): a DC solve of the whole macro fails at ss",
@@ -105,7 +129,10 @@ def drivers(pins):
              f"VVDDB VDDB VSS PWL(0 0 {seconds(POWER_UP)} {{vdd}})",
              "VVSS  VSS  0   0"]
     for pin in pins:
-        lines.append(f"XDRV{pin:<5s} {pin} S{pin} VDDB VSS sg13g2_buf_2")
+        if pin.startswith("W_"):
+            continue
+        source = clock_source if pin == "CLK" else f"S{pin}"
+        lines.append(f"XDRV{pin:<5s} {pin} {source} VDDB VSS sg13g2_buf_2")
     lines += ["", "* Each Q pin loaded by one flip-flop D input"]
     for bit in range(BITS):
         lines.append(f"XLOAD{bit:<3d} LQ{bit} LQN{bit} VSS Q{bit} VDDB VDDB VSS sg13g2_dfrbp_1")
@@ -117,75 +144,153 @@ def macro_instance():
             + " ".join(f"Q{bit}" for bit in range(BITS)) + " RDY VDD VSS passim_macro", ""]
 
 
+def slots(kind):
+    """Clock periods an access of this kind takes in a program."""
+    return 2 if kind == "write_ready_read" else 1
+
+
 def program_stimulus(program, start, ret_fall=RET_FALL, clock_from=0.0):
-    """Stimulus of an access program whose first edge is at start. Returns (stimulus, pins, edges)."""
+    """Stimulus of an access program whose first edge is at start.
+
+    Returns (stimulus, pins, edges): edges holds the free clock edge of each access. Every clock
+    time is computed from its index, never summed, so that an edge lands exactly on its access.
+    """
     pins = ["CLK", "A0", "A1", "A2", "A3", *(f"D{bit}" for bit in range(BITS)), "RE", "WE", "TM", "RET"]
+    taps = sorted({item[3][2] for item in program if item[0] == "write_ready_read"})
+    pins += [f"W_{tap}" for tap in taps]
     stimulus = Stimulus(pins)
     stimulus.levels["RET"] = [(0.0, 1)]
     stimulus.set("RET", ret_fall, 0)
-    # Free-running clock, so that the reset synchroniser sees edges after wake-up
-    time = start - int((start - clock_from) / PERIOD) * PERIOD
-    edges = []
-    while time < start + len(program) * PERIOD + PERIOD / 2:
-        stimulus.set("CLK", time, 1)
-        stimulus.set("CLK", time + PERIOD / 2, 0)
-        time += PERIOD
-    for index, (kind, row, data) in enumerate(program):
-        edge = start + index * PERIOD
-        ahead = edge - SETUP * PERIOD
+
+    edges, index = [], 0
+    for item in program:
+        edges.append(start + index * PERIOD)
+        index += slots(item[0])
+    end = start + index * PERIOD
+    first = int((start - clock_from) / PERIOD + 1e-6)
+    clock = []
+    for number in range(-first, index + 1):
+        edge = start + number * PERIOD
+        clock += [(edge, 1), (edge + PERIOD / 2, 0)]
+
+    def request(time, kind, row, data):
         for bit in range(4):
-            stimulus.set(f"A{bit}", ahead, bus(row, bit))
+            stimulus.set(f"A{bit}", time, bus(row, bit))
         if data is not None:
             for bit in range(BITS):
-                stimulus.set(f"D{bit}", ahead, bus(data, bit))
-        stimulus.set("WE", ahead, int(kind.startswith("write")))
-        stimulus.set("RE", ahead, int(kind.startswith("read")))
-        stimulus.set("TM", ahead, int(kind == "read_tm"))
+                stimulus.set(f"D{bit}", time, bus(data, bit))
+        stimulus.set("WE", time, int(kind.startswith("write")))
+        stimulus.set("RE", time, int(kind.startswith("read")))
+        stimulus.set("TM", time, int(kind == "read_tm"))
+
+    for item, edge in zip(program, edges):
+        kind, row, data = item[:3]
+        request(edge - SETUP * PERIOD, kind, row, data)
         if kind == "write_edge":
             # A second rising edge inside the write, with a new address and data
             changed = edge + 0.6e-9
             for bit in range(4):
                 stimulus.set(f"A{bit}", changed, bus(STRAY_ROW, bit))
             for bit in range(BITS):
-                stimulus.set(f"D{bit}", changed, 1 - bus(data, bit))
-            stimulus.levels["CLK"] = [point for point in stimulus.levels["CLK"] if not edge < point[0] < edge + PERIOD / 2]
-            stimulus.levels["CLK"] += [(edge + 0.6e-9, 0), (edge + 1.0e-9, 1), (edge + PERIOD / 2, 0)]
-            stimulus.levels["CLK"].sort()
-        edges.append(edge)
-    last = start + len(program) * PERIOD - SETUP * PERIOD
-    for pin in ("WE", "RE", "TM"):
-        stimulus.set(pin, last, 0)
+                stimulus.set(f"D{bit}", changed, bus(STRAY_DATA, bit))
+            clock.remove((edge + PERIOD / 2, 0))
+            clock += [(edge + 0.6e-9, 0), (edge + 1.0e-9, 1), (edge + PERIOD / 2, 0)]
+        if kind == "write_ready_read":
+            read_kind, read_row, tap = item[3]
+            # The read request is set up during the write and the window opens, so the edge
+            # comes from RDY; the free edge one period on finds an idle request, except for
+            # the raced edge, which keeps its request for one retry
+            request(edge + 1.5e-9, read_kind, read_row, None)
+            stimulus.set(f"W_{tap}", edge + 1.5e-9, 1)
+            stimulus.set(f"W_{tap}", edge + PERIOD - 0.6e-9, 0)
+            if tap != "race":
+                request(edge + PERIOD - 0.6e-9, "idle", read_row, None)
+    request(end - SETUP * PERIOD, "idle", 0, None)
+    clock.sort()
+    stimulus.levels["CLK"] = [(0.0, 0)] + [point for point in clock if point[0] > 0]
     return stimulus, pins, edges
 
 
+def clock_taps():
+    """Bench gates that add the RDY-derived edges to the free clock."""
+    lines = ["* " + "-" * 60, "*  Edges at the rise of RDY", "* " + "-" * 60,
+             "XTAPRDY  RDYB   RDY            VDDB VSS sg13g2_buf_1",
+             "XTAPDLY1 RDYD1  RDYB           VDDB VSS sg13g2_dlygate4sd1_1",
+             "XTAPDLY2 RDYD2  RDYD1          VDDB VSS sg13g2_dlygate4sd1_1",
+             "XTAPPD   PDONEB xmacro.pdone   VDDB VSS sg13g2_buf_1"]
+    gated = []
+    for number, (tap, node) in enumerate(READY_TAPS.items()):
+        lines.append(f"XTAPAND{number} TAPE{number} {node} SW_{tap} VDDB VSS sg13g2_and2_1")
+        gated.append(f"TAPE{number}")
+    lines += [f"XTAPOR0  TAPC0  {gated[0]} {gated[1]} VDDB VSS sg13g2_or2_1",
+              f"XTAPOR1  TAPC1  {gated[2]} {gated[3]} VDDB VSS sg13g2_or2_1",
+              "XTAPOR2  TAPC2  TAPC0 TAPC1    VDDB VSS sg13g2_or2_1",
+              "XTAPOR3  SCLKT  SCLK TAPC2     VDDB VSS sg13g2_or2_1", ""]
+    return lines
+
+
 def checks(program, edges, prefix="", stored=None):
-    """Read-back, RDY and access-time measures. Returns (lines, error terms, access names)."""
-    lines, terms, access, previous = [], [], [], None
+    """Read-back, RDY, cycle and access-time measures.
+
+    Returns (lines, error terms, access names, read cycles, write cycles).
+    """
+    lines, terms, access, read_cycles, write_cycles, previous = [], [], [], [], [], None
     stored = dict(stored or {})
-    for index, ((kind, row, data), edge) in enumerate(zip(program, edges)):
-        name = f"{prefix}{index}"
-        end = edge + PERIOD - SAMPLE_AHEAD
-        lines.append(f"* access {index}: {kind} row {row}" + (f" data 0x{data:04X}" if data is not None else ""))
-        lines.append(f".meas tran rdylow{name} min v(rdy) from={seconds(edge)} to={seconds(edge + PERIOD / 2)}")
-        lines.append(f".meas tran rdyend{name} find v(rdy) at={seconds(end)}")
-        terms.append(f"(rdylow{name} > vdd/2 ? 1 : 0) + (rdyend{name} < vdd/2 ? 1 : 0)")
-        if kind.startswith("write"):
-            stored[row] = data
-            continue
+
+    def read_back(name, row, end):
         expected = stored[row]
         parts = []
         for bit in range(BITS):
             lines.append(f".meas tran q{bit}r{name} find v(q{bit}) at={seconds(end)}")
             parts.append(f"(q{bit}r{name} {'<' if bus(expected, bit) else '>'} vdd/2 ? 1 : 0)")
         terms.append(" + ".join(parts))
+        return expected
+
+    for index, (item, edge) in enumerate(zip(program, edges)):
+        kind, row, data = item[:3]
+        name = f"{prefix}{index}"
+        end = edge + slots(kind) * PERIOD - SAMPLE_AHEAD
+        lines.append(f"* access {index}: {kind} row {row}" + (f" data 0x{data:04X}" if data is not None else ""))
+        lines.append(f".meas tran rdylow{name} min v(rdy) from={seconds(edge)} to={seconds(edge + PERIOD / 2)}")
+        lines.append(f".meas tran rdyend{name} find v(rdy) at={seconds(end)}")
+        terms.append(f"(rdylow{name} > vdd/2 ? 1 : 0) + (rdyend{name} < vdd/2 ? 1 : 0)")
+        lines.append(f".meas tran tclk{name} when v(clk)='vdd/2' rise=1 td={seconds(edge - 0.2e-9)}")
+        lines.append(f".meas tran trdy{name} when v(rdy)='vdd/2' rise=1 td={seconds(edge)}")
+        lines.append(f".meas tran cycle{name} param='trdy{name} - tclk{name}'")
+        if kind.startswith("write"):
+            stored[row] = data
+            write_cycles.append(f"cycle{name}")
+            if kind == "write_ready_read":
+                read_kind, read_row, _ = item[3]
+                previous = read_back(name, read_row, end)
+            continue
+        read_cycles.append(f"cycle{name}")
+        expected = read_back(name, row, end)
         if previous is not None:
             for bit in range(BITS):
                 if bus(previous, bit) != bus(expected, bit):
                     direction = "rise" if bus(expected, bit) else "fall"
                     lines.append(f".meas tran tq{bit}r{name} when v(q{bit})='vdd/2' {direction}=1 td={seconds(edge)}")
-                    access.append((f"tq{bit}r{name}", edge))
+                    access.append((f"tq{bit}r{name}", f"tclk{name}"))
         previous = expected
-    return lines, terms, access
+    return lines, terms, access, read_cycles, write_cycles
+
+
+def cycle_measures(read_cycles, write_cycles):
+    lines = ["", "* " + "-" * 60, "*  Read and write cycle, CLK 50% to RDY 50%", "* " + "-" * 60]
+    if read_cycles:
+        lines.append(f".meas tran read_cycle_ns param='{_max(read_cycles)} * 1e9'")
+    if write_cycles:
+        lines.append(f".meas tran write_cycle_ns param='{_max(write_cycles)} * 1e9'")
+    return lines
+
+
+def analysis(stop, saves):
+    return ["", "* " + "-" * 60, "*  Analysis", "* " + "-" * 60,
+            "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints",
+            ".option method=gear reltol=1e-4 trtol=20",
+            f".tran 100p {seconds(stop)} uic",
+            ".save " + " ".join(saves), ""]
 
 
 def macro_bench():
@@ -196,47 +301,70 @@ def macro_bench():
     lines += drivers(pins) + macro_instance()
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
-    lines += ["", "* " + "-" * 60, "*  Analysis", "* " + "-" * 60,
-              "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints",
-              ".option method=gear reltol=1e-4 trtol=20",
-              f".tran 100p {seconds(stop)} uic",
-              ".save v(clk) v(rdy) " + " ".join(f"v(q{bit})" for bit in range(BITS))
-              + " v(xmacro.vddp) v(xmacro.se) v(xmacro.xarray.bl0) v(xmacro.xarray.blb0) v(xmacro.pre_n)"
-              + f" v(xmacro.wl{STRAY_ROW}) v(xmacro.wl8) i(vvdd)", ""]
-    body, terms, access = checks(program, edges)
+    lines += analysis(stop, ["v(clk)", "v(rdy)", *(f"v(q{bit})" for bit in range(BITS)), "v(xmacro.vddp)",
+                             "v(xmacro.vssc)", "v(xmacro.se)", "v(xmacro.xarray.bl0)", "v(xmacro.xarray.blb0)",
+                             "i(vvdd)"])
+    body, terms, access, read_cycles, write_cycles = checks(program, edges)
     lines += ["* " + "-" * 60, "*  Read-back and RDY", "* " + "-" * 60] + body
     lines.append(f".meas tran errors param='{' + '.join(f'({term})' for term in terms)}'")
     lines += ["", "* " + "-" * 60, "*  Access time, CLK 50% to the last Q bit at 50%", "* " + "-" * 60]
     reads = {}
-    for name, edge in access:
-        reads.setdefault(edge, []).append(name)
+    for name, clock in access:
+        reads.setdefault(clock, []).append(name)
     worst = []
-    for number, (edge, names) in enumerate(reads.items()):
-        lines.append(f".meas tran tclk{number} when v(clk)='vdd/2' rise=1 td={seconds(edge - 0.2e-9)}")
-        lines.append(f".meas tran access{number} param='{_max(names)} - tclk{number}'")
+    for number, (clock, names) in enumerate(reads.items()):
+        lines.append(f".meas tran access{number} param='{_max(names)} - {clock}'")
         worst.append(f"access{number}")
     lines.append(f".meas tran access_s param='{_max(worst)}'")
     lines.append(".meas tran access_ns param='access_s * 1e9'")
+    lines += cycle_measures(read_cycles, write_cycles)
     energy_index = [index for index, (kind, row, data) in enumerate(program) if kind == "read" and row == 1][0]
     energy_edge = edges[energy_index]
     lines += ["", "* " + "-" * 60, "*  Read energy of a word that toggles every Q bit", "* " + "-" * 60,
               f".meas tran charge integ i(vvdd) from={seconds(energy_edge - 0.2e-9)} to={seconds(energy_edge + PERIOD - 0.2e-9)}",
               ".meas tran read_energy_pj param='-charge * vdd * 1e12'"]
     first_read = edges[[kind for kind, _, _ in program].index("read")]
-    lines += ["", "* " + "-" * 60, "*  Periphery supply, split at SE and test-mode ratio", "* " + "-" * 60,
-              f".meas tran vddp_min_v min v(xmacro.vddp) from={seconds(first_read)} to={seconds(stop)}"]
+    lines += ["", "* " + "-" * 60, "*  Periphery supply, cell ground, split at SE and test-mode ratio", "* " + "-" * 60,
+              f".meas tran vddp_min_v min v(xmacro.vddp) from={seconds(first_read)} to={seconds(stop)}",
+              f".meas tran vsscw max v(xmacro.vssc) from={seconds(edges[0])} to={seconds(first_read)}",
+              ".meas tran vssc_write_mv param='vsscw * 1e3'"]
     normal = edges[[(kind, row) for kind, row, _ in program].index(("read", 4))]
     margin = edges[[kind for kind, _, _ in program].index("read_tm")]
     lines += [f".meas tran splitn find par('v(xmacro.xarray.bl0)-v(xmacro.xarray.blb0)') when v(xmacro.se)='vdd/2' rise=1 td={seconds(normal)}",
               f".meas tran splitt find par('v(xmacro.xarray.bl0)-v(xmacro.xarray.blb0)') when v(xmacro.se)='vdd/2' rise=1 td={seconds(margin)}",
               ".meas tran se_split_mv param='abs(splitn) * 1e3'",
               ".meas tran tm_ratio_pct param='abs(splitt) / abs(splitn) * 100'"]
-    write_edge = edges[[kind for kind, _, _ in program].index("write_edge")]
-    lines += ["", "* " + "-" * 60, "*  Word line against precharge at the end of a write", "* " + "-" * 60,
-              f".meas tran twlfall when v(xmacro.wl8)='vdd/2' fall=1 td={seconds(write_edge)}",
-              f".meas tran tpreon when v(xmacro.pre_n)='vdd/2' fall=1 td={seconds(write_edge + 0.3e-9)}",
-              ".meas tran wl_pre_overlap_ns param='(twlfall - tpreon) * 1e9'",
-              f".meas tran straywl max v(xmacro.wl{STRAY_ROW}) from={seconds(write_edge)} to={seconds(write_edge + PERIOD)}",
+    lines += ["", ".end", ""]
+    return "\n".join(lines)
+
+
+def handshake_bench():
+    program = HANDSHAKE_PROGRAM
+    stimulus, pins, edges = program_stimulus(program, WAKE)
+    stop = edges[-1] + PERIOD
+    lines = header("* Passim whole macro: stray edges, edges at the rise of RDY, write end and cycle")
+    lines += drivers(pins, clock_source="SCLKT") + macro_instance() + clock_taps()
+    lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
+    lines += [stimulus.source(pin) for pin in pins]
+    writes = [(index, item) for index, item in enumerate(program) if item[0].startswith("write")]
+    lines += analysis(stop, ["v(clk)", "v(rdy)", *(f"v(q{bit})" for bit in range(BITS)), "v(xmacro.pre_n)",
+                             f"v(xmacro.wl{STRAY_ROW})", *sorted({f"v(xmacro.wl{item[1]})" for _, item in writes})])
+    body, terms, _, read_cycles, write_cycles = checks(program, edges)
+    lines += ["* " + "-" * 60, "*  Read-back and RDY", "* " + "-" * 60] + body
+    lines.append(f".meas tran errors param='{' + '.join(f'({term})' for term in terms)}'")
+    lines += cycle_measures(read_cycles, write_cycles)
+    lines += ["", "* " + "-" * 60, "*  Word line against precharge at the end of each write", "* " + "-" * 60]
+    overlaps = []
+    for index, (kind, row, *_rest) in writes:
+        edge = edges[index]
+        lines += [f".meas tran twlfall{index} when v(xmacro.wl{row})='vdd/2' fall=1 td={seconds(edge)}",
+                  f".meas tran tpreon{index} when v(xmacro.pre_n)='vdd/2' fall=1 td={seconds(edge + 0.3e-9)}",
+                  f".meas tran overlap{index} param='twlfall{index} - tpreon{index}'"]
+        overlaps.append(f"overlap{index}")
+    lines.append(f".meas tran wl_pre_overlap_ns param='{_max(overlaps)} * 1e9'")
+    stray = edges[[item[0] for item in program].index("write_edge")]
+    lines += ["", "* " + "-" * 60, "*  Word line of the stray edge's address", "* " + "-" * 60,
+              f".meas tran straywl max v(xmacro.wl{STRAY_ROW}) from={seconds(stray)} to={seconds(stray + PERIOD)}",
               ".meas tran stray_wl param='straywl > vdd/2 ? 1 : 0'"]
     lines += ["", ".end", ""]
     return "\n".join(lines)
@@ -307,7 +435,7 @@ def retention_bench():
     lines += ["", "* " + "-" * 60, "*  Wake-up and read-back", "* " + "-" * 60,
               *(f".meas tran wlw{row} max v(xmacro.wl{row}) from={seconds(RETENTION_WAKE)} to={seconds(start)}" for row in range(ROWS)),
               f".meas tran wl_wake_max_v param='{_max([f'wlw{row}' for row in range(ROWS)])}'"]
-    body, terms, _ = checks(program, edges, "w", {row: stored_word(row) for row in range(ROWS)})
+    body, terms, *_ = checks(program, edges, "w", {row: stored_word(row) for row in range(ROWS)})
     lines += body
     lines.append(f".meas tran errors param='lost + {' + '.join(f'({term})' for term in terms)}'")
     lines += ["", ".end", ""]
@@ -398,7 +526,8 @@ def _max(names):
 
 
 def main():
-    for name, text in (("macro.sp", macro_bench()), ("retention.sp", retention_bench()),
+    for name, text in (("macro.sp", macro_bench()), ("handshake.sp", handshake_bench()),
+                       ("retention.sp", retention_bench()),
                        ("tm_proof.sp", tm_proof_bench(TM_DEVICE, TM_SHIFT_V))):
         path = ROOT / "benches" / name
         path.write_text(text)

@@ -52,7 +52,7 @@ def macro():
     lines = [banner("passim_macro.sp", "Passim 16x16 self-timed SRAM macro top")]
     lines.append(f".subckt passim_macro CLK A0 A1 A2 A3 {indexed('D', BITS)} RE WE TM RET {indexed('Q', BITS)} RDY VDD VSS")
     lines += ["", "* " + "-" * 60, "*  Sequencer", "* " + "-" * 60]
-    lines.append(f"XSEQ CLK A0 A1 A2 A3 {indexed('D', BITS)} RE WE TM VGOOD DONE TA TW DWL PDONE RD WR ASSIST PRE TMQ "
+    lines.append(f"XSEQ CLK A0 A1 A2 A3 {indexed('D', BITS)} RE WE TM VGOOD DONE TA TW DWL PRDONE PDONE RD WR ASSIST PRE TMQ "
                  f"AQ0 AQ1 AQ2 AQ3 {indexed('DQ', BITS)} RDY VDDP VSS passim_sequencer")
     lines += ["", "* " + "-" * 60, "*  Decoder and row drivers", "* " + "-" * 60]
     lines.append(f"XDEC AQ0 AQ1 AQ2 AQ3 RD WR {indexed('RSEL_N')} {indexed('WSEL_N')} VDDP VSS passim_decoder")
@@ -65,7 +65,7 @@ def macro():
     lines += ["", "* " + "-" * 60, "*  Replica timing", "* " + "-" * 60]
     lines.append("XDUMMY RD RLD SLD FOOT VDD VDDP VSS passim_dummyrow")
     lines.append("XREPLICA RLD SLD TMQ PRE_N SE DONE VDD VDDP VSS passim_replica")
-    lines.append("XTIMER WR TA TW DWL PRE PDONE VDDP VSS passim_writetimer")
+    lines.append("XTIMER WR TA TW DWL PRE PRDONE PDONE VDDP VSS passim_writetimer")
     lines += ["", "* " + "-" * 60, "*  Sleep switch, cell ground footer and always-on control", "* " + "-" * 60]
     lines.append("XSLEEP RET PRE PRE_N VDDP VGOOD HOLD FOOT VDD VSS passim_sleep")
     lines.append("XFOOTER VSSC VGOOD VSS passim_footer")

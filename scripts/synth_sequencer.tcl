@@ -27,6 +27,7 @@ synth -top passim_sequencer -flatten
 # ----------------------------------------------------------------------------
 
 # Delay, scan, latch and hold cells are kept out of the logic on purpose.
+# The access clock gate and its buffer are kit cells instanced in the RTL.
 dfflibmap -liberty $liberty -dont_use *sdf* -dont_use *dlh* -dont_use *dll* -dont_use sg13g2_dfrbpq*
 abc -D 1000 -liberty $liberty -dont_use sg13g2_dlygate* -dont_use sg13g2_sighold -dont_use sg13g2_antennanp \
     -dont_use sg13g2_lgcp_1 -dont_use sg13g2_slgcp_1 -dont_use *sdf* -dont_use sg13g2_dl*

@@ -10,7 +10,7 @@ import sys
 
 SEQUENCER_PORTS = (
     ["CLK"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(16)]
-    + ["RE", "WE", "TM", "VGOOD", "DONE", "TA", "TW", "DWL", "PDONE",
+    + ["RE", "WE", "TM", "VGOOD", "DONE", "TA", "TW", "DWL", "PRDONE", "PDONE",
        "RD", "WR", "ASSIST", "PRE", "TMQ"]
     + [f"AQ{i}" for i in range(4)] + [f"DQ{i}" for i in range(16)]
     + ["RDY", "VDD", "VSS"]

@@ -2,7 +2,7 @@
 *  passim_writetimer.sp - write phase and precharge timers
 * ============================================================
 
-.subckt passim_writetimer WR TA TW DWL PRE PDONE VDDP VSS
+.subckt passim_writetimer WR TA TW DWL PRE PRDONE PDONE VDDP VSS
 
 XTIEHI  HI     VDDP VSS                      sg13g2_tiehi
 XTIELO  LO     VDDP VSS                      sg13g2_tielo
@@ -42,14 +42,17 @@ XTW     TW     WR     TWD         VDDP VSS   sg13g2_and2_1    $ about twice the 
 * ------------------------------------------------------------
 *  Precharge timer
 * ------------------------------------------------------------
-* Each stage is gated by PRE, so PDONE drops at once with PRE and rises
-* only after PRE has stayed high through the whole chain. The delay
-* elements are short (dlygate4sd1) because one longer than the shortest
-* PRE low pulse would swallow it and pass an early PDONE.
+* Each stage is gated by PRE, so PDONE and PRDONE drop at once with PRE
+* and rise only after PRE has stayed high through their part of the
+* chain. The delay elements are short (dlygate4sd1) because one longer
+* than the shortest PRE low pulse would swallow it and pass an early end.
+* A read restores a partial swing and ends at PRDONE, a write restores a
+* full swing and ends at PDONE.
 XPD1    PD1    PRE                VDDP VSS   sg13g2_dlygate4sd1_1
 XPA1    PA1    PRE    PD1         VDDP VSS   sg13g2_and2_1
 XPD2    PD2    PA1                VDDP VSS   sg13g2_dlygate4sd1_1
 XPA2    PA2    PRE    PD2         VDDP VSS   sg13g2_and2_1
+XPRDONE PRDONE PA2                VDDP VSS   sg13g2_buf_1     $ read restore, partial swing
 XPD3    PD3    PA2                VDDP VSS   sg13g2_dlygate4sd1_1
 XPA3    PA3    PRE    PD3         VDDP VSS   sg13g2_and2_1
 XPD4    PD4    PA3                VDDP VSS   sg13g2_dlygate4sd1_1

@@ -9,6 +9,7 @@ out="$root/build/tests/sequencer"
 mkdir -p "$out"
 
 iverilog -g2012 -o "$out/tb_smoke.vvp" \
-  "$root/tests/sequencer/tb_smoke.sv" "$root/rtl/passim_sequencer.sv"
+  "$root/tests/sequencer/tb_smoke.sv" "$root/tests/sequencer/kit_cells.v" \
+  "$root/rtl/passim_sequencer.sv"
 vvp -n "$out/tb_smoke.vvp" | tee "$out/tb_smoke.log"
 grep -q ' 0 failed' "$out/tb_smoke.log"

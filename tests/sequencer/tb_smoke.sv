@@ -21,17 +21,19 @@ module tb_smoke;
   wire RD, WR, ASSIST, PRE, TMQ, RDY;
   wire AQ0, AQ1, AQ2, AQ3;
   wire [15:0] dq;
-  wire TA, TW, DWL, PDONE;
+  wire TA, TW, DWL, PRDONE, PDONE;
 
   // Timer taps reset at once when WR or PRE falls, like the write timer.
-  wire wr_late_assist, wr_late_write, pre_late;
+  wire wr_late_assist, wr_late_write, pre_late_read, pre_late;
   assign #(0.5, 0.0) wr_late_assist = WR;
   assign #(0.8, 0.0) wr_late_write  = WR;
+  assign #(0.4, 0.0) pre_late_read  = PRE;
   assign #(1.0, 0.0) pre_late       = PRE;
   assign TA    = WR & wr_late_assist;
   assign TW    = WR & wr_late_write;
   assign #0.3 DWL = WR;
-  assign PDONE = PRE & pre_late;
+  assign PRDONE = PRE & pre_late_read;
+  assign PDONE  = PRE & pre_late;
 
   // Dummy sense amplifier: DONE follows RD, falls once precharge returns.
   always @(posedge RD) begin
@@ -48,7 +50,7 @@ module tb_smoke;
     .D8(data[8]), .D9(data[9]), .D10(data[10]), .D11(data[11]),
     .D12(data[12]), .D13(data[13]), .D14(data[14]), .D15(data[15]),
     .RE(RE), .WE(WE), .TM(TM), .VGOOD(VGOOD), .DONE(DONE),
-    .TA(TA), .TW(TW), .DWL(DWL), .PDONE(PDONE),
+    .TA(TA), .TW(TW), .DWL(DWL), .PRDONE(PRDONE), .PDONE(PDONE),
     .RD(RD), .WR(WR), .ASSIST(ASSIST), .PRE(PRE), .TMQ(TMQ),
     .AQ0(AQ0), .AQ1(AQ1), .AQ2(AQ2), .AQ3(AQ3),
     .DQ0(dq[0]), .DQ1(dq[1]), .DQ2(dq[2]), .DQ3(dq[3]),
@@ -75,18 +77,24 @@ module tb_smoke;
   endtask
 
   // Hazard monitors, counted as one check each at the end
-  integer overlap_errors = 0, early_ready = 0, late_precharge = 0;
+  integer overlap_errors = 0, early_ready = 0, late_precharge = 0, open_read = 0;
   integer read_pulses = 0, write_pulses = 0, assist_pulses = 0;
   realtime pre_rise = 0.0;
 
+  // Precharge may return with RD still high once DONE has risen (the read
+  // port cannot disturb a cell), never with the write path open.
   always @(posedge PRE) begin
     pre_rise = $realtime;
-    if (DWL === 1'b1 || WR === 1'b1 || RD === 1'b1) begin
+    if (DWL === 1'b1 || WR === 1'b1 || (RD === 1'b1 && DONE !== 1'b1)) begin
       late_precharge++;
-      $display("PRE rose at %0.3f ns with RD=%b WR=%b DWL=%b", $realtime, RD, WR, DWL);
+      $display("PRE rose at %0.3f ns with RD=%b WR=%b DWL=%b DONE=%b", $realtime, RD, WR, DWL, DONE);
     end
   end
-  always @(posedge RDY) if (VGOOD && PDONE !== 1'b1) early_ready++;
+  always @(posedge RDY) if (VGOOD && PRDONE !== 1'b1) early_ready++;
+  always @(posedge RD) #0.01 if (VGOOD && (PRE !== 1'b0 || RDY !== 1'b0)) begin
+    open_read++;
+    $display("RD rose at %0.3f ns with PRE=%b RDY=%b busy=%b", $realtime, PRE, RDY, dut.busy);
+  end
   always @(posedge RD) read_pulses++;
   always @(posedge WR) write_pulses++;
   always @(posedge ASSIST) assist_pulses++;
@@ -117,7 +125,9 @@ module tb_smoke;
   endtask
 
   function automatic bit outputs_known();
-    return !$isunknown({RD, WR, ASSIST, PRE, TMQ, aq, dq, RDY});
+    // A reduction XOR is unknown when any bit is; $isunknown on this
+    // concatenation gave wrong answers in Icarus 13.
+    return (^{RD, WR, ASSIST, PRE, TMQ, aq, dq, RDY}) !== 1'bx;
   endfunction
 
   // --------------------------------------------------------------------------
@@ -236,7 +246,8 @@ module tb_smoke;
     check(RDY === 1'b0 && PRE === 1'b1 && outputs_known(), "VGOOD low resets");
 
     check(overlap_errors == 0, "RD and WR never high together");
-    check(early_ready == 0, "RDY never rises before PDONE");
+    check(early_ready == 0, "RDY never rises before the restore timer");
+    check(open_read == 0, "RD never rises with precharge on or RDY high");
     check(late_precharge == 0, "PRE never returns with RD, WR or DWL high");
 
     $display("%0d passed, %0d failed", passed, failed);
