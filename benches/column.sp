@@ -88,6 +88,7 @@ if t_read1 > t_read0
   let delay_ns = 1e9 * t_read1
 end
 echo "read_delay_ns = $&delay_ns"
+rusage totalcputime
 .endc
 
 .end

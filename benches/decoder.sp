@@ -177,6 +177,7 @@ foreach access_kind rl wl
 end
 echo "errors = $&errors"
 echo "rl_delay_ps = $&slowest"
+rusage totalcputime
 .endc
 
 .end

@@ -91,6 +91,7 @@ else
     echo "offset_mv = $&offset_mv"
   end
 end
+rusage totalcputime
 .endc
 
 .end

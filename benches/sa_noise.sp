@@ -40,6 +40,7 @@ if op1.wide_tail < op1.half
 else
   echo "sa_noise bias check failed: delayed tail on"
 end
+rusage totalcputime
 .endc
 
 .end

@@ -110,6 +110,7 @@ else
   echo "sleep: wake-up or PRE_N edge not seen"
   quit 1
 end
+rusage totalcputime
 .endc
 
 .end

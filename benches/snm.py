@@ -42,6 +42,7 @@ VFORCE  xdut.{node}  0  0
 .control
 dc vforce 0 {top} {step}
 wrdata {output} v(xdut.{other})
+rusage totalcputime
 .endc
 .end
 """

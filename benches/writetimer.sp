@@ -84,6 +84,7 @@ else
   echo "writetimer: a tap did not switch"
   quit 1
 end
+rusage totalcputime
 .endc
 
 .end

@@ -2,22 +2,44 @@
 # ==============================================================================
 #  cpu_times.py - CPU time of every bench run of a sign-off
 # ==============================================================================
-"""Prints the ngspice analysis CPU time of each bench run found under a sign-off folder."""
+"""Prints the ngspice time of each bench run found under a sign-off folder.
+
+A batch deck prints its analysis time. A deck with a control section prints the
+run's total time through rusage, which this build of ngspice reports as elapsed
+time; one thread a run makes it close to the CPU time. A run whose log holds
+neither is listed as not read, never as zero.
+"""
 
 import pathlib
 import re
 import sys
 
-PATTERN = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+TOTAL = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
+
+
+def log_seconds(text):
+    """(seconds, source) of one log, or (None, reason)."""
+    totals = TOTAL.findall(text)
+    if totals:
+        return float(totals[-1]), "rusage"
+    analyses = ANALYSIS.findall(text)
+    if analyses:
+        return sum(float(value) for value in analyses), "analysis"
+    return None, "no time in the log"
 
 
 def runs(folder):
-    """{(bench, point): seconds} from the ngspice logs of each run folder."""
+    """{(bench, point): (seconds or None, source)} from the ngspice logs of each run folder."""
     found = {}
     for log in sorted(pathlib.Path(folder).glob("spec/*/*/*.log")):
-        seconds = sum(float(value) for value in PATTERN.findall(log.read_text(errors="replace")))
         key = (log.parent.parent.name, log.parent.name)
-        found[key] = found.get(key, 0.0) + seconds
+        seconds, source = log_seconds(log.read_text(errors="replace"))
+        previous, _ = found.get(key, (0.0, ""))
+        if seconds is None or previous is None:
+            found[key] = (None, source if seconds is None else "a log without time")
+        else:
+            found[key] = (previous + seconds, source)
     return found
 
 
@@ -27,10 +49,18 @@ def main():
     if not found:
         print(f"cpu_times: no bench logs under {folder}", file=sys.stderr)
         return 1
-    print(f"{'bench':<14s} {'run':<40s} {'CPU s':>8s}")
-    for (bench, point), seconds in found.items():
-        print(f"{bench:<14s} {point:<40s} {seconds:8.1f}")
-    print(f"{'all':<14s} {'':<40s} {sum(found.values()):8.1f}")
+    print(f"{'bench':<14s} {'run':<40s} {'s':>8s}  from")
+    unread = []
+    for (bench, point), (seconds, source) in found.items():
+        if seconds is None:
+            unread.append(f"{bench}/{point}")
+            print(f"{bench:<14s} {point:<40s} {'-':>8s}  not read: {source}")
+        else:
+            print(f"{bench:<14s} {point:<40s} {seconds:8.1f}  {source}")
+    total = sum(seconds for seconds, _ in found.values() if seconds is not None)
+    print(f"{'all read':<14s} {'':<40s} {total:8.1f}")
+    if unread:
+        print(f"cpu_times: {len(unread)} runs not read: {' '.join(unread)}")
     return 0
 
 

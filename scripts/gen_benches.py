@@ -49,6 +49,7 @@ MACRO_PROGRAM = [
 # and so races it. A raced edge may be taken or ignored, but never in part, so its read request
 # stays up for one more free edge.
 READY_TAPS = {"ready": "RDYB", "ready_late": "RDYD1", "ready_later": "RDYD2", "race": "PDONEB"}
+READY_CLOCK_HIGH = 1.0e-9    # free clock high time in a slot whose read edge comes from RDY
 STRAY_ROW = 3
 STRAY_DATA = 0x5A5A
 
@@ -200,6 +201,10 @@ def program_stimulus(program, start, ret_fall=RET_FALL, clock_from=0.0):
             # The read request is set up during the write and the window opens, so the edge
             # comes from RDY; the free edge one period on finds an idle request, except for
             # the raced edge, which keeps its request for one retry
+            # The free clock falls early in this slot, or a write that ends within the
+            # clock's high phase would leave the tapped edge nothing to raise
+            clock.remove((edge + PERIOD / 2, 0))
+            clock.append((edge + READY_CLOCK_HIGH, 0))
             request(edge + 1.5e-9, read_kind, read_row, None)
             stimulus.set(f"W_{tap}", edge + 1.5e-9, 1)
             stimulus.set(f"W_{tap}", edge + PERIOD - 0.6e-9, 0)
@@ -293,6 +298,29 @@ def analysis(stop, saves):
             ".save " + " ".join(saves), ""]
 
 
+# Stages of one read and one write, each from one edge to the next (node, rise or fall)
+STAGE_NODES = ["rd", "wr", "se", "done", "pre", "prdone", "pdone", "dwl", "wl1", "rdy"]
+READ_STAGES = [("clk", "rise"), ("rd", "rise"), ("se", "rise"), ("done", "rise"), ("pre", "rise"),
+               ("done", "fall"), ("prdone", "rise"), ("rdy", "rise")]
+WRITE_STAGES = [("clk", "rise"), ("wr", "rise"), ("wl1", "rise"), ("wr", "fall"), ("dwl", "fall"),
+                ("pre", "rise"), ("pdone", "rise"), ("rdy", "rise")]
+
+
+def stage_measures(access, stages, edge):
+    """Time of each stage edge after the access edge, and the delay of each stage in ns."""
+    lines = ["", "* " + "-" * 60, f"*  Stage delays of one {access}", "* " + "-" * 60]
+    names = []
+    for node, direction in stages:
+        name = f"t{access}_{node}_{direction}"
+        probe = f"v({node})" if node in ("clk", "rdy") else f"v(xmacro.{node})"
+        lines.append(f".meas tran {name} when {probe}='vdd/2' {direction}=1 td={seconds(edge - 0.2e-9)}")
+        names.append(name)
+    for first, second in zip(names, names[1:]):
+        label = second.split("_", 1)[1]
+        lines.append(f".meas tran {access}_to_{label}_ns param='({second} - {first}) * 1e9'")
+    return lines
+
+
 def macro_bench():
     program = MACRO_PROGRAM
     stimulus, pins, edges = program_stimulus(program, WAKE)
@@ -303,7 +331,7 @@ def macro_bench():
     lines += [stimulus.source(pin) for pin in pins]
     lines += analysis(stop, ["v(clk)", "v(rdy)", *(f"v(q{bit})" for bit in range(BITS)), "v(xmacro.vddp)",
                              "v(xmacro.vssc)", "v(xmacro.se)", "v(xmacro.xarray.bl0)", "v(xmacro.xarray.blb0)",
-                             "i(vvdd)"])
+                             "i(vvdd)", *(f"v(xmacro.{node})" for node in STAGE_NODES)])
     body, terms, access, read_cycles, write_cycles = checks(program, edges)
     lines += ["* " + "-" * 60, "*  Read-back and RDY", "* " + "-" * 60] + body
     lines.append(f".meas tran errors param='{' + '.join(f'({term})' for term in terms)}'")
@@ -323,6 +351,9 @@ def macro_bench():
     lines += ["", "* " + "-" * 60, "*  Read energy of a word that toggles every Q bit", "* " + "-" * 60,
               f".meas tran charge integ i(vvdd) from={seconds(energy_edge - 0.2e-9)} to={seconds(energy_edge + PERIOD - 0.2e-9)}",
               ".meas tran read_energy_pj param='-charge * vdd * 1e12'"]
+    write_index = [index for index, (kind, row, data) in enumerate(program) if kind == "write" and row == 1][0]
+    lines += stage_measures("read", READ_STAGES, edges[energy_index])
+    lines += stage_measures("write", WRITE_STAGES, edges[write_index])
     first_read = edges[[kind for kind, _, _ in program].index("read")]
     lines += ["", "* " + "-" * 60, "*  Periphery supply, cell ground, split at SE and test-mode ratio", "* " + "-" * 60,
               f".meas tran vddp_min_v min v(xmacro.vddp) from={seconds(first_read)} to={seconds(stop)}",

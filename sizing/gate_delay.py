@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import concurrent.futures
 import csv
 import os
 import re
@@ -134,15 +135,20 @@ def main():
     parser = argparse.ArgumentParser(description="Kit gate delays at tt, ss and ff.")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "sizing"))
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                        help="ngspice runs at once, one thread each")
     args = parser.parse_args()
 
     work = os.path.join(args.out, "work")
     os.makedirs(work, exist_ok=True)
     spiceinit(work)
 
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda corner: run_deck(work, f"gate_delay_{corner}.sp", gate_deck(corner)),
+                                args.corners))
+
     rows = []
-    for corner in args.corners:
-        values = run_deck(work, f"gate_delay_{corner}.sp", gate_deck(corner))
+    for corner, values in zip(args.corners, results):
         vdd, temp = CORNERS[corner]
         cells = list(GATES) + ["sg13g2_dfrbp_1"]
         for cell in cells:

@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import concurrent.futures
 import csv
 import os
 import subprocess
@@ -145,44 +146,53 @@ def interpolate(xs, ys, x):
     return ys[-1]
 
 
+def characterise(work, corner, device, width, length):
+    """Table rows of one device geometry at one corner, from a DC sweep and an AC gate run."""
+    vdd, temp = CORNERS[corner]
+    tag = f"{device[7:]}_{corner}_w{width}_l{length}"
+    data = f"gmid_{tag}.dat"
+    run_deck(work, f"gmid_{tag}.sp", sweep_deck(corner, device, width, length, data))
+    sweep = read_table(os.path.join(work, data))
+    vgs = [row[1] for row in sweep]
+    ids = [row[3] for row in sweep]
+    gms = [row[5] for row in sweep]
+    if max(ids) <= 0:
+        raise SystemExit(f"no drain current in {tag}")
+
+    text, points = cgg_deck(corner, device, width, length, f"cgg_{tag}.dat")
+    run_deck(work, f"cgg_{tag}.sp", text)
+    cggs = read_cgg(os.path.join(work, f"cgg_{tag}.dat"), len(points))
+
+    rows = []
+    for k, v in enumerate(vgs):
+        if v < 0.1 - 1e-9 or ids[k] <= 0 or gms[k] <= 0:
+            continue
+        cgg = interpolate(points, cggs, v)
+        ft = gms[k] / (2 * 3.141592653589793 * cgg) if cgg > 0 else float("nan")
+        rows.append([corner, vdd, temp, device, width, length,
+                     f"{v:.3f}", f"{ids[k]:.4e}", f"{ids[k] / width:.4e}",
+                     f"{gms[k] / ids[k]:.3f}", f"{cgg * 1e15:.3f}",
+                     f"{ft / 1e9:.3f}"])
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser(description="gm/ID, ID/W and ft of the lv devices.")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "sizing"))
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                        help="ngspice runs at once, one thread each")
     args = parser.parse_args()
 
     work = os.path.join(args.out, "work")
     os.makedirs(work, exist_ok=True)
     spiceinit(work)
 
-    rows = []
-    for corner in args.corners:
-        vdd, temp = CORNERS[corner]
-        for device in DEVICES:
-            for width, length in GEOMETRIES:
-                tag = f"{device[7:]}_{corner}_w{width}_l{length}"
-                data = f"gmid_{tag}.dat"
-                run_deck(work, f"gmid_{tag}.sp", sweep_deck(corner, device, width, length, data))
-                sweep = read_table(os.path.join(work, data))
-                vgs = [row[1] for row in sweep]
-                ids = [row[3] for row in sweep]
-                gms = [row[5] for row in sweep]
-                if max(ids) <= 0:
-                    raise SystemExit(f"no drain current in {tag}")
-
-                text, points = cgg_deck(corner, device, width, length, f"cgg_{tag}.dat")
-                run_deck(work, f"cgg_{tag}.sp", text)
-                cggs = read_cgg(os.path.join(work, f"cgg_{tag}.dat"), len(points))
-
-                for k, v in enumerate(vgs):
-                    if v < 0.1 - 1e-9 or ids[k] <= 0 or gms[k] <= 0:
-                        continue
-                    cgg = interpolate(points, cggs, v)
-                    ft = gms[k] / (2 * 3.141592653589793 * cgg) if cgg > 0 else float("nan")
-                    rows.append([corner, vdd, temp, device, width, length,
-                                 f"{v:.3f}", f"{ids[k]:.4e}", f"{ids[k] / width:.4e}",
-                                 f"{gms[k] / ids[k]:.3f}", f"{cgg * 1e15:.3f}",
-                                 f"{ft / 1e9:.3f}"])
+    points = [(corner, device, width, length) for corner in args.corners
+              for device in DEVICES for width, length in GEOMETRIES]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        tables = pool.map(lambda point: characterise(work, *point), points)
+        rows = [row for table in tables for row in table]
 
     path = os.path.join(args.out, "gmid.csv")
     with open(path, "w", newline="") as handle:
