@@ -354,6 +354,10 @@ def macro_bench():
     write_index = [index for index, (kind, row, data) in enumerate(program) if kind == "write" and row == 1][0]
     lines += stage_measures("read", READ_STAGES, edges[energy_index])
     lines += stage_measures("write", WRITE_STAGES, edges[write_index])
+    ready = f"when v(rdy)='vdd/2' rise=1 td={seconds(edges[write_index])}"
+    lines += [f".meas tran blready find v(xmacro.xarray.bl0) {ready}",
+              f".meas tran blbready find v(xmacro.xarray.blb0) {ready}",
+              ".meas tran bl_ready_v param='min(blready, blbready)'"]
     first_read = edges[[kind for kind, _, _ in program].index("read")]
     lines += ["", "* " + "-" * 60, "*  Periphery supply, cell ground, split at SE and test-mode ratio", "* " + "-" * 60,
               f".meas tran vddp_min_v min v(xmacro.vddp) from={seconds(first_read)} to={seconds(stop)}",

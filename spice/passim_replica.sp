@@ -64,7 +64,7 @@ XMAX14  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMAX15  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 
 * Precharge, equalise and write driver drains, sense amplifier input
-XMPRE   RBL    PRE_N  VDD    VDD   sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XMPRE   RBL    PRE_N  VDD    VDD   sg13_lv_pmos w=2u    l=0.13u ng=2   $ RBL falls near VSS, so its restore to the trip point ends the read cycle
 XMEQD   RBL    VDD    VDD    VDD   sg13_lv_pmos w=0.3u  l=0.13u ng=1
 XMWRD   RBL    VSS    WRN    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
 XMWDD   WRN    VSS    VSS    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
@@ -93,11 +93,13 @@ CWSE    SE     VSS    20f
 *  Dummy sense amplifier and DONE
 * ------------------------------------------------------------
 * Inputs fixed at VDDP and VSS, so it resolves on the SE edge. DONE
-* follows the same gate types as Q.
+* rises through the same gate depth as Q. It falls as soon as the SE
+* buffer turns, not after the dummy amplifier's own reset, because that
+* fall ends the read cycle.
 XSADUM  VDDP   VSS    SE     DOUT   DOUTB  VDDP   VSS   passim_senseamp
 XDBUF   DSETN  DOUT   VDDP   VSS   sg13g2_buf_1
 XDBUFB  DRSTN  DOUTB  VDDP   VSS   sg13g2_buf_1
-XDNAND  DNEG   DSETN  VDDP   VDDP  VSS   sg13g2_nand2_1
+XDNOR   DNEG   DSETN  SEN2   VDDP  VSS   sg13g2_nor2_1
 XDDRV   DONE   DNEG   VDDP   VSS   sg13g2_buf_2
 
 .ends passim_replica

@@ -34,8 +34,7 @@ CDWL    DWL    VSS    10f
 * Every tap is an and2 with WR, so TA and TW fall with WR and a short
 * write never leaves a stale tap high for the next one.
 XTAD1   TAD1   WR                 VDDP VSS   sg13g2_dlygate4sd3_1
-XTAD2   TAD2   TAD1               VDDP VSS   sg13g2_dlygate4sd1_1
-XTA     TA     WR     TAD2        VDDP VSS   sg13g2_and2_1    $ WL rise plus worst flip at ss
+XTA     TA     WR     TAD1        VDDP VSS   sg13g2_and2_1    $ WL rise plus worst flip at ss
 XTWD    TWD    TA                 VDDP VSS   sg13g2_dlygate4sd1_1
 XTW     TW     WR     TWD         VDDP VSS   sg13g2_and2_1    $ about twice the worst flip after WL
 
@@ -54,10 +53,6 @@ XPD2    PD2    PA1                VDDP VSS   sg13g2_dlygate4sd1_1
 XPA2    PA2    PRE    PD2         VDDP VSS   sg13g2_and2_1
 XPRDONE PRDONE PA2                VDDP VSS   sg13g2_buf_1     $ read restore, partial swing
 XPD3    PD3    PA2                VDDP VSS   sg13g2_dlygate4sd1_1
-XPA3    PA3    PRE    PD3         VDDP VSS   sg13g2_and2_1
-XPD4    PD4    PA3                VDDP VSS   sg13g2_dlygate4sd1_1
-XPA4    PA4    PRE    PD4         VDDP VSS   sg13g2_and2_1
-XPD5    PD5    PA4                VDDP VSS   sg13g2_dlygate4sd1_1
-XPDONE  PDONE  PRE    PD5         VDDP VSS   sg13g2_and2_1    $ full bitline restore at fs
+XPDONE  PDONE  PRE    PD3         VDDP VSS   sg13g2_and2_1    $ full bitline restore at fs
 
 .ends passim_writetimer
