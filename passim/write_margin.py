@@ -1,5 +1,5 @@
 # ============================================================
-#  write_margin.py - word-line write margin from a DC sweep
+#  write_margin.py - write margins and flip times of the row bench
 # ============================================================
 
 import numpy as np
@@ -49,3 +49,63 @@ def write_margin(vdd, word_line, q, qb):
         raise ValueError(f"supply must be a positive number, got {vdd!r}")
     return supply - flip_level(word_line, q, qb)
 
+
+# ============================================================
+#  Pulsed write and flip time
+# ============================================================
+
+def least_level(writes, low, high, steps):
+    """Least word-line level that still writes, by bisection.
+
+    writes(level) runs one pulsed write and says whether the cell took the
+    data. The top level must write; the bottom one is taken as failing and
+    is never run. After steps halvings the lowest level seen to write is
+    returned, so the answer errs on the high side by less than one step.
+    """
+    bottom, top = float(low), float(high)
+    if not (np.isfinite(bottom) and np.isfinite(top)) or bottom >= top:
+        raise ValueError(f"levels must rise from low to high, got {low!r} and {high!r}")
+    if int(steps) < 1:
+        raise ValueError(f"at least one step is needed, got {steps!r}")
+    if not writes(top):
+        raise ValueError(f"the cell is not written even at a word line of {top:.3f} V")
+    for _ in range(int(steps)):
+        middle = 0.5 * (bottom + top)
+        if writes(middle):
+            top = middle
+        else:
+            bottom = middle
+    return top
+
+
+def worst_flip(times):
+    """Longest of the flip times of the mismatch samples."""
+    if times is None:
+        raise ValueError("flip times: missing values")
+    values = np.asarray(times, dtype=float).ravel()
+    if values.size == 0:
+        raise ValueError("flip times: no values")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("flip times: values are not all finite")
+    if np.any(values <= 0):
+        raise ValueError("flip times: every flip time must be positive")
+    return float(values.max())
+
+
+def measures(text, names):
+    """Values of the named ngspice measures in a log, in the order asked."""
+    found = {}
+    for line in text.splitlines():
+        words = line.replace("=", " = ", 1).split()
+        if len(words) >= 3 and words[1] == "=" and words[0].lower() in names:
+            try:
+                found[words[0].lower()] = float(words[2])
+            except ValueError:
+                raise ValueError(f"measure {words[0]}: unreadable value {words[2]!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"measures missing from the log: {', '.join(missing)}")
+    values = [found[name] for name in names]
+    if not all(np.isfinite(values)):
+        raise ValueError("measures are not all finite")
+    return values
