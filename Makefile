@@ -6,7 +6,7 @@ PYTHON ?= python3
 YOSYS  ?= yosys
 BUILD  := build
 
-.PHONY: all tables sequencer netlists benches sequencer-smoke test signoff check clean
+.PHONY: all tables sequencer netlists benches sequencer-smoke test signoff check crossings clean
 
 all: tables sequencer netlists benches
 
@@ -61,6 +61,10 @@ check: test signoff
 
 sequencer-smoke:
 	tests/sequencer/run_smoke.sh
+
+# Run once outside CI, before the corners count as closed
+crossings:
+	$(PYTHON) scripts/crossings.py --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

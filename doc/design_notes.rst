@@ -138,3 +138,139 @@ run that showed it is named where one exists.
    with a timestep too small at the first clock edges (node inside the bench CLK driver). A 2 ns
    step limit did not cure it and broke the run at ss as well, so the 20 ns limit stays and the
    ff run stands open.
+
+5. Write margin, fault and crossings
+====================================
+
+The write_margin bench holds one row supply and 16 cells. Cell 0 stores the opposite data and
+is written, while the other 15 already hold the written data, so a single cell fights the
+header in assist. Each bitline is pulled by 2 kohm, BL to ground and BLB to VDD, and VSSC is
+tied to ground. Besides the locked DC margin, the bench runs a complement write timed by the
+write timer at the same corner, repeats it with 16 fixed mismatch seeds on the fighting cell
+(the rest of the row stays nominal), and at ss and sf searches for the lowest word-line level
+at which that timed write still lands. All figures below are schematic, from
+``signoff sim signoff/passim.toml write_margin`` on 2026-12-25 (run folders
+/tmp/runs/write/sim_ss_sf2 for ss and sf, /tmp/runs/write/sim_tt_ff_fs for tt, ff and fs).
+
+5.1 Timed write against the write timer
+   WR and ASSIST rise together. ASSIST falls at the TA tap and WR at the TW tap, and WL follows
+   WR through copies of the predecode gate, the row gate and the WL driver. The flip time runs
+   from WL at half swing to the crossing of Q and QB, and the timer pulse from the dummy WL rise
+   to TW. The results at each corner are listed in the table below.
+
+   ====== ======== ======== =========== =========== ======== =======
+   Corner VDDC     Flip,    Flip, worst Timer pulse Margin   Pulse
+          low (V)  nominal  of 16 (ps)  (ps)        (ps)     / flip
+                   (ps)
+   ====== ======== ======== =========== =========== ======== =======
+   tt     1.153    71.4     76.9        483.6       406.7    6.29
+   ss     1.046    110.8    123.8       657.7       533.8    5.31
+   ff     1.259    54.4     57.2        406.9       349.7    7.11
+   sf     1.033    93.9     102.5       636.7       534.2    6.21
+   fs     1.047    84.2     92.6        539.0       446.4    5.82
+   ====== ======== ======== =========== =========== ======== =======
+
+5.2 Pulsed and DC write margin
+   The pulsed margin is the supply less the lowest WL level that still writes within the timer
+   pulse, found by bisection to within 1.4 mV. The following table sets it beside the DC margin
+   of the locked row, at each corner's own supply and temperature. The locked row (ss, 1.08 V,
+   -40 C) reads 548.5 mV against the specification's 300 mV.
+
+   ====== ========== ============ ============== ===============
+   Corner DC margin  VDDC at the  Pulsed margin, Pulsed margin,
+          (mV)       DC flip (V)  nominal (mV)   worst seed (mV)
+   ====== ========== ============ ============== ===============
+   ss     548.5      1.063        336.1          299.7 (seed 7)
+   sf     525.7      1.067        438.5          395.4 (seed 7)
+   ====== ========== ============ ============== ===============
+
+5.3 The assist acts little in a timed write
+   During the timed write VDDC falls by only 34 mV at ss and 47 mV at sf, because one fighting
+   cell discharges the row's VDDC slowly and the flip is over in about 100 ps. The DC sweep
+   lets VDDC settle, down to 0.79 V at the fs flip point, and so credits an assist that a real
+   write never gets. The cell still writes at every corner without it, but the pulsed margin
+   of the worst of 16 samples at ss is 300 mV, against 549 mV for the DC row. No circuit was
+   changed. A stronger write (wider access device or weaker pull-up) is the lever if the
+   pulsed margin is to be held to a limit, because a deeper assist cannot act within 100 ps.
+
+5.4 Write pulse five times the worst flip (open)
+   The timer pulse is 5.1 to 7.1 times the worst flip time over the five corners, against the
+   planned factor of 2. The TW tap could end the write about 400 ps earlier at ss and shorten
+   the write cycle. It is left as it is until the write cycle row and the WL-precharge overlap
+   are rerun with a shorter tap.
+
+5.5 Timer taps measured on a power-up glitch
+   write_margin bench at ss: the timer run reported TW 2.27 ns ahead of the dummy WL. While
+   the periphery supply ramps when cold, the WR buffer glitches to about 0.4 V and the first
+   rising edge of WR was taken there. The measures now count edges from 1.5 ns on.
+
+5.6 Mismatch seed overridden by the sign-off header
+   write_margin bench under signoff sim at ss: all 16 samples gave the same flip time. The
+   sign-off header sets a seed option of its own, and ngspice keeps the first one that it
+   reads. The bench's seed now stands ahead of the header include.
+
+5.7 Write timer outside the bench's sign-off netlist (open)
+   The sign-off netlist of a command bench holds only the cells that its entry lists, and the
+   write_margin entry lists the bit cell and the row supply. Until passim_writetimer is added
+   to that list, the bench includes the timer's schematic from spice/ of the same checkout.
+   The bench also holds VSSC at ground, so the footer's rise during a write is not in these
+   figures.
+
+5.8 Planted circuit fault
+   The fault read_port_on_storage_node lands the first read stack's RL device on the storage
+   node Q instead of the stack node RN1, a slip that turns the decoupled read into a 6T-style
+   read. It is caught by the read SNM row, as shown in the following table (snm bench,
+   ``signoff run signoff/passim.toml --only =spec --items=read_snm`` on a clean and on a
+   patched copy, 2026-12-25, folders /tmp/runs/write/fault_clean and fault_planted).
+
+   ====== ============ ==============
+   Corner Clean (mV)   Planted (mV)
+   ====== ============ ==============
+   tt     422.1        169.1
+   ss     483.1        232.4
+   ff     341.7        81.0
+   sf     402.8        157.6
+   fs     432.0        171.7
+   ====== ============ ==============
+
+   ``signoff run --only faults`` was not used, because without the other checks in the same
+   run it first reruns every specification row on a clean copy, whole-macro benches included.
+
+5.9 Crossings
+   ``make crossings`` runs the shortest bench of each block once, outside CI, at three
+   crossings of the specification's ranges: ss at 1.32 V and -40 C, ss at 1.08 V and 105 C, and
+   ff at 1.08 V and 105 C. The configured benches run through ``signoff sim`` with the supply and
+   temperature set by ``--at`` and no mismatch samples, and the hand decks of the column and the
+   write timer are rewritten to the crossing. No block uses a kit resistor or capacitor (every
+   capacitor is an estimated wire load or a MOS device), so the crossing of passives against
+   transistors does not apply. The sequencer was not run, because only the whole-macro benches
+   hold it. The results of the run of 2026-12-25 (folder build/crossings) are given in the
+   following table. Every row that applies was met and every hand deck read back without error.
+
+   ================== ============= ============= ============= ==============
+   Figure (bench)     ss 1.32 V     ss 1.08 V     ff 1.08 V     Limit
+                      -40 C         105 C         105 C
+   ================== ============= ============= ============= ==============
+   read_snm (snm)     544.6 mV      418.1 mV      341.7 mV      250 mV min
+   write_margin       670.6 mV      549.6 mV      616.7 mV      300 mV min
+   pulsed margin,     462.5 mV      380.6 mV      not run       none
+   worst seed
+   flip, worst seed   74.6 ps       117.1 ps      78.1 ps       none
+   timer pulse        434.5 ps      760.7 ps      532.1 ps      none
+   decoder errors     0             0             0             0
+   RD to RL (decoder) 252 ps        443 ps        288 ps        none
+   split_normal       308.9 mV      252.3 mV      228.6 mV      90 mV min
+   split TM ratio     60.4 %        54.0 %        58.4 %        50 to 75 %
+   replica RL skew    -0.5 ps       -2.4 ps       -1.5 ps       20 ps
+   RD to SE (split)   1.19 ns       2.34 ns       1.49 ns       none
+   offset, nominal    0.11 mV       -0.11 mV      0.11 mV       none
+   sleep switch leak  0.02 nA       3.5 nA        28.0 nA       60 nA max
+   VDDP droop (sleep) 20.6 mV       37.2 mV       31.8 mV       none
+   column errors      0             0             0             none
+   column read delay  0.51 ns       0.94 ns       0.92 ns       none
+   PRE to PDONE       0.91 ns       1.54 ns       0.98 ns       none
+   (write timer)
+   ================== ============= ============= ============= ==============
+
+   The offset bench ran without mismatch, so its figure shows only that the search converged.
+   The pulsed margin runs at ss and sf alone, so it has no figure at the ff crossing.
