@@ -274,3 +274,9 @@ at which that timed write still lands. All figures below are schematic, from
 
    The offset bench ran without mismatch, so its figure shows only that the search converged.
    The pulsed margin runs at ss and sf alone, so it has no figure at the ff crossing.
+
+   The ss crossing at 1.08 V and 105 C is the slowest read seen. RD to SE takes 2.34 ns there
+   against 1.95 ns at ss and 1.88 ns at sf (split bench, signoff sim, 2026-12-25, folder
+   /tmp/runs/write/split_ss_sf), and its test-mode ratio of 54.0 % lies below the design target
+   of 55 % though inside the row. The read access at this crossing needs the whole-macro bench,
+   which was not run, so it stands open.
