@@ -188,13 +188,14 @@ at which that timed write still lands. All figures below are schematic, from
    During the timed write VDDC falls by only 34 mV at ss and 47 mV at sf, because one fighting
    cell discharges the row's VDDC slowly and the flip is over in about 100 ps. The DC sweep
    lets VDDC settle, down to 0.79 V at the fs flip point, and so credits an assist that a real
-   write never gets. The cell still writes at every corner without it, but the pulsed margin
+   write never gets. The cell still writes at every corner on that small sag, but the pulsed margin
    of the worst of 16 samples at ss is 300 mV, against 549 mV for the DC row. No circuit was
    changed. A stronger write (wider access device or weaker pull-up) is the lever if the
-   pulsed margin is to be held to a limit, because a deeper assist cannot act within 100 ps.
+   pulsed margin is to be held to a limit, because the header cannot lower VDDC much within
+   100 ps.
 
-5.4 Write pulse five times the worst flip (open)
-   The timer pulse is 5.1 to 7.1 times the worst flip time over the five corners, against the
+5.4 Write pulse over five times the worst flip (open)
+   The timer pulse is 5.3 to 7.1 times the worst flip time over the five corners, against the
    planned factor of 2. The TW tap could end the write about 400 ps earlier at ss and shorten
    the write cycle. It is left as it is until the write cycle row and the WL-precharge overlap
    are rerun with a shorter tap.
