@@ -94,14 +94,10 @@ def mismatch_cell(folder, netlist):
 
 
 def timer_netlist(netlist):
-    """An include of the write timer where the bench's netlist lacks it.
-
-    The sign-off netlist holds only the cells that the bench lists, so the
-    timer's schematic is then read from spice/ of this checkout.
-    """
+    """Nothing to add where the bench's netlist holds the write timer; a netlist without it fails."""
     if re.search(r"(?im)^\.subckt\s+passim_writetimer\s", netlist.read_text()):
         return ""
-    return f'.include "{ROOT / "spice" / "passim_writetimer.sp"}"'
+    raise SystemExit(f"write_margin: {netlist} holds no passim_writetimer")
 
 
 def run(folder, name, deck, environment):
