@@ -98,9 +98,46 @@ run that showed it is named where one exists.
    macro bench at sf: a second CLK edge 1 ns into the write of row 8, with A = 3, raised WL3 and
    the read-back missed 24 bits. One sequencer flop (busy) drove the hold multiplexers of all 22
    input registers and rose in about 1.5 ns at sf, so at the second edge the registers still
-   loaded. Three copies of the flop, kept apart in synthesis, now hold the input registers.
+   loaded. Three copies of the flop, kept apart in synthesis, held the input registers until the
+   clock gate of 3.7 replaced the hold multiplexers.
 
-3.7 Tool notes
+3.7 An edge at the rise of RDY loaded some registers and not others
+   In the first cut RDY rose when busy cleared, while busy's reset stayed asserted for about
+   0.6 ns more (1.2 ns at ss) until the end flag cleared. An edge in that window was ignored by
+   busy, yet RD, TMQ and the address registers loaded, because their hold multiplexers were
+   enabled by "not busy". At ss RD then rose under precharge with busy low (macro bench at ss,
+   124.3 ns), and an edge 0.8 ns after RDY was ignored altogether. Every flop that an access
+   edge loads now hangs on one gated clock (a kit sg13g2_lgcp_1 and a buf_8), whose enable is
+   RDY and a request, so an edge is taken by all of them or by none. RDY rises only after the
+   end flags have cleared, which releases busy's reset, and DONE has fallen, which releases RD's.
+   Idle edges clock nothing, which also removes the input registers' idle clock energy.
+
+3.8 Read cycle beyond 7 ns at ss
+   macro bench at ss, with the clock gate of 3.7: a read took 9.25 ns from CLK to RDY and a write
+   7.39 ns. The stage delays that the bench prints (read of row 1, write of row 1) were:
+
+   ========================================  ==========
+   Read stage at ss                          Delay (ns)
+   ========================================  ==========
+   CLK to RD                                 0.79
+   RD to SE (decoder, replica discharge)     2.14
+   SE to DONE (dummy sense amplifier)        0.86
+   DONE to PRE                               0.22
+   PRE to the fall of DONE                   3.29
+   Fall of DONE to RDY                       1.91
+   ========================================  ==========
+
+   The replica bitline falls almost to VSS before RD ends, and its 0.6 um precharge device then
+   had to lift it back to the SE trip point while the replica stacks still conducted. DONE fell
+   only after the dummy sense amplifier had reset as well. The replica precharge is now 2 um,
+   and DONE is the dummy amplifier's output gated by the SE buffer's middle node, so it falls
+   as soon as the buffer turns. The write spent 1.38 ns from WL to the end of WR and 1.84 ns in
+   the five-stage restore timer. One assist delay gate and two restore stages were removed: the
+   word-line pulse at ss is then 482 ps, 3.9 times the worst flip of 16 mismatch samples
+   (write_margin bench at ss), and the bitline level at the rise of RDY is printed by the macro
+   bench.
+
+3.9 Tool notes
    Yosys reported all outputs undriven until the Liberty file was read with read_liberty -lib.
    Icarus does not compile the kit's Verilog models, so the sequencer's smoke bench runs on the RTL.
 
@@ -124,20 +161,31 @@ run that showed it is named where one exists.
    steps of up to 100 ps and trtol 20 it takes about 21 minutes of CPU at tt, still above the
    15 minutes at ss that the plan allows.
 
-4.4 Bench clock shorter than a read cycle at ss (open)
-   macro bench at ss with its 10 ns clock: every read that followed a read was ignored (RDY
-   never fell), giving 34 errors, and the retention read-back at ss missed one read (11 errors).
-   The read cycle at ss, from CLK to RDY with the bitline restore and the precharge timer, ends
-   close to 10 ns, so the next edge still met a busy sequencer. A trial at a 15 ns bench clock
-   then read row 8 back as zero at tt and ss after the write with a second CLK edge, a case the
-   10 ns clock passes at tt, ff, fs and sf. Both stand open: the read cycle has to be shortened
-   or the bench clock lengthened with the stray-edge write understood first.
+4.4 A stray-edge write lost at a 15 ns bench clock
+   macro bench at ss with its 10 ns clock: every read that followed a read was ignored, giving
+   34 errors, because the read cycle ran to about 9 ns (3.7 and 3.8). A trial at a 15 ns bench
+   clock then read row 8 back as zero at tt and ss after the write with a second CLK edge. The
+   cause was the bench, not the macro. The generator summed clock periods in floating point, and
+   at 15 ns the sum for the write's own edge came out one rounding step above the edge it was
+   meant to replace (14 ns plus six periods against 44 ns plus four periods). The step that
+   reshaped the clock for the stray edge then removed the write's own edge, ngspice warned of
+   non-increasing PWL times, and the stray edge 1 ns later wrote the inverted data into row 3,
+   while row 8 kept its power-up zeros. At 10 ns the rounding fell the other way, which the
+   10 ns clock hid. Clock edges are now computed from their index, and the generator stops on a
+   PWL source whose times do not increase. The stray-edge case now runs in the handshake bench.
 
 4.5 Retention wake-up stops on a timestep at ff (open)
    retention bench at ff: after 10 us of retention with steps of up to 20 ns, the wake-up stops
    with a timestep too small at the first clock edges (node inside the bench CLK driver). A 2 ns
    step limit did not cure it and broke the run at ss as well, so the 20 ns limit stays and the
    ff run stands open.
+
+4.6 An edge from RDY lost in the clock's high phase
+   handshake bench at tt: the test-mode read clocked at the rise of RDY after a write read back
+   the previous word (16 errors). The write ended 4.6 ns after CLK, inside the free clock's 5 ns
+   high phase, so the edge tapped from RDY met a clock that was already high and made no edge.
+   In the slots whose read edge comes from RDY the free clock now falls 1 ns after the write
+   edge.
 
 5. Write margin, fault and crossings
 ====================================
@@ -156,7 +204,8 @@ at which that timed write still lands. All figures below are schematic, from
    WR and ASSIST rise together. ASSIST falls at the TA tap and WR at the TW tap, and WL follows
    WR through copies of the predecode gate, the row gate and the WL driver. The flip time runs
    from WL at half swing to the crossing of Q and QB, and the timer pulse from the dummy WL rise
-   to TW. The results at each corner are listed in the table below.
+   to TW. The results at each corner, with the timer of the first cut, are listed in the table
+   below.
 
    ====== ======== ======== =========== =========== ======== =======
    Corner VDDC     Flip,    Flip, worst Timer pulse Margin   Pulse
@@ -194,11 +243,12 @@ at which that timed write still lands. All figures below are schematic, from
    pulsed margin is to be held to a limit, because the header cannot lower VDDC much within
    100 ps.
 
-5.4 Write pulse over five times the worst flip (open)
-   The timer pulse is 5.3 to 7.1 times the worst flip time over the five corners, against the
-   planned factor of 2. The TW tap could end the write about 400 ps earlier at ss and shorten
-   the write cycle. It is left as it is until the write cycle row and the WL-precharge overlap
-   are rerun with a shorter tap.
+5.4 Write pulse over five times the worst flip
+   The timer pulse was 5.3 to 7.1 times the worst flip time over the five corners (table of 5.1),
+   against the planned factor of 2. One assist delay gate was then removed from the timer (3.8):
+   the write_margin bench at ss (2026-12-25, /tmp/runs/main/wm_ss) gives a 481.9 ps pulse
+   against a 123.9 ps worst flip, a ratio of 3.9, and a pulsed margin of 282.2 mV for the worst
+   seed. The project row write_pulse_ratio holds the ratio at 2 or more at every corner.
 
 5.5 Timer taps measured on a power-up glitch
    write_margin bench at ss: the timer run reported TW 2.27 ns ahead of the dummy WL. While
@@ -210,12 +260,12 @@ at which that timed write still lands. All figures below are schematic, from
    sign-off header sets a seed option of its own, and ngspice keeps the first one that it
    reads. The bench's seed now stands ahead of the header include.
 
-5.7 Write timer outside the bench's sign-off netlist (open)
+5.7 Write timer outside the bench's sign-off netlist
    The sign-off netlist of a command bench holds only the cells that its entry lists, and the
-   write_margin entry lists the bit cell and the row supply. Until passim_writetimer is added
-   to that list, the bench includes the timer's schematic from spice/ of the same checkout.
-   The bench also holds VSSC at ground, so the footer's rise during a write is not in these
-   figures.
+   write_margin entry first listed the bit cell and the row supply, so the bench read the
+   timer's schematic from spice/ of the same checkout. The entry now lists passim_writetimer,
+   and the bench stops when its netlist lacks the timer. The bench holds VSSC at ground, so
+   the footer's rise during a write is not in these figures (the macro bench prints it).
 
 5.8 Planted circuit fault
    The fault read_port_on_storage_node lands the first read stack's RL device on the storage
