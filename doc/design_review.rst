@@ -126,3 +126,83 @@ These cases were found by reading the plan and were each run on the first cut.
      - medium
      - When the column is extracted, the replica bitline takes the extracted bitline load.
      - pending with the drawn column
+
+3. Review of the first cut
+==========================
+
+The first cut was run whole on a clean clone, its netlists, benches and sign-off report were
+read, and the retention figures were checked with DC solves of one cell and of a 16-cell
+column at ff, 1.32 V and 105 C. The changed plan was then reviewed again. Each finding is
+listed below with the fix taken and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - A read that follows a read is ignored at ss (34 errors), because the read cycle ran to
+       about 9 ns against the 10 ns bench clock; a write with a second CLK edge read back as
+       zero at a 15 ns bench clock.
+     - high
+     - The stray-edge loss was a bench fault (design notes 4.4). DONE ends RD directly, the read
+       restore is timed apart from the write restore, the replica restore is faster and DONE
+       falls with the SE buffer (design notes 3.8).
+     - macro and handshake benches at every corner (function, read_access, read_cycle,
+       write_cycle, write_edge_ignored)
+   * - R11
+     - An edge at the rise of RDY loads RD and the address but not busy, so a read runs under
+       precharge.
+     - high
+     - One gated clock loads every access flop; RDY waits for every reset to clear (design
+       notes 3.7).
+     - handshake bench: test-mode reads clocked at RDY and at two later taps, and one raced
+       at PDONE, at every corner (handshake_errors)
+   * - R12
+     - A row header cannot lower VDDC enough to meet the retention row (2.35 nA a bit at ff).
+     - high
+     - A cell ground footer raises VSSC in retention with every NMOS body on VSS.
+     - retention bench at ff with the leakage by domain
+   * - R13
+     - One footer device cannot both hold VSSC in a write and set it in retention.
+     - high
+     - A wide switch, on in normal operation, beside a small level device, sized together.
+     - macro bench (vssc_write_mv); retention bench (settled VSSC)
+   * - R14
+     - The periphery's retention paths exceed their budget several times.
+     - high
+     - A budget path by path, with the bitline paths limited at the precharge device.
+     - retention bench at ff, leakage by domain
+   * - R15
+     - The split is two to three times what the rows need, and a read costs 6.67 pJ.
+     - medium
+     - Energy measured by supply branch (make energy) before each change; split set for 110 to
+       150 mV at the worst corner.
+     - macro bench (read_energy) at tt; split bench at every corner
+   * - R16
+     - The replica's extra load is an ideal capacitor.
+     - medium
+     - Kit devices whose capacitance tracks the bitline.
+     - split bench at every corner
+   * - R17
+     - The retention bench reads the cold corners before VDDC has settled.
+     - medium
+     - The bench starts near the settled retention state and prints the drift of VDDC, VSSC and
+       VDDP.
+     - retention bench at every corner
+   * - R18
+     - CI runs past its aim and prints zero for runs it could not read.
+     - medium
+     - Whole-macro checks split into macro and handshake benches that run side by side, sizing
+       tables across the cores, and a CPU listing that names each run it could not read.
+     - CI's CPU listing
+   * - R19
+     - The test-mode proof's threshold shift is a fixed number.
+     - medium
+     - The tm_proof bench measures the normal split of the shifted column's own read and applies
+       85 % of it.
+     - tm_proof bench at tt

@@ -52,11 +52,12 @@ module passim_sequencer (
   // Every flop that an access edge loads hangs on one gated clock, so an
   // edge is taken by all of them or by none. The kit clock gate latches its
   // enable while CLK is low, which resolves an edge at the rise of RDY once,
-  // for every flop. Edges while busy, and idle edges, clock nothing.
-  logic busy, read_ended, write_ended;
+  // for every flop. Edges while busy, and idle edges, clock nothing. The
+  // enable is taken ahead of the RDY buffer, so it is settled when RDY rises.
+  logic busy, read_ended, write_ended, ready;
   logic take, access_clock_raw, access_clock;
 
-  assign take = RDY & (RE | WE);
+  assign take = ready & (RE | WE);
 
   sg13g2_lgcp_1 access_gate   (.GCLK(access_clock_raw), .CLK(CLK), .GATE(take));
   sg13g2_buf_8  access_buffer (.X(access_clock), .A(access_clock_raw));
@@ -91,13 +92,12 @@ module passim_sequencer (
   //  Access flag
   // --------------------------------------------------------------------------
 
-  // A read ends once DONE has fallen and the short restore timer has run, a
-  // write once the dummy word line has fallen and the full restore timer has
-  // run. Clearing busy clears the end flags, which ends the reset pulse on
-  // busy by itself.
+  // An end flag clears busy at once, and busy clears the end flag, which ends
+  // the reset pulse on busy by itself. This runs while the bitlines and the
+  // replica bitline are still being restored, and RDY waits for the restore.
   logic finish, busy_reset_n;
 
-  assign finish       = (read_ended & ~DONE & PRDONE) | (write_ended & PDONE);
+  assign finish       = read_ended | write_ended;
   assign busy_reset_n = reset_n & ~finish;
 
   always_ff @(posedge access_clock or negedge busy_reset_n)
@@ -154,8 +154,15 @@ module passim_sequencer (
   // current. After a write it waits for the dummy word line to fall.
   assign PRE = ~busy | DONE | read_ended | write_ended;
 
-  // RDY rises only after every reset of the access flops has been released:
-  // busy's with the end flags, RD's with DONE, WR's and ASSIST's long before.
-  assign RDY = reset_n & ~busy & ~read_ended & ~write_ended & ~DONE;
+  // RDY rises once the restore after the last access has ended (the short
+  // timer and the fall of DONE after a read, the full timer after a write)
+  // and every reset of the access flops has been released: busy's with the
+  // end flags, RD's with DONE, WR's and ASSIST's long before.
+  logic restored;
+
+  assign restored = write_q ? PDONE : PRDONE;
+  assign ready    = reset_n & ~busy & ~read_ended & ~write_ended & ~DONE & restored;
+
+  sg13g2_buf_2 ready_buffer (.X(RDY), .A(ready));
 
 endmodule

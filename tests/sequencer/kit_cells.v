@@ -1,5 +1,5 @@
 // ============================================================================
-//  kit_cells.v - functional stand-ins for two kit cells in Icarus
+//  kit_cells.v - functional stand-ins for kit cells in Icarus
 // ============================================================================
 
 `timescale 1ns/1ps
@@ -11,5 +11,9 @@ module sg13g2_lgcp_1 (output GCLK, input CLK, input GATE);
 endmodule
 
 module sg13g2_buf_8 (output X, input A);
+  assign X = A;
+endmodule
+
+module sg13g2_buf_2 (output X, input A);
   assign X = A;
 endmodule

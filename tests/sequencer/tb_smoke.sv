@@ -90,7 +90,10 @@ module tb_smoke;
       $display("PRE rose at %0.3f ns with RD=%b WR=%b DWL=%b DONE=%b", $realtime, RD, WR, DWL, DONE);
     end
   end
-  always @(posedge RDY) if (VGOOD && PRDONE !== 1'b1) early_ready++;
+  bit last_write = 1'b0;
+  always @(posedge WR) last_write = 1'b1;
+  always @(posedge RD) last_write = 1'b0;
+  always @(posedge RDY) if (VGOOD && (last_write ? PDONE : PRDONE) !== 1'b1) early_ready++;
   always @(posedge RD) #0.01 if (VGOOD && (PRE !== 1'b0 || RDY !== 1'b0)) begin
     open_read++;
     $display("RD rose at %0.3f ns with PRE=%b RDY=%b busy=%b", $realtime, PRE, RDY, dut.busy);
@@ -246,7 +249,7 @@ module tb_smoke;
     check(RDY === 1'b0 && PRE === 1'b1 && outputs_known(), "VGOOD low resets");
 
     check(overlap_errors == 0, "RD and WR never high together");
-    check(early_ready == 0, "RDY never rises before the restore timer");
+    check(early_ready == 0, "RDY never rises before the restore timer of the last access");
     check(open_read == 0, "RD never rises with precharge on or RDY high");
     check(late_precharge == 0, "PRE never returns with RD, WR or DWL high");
 
