@@ -222,10 +222,15 @@ def clock_taps():
              "XTAPRDY  RDYB   RDY            VDDB VSS sg13g2_buf_1",
              "XTAPDLY1 RDYD1  RDYB           VDDB VSS sg13g2_dlygate4sd1_1",
              "XTAPDLY2 RDYD2  RDYD1          VDDB VSS sg13g2_dlygate4sd1_1",
-             "XTAPPD   PDONEB xmacro.pdone   VDDB VSS sg13g2_buf_1"]
+             "XTAPPD   PDONEB xmacro.pdone   VDDB VSS sg13g2_buf_1",
+             "XTAPRDYN RDYN   RDYB           VDDB VSS sg13g2_inv_1",
+             "XTAPHI   TAPHI                 VDDB VSS sg13g2_tiehi",
+             "* A tap gives one edge a window: the fall of RDY that starts its access closes it, so",
+             "* the rise of RDY at the end of that access does not clock the next request early"]
     gated = []
     for number, (tap, node) in enumerate(READY_TAPS.items()):
-        lines.append(f"XTAPAND{number} TAPE{number} {node} SW_{tap} VDDB VSS sg13g2_and2_1")
+        lines.append(f"XTAPUSE{number} USED{number} FRESH{number} RDYN TAPHI SW_{tap} VDDB VSS sg13g2_dfrbp_1")
+        lines.append(f"XTAPAND{number} TAPE{number} {node} SW_{tap} FRESH{number} VDDB VSS sg13g2_and3_1")
         gated.append(f"TAPE{number}")
     lines += [f"XTAPOR0  TAPC0  {gated[0]} {gated[1]} VDDB VSS sg13g2_or2_1",
               f"XTAPOR1  TAPC1  {gated[2]} {gated[3]} VDDB VSS sg13g2_or2_1",
