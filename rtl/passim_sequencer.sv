@@ -54,13 +54,21 @@ module passim_sequencer (
   // enable while CLK is low, which resolves an edge at the rise of RDY once,
   // for every flop. Edges while busy, and idle edges, clock nothing. The
   // enable is taken ahead of the RDY buffer, so it is settled when RDY rises.
-  logic busy, read_ended, write_ended, ready;
-  logic take, access_clock_raw, access_clock;
+  logic busy, read_ended, write_ended, ready, busy_reset_n;
+  logic take, taken, access_clock_raw, access_clock;
 
-  assign take = ready & (RE | WE);
+  assign take = ready & ~taken & (RE | WE);
 
   sg13g2_lgcp_1 access_gate   (.GCLK(access_clock_raw), .CLK(CLK), .GATE(take));
   sg13g2_buf_8  access_buffer (.X(access_clock), .A(access_clock_raw));
+
+  // A second edge soon after the access edge (a short CLK high) would find the
+  // gate still enabled, because busy sets behind the clock buffer. This flop
+  // sits ahead of the buffer and closes the gate sooner. A latch would set
+  // again if the access ended while CLK was still high.
+  always_ff @(posedge access_clock_raw or negedge busy_reset_n)
+    if (!busy_reset_n) taken <= 1'b0;
+    else               taken <= 1'b1;
 
   // --------------------------------------------------------------------------
   //  Input registers
@@ -95,7 +103,7 @@ module passim_sequencer (
   // An end flag clears busy at once, and busy clears the end flag, which ends
   // the reset pulse on busy by itself. This runs while the bitlines and the
   // replica bitline are still being restored, and RDY waits for the restore.
-  logic finish, busy_reset_n;
+  logic finish;
 
   assign finish       = read_ended | write_ended;
   assign busy_reset_n = reset_n & ~finish;
