@@ -370,11 +370,28 @@ def handshake_bench():
     return "\n".join(lines)
 
 
-RETENTION_START = 8e-6      # leakage and drift are taken over the last 2 us of retention
-RETENTION_END = 10e-6
-RETENTION_WAKE = 10.002e-6  # RET falls
-RETENTION_LEVEL = 0.85      # stored ones start at this share of VDD, near the lowered cell supply
+# ------------------------------------------------------------------------------
+#  Retention bench
+# ------------------------------------------------------------------------------
+
+RETENTION_SETTLE = 40e-6    # retention from the start state to the end of the window
+RETENTION_WINDOW = 5e-6     # leakage and drift are taken over this last stretch of retention
+RETENTION_WAKE = RETENTION_SETTLE + 2e-9   # RET falls
+RETENTION_STEP = 2e-6       # step limit; PWL breakpoints shorten it at wake-up
+RETENTION_VDDC = 0.86       # start state, VDDC and stored ones as a share of VDD
+RETENTION_VSSC = 0.55       # start state, VSSC and stored zeros in volts
 RETENTION_READS = [0, 5, 10, 15]
+RETENTION_FOOTER_GATE = "VGOOD"   # "VDD" holds the footer switch on, VSSC at VSS
+
+# Leakage by domain, each a branch current in the bench copy of the macro top (positive out of VDD).
+# The cells feed most of the bitline leakage through their access devices, so it counts in the array.
+RETENTION_DOMAINS = [
+    ("array_na", "cells, row supplies and footer", "i(v.xmacro.vbr_row) - i(v.xmacro.vbr_slrow)"),
+    ("sl_path_na", "SL keepers and SL footers", "i(v.xmacro.vbr_slrow) + i(v.xmacro.vbr_dummy)"),
+    ("precharge_na", "33 precharge devices", "i(v.xmacro.vbr_array) + i(v.xmacro.vbr_replica)"),
+    ("switch_na", "sleep switch into VDDP", "-i(v.xmacro.vbr_sleepp)"),
+    ("control_na", "always-on control", "i(v.xmacro.vbr_sleep) + i(v.xmacro.vbr_sleepp)"),
+]
 
 
 def stored_word(row):
@@ -382,55 +399,105 @@ def stored_word(row):
     return ((0xA5C3 << row) | (0xA5C3 >> (16 - row))) & 0xFFFF
 
 
-def retention_bench():
+def retention_macro(footer_gate=RETENTION_FOOTER_GATE):
+    """The branch copy of the macro top with the SL footer of the rows and the cell ground footer
+    on sources of their own, so that the SL path and the array are told apart."""
+    import gen_netlists
+    text = strip(gen_netlists.macro_branches())
+    replacements = [
+        ("XFOOTER VSSC VGOOD VSS passim_footer", f"XFOOTER VSSC {footer_gate} VSS_FOOTER passim_footer"),
+        ("XDUMMY RD RLD SLD FOOT ", "XDUMMY RD RLD SLD FOOT_DUMMY "),
+        ("XSLEEP RET PRE PRE_N VDDP_SLEEP VGOOD HOLD FOOT ", "XSLEEP RET PRE PRE_N VDDP_SLEEP VGOOD HOLD FOOT_SLEEP "),
+        (" ASSIST HOLD FOOT PRE_N WRD ", " ASSIST HOLD FOOT_ROW PRE_N WRD "),
+        (".ends passim_macro_branches", "VBR_SLROW FOOT_ROW FOOT 0\nVBR_SLDUMMY FOOT_DUMMY FOOT 0\n"
+                                        "VBR_SLFOOT FOOT FOOT_SLEEP 0\nVBR_FOOTER VSS_FOOTER VSS 0\n"
+                                        ".ends passim_macro_branches"),
+    ]
+    for old, new in replacements:
+        if text.count(old) != 1:
+            raise SystemExit(f"gen_benches: '{old}' not found once in the branch copy of the macro top")
+        text = text.replace(old, new)
+    return text
+
+
+def retention_bench(footer_gate=RETENTION_FOOTER_GATE):
     program = [("read", row, None) for row in RETENTION_READS]
     start = RETENTION_WAKE + 4 * PERIOD
     stimulus, pins, edges = program_stimulus(program, start, RETENTION_WAKE, RETENTION_WAKE - PERIOD)
     stop = edges[-1] + PERIOD
+    window = RETENTION_SETTLE - RETENTION_WINDOW
     lines = header("* Passim whole macro: retention leakage, data kept, wake-up and read-back")
-    lines += drivers(pins) + macro_instance()
+    lines += ["", "* " + "-" * 60, "*  Bench copy of the macro top with supply branches", "* " + "-" * 60,
+              retention_macro(footer_gate)]
+    supplies = drivers(pins)
+    # The run starts in retention at full supply, so no supply ramp
+    supplies = [line.replace(f"PWL(0 0 {seconds(POWER_UP)} {{vdd}})", "{vdd}") for line in supplies]
+    lines += supplies
+    lines += ["", "XMACRO CLK A0 A1 A2 A3 " + " ".join(f"D{bit}" for bit in range(BITS)) + " RE WE TM RET "
+              + " ".join(f"Q{bit}" for bit in range(BITS)) + " RDY VDD VSS passim_macro_branches", ""]
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
-    lines += ["", "* " + "-" * 60, "*  Retention state: stored words, periphery collapsed", "* " + "-" * 60,
-              "* The stored words start as initial conditions while the supply ramps with RET high.",
-              "* A DC solve from .nodeset guesses landed on the metastable state of every cell, so",
-              "* the run instead settles for 10 us with steps of up to 20 ns and prints the drift."]
+    lines += ["", "* " + "-" * 60, "*  Start state: stored words, periphery collapsed", "* " + "-" * 60,
+              "* A DC solve of the stored state lands on the metastable state of every cell, so the",
+              "* cells, VDDC and VSSC start as initial conditions at the lowest cell supply that the",
+              "* array settles to at any corner (ss). The hot corners settle from there within the run.",
+              "* The cold ones take 0.1 s, which this bench cannot reach, because ngspice's least step",
+              "* is 1e-11 of the step limit and a limit long enough for 0.1 s stops the first step."]
+    high = f"{RETENTION_VDDC:g}*vdd"
+    low = f"{RETENTION_VSSC:g}" if footer_gate == "VGOOD" else "0"
     cells = []
     for row in range(ROWS):
         for bit in range(BITS):
             level = bus(stored_word(row), bit)
             cell = f"xmacro.xarray.xcol{bit}.xcell{row}"
             cells.append((row, bit, cell, level))
-            lines.append(f".ic v({cell}.q)='{level * RETENTION_LEVEL:g}*vdd' v({cell}.qb)='{(1 - level) * RETENTION_LEVEL:g}*vdd'")
+            q, qb = (high, low) if level else (low, high)
+            lines.append(f".ic v({cell}.q)='{q}' v({cell}.qb)='{qb}'")
+    lines.append(".ic " + " ".join(f"v(xmacro.xarray.vddc{row})='{high}'" for row in range(ROWS)))
+    lines.append(f".ic v(xmacro.vssc)='{low}' v(xmacro.vddp)=0")
+    lines.append(".ic " + " ".join(f"v(xmacro.xarray.sl{row})='vdd'" for row in range(ROWS)) + " v(xmacro.sld)='vdd'")
+    lines.append(".ic v(xmacro.hold)='vdd' v(xmacro.pre_n)='vdd' v(xmacro.xsleep.retb)='vdd'")
     lines += ["", "* " + "-" * 60, "*  Analysis", "* " + "-" * 60,
-              "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints",
-              ".option method=gear reltol=1e-4 trtol=20",
-              f".tran 100p {seconds(stop)} 0 20n uic",
-              ".save v(clk) v(rdy) i(vvdd) v(xmacro.vddp) v(xmacro.rdy) "
+              "* The default truncation-error bound stays: with trtol 20 the wake-up at ff stopped on a",
+              "* timestep too small.",
+              ".option method=gear reltol=1e-4",
+              f".tran 100p {seconds(stop)} 0 {seconds(RETENTION_STEP)} uic",
+              ".save v(clk) v(rdy) i(vvdd) v(xmacro.vddp) v(xmacro.vssc) "
               + " ".join(f"v(q{bit})" for bit in range(BITS)) + " "
               + " ".join(f"v(xmacro.xarray.vddc{row})" for row in range(ROWS)) + " "
               + " ".join(f"v(xmacro.wl{row})" for row in range(ROWS)) + " "
+              + " ".join(f"i(v.xmacro.vbr_{tag})" for tag in ("row", "slrow", "dummy", "array", "replica", "sleepp", "sleep", "footer")) + " "
               + " ".join(f"v({cell}.q) v({cell}.qb)" for _, _, cell, _ in cells), ""]
-    lines += ["* " + "-" * 60, "*  Leakage in retention", "* " + "-" * 60,
-              f".meas tran leak avg i(vvdd) from={seconds(RETENTION_START)} to={seconds(RETENTION_END)}",
-              f".meas tran leak_per_bit_na param='-leak / {ROWS * BITS} * 1e9'",
-              f".meas tran vddp_ret_v avg v(xmacro.vddp) from={seconds(RETENTION_START)} to={seconds(RETENTION_END)}"]
+    lines += ["* " + "-" * 60, "*  Leakage in retention, whole macro and by domain", "* " + "-" * 60,
+              f".meas tran leak avg i(vvdd) from={seconds(window)} to={seconds(RETENTION_SETTLE)}",
+              f".meas tran leak_per_bit_na param='-leak / {ROWS * BITS} * 1e9'"]
+    for name, _, expression in RETENTION_DOMAINS:
+        lines.append(f".meas tran {name}_a avg par('{expression}') from={seconds(window)} to={seconds(RETENTION_SETTLE)}")
+        lines.append(f".meas tran {name} param='{name}_a * 1e9'")
+    lines.append(".meas tran rest_na param='-leak * 1e9 - " + " - ".join(name for name, _, _ in RETENTION_DOMAINS) + "'")
+    lines.append(f".meas tran footer_a avg i(v.xmacro.vbr_footer) from={seconds(window)} to={seconds(RETENTION_SETTLE)}")
+    lines.append(".meas tran footer_na param='footer_a * 1e9'")
+    lines += ["", "* " + "-" * 60, "*  Settled levels and drift over the window", "* " + "-" * 60]
+    window_us = RETENTION_WINDOW * 1e6
     drift = []
     for row in range(ROWS):
-        lines.append(f".meas tran vddc{row}_v find v(xmacro.xarray.vddc{row}) at={seconds(RETENTION_END)}")
-        lines.append(f".meas tran vddcs{row} find v(xmacro.xarray.vddc{row}) at={seconds(RETENTION_START)}")
+        lines.append(f".meas tran vddc{row}_v find v(xmacro.xarray.vddc{row}) at={seconds(RETENTION_SETTLE)}")
+        lines.append(f".meas tran vddcs{row} find v(xmacro.xarray.vddc{row}) at={seconds(window)}")
         drift.append(f"abs(vddc{row}_v - vddcs{row})")
-    window_us = (RETENTION_END - RETENTION_START) * 1e6
+    lines.append(f".meas tran vddc_min_v param='{_min([f'vddc{row}_v' for row in range(ROWS)])}'")
     lines.append(f".meas tran vddc_drift_mv_per_us param='{_max(drift)} * 1e3 / {window_us:g}'")
-    lines.append(f".meas tran vddps find v(xmacro.vddp) at={seconds(RETENTION_START)}")
-    lines.append(f".meas tran vddpe find v(xmacro.vddp) at={seconds(RETENTION_END)}")
-    lines.append(f".meas tran vddp_drift_mv_per_us param='abs(vddpe - vddps) * 1e3 / {window_us:g}'")
+    for node, name in (("xmacro.vssc", "vssc"), ("xmacro.vddp", "vddp")):
+        lines.append(f".meas tran {name}_ret_v find v({node}) at={seconds(RETENTION_SETTLE)}")
+        lines.append(f".meas tran {name}s find v({node}) at={seconds(window)}")
+        lines.append(f".meas tran {name}_drift_mv_per_us param='abs({name}_ret_v - {name}s) * 1e3 / {window_us:g}'")
+    lines.append(".meas tran cell_supply_min_v param='vddc_min_v - vssc_ret_v'")
     lines += ["", "* " + "-" * 60, "*  Cells that lost their data in retention", "* " + "-" * 60]
     lost = []
     for row, bit, cell, level in cells:
         name = f"c{row}x{bit}"
-        lines.append(f".meas tran {name} find v({cell}.q) at={seconds(RETENTION_END)}")
-        lost.append(f"({name} {'<' if level else '>'} vddc{row}_v/2 ? 1 : 0)")
+        lines.append(f".meas tran {name}q find v({cell}.q) at={seconds(RETENTION_SETTLE)}")
+        lines.append(f".meas tran {name}b find v({cell}.qb) at={seconds(RETENTION_SETTLE)}")
+        lost.append(f"({name}q {'<' if level else '>'} {name}b ? 1 : 0)")
     lines.append(f".meas tran lost param='{' + '.join(lost)}'")
     lines += ["", "* " + "-" * 60, "*  Wake-up and read-back", "* " + "-" * 60,
               *(f".meas tran wlw{row} max v(xmacro.wl{row}) from={seconds(RETENTION_WAKE)} to={seconds(start)}" for row in range(ROWS)),
@@ -517,6 +584,12 @@ def tm_proof_bench(device, shift_v):
               'echo "tm_errors = $&tm_errors"',
               ".endc", "", ".end", ""]
     return "\n".join(lines)
+
+
+def _min(names):
+    if len(names) == 1:
+        return names[0]
+    return f"min({names[0]}, {_min(names[1:])})"
 
 
 def _max(names):
