@@ -7,7 +7,7 @@
 * ------------------------------------------------------------
 *  Switch, on in normal operation
 * ------------------------------------------------------------
-XMSW    VSSC  VGOOD  VSS   VSS   sg13_lv_nmos  w=32u    l=0.13u  ng=16  $ about 40 ohm, 16-cell complement write at ss
+XMSW    VSSC  VGOOD  VSS   VSS   sg13_lv_nmos  w=16u    l=0.13u  ng=16  $ write lifts VSSC about 12 mV at ss, VSSC 0.43 V at ff
 
 * ------------------------------------------------------------
 *  Retention level

@@ -4,8 +4,8 @@
 
 .subckt passim_precharge BL BLB PRE_N VDD
 
-XMPRE1  BL   PRE_N VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 $ 0 V to VDD-50 mV in 0.35 ns at fs
-XMPRE2  BLB  PRE_N VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XMPRE1  BL   PRE_N VDD  VDD  sg13_lv_pmos w=0.6u  l=0.30u ng=1 $ long l for retention, full restore 0.89 ns at fs
+XMPRE2  BLB  PRE_N VDD  VDD  sg13_lv_pmos w=0.6u  l=0.30u ng=1
 XMEQ    BL   PRE_N BLB  VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1
 
 .ends passim_precharge

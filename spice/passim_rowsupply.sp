@@ -13,16 +13,18 @@ XMHDR   VDDC  HG    VDD   VDD   sg13_lv_pmos  w=0.60u  l=0.13u  ng=1   $ restore
 *  Header mode, DN = !((WL & ASSIST) | HOLD)
 * ------------------------------------------------------------
 * Built from devices rather than a kit a21oi_1, which leaks 9.2 nA at
-* ff 1.32 V 105 C with HOLD high (0.57 nA a bit over 16 rows). Here only
-* XMDPH is off in retention, and its long l holds it to 0.5 nA.
+* ff 1.32 V 105 C with HOLD high (0.57 nA a bit over 16 rows). In retention
+* XMDPH and the HG pull-down are off, the one held by a long l, the other
+* by a stack.
 XMDNH   DN    HOLD    VSS   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 XMDNW   DN    WL      DNX   VSS   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
 XMDNA   DNX   ASSIST  VSS   VSS   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
 XMDPW   DPX   WL      VDD   VDD   sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
 XMDPA   DPX   ASSIST  VDD   VDD   sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
-XMDPH   DN    HOLD    DPX   VDD   sg13_lv_pmos  w=0.30u  l=0.30u  ng=1   $ the only device off in retention
+XMDPH   DN    HOLD    DPX   VDD   sg13_lv_pmos  w=0.30u  l=0.30u  ng=1   $ off in retention, long l
 
-XMHGN   HG    DN    VSS   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1   $ header on
+XMHGN1  HG    DN    HGX   VSS   sg13_lv_nmos  w=0.60u  l=0.13u  ng=1   $ header on, stacked: 0.47 nA off at ff 105 C, 1.0 single
+XMHGN2  HGX   DN    VSS   VSS   sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
 XMHGP   HG    DN    VDDC  VDD   sg13_lv_pmos  w=0.30u  l=0.13u  ng=1   $ header as diode
 
 * ------------------------------------------------------------

@@ -55,7 +55,7 @@ XHOLD   HOLD   VGOOD              VDD  VSS   sg13g2_inv_1     $ 16 row supplies
 * ------------------------------------------------------------
 *  SL footer
 * ------------------------------------------------------------
-XMFOOT  FOOT   VGOOD  VSS    VSS  sg13_lv_nmos  w=24u   l=0.13u  ng=8   $ 16 cells and 16 replica stacks
+XMFOOT  FOOT   VGOOD  VSS    VSS  sg13_lv_nmos  w=12u   l=0.13u  ng=4   $ 16 cells and 16 replica stacks, width sets SL leakage
 
 * ------------------------------------------------------------
 *  Precharge driver
