@@ -6,7 +6,7 @@ PYTHON ?= python3
 YOSYS  ?= yosys
 BUILD  := build
 
-.PHONY: all tables sequencer netlists benches sequencer-smoke test signoff check clean
+.PHONY: all tables sequencer netlists benches sequencer-smoke test signoff check drv clean
 
 all: tables sequencer netlists benches
 
@@ -58,6 +58,11 @@ signoff:
 	$(PYTHON) scripts/cpu_times.py build/signoff/passim; exit $$status
 
 check: test signoff
+
+# Data retention voltage with mismatch at ff and fs, outside CI (about 5 minutes)
+drv: netlists
+	$(PYTHON) scripts/gen_footer_benches.py
+	$(PYTHON) scripts/drv.py --out $(BUILD)/drv
 
 sequencer-smoke:
 	tests/sequencer/run_smoke.sh
