@@ -138,3 +138,148 @@ run that showed it is named where one exists.
    with a timestep too small at the first clock edges (node inside the bench CLK driver). A 2 ns
    step limit did not cure it and broke the run at ss as well, so the 20 ns limit stays and the
    ff run stands open.
+
+5. Retention
+============
+
+In retention the cell ground VSSC of the whole array rises on the cells' own leakage. The cell
+ground footer holds a 16/0.13 um switch in 1 um fingers, on under VGOOD in normal operation,
+and two diode-connected 0.15/0.13 um devices in series that set VSSC once the switch is off.
+The switch lifts VSSC by 13.4 mV during a 16-cell complement write (vssc_write_mv, macro bench
+at ss, run macro_ss_3 of 2026-12-25). The bitlines float in retention. The precharge devices
+are 0.6/0.30 um with a 1.0/0.13 um equalising device, the header-gate pull-down of each row
+supply is a stack of two 0.6/0.13 um devices, and the SL footer is 12/0.13 um.
+
+5.1 Settled retention state
+   The settled levels come from the array bench (array_retention, one second of retention) and
+   the data retention voltage from scripts/drv.py (make drv), which lowers VDDC of one cell
+   with the kit's mismatch models (30 samples, seeds 1 to 30, both stored values) at the
+   settled VSSC and bitline level until the cell flips. The following table gives the levels,
+   the worst retention voltage of the 30 samples and the margin of the settled cell supply
+   over it (make drv, run drv_3 of 2026-12-25, which holds the array runs as well). No cell of
+   the array lost its data in the array bench at any corner.
+
+   ======  ========  ========  =============  =======  ==========
+   Corner  VSSC (V)  VDDC (V)  VDDC-VSSC (V)  DRV (V)  Margin (V)
+   ======  ========  ========  =============  =======  ==========
+   ff      0.432     1.254     0.822          0.120    0.702
+   tt      0.418     1.129     0.711          0.094    0.617
+   ss      0.545     0.926     0.381          0.129    0.252
+   sf      0.577     1.052     0.476          0.199    0.277
+   fs      0.382     0.916     0.535          0.128    0.407
+   ======  ========  ========  =============  =======  ==========
+
+   The cold corners set the margin, because the diodes then need 0.5 V or more to carry the
+   array's leakage, and sf sets the highest VSSC, because its fast PMOS leak into a slow
+   footer. A third diode would raise VSSC at ff but leave less than 0.4 V across the cell at ss.
+
+5.2 Retention leakage by domain
+   Runs are named by their folder. The whole-macro figure is 0.955 nA a bit (244.4 nA) against
+   the 1.0 nA limit (retention bench at ff, 1.32 V, 105 C, run ret_ff_3 of 2026-12-25, 40 us
+   from the start state, every drift below 0.11 mV/us, no bit lost, read-back without error).
+   The bench measures each domain as the current of its own supply branch in a bench copy of
+   the macro top. The cells feed most of the bitline leakage through their access devices, so
+   that part counts in the array row. The array bench splits it by path at the same corner
+   (run array_ff_4).
+
+   ==============================  ===========  ===========  ==========
+   Domain                          Macro (nA)   Array (nA)   Plan (nA)
+   ==============================  ===========  ===========  ==========
+   Cells, row supplies, footer     142.7        141.9        115
+   SL keepers and SL footers       16.2         15.4
+   Precharge devices (33)          34.5         26.0
+   Sleep switch                    29.2                      30
+   Always-on control               21.8
+   Total                           244.4        183.2        205
+   ==============================  ===========  ===========  ==========
+
+   In the array bench the cells return 67.5 nA through the footer (VSSC at 0.432 V), the write
+   driver stacks sink 78.2 nA from the bitlines, which float at 0.106 V, and the header-mode
+   networks take 22.1 nA. Of the plan's 60 nA for everything outside the array and the switch,
+   the write driver stacks alone take 78 nA.
+
+5.3 Data kept by corner
+   The retention bench holds the stored words in retention for 40 us from its start state,
+   wakes the macro with CLK running and reads four rows back. Every corner was run on
+   2026-12-25 (runs ret_CORNER_2, before the equalising device was widened, and ff again in
+   ret_ff_3 with the same levels). The cold corners drift by less than 1 mV/us at the end but
+   are not settled (section 5.9), so their cell supply lies above the settled one of section
+   5.1, which the retention voltage script covers.
+
+   ======  ========  =============  =============  ======
+   Corner  VSSC (V)  VDDC-VSSC (V)  Drift (mV/us)  Errors
+   ======  ========  =============  =============  ======
+   ff      0.431     0.822          0.10           0
+   tt      0.470     0.644          0.49           0
+   ss      0.329     0.509          0.71           0
+   sf      0.576     0.476          0.11           0
+   fs      0.367     0.515          0.62           0
+   ======  ========  =============  =============  ======
+
+5.4 Leakage attempts
+   Every attempt was measured at ff, 1.32 V, 105 C on 2026-12-25.
+
+   =====================================================  ==========  ==================
+   Change                                                 nA a bit    Run
+   =====================================================  ==========  ==================
+   First-cut footer (32 um switch, 2 um fingers),          1.02 (a)    array_ff_base
+   precharge 0.6/0.13 um
+   Precharge 0.6/0.30 um, switch in 1 um fingers,          1.044       ret10_v1_ff (b)
+   stacked header-gate pull-down
+   Switch 16 um, SL footer 12 um                           0.954       ret_ff_2
+   Equalising device 1.0/0.13 um                           0.955       ret_ff_3
+   =====================================================  ==========  ==================
+
+   (a) The array alone (261 nA), without the sleep switch and control. (b) Hand run of the
+   retention bench with 10 us of retention.
+
+5.5 The footer switch set VSSC at ff
+   array bench at ff: the first-cut 32 um switch leaks 54 nA at 0.3 V with its gate low, more
+   than the diodes carry, so it held VSSC at 0.387 V. The write lifted VSSC by only 5.9 mV at
+   ss (run macro_ss_1), so the switch was halved to 16 um. It lifts VSSC by 10.3 mV (run
+   macro_ss_2), 13.4 mV with the wider equalising device (run macro_ss_3), and lets VSSC settle
+   at 0.432 V. Fingers of 1 um leak about 10 % less a micron than fingers of 2 um. A stack does
+   not help at this drain voltage: two 64 um devices in series leak 42 nA at 0.3 V against
+   54 nA for one 32 um device (hand sweep at ff).
+
+5.6 A weaker precharge moved the bitline leakage into the cells
+   array bench at ff: the 0.6/0.13 um precharge devices carried 116 nA into the floating
+   bitlines and on into the off write driver stacks. With 0.6/0.30 um they carry 26 nA, but the
+   array drew only 44 nA less, because the bitlines then float down to 0.106 V and the cells'
+   access devices and read stacks feed the stacks instead. The stacks sink 2.4 nA a bitline at
+   0.1 V, so the write driver, not the precharge, sets this leakage. Bitlines held at VDD in
+   retention draw 535 nA in the same bench, because every off access device then passes the
+   bitline's leakage into its low node, so they stay floating.
+   The longer device slows the full restore after a write from 0.56 to 0.89 ns at fs, within
+   the 1 ns target and the 1.21 ns of the precharge timer (precharge_restore bench, hand run at
+   fs, 16 columns and the replica on PRE_N). A read restore of a 0.3 V swing then equalised the
+   bitlines to 5 mV in 0.58 ns at fs, against 0.43 ns before and the 0.56 ns of the read restore
+   timer (PRDONE). Wider precharge devices did not help, because the inv_2 that drives PRE_N
+   slows (0.9/0.30 um gave 0.58 ns, 1.2/0.30 um 0.59 ns). A 1.0/0.13 um equalising device
+   instead of 0.3/0.13 um brings it back to 0.43 ns and costs no retention leakage, because both
+   bitlines float at the same level.
+
+5.7 Header-gate pull-down leaked in retention
+   array bench at ff: the 0.3/0.13 um pull-down of the header gate holds VDDC across it in
+   retention and leaked 1.0 nA a row. Two 0.6/0.13 um devices in series pull down as hard and
+   leak 0.47 nA (8.8 nA less over 16 rows).
+
+5.8 The SL leakage is set by the SL footer
+   The 16 off SL pull-downs lift the shared footer node to about 0.1 V, where the footer
+   device conducts its full off current, so only the footer's width sets this leakage. 12 um
+   instead of 24 um gives 15 nA instead of 28 nA, and changes the split at sf by 0.1 mV and RD to
+   SE by 15 ps (split bench, runs split_sf_base and split_sf_2). The access time at ss moved
+   from 3.946 to 3.972 ns (macro bench, runs macro_ss_1 and macro_ss_2), and to 3.976 ns with
+   the wider equalising device (run macro_ss_3), with no error.
+
+5.9 Bench notes
+   retention bench at ff: with trtol 20 the wake-up stopped on a timestep too small at 40.005 us
+   (run ret_ff_1). With the default truncation bound it completes, at about 10 minutes of CPU.
+   The bench cannot settle the cold corners, which take about 0.1 s (array bench at ss), because
+   ngspice's least step is 1e-11 of the step limit, and with a 20 ms limit the run stopped at
+   1 ps (run ret1s_ff). The bench therefore starts every corner at the lowest settled cell supply
+   (VDDC 0.86 VDD, VSSC 0.55 V, the ss state), and the array bench and the retention voltage
+   script cover the settled cold state.
+   array bench at ss: the first step failed on the SL footer node, held only by off devices.
+   1e17 ohm from every node to ground (rshunt) lets it start, and changes no current by more
+   than a femtoampere.

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------
 *  Switch, on in normal operation
 * ------------------------------------------------------------
-XMSW    VSSC  VGOOD  VSS   VSS   sg13_lv_nmos  w=16u    l=0.13u  ng=16  $ a write lifts VSSC 10 mV at ss, 1u fingers leak least
+XMSW    VSSC  VGOOD  VSS   VSS   sg13_lv_nmos  w=16u    l=0.13u  ng=16  $ a write lifts VSSC 13 mV at ss, 1u fingers leak least
 
 * ------------------------------------------------------------
 *  Retention level
