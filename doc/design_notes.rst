@@ -132,10 +132,18 @@ run that showed it is named where one exists.
    only after the dummy sense amplifier had reset as well. The replica precharge is now 2 um,
    and DONE is the dummy amplifier's output gated by the SE buffer's middle node, so it falls
    as soon as the buffer turns. The write spent 1.38 ns from WL to the end of WR and 1.84 ns in
-   the five-stage restore timer. One assist delay gate and two restore stages were removed: the
+   the five-stage restore timer. One assist delay gate and one restore stage were removed: the
    word-line pulse at ss is then 482 ps, 3.9 times the worst flip of 16 mismatch samples
    (write_margin bench at ss), and the bitline level at the rise of RDY is printed by the macro
-   bench.
+   bench. With the long-L precharge of 6.0 the four-stage timer ends after a full-swing bitline
+   is back within 50 mV of VDD at ss, sf and fs (1.24 against 1.02 ns at ss, 0.97 against 0.88 ns
+   at fs, precharge_restore deck run by hand at each corner on 2026-12-25). At tt and ff it ends
+   up to 0.17 ns earlier, and the next access releases precharge at least 0.6 ns after RDY.
+
+   After DONE the chain still ran through two flop resets in series (busy, then the end flag)
+   before RDY, 1.9 ns at ss. An end flag now clears busy at once, so that chain runs during the
+   restore, and RDY waits for the restore of the last access itself (the short timer and the
+   fall of DONE after a read, the full timer after a write).
 
 3.9 Tool notes
    Yosys reported all outputs undriven until the Liberty file was read with read_liberty -lib.

@@ -53,6 +53,8 @@ XPD2    PD2    PA1                VDDP VSS   sg13g2_dlygate4sd1_1
 XPA2    PA2    PRE    PD2         VDDP VSS   sg13g2_and2_1
 XPRDONE PRDONE PA2                VDDP VSS   sg13g2_buf_1     $ read restore, partial swing
 XPD3    PD3    PA2                VDDP VSS   sg13g2_dlygate4sd1_1
-XPDONE  PDONE  PRE    PD3         VDDP VSS   sg13g2_and2_1    $ full bitline restore at fs
+XPA3    PA3    PRE    PD3         VDDP VSS   sg13g2_and2_1
+XPD4    PD4    PA3                VDDP VSS   sg13g2_dlygate4sd1_1
+XPDONE  PDONE  PRE    PD4         VDDP VSS   sg13g2_and2_1    $ full restore at ss, sf and fs, the long-L precharge
 
 .ends passim_writetimer
