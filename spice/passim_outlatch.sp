@@ -5,24 +5,25 @@
 .subckt passim_outlatch OUTBL OUTBLB Q VDDP VSS
 
 * ------------------------------------------------------------
-*  Input buffers
+*  Input inverters
 * ------------------------------------------------------------
-* Both buffers sit in the same state while SE is low, so the sense
-* amplifier sees equal loads. A NAND input straight on OUTBL/OUTBLB
+* Both inverters sit in the same state while SE is low, so the sense
+* amplifier sees equal loads. A gate input straight on OUTBL/OUTBLB
 * carries a state-dependent Miller load and gave a 26 mV data-dependent
 * offset.
-XBUFS   SETN   OUTBL  VDDP   VSS       sg13g2_buf_1
-XBUFR   RESETN OUTBLB VDDP   VSS       sg13g2_buf_1
+XINVS   SET    OUTBL  VDDP   VSS       sg13g2_inv_1
+XINVR   RESET  OUTBLB VDDP   VSS       sg13g2_inv_1
 
 * ------------------------------------------------------------
-*  NAND set-reset latch
+*  NOR set-reset latch
 * ------------------------------------------------------------
-XSET    QSET   SETN   QRESET VDDP VSS  sg13g2_nand2_1
-XRESET  QRESET RESETN QSET   VDDP VSS  sg13g2_nand2_1
+XSET    QSET   RESET  QRESET VDDP VSS  sg13g2_nor2_1
+XRESET  QRESET SET    QSET   VDDP VSS  sg13g2_nor2_1
 
 * ------------------------------------------------------------
 *  Q driver
 * ------------------------------------------------------------
-XQBUF   Q      QSET   VDDP   VSS       sg13g2_buf_2
+* One flip-flop D input and the pin wire need no more than a buf_1
+XQBUF   Q      QSET   VDDP   VSS       sg13g2_buf_1
 
 .ends passim_outlatch

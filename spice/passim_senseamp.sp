@@ -15,11 +15,20 @@ XMIN2   X2     BLB    TAIL   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2
 * ------------------------------------------------------------
 * The narrow tail alone sets the integration current, so the pair works
 * at low overdrive and the first phase has enough gain to hide the latch
-* offset. The wide tail joins after a kit delay gate to finish the
-* regeneration; fired with SE it doubled the latch share of the offset.
+* offset. The wide tail joins after a delay to finish the regeneration;
+* fired with SE it doubled the latch share of the offset.
 XMTAILI TAIL   SE     VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XMTAILR TAIL   SEDLY  VSS    VSS   sg13_lv_nmos w=2u    l=0.13u ng=1
-XSEDLY  SEDLY  SE     VDDP   VSS   sg13g2_dlygate4sd2_1
+
+* ------------------------------------------------------------
+*  Tail delay
+* ------------------------------------------------------------
+* A current-starved inverter pair gives the kit delay gate's 160 ps for a
+* sixth of its energy. The long pull-down sets the delay.
+XMDLYP1 SEDN   SE     VDDP   VDDP  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMDLYN1 SEDN   SE     VSS    VSS   sg13_lv_nmos w=0.15u l=1.5u  ng=1   $ 176 ps to SEDLY at tt
+XMDLYP2 SEDLY  SEDN   VDDP   VDDP  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMDLYN2 SEDLY  SEDN   VSS    VSS   sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * ------------------------------------------------------------
 *  Cross-coupled latch
