@@ -73,8 +73,17 @@ XMSAD   VDDP   RBL    VDDP   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2   $ gate lo
 * Estimated wire load, removed once drawn (same as one bitline)
 CWRBL   RBL    VSS    12f
 
-* Extra load, sets the replica part of the split
-CRBLX   RBL    VSS    50f                   $ t_rep near 1.5 t_fix keeps the test-mode ratio under 70%
+* Extra load, sets the replica part of the split. Off NMOS drains, so that
+* it follows the junctions of the real bitline over corners.
+XMCX0   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX1   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX2   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX3   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX4   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX5   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX6   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX7   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX8   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 
 * ------------------------------------------------------------
 *  SE generation
@@ -93,11 +102,12 @@ CWSE    SE     VSS    20f
 *  Dummy sense amplifier and DONE
 * ------------------------------------------------------------
 * Inputs fixed at VDDP and VSS, so it resolves on the SE edge. DONE
-* follows the same gate types as Q.
+* passes the same gate types as Q, one more inverting stage included.
 XSADUM  VDDP   VSS    SE     DOUT   DOUTB  VDDP   VSS   passim_senseamp
-XDBUF   DSETN  DOUT   VDDP   VSS   sg13g2_buf_1
-XDBUFB  DRSTN  DOUTB  VDDP   VSS   sg13g2_buf_1
-XDNAND  DNEG   DSETN  VDDP   VDDP  VSS   sg13g2_nand2_1
-XDDRV   DONE   DNEG   VDDP   VSS   sg13g2_buf_2
+XDINV   DSET   DOUT   VDDP   VSS         sg13g2_inv_1
+XDINVB  DRST   DOUTB  VDDP   VSS         sg13g2_inv_1
+XDNOR1  DNEG   DSET   VSS    VDDP   VSS  sg13g2_nor2_1
+XDNOR2  DPOS   DNEG   VSS    VDDP   VSS  sg13g2_nor2_1
+XDDRV   DONE   DPOS   VDDP   VSS         sg13g2_buf_2
 
 .ends passim_replica
