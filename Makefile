@@ -6,7 +6,7 @@ PYTHON ?= python3
 YOSYS  ?= yosys
 BUILD  := build
 
-.PHONY: all tables sequencer netlists benches sequencer-smoke test signoff check clean
+.PHONY: all tables sequencer netlists benches energy sequencer-smoke test signoff check clean
 
 all: tables sequencer netlists benches
 
@@ -45,6 +45,17 @@ netlists:
 
 benches: netlists
 	$(PYTHON) scripts/gen_benches.py
+
+# ----------------------------------------------------------------------------
+#  Read energy by supply branch, at typical
+# ----------------------------------------------------------------------------
+
+energy: netlists
+	$(PYTHON) scripts/gen_energy.py
+	@mkdir -p $(BUILD)/energy
+	$(PYTHON) scripts/gen_energy.py --spiceinit > $(BUILD)/energy/.spiceinit
+	cd $(BUILD)/energy && ngspice -b -o energy.log ../../benches/energy.sp > /dev/null
+	$(PYTHON) scripts/gen_energy.py --table $(BUILD)/energy/energy.log
 
 # ----------------------------------------------------------------------------
 #  Tests and sign-off
