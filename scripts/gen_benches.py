@@ -52,11 +52,10 @@ READY_TAPS = {"ready": "RDYB", "ready_late": "RDYD1", "ready_later": "RDYD2", "r
 STRAY_ROW = 3
 STRAY_DATA = 0x5A5A
 
-# Threshold shift of the BL input device of the shifted amplifier: 85% of the normal-mode split
-# at tt (258 mV, split bench at tt). The offset bench with this shift alone gives an offset equal
-# to the shift within its 1.6 mV step (0.05 V gave 50.8 mV, 0.10 V gave 100.8 mV).
-TM_SHIFT_V = 0.219
-TM_DEVICE = "xsense.xmin1"
+# The shifted amplifier's BL input device takes its gate through a source, set in the run to
+# this share of the split that the same column shows on an unshifted normal read
+TM_SHIFT_SHARE = 0.85
+TM_DEVICE = "XMIN1"
 HANDSHAKE_PROGRAM = [
     ("write", 3, 0xF00F),
     ("write_edge", 8, 0x0FF0),    # a second CLK edge 1 ns in, with A = 3 and new data, is ignored
@@ -442,32 +441,44 @@ def retention_bench():
     return "\n".join(lines)
 
 
+TM_STORED = {0: 0x5555, 1: 0xAAAA, 2: 0x5555, 3: 0xAAAA}
 TM_PROGRAM = [
-    # Checkerboard down the shifted column (bit 0): rows 0 and 2 hold 1, rows 1 and 3 hold 0
-    ("write", 0, 0x5555),
-    ("write", 1, 0xAAAA),
-    ("write", 2, 0x5555),
-    ("write", 3, 0xAAAA),
+    # Checkerboard down the shifted column (bit 0): rows 0 and 2 hold 1, rows 1 and 3 hold 0.
+    # The first read runs unshifted and sets the shift; the others are counted.
+    ("read", 0, None),
     ("read", 0, None), ("read", 1, None), ("read", 2, None), ("read", 3, None),
     ("read_tm", 0, None), ("read_tm", 1, None), ("read_tm", 2, None), ("read_tm", 3, None),
 ]
+TM_STORED_LEVEL = 0.85
 
 
-def shifted_copies():
+def shifted_copies(device):
     """Bench-only copies of the array, column and sense amplifier, with the amplifier renamed.
 
-    The threshold shift itself is applied in the deck by alter on one input device of the copy.
+    The named input device of the copy takes its gate through VSHIFT, which the deck sets by alter.
     """
     import gen_netlists
     amplifier = (ROOT / "spice" / "passim_senseamp.sp").read_text()
     column = (ROOT / "spice" / "passim_column.sp").read_text()
-    amplifier = amplifier.replace("passim_senseamp", "passim_senseamp_shifted")
+    lines = []
+    for line in strip(amplifier).split("\n"):
+        words = line.split()
+        if words and words[0] == device:
+            if words[2] != "BL":
+                raise SystemExit(f"gen_benches: {device} of the sense amplifier does not take BL")
+            lines.append("VSHIFT BL BLSHIFT 0")
+            words[2] = "BLSHIFT"
+            line = " ".join(words)
+        lines.append(line)
+    amplifier = "\n".join(lines).replace("passim_senseamp", "passim_senseamp_shifted")
+    if "VSHIFT" not in amplifier:
+        raise SystemExit(f"gen_benches: no {device} in the sense amplifier")
     column = column.replace("passim_column", "passim_column_shifted").replace("passim_senseamp", "passim_senseamp_shifted")
     array = gen_netlists.array().replace("passim_array", "passim_array_shifted")
     array = array.replace("VDD VDDP VSS passim_column\nXCOL1", "VDD VDDP VSS passim_column_shifted\nXCOL1", 1)
     macro = gen_netlists.macro().replace("passim_macro", "passim_macro_shifted").replace(" passim_array", " passim_array_shifted")
     text = "\n".join(["* " + "-" * 60, "*  Bench-only copies: column 0 carries the shifted amplifier", "* " + "-" * 60,
-                      strip(amplifier), strip(column), strip(array), strip(macro)])
+                      amplifier, strip(column), strip(array), strip(macro)])
     if "passim_column_shifted\nXCOL1" not in text:
         raise SystemExit("gen_benches: column 0 of the array copy was not replaced")
     return text
@@ -478,41 +489,61 @@ def strip(text):
     return "\n".join(line for line in text.split("\n") if line.strip() and not line.startswith("*")) + "\n"
 
 
-def tm_proof_bench(device, shift_v):
+def tm_proof_bench(device, share):
     program = TM_PROGRAM
     stimulus, pins, edges = program_stimulus(program, WAKE)
     stop = edges[-1] + PERIOD
     lines = header("* Passim test-mode proof: a shifted sense amplifier passes normal reads and fails TM")
-    lines += ["", shifted_copies()]
+    lines += ["", shifted_copies(device)]
     lines += drivers(pins)
     lines += ["", "XMACRO CLK A0 A1 A2 A3 " + " ".join(f"D{bit}" for bit in range(BITS)) + " RE WE TM RET "
               + " ".join(f"Q{bit}" for bit in range(BITS)) + " RDY VDD VSS passim_macro_shifted", ""]
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
-    # The shift is applied by alter, so the analysis and its measures run from .control
+
+    lines += ["", "* " + "-" * 60, "*  Stored checkerboard", "* " + "-" * 60,
+              "* The words start as initial conditions while the supply ramps with RET high, which",
+              "* saves four writes."]
+    for row, word in TM_STORED.items():
+        for bit in range(BITS):
+            cell = f"xmacro.xarray.xcol{bit}.xcell{row}"
+            level = bus(word, bit)
+            lines.append(f".ic v({cell}.q)='{level * TM_STORED_LEVEL:g}*vdd' v({cell}.qb)='{(1 - level) * TM_STORED_LEVEL:g}*vdd'")
+
+    # Read-back of the shifted column (bit 0), all but the unshifted first read
     control = []
-    normal_terms, tm_terms, stored = [], [], {}
-    for index, ((kind, row, data), edge) in enumerate(zip(program, edges)):
-        if kind == "write":
-            stored[row] = data
+    normal_terms, tm_terms = [], []
+    for index, ((kind, row, _), edge) in enumerate(zip(program, edges)):
+        if index == 0:
             continue
         end = edge + PERIOD - SAMPLE_AHEAD
         control.append(f"meas tran col0r{index} find v(q0) at={seconds(end)}")
-        term = f"(col0r{index} {'lt' if bus(stored[row], 0) else 'gt'} vdd/2)"
+        term = f"(col0r{index} {'lt' if bus(TM_STORED[row], 0) else 'gt'} vdd/2)"
         (tm_terms if kind == "read_tm" else normal_terms).append(term)
-    lines += ["", "* " + "-" * 60, "*  Analysis with the threshold shift", "* " + "-" * 60,
-              f".param shift={shift_v}",
-              ".csparam shift={shift}",
+    pause = edges[0] + PERIOD / 2
+    column = "xmacro.xarray"
+    lines += ["", "* " + "-" * 60, "*  Analysis, split of the first read, then the shift", "* " + "-" * 60,
               "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints",
               ".option method=gear reltol=1e-4 trtol=20",
-              ".save v(clk) v(rdy) v(q0)",
+              f".save v(clk) v(rdy) v(q0) v(xmacro.se) v({column}.bl0) v({column}.blb0)",
               ".control",
-              f"alter @n.xmacro.xarray.xcol0.{device}.nsg13_lv_nmos[delvto]=$&shift",
+              "* The run pauses after the first read, whose split at SE sets the shift; a source",
+              "* altered in a paused run takes effect on resume, a model parameter does not.",
+              f"stop when time = {seconds(pause)}",
               f"tran 100p {seconds(stop)} uic",
-              "* Read-back of the shifted column (bit 0)",
+              f"let split = v({column}.bl0) - v({column}.blb0)",
+              "let half = vdd / 2",
+              f"meas tran split_v find split when v(xmacro.se)=$&half rise=1 td={seconds(edges[0])}",
+              f"let shift = {share} * abs(split_v)",
+              f"alter v.xmacro.xarray.xcol0.xsense.vshift dc = $&shift",
+              "resume",
               *control,
               f"let normal_errors = {' + '.join(normal_terms)}",
               f"let tm_errors = {' + '.join(tm_terms)}",
+              "let split_mv = abs(split_v) * 1e3",
+              "let shift_mv = shift * 1e3",
+              'echo "split_mv = $&split_mv"',
+              'echo "shift_mv = $&shift_mv"',
               'echo "normal_errors = $&normal_errors"',
               'echo "tm_errors = $&tm_errors"',
               ".endc", "", ".end", ""]
@@ -528,7 +559,7 @@ def _max(names):
 def main():
     for name, text in (("macro.sp", macro_bench()), ("handshake.sp", handshake_bench()),
                        ("retention.sp", retention_bench()),
-                       ("tm_proof.sp", tm_proof_bench(TM_DEVICE, TM_SHIFT_V))):
+                       ("tm_proof.sp", tm_proof_bench(TM_DEVICE, TM_SHIFT_SHARE))):
         path = ROOT / "benches" / name
         path.write_text(text)
         print(f"wrote {path.relative_to(ROOT)}", file=sys.stderr)
