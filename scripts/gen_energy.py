@@ -189,7 +189,7 @@ def table(log_path):
     branch_sum = sum(figures[f"e_{tag}_pj"] for tag, _, _ in MACRO_BRANCHES)
     print(f"{'Branch':<14s} {'Block':<32s} {'pJ':>7s}")
     for branch, about, value in rows:
-        print(f"{branch:<14s} {about:<32s} {value:7.3f}")
+        print(f"{branch:<14s} {about:<32s} {abs(value) if abs(value) < 5e-4 else value:7.3f}")
     print(f"{'sum':<14s} {'block branches':<32s} {branch_sum:7.3f}")
     print(f"{'rest':<14s} {'sleep control, VDDP decoupling':<32s} {figures['read_energy_pj'] - branch_sum:7.3f}")
     print(f"{'VDD':<14s} {'whole macro':<32s} {figures['read_energy_pj']:7.3f}")
