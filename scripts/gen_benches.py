@@ -464,10 +464,8 @@ def shifted_copies(device):
     for line in strip(amplifier).split("\n"):
         words = line.split()
         if words and words[0] == device:
-            if words[2] != "BL":
-                raise SystemExit(f"gen_benches: {device} of the sense amplifier does not take BL")
-            lines.append("VSHIFT BL BLSHIFT 0")
-            words[2] = "BLSHIFT"
+            lines.append(f"VSHIFT {words[2]} SHIFTED 0")
+            words[2] = "SHIFTED"
             line = " ".join(words)
         lines.append(line)
     amplifier = "\n".join(lines).replace("passim_senseamp", "passim_senseamp_shifted")

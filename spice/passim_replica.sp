@@ -63,12 +63,12 @@ XMAX13  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMAX14  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMAX15  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 
-* Precharge, equalise and write driver drains, sense amplifier input
+* Precharge, equalise and write driver drains; the dummy sense amplifier
+* below is the amplifier's load
 XMPRE   RBL    PRE_N  VDD    VDD   sg13_lv_pmos w=0.6u  l=0.13u ng=1
 XMEQD   RBL    VDD    VDD    VDD   sg13_lv_pmos w=0.3u  l=0.13u ng=1
 XMWRD   RBL    VSS    WRN    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
 XMWDD   WRN    VSS    VSS    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
-XMSAD   VDDP   RBL    VDDP   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2   $ gate load of one input device
 
 * Estimated wire load, removed once drawn (same as one bitline)
 CWRBL   RBL    VSS    12f
@@ -101,9 +101,11 @@ CWSE    SE     VSS    20f
 * ------------------------------------------------------------
 *  Dummy sense amplifier and DONE
 * ------------------------------------------------------------
-* Inputs fixed at VDDP and VSS, so it resolves on the SE edge. DONE
-* passes the same gate types as Q, one more inverting stage included.
-XSADUM  VDDP   VSS    SE     DOUT   DOUTB  VDDP   VSS   passim_senseamp
+* One input on VDDP, the other on RBL, so it resolves on the SE edge and
+* loads RBL as the amplifier loads a bitline. A fixed low input would leave
+* its gate floating behind the isolation device. DONE passes the same gate
+* types as Q, one more inverting stage included.
+XSADUM  VDDP   RBL    SE     DOUT   DOUTB  VDDP   VSS   passim_senseamp
 XDINV   DSET   DOUT   VDDP   VSS         sg13g2_inv_1
 XDINVB  DRST   DOUTB  VDDP   VSS         sg13g2_inv_1
 XDNOR1  DNEG   DSET   VSS    VDDP   VSS  sg13g2_nor2_1

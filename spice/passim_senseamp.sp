@@ -5,10 +5,27 @@
 .subckt passim_senseamp BL BLB SE OUTBL OUTBLB VDDP VSS
 
 * ------------------------------------------------------------
+*  Input isolation
+* ------------------------------------------------------------
+* Two small inverters after SE disconnect the input gates from the
+* bitlines, so the pair resolves close to the split at SE. Left connected,
+* the cells kept separating the bitlines through the 200 ps of
+* integration, and the test-mode read saw 35 to 65 mV more than SE did.
+* Disconnected at SE itself, injection and kickback left 0.82 to 0.91 of
+* the split; the 40 ps of delay wins that back. Each well sits on its own
+* bitline, because the bitlines stay at VDD while VDDP is off in retention.
+XMISO1  BLG    SEISO  BL     BL    sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ most split kept of 0.3 to 2 um
+XMISO2  BLBG   SEISO  BLB    BLB   sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMISP1  SEISN  SE     VDDP   VDDP  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMISN1  SEISN  SE     VSS    VSS   sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMISP2  SEISO  SEISN  VDDP   VDDP  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMISN2  SEISO  SEISN  VSS    VSS   sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* ------------------------------------------------------------
 *  Input pair
 * ------------------------------------------------------------
-XMIN1   X1     BL     TAIL   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2   $ 2 um2, 2.8 mV delvto each
-XMIN2   X2     BLB    TAIL   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2
+XMIN1   X1     BLG    TAIL   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2   $ 2 um2, 2.8 mV delvto each
+XMIN2   X2     BLBG   TAIL   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2
 
 * ------------------------------------------------------------
 *  Two-step tail
