@@ -63,18 +63,27 @@ XMAX13  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMAX14  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMAX15  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 
-* Precharge, equalise and write driver drains, sense amplifier input
+* Precharge, equalise and write driver drains; the dummy sense amplifier
+* below is the amplifier's load
 XMPRE   RBL    PRE_N  VDD    VDD   sg13_lv_pmos w=2u    l=0.13u ng=2   $ RBL falls near VSS, so its restore to the trip point ends the read cycle
 XMEQD   RBL    VDD    VDD    VDD   sg13_lv_pmos w=0.3u  l=0.13u ng=1
 XMWRD   RBL    VSS    WRN    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
 XMWDD   WRN    VSS    VSS    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
-XMSAD   VDDP   RBL    VDDP   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2   $ gate load of one input device
 
 * Estimated wire load, removed once drawn (same as one bitline)
 CWRBL   RBL    VSS    12f
 
-* Extra load, sets the replica part of the split
-CRBLX   RBL    VSS    50f                   $ t_rep near 1.5 t_fix keeps the test-mode ratio under 70%
+* Extra load, sets the replica part of the split. Off NMOS drains, so that
+* it follows the junctions of the real bitline over corners.
+XMCX0   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX1   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX2   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX3   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX4   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX5   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX6   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX7   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX8   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 
 * ------------------------------------------------------------
 *  SE generation
@@ -92,14 +101,17 @@ CWSE    SE     VSS    20f
 * ------------------------------------------------------------
 *  Dummy sense amplifier and DONE
 * ------------------------------------------------------------
-* Inputs fixed at VDDP and VSS, so it resolves on the SE edge. DONE
-* rises through the same gate depth as Q. It falls as soon as the SE
-* buffer turns, not after the dummy amplifier's own reset, because that
-* fall ends the read cycle.
-XSADUM  VDDP   VSS    SE     DOUT   DOUTB  VDDP   VSS   passim_senseamp
-XDBUF   DSETN  DOUT   VDDP   VSS   sg13g2_buf_1
-XDBUFB  DRSTN  DOUTB  VDDP   VSS   sg13g2_buf_1
-XDNOR   DNEG   DSETN  SEN2   VDDP  VSS   sg13g2_nor2_1
-XDDRV   DONE   DNEG   VDDP   VSS   sg13g2_buf_2
+* One input on VDDP, the other on RBL, so it resolves on the SE edge and
+* loads RBL as the amplifier loads a bitline. A fixed low input would leave
+* its gate floating behind the isolation device. DONE rises through the
+* same gate types as Q, one more inverting stage included. It falls as soon
+* as the SE buffer turns, not after the dummy amplifier's own reset, because
+* that fall ends the read cycle.
+XSADUM  VDDP   RBL    SE     DOUT   DOUTB  VDDP   VSS   passim_senseamp
+XDINV   DSET   DOUT   VDDP   VSS         sg13g2_inv_1
+XDINVB  DRST   DOUTB  VDDP   VSS         sg13g2_inv_1
+XDNOR1  DNEG   DSET   VSS    VDDP   VSS  sg13g2_nor2_1
+XDNOR2  DPOS   DNEG   SEN2   VDDP   VSS  sg13g2_nor2_1
+XDDRV   DONE   DPOS   VDDP   VSS         sg13g2_buf_2
 
 .ends passim_replica

@@ -5,21 +5,47 @@
 .subckt passim_senseamp BL BLB SE OUTBL OUTBLB VDDP VSS
 
 * ------------------------------------------------------------
+*  Input isolation
+* ------------------------------------------------------------
+* Two small inverters after SE disconnect the input gates from the
+* bitlines, so the pair resolves close to the split at SE. Left connected,
+* the cells kept separating the bitlines through the 200 ps of
+* integration, and the test-mode read saw 35 to 65 mV more than SE did.
+* Disconnected at SE itself, injection and kickback left 0.82 to 0.91 of
+* the split; the 40 ps of delay wins that back. Each well sits on its own
+* bitline, because the bitlines stay at VDD while VDDP is off in retention.
+XMISO1  BLG    SEISO  BL     BL    sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ most split kept of 0.3 to 2 um
+XMISO2  BLBG   SEISO  BLB    BLB   sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMISP1  SEISN  SE     VDDP   VDDP  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMISN1  SEISN  SE     VSS    VSS   sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMISP2  SEISO  SEISN  VDDP   VDDP  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMISN2  SEISO  SEISN  VSS    VSS   sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* ------------------------------------------------------------
 *  Input pair
 * ------------------------------------------------------------
-XMIN1   X1     BL     TAIL   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2   $ 2 um2, 2.8 mV delvto each
-XMIN2   X2     BLB    TAIL   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2
+XMIN1   X1     BLG    TAIL   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2   $ 2 um2, 2.8 mV delvto each
+XMIN2   X2     BLBG   TAIL   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2
 
 * ------------------------------------------------------------
 *  Two-step tail
 * ------------------------------------------------------------
 * The narrow tail alone sets the integration current, so the pair works
 * at low overdrive and the first phase has enough gain to hide the latch
-* offset. The wide tail joins after a kit delay gate to finish the
-* regeneration; fired with SE it doubled the latch share of the offset.
+* offset. The wide tail joins after a delay to finish the regeneration;
+* fired with SE it doubled the latch share of the offset.
 XMTAILI TAIL   SE     VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XMTAILR TAIL   SEDLY  VSS    VSS   sg13_lv_nmos w=2u    l=0.13u ng=1
-XSEDLY  SEDLY  SE     VDDP   VSS   sg13g2_dlygate4sd2_1
+
+* ------------------------------------------------------------
+*  Tail delay
+* ------------------------------------------------------------
+* A current-starved inverter pair gives the kit delay gate's 160 ps for a
+* sixth of its energy. The long pull-down sets the delay.
+XMDLYP1 SEDN   SE     VDDP   VDDP  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMDLYN1 SEDN   SE     VSS    VSS   sg13_lv_nmos w=0.15u l=1.5u  ng=1   $ 176 ps to SEDLY at tt
+XMDLYP2 SEDLY  SEDN   VDDP   VDDP  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMDLYN2 SEDLY  SEDN   VSS    VSS   sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * ------------------------------------------------------------
 *  Cross-coupled latch
