@@ -496,7 +496,7 @@ window is the one the macro bench uses for read_energy_pj. Every figure below co
 25 December 2026, in a run folder under /tmp/runs/energy unless build/energy is named.
 
 7.1 Energy by branch
-   The table gives the energy of one read by branch before and after the changes of 5.2 to 5.5.
+   The table gives the energy of one read by branch before and after the changes of 7.2 to 7.5.
    Both columns are make energy at tt in build/energy (folders energy_base and energy_iso2). The
    first ran on the sequencer with its access clock gate and the first-cut column.
 
@@ -551,7 +551,7 @@ window is the one the macro bench uses for read_energy_pj. Every figure below co
    ratio then rises toward 70 % at tt, because the SE path delay does not shrink with the load.
 
 7.5 Test-mode proof passed in test mode
-   tm_proof at tt with the changes of 5.2 to 5.4 (folder tm_proof_tt): the first read's split was
+   tm_proof at tt with the changes of 7.2 to 7.4 (folder tm_proof_tt): the first read's split was
    178.8 mV and the applied shift 152.0 mV, and every read of the shifted column came back right
    (normal_errors 0, tm_errors 0). The amplifier did not decide at SE. The narrow tail integrates
    for about 200 ps while the cells keep separating the bitlines, so the amplifier saw the split
@@ -566,7 +566,7 @@ window is the one the macro bench uses for read_energy_pj. Every figure below co
    kickback, for widths of 0.3 to 2 um, and tm_proof at tt gave one normal-mode error (folder
    tm_proof_tt_iso). With the 40 ps delay tm_proof at tt measured a 175.0 mV split, applied a 148.7
    mV shift and gave normal_errors 0 and tm_errors 2 (folder tm_proof_tt_iso2). The offset sigma
-   fell from 8.9 mV (5.2 alone, folder offset_tt_c0) to 4.4 mV over 30 samples at tt (folder
+   fell from 8.9 mV (7.2 alone, folder offset_tt_c0) to 4.4 mV over 30 samples at tt (folder
    offset_tt_iso2), against 7.9 mV in the first cut. The likely reason is that the integration
    nodes pull the isolated gates down as they fall, which lowers the pair's overdrive and raises
    the first-phase gain. The noise estimate rose from 2.79 to 3.21 mV rms (sa_noise at tt, folder
@@ -587,10 +587,10 @@ window is the one the macro bench uses for read_energy_pj. Every figure below co
    =======  ==============================================  ===========  ==========
    Attempt  Change                                          Read energy  Offset
    =======  ==============================================  ===========  ==========
-   1        5.2 to 5.4                                      5.33 pJ      8.9 mV
+   1        7.2 to 7.4                                      5.33 pJ      8.9 mV
    2        1, with an input pair of 1 um2                  4.90 pJ      10.0 mV
    3        2, with reset devices of 0.3 um                 4.79 pJ      not run
-   4        1, with the input isolation of 5.5              4.64 pJ      4.4 mV
+   4        1, with the input isolation of 7.5              4.64 pJ      4.4 mV
    =======  ==============================================  ===========  ==========
 
    The isolation leaves room in the offset for smaller devices, but a smaller input pair also
