@@ -6,7 +6,7 @@ PYTHON ?= python3
 YOSYS  ?= yosys
 BUILD  := build
 
-.PHONY: all tables sequencer netlists benches energy sequencer-smoke test signoff check crossings drv clean
+.PHONY: all tables sequencer netlists benches energy sequencer-smoke test signoff check crossings drv wake-forced offset-ff clean
 
 all: tables sequencer netlists benches
 
@@ -74,6 +74,14 @@ check: test signoff
 drv: netlists
 	$(PYTHON) scripts/gen_footer_benches.py
 	$(PYTHON) scripts/drv.py --out $(BUILD)/drv
+
+# Wake-up with every sequencer flop forced into a write, tt and ss, outside CI (about 40 minutes)
+wake-forced: sequencer benches
+	$(PYTHON) scripts/wake_forced.py --corner tt,ss --out $(BUILD)/wake_forced
+
+# Sense amplifier offset at ff, 1.32 V, 105 C, 30 samples, outside CI
+offset-ff:
+	signoff sim signoff/passim.toml offset --corner ff --at vdd=1.32 --at temp=105 -j 1 --out $(BUILD)/offset_ff
 
 sequencer-smoke:
 	tests/sequencer/run_smoke.sh

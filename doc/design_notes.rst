@@ -196,6 +196,16 @@ run that showed it is named where one exists.
    In the slots whose read edge comes from RDY the free clock now falls 1 ns after the write
    edge.
 
+4.7 A raced edge's retry left a 63 ps clock low
+   handshake bench at ss, edge tapped from PDONE: the test-mode read of row 3 read back the
+   previous word (16 errors). A rerun of the bench deck by hand to 158 ns with the sequencer's
+   nodes saved showed that the macro ignored the raced edge in full: the clock gate's enable
+   rose 164 ps before CLK, inside the gate latch's setup, and access_clock_raw stayed at 1 mV.
+   The tap stayed high until its window closed 0.6 ns before the next free edge, so CLK fell
+   for 63 ps and only to 0.36 V before the retry edge, and no clock gate could take it. The
+   cause was the bench: a tap's window now closes 2 ns before the next free edge, which leaves
+   the retry a full clock low phase.
+
 5. Write margin, fault and crossings
 ====================================
 
@@ -485,6 +495,21 @@ supply is a stack of two 0.6/0.13 um devices, and the SL footer is 12/0.13 um.
    array bench at ss: the first step failed on the SL footer node, held only by off devices.
    1e17 ohm from every node to ground (rshunt) lets it start, and changes no current by more
    than a femtoampere.
+
+6.10 A forced write state overwrote a row at wake-up
+   make wake-forced runs a deck outside CI that wakes the macro from the retention state with
+   every sequencer flop held by switches in a write to row 10 (complement data, reset released)
+   until VDDP reaches a quarter of VDD, and RET falling at once. At ss (run wake/ss, 25 December
+   2026) WL10 rose to 0.88 V during the VDDP ramp, 8 cells of row 10 flipped and the read-back
+   after wake-up had 16 errors. VGOOD held the sequencer reset from the start, but at -40 C and
+   a VDDP of a few hundred millivolts the reset took until 9.9 ns (VDDP 0.94 V) to clear the
+   write flop, while the word-line driver, an inverter on VDDP, followed VDDP from the start.
+   The 0.5 um WL clamp on HOLD cannot hold against it. RD and WR now leave the sequencer through
+   an and2_2 whose second input is VGOOD, which sits on the always-on supply, so a gate with one
+   input firmly low holds RD and WR low at any VDDP. In the same deck at ss (run wake2/ss) WL
+   stays below 9.5 mV, the write flop clears at 5.9 ns, VGOOD rises at 11.4 ns, no cell is
+   lost and the read-back has no error. The gate adds one stage to RD and WR, which reaches the
+   decoder and the dummy row alike, so the replica still tracks.
 
 7. Read energy and split
 ========================

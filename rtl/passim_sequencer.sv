@@ -133,21 +133,27 @@ module passim_sequencer (
   // --------------------------------------------------------------------------
 
   // Each strobe is a flop of its own, set on the access edge and cleared
-  // through its reset, so no gate sits between a flop and RD, WR or ASSIST.
-  // DONE clears RD directly.
+  // through its reset. DONE clears the read strobe directly.
   logic read_reset_n, write_reset_n, assist_reset_n;
+  logic read_strobe, write_strobe;
 
   assign read_reset_n   = reset_n & ~DONE;
   assign write_reset_n  = reset_n & ~TW;
   assign assist_reset_n = reset_n & ~TA;
 
   always_ff @(posedge access_clock or negedge read_reset_n)
-    if (!read_reset_n) RD <= 1'b0;
-    else               RD <= RE & ~WE;
+    if (!read_reset_n) read_strobe <= 1'b0;
+    else               read_strobe <= RE & ~WE;
 
   always_ff @(posedge access_clock or negedge write_reset_n)
-    if (!write_reset_n) WR <= 1'b0;
-    else                WR <= WE;
+    if (!write_reset_n) write_strobe <= 1'b0;
+    else                write_strobe <= WE;
+
+  // A flop that powers up set on a slow VDDP ramp clears only once VDDP is
+  // well up, later than the word-line driver follows VDDP. VGOOD, on the
+  // always-on supply, holds RD and WR low in the gate itself until then.
+  sg13g2_and2_2 read_gate  (.X(RD), .A(read_strobe),  .B(VGOOD));
+  sg13g2_and2_2 write_gate (.X(WR), .A(write_strobe), .B(VGOOD));
 
   always_ff @(posedge access_clock or negedge assist_reset_n)
     if (!assist_reset_n) ASSIST <= 1'b0;

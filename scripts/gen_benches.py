@@ -9,6 +9,7 @@ bit and access, so they are generated here rather than typed.
 """
 
 import pathlib
+import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -50,6 +51,10 @@ MACRO_PROGRAM = [
 # stays up for one more free edge.
 READY_TAPS = {"ready": "RDYB", "ready_late": "RDYD1", "ready_later": "RDYD2", "race": "PDONEB"}
 READY_CLOCK_HIGH = 1.0e-9    # free clock high time in a slot whose read edge comes from RDY
+# A tap's window closes this long before the next free edge. A raced edge that the macro
+# ignores leaves its tap high until the window closes, and the clock must be low for a full
+# phase before the retry edge: a close 0.6 ns ahead left CLK 63 ps low at 0.36 V at ss.
+READY_WINDOW_LEAD = 2.0e-9
 STRAY_ROW = 3
 STRAY_DATA = 0x5A5A
 
@@ -206,7 +211,7 @@ def program_stimulus(program, start, ret_fall=RET_FALL, clock_from=0.0):
             clock.append((edge + READY_CLOCK_HIGH, 0))
             request(edge + 1.5e-9, read_kind, read_row, None)
             stimulus.set(f"W_{tap}", edge + 1.5e-9, 1)
-            stimulus.set(f"W_{tap}", edge + PERIOD - 0.6e-9, 0)
+            stimulus.set(f"W_{tap}", edge + PERIOD - READY_WINDOW_LEAD, 0)
             if tap != "race":
                 request(edge + PERIOD - 0.6e-9, "idle", read_row, None)
     request(end - SETUP * PERIOD, "idle", 0, None)
@@ -459,6 +464,53 @@ def retention_macro(footer_gate=RETENTION_FOOTER_GATE):
     return text
 
 
+def stored_cells(array, high, low):
+    """Initial conditions of the stored words, and the cells as (row, bit, instance, stored bit)."""
+    lines, cells = [], []
+    for row in range(ROWS):
+        for bit in range(BITS):
+            level = bus(stored_word(row), bit)
+            cell = f"{array}.xcol{bit}.xcell{row}"
+            cells.append((row, bit, cell, level))
+            q, qb = (high, low) if level else (low, high)
+            lines.append(f".ic v({cell}.q)='{q}' v({cell}.qb)='{qb}'")
+    return lines, cells
+
+
+def retention_start(low):
+    """Initial conditions of the stored words and the supplies at the retention levels."""
+    high = f"{RETENTION_VDDC:g}*vdd"
+    lines, cells = stored_cells("xmacro.xarray", high, low)
+    lines.append(".ic " + " ".join(f"v(xmacro.xarray.vddc{row})='{high}'" for row in range(ROWS)))
+    lines.append(f".ic v(xmacro.vssc)='{low}' v(xmacro.vddp)=0")
+    lines.append(".ic " + " ".join(f"v(xmacro.xarray.sl{row})='vdd'" for row in range(ROWS)) + " v(xmacro.sld)='vdd'")
+    lines.append(".ic v(xmacro.hold)='vdd' v(xmacro.pre_n)='vdd' v(xmacro.xsleep.retb)='vdd'")
+    return lines, cells
+
+
+def retention_top(stimulus, pins):
+    """Supplies, the branch copy of the macro top and the stimulus of a run that starts in
+    retention."""
+    # The run starts in retention at full supply, so no supply ramp
+    lines = [line.replace(f"PWL(0 0 {seconds(POWER_UP)} {{vdd}})", "{vdd}") for line in drivers(pins)]
+    lines += ["", "XMACRO CLK A0 A1 A2 A3 " + " ".join(f"D{bit}" for bit in range(BITS)) + " RE WE TM RET "
+              + " ".join(f"Q{bit}" for bit in range(BITS)) + " RDY VDD VSS passim_macro_branches", ""]
+    lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
+    return lines + [stimulus.source(pin) for pin in pins]
+
+
+def lost_cells(cells, time):
+    """Measures of every cell at time, and the count of cells that hold the wrong word."""
+    lines, lost = [], []
+    for row, bit, cell, level in cells:
+        name = f"c{row}x{bit}"
+        lines.append(f".meas tran {name}q find v({cell}.q) at={seconds(time)}")
+        lines.append(f".meas tran {name}b find v({cell}.qb) at={seconds(time)}")
+        lost.append(f"({name}q {'<' if level else '>'} {name}b ? 1 : 0)")
+    lines.append(f".meas tran lost param='{' + '.join(lost)}'")
+    return lines
+
+
 def retention_bench(footer_gate=RETENTION_FOOTER_GATE):
     program = [("read", row, None) for row in RETENTION_READS]
     start = RETENTION_WAKE + 4 * PERIOD
@@ -468,34 +520,15 @@ def retention_bench(footer_gate=RETENTION_FOOTER_GATE):
     lines = header("* Passim whole macro: retention leakage, data kept, wake-up and read-back")
     lines += ["", "* " + "-" * 60, "*  Bench copy of the macro top with supply branches", "* " + "-" * 60,
               retention_macro(footer_gate)]
-    supplies = drivers(pins)
-    # The run starts in retention at full supply, so no supply ramp
-    supplies = [line.replace(f"PWL(0 0 {seconds(POWER_UP)} {{vdd}})", "{vdd}") for line in supplies]
-    lines += supplies
-    lines += ["", "XMACRO CLK A0 A1 A2 A3 " + " ".join(f"D{bit}" for bit in range(BITS)) + " RE WE TM RET "
-              + " ".join(f"Q{bit}" for bit in range(BITS)) + " RDY VDD VSS passim_macro_branches", ""]
-    lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
-    lines += [stimulus.source(pin) for pin in pins]
+    lines += retention_top(stimulus, pins)
     lines += ["", "* " + "-" * 60, "*  Start state: stored words, periphery collapsed", "* " + "-" * 60,
               "* A DC solve of the stored state lands on the metastable state of every cell, so the",
               "* cells, VDDC and VSSC start as initial conditions at the lowest cell supply that the",
               "* array settles to at any corner (ss). The hot corners settle from there within the run.",
               "* The cold ones take 0.1 s, which this bench cannot reach, because ngspice's least step",
               "* is 1e-11 of the step limit and a limit long enough for 0.1 s stops the first step."]
-    high = f"{RETENTION_VDDC:g}*vdd"
-    low = f"{RETENTION_VSSC:g}" if footer_gate == "VGOOD" else "0"
-    cells = []
-    for row in range(ROWS):
-        for bit in range(BITS):
-            level = bus(stored_word(row), bit)
-            cell = f"xmacro.xarray.xcol{bit}.xcell{row}"
-            cells.append((row, bit, cell, level))
-            q, qb = (high, low) if level else (low, high)
-            lines.append(f".ic v({cell}.q)='{q}' v({cell}.qb)='{qb}'")
-    lines.append(".ic " + " ".join(f"v(xmacro.xarray.vddc{row})='{high}'" for row in range(ROWS)))
-    lines.append(f".ic v(xmacro.vssc)='{low}' v(xmacro.vddp)=0")
-    lines.append(".ic " + " ".join(f"v(xmacro.xarray.sl{row})='vdd'" for row in range(ROWS)) + " v(xmacro.sld)='vdd'")
-    lines.append(".ic v(xmacro.hold)='vdd' v(xmacro.pre_n)='vdd' v(xmacro.xsleep.retb)='vdd'")
+    state, cells = retention_start(f"{RETENTION_VSSC:g}" if footer_gate == "VGOOD" else "0")
+    lines += state
     lines += ["", "* " + "-" * 60, "*  Analysis", "* " + "-" * 60,
               "* The default truncation-error bound stays: with trtol 20 the wake-up at ff stopped on a",
               "* timestep too small.",
@@ -531,17 +564,137 @@ def retention_bench(footer_gate=RETENTION_FOOTER_GATE):
         lines.append(f".meas tran {name}_drift_mv_per_us param='abs({name}_ret_v - {name}s) * 1e3 / {window_us:g}'")
     lines.append(".meas tran cell_supply_min_v param='vddc_min_v - vssc_ret_v'")
     lines += ["", "* " + "-" * 60, "*  Cells that lost their data in retention", "* " + "-" * 60]
-    lost = []
-    for row, bit, cell, level in cells:
-        name = f"c{row}x{bit}"
-        lines.append(f".meas tran {name}q find v({cell}.q) at={seconds(RETENTION_SETTLE)}")
-        lines.append(f".meas tran {name}b find v({cell}.qb) at={seconds(RETENTION_SETTLE)}")
-        lost.append(f"({name}q {'<' if level else '>'} {name}b ? 1 : 0)")
-    lines.append(f".meas tran lost param='{' + '.join(lost)}'")
+    lines += lost_cells(cells, RETENTION_SETTLE)
     lines += ["", "* " + "-" * 60, "*  Wake-up and read-back", "* " + "-" * 60,
               *(f".meas tran wlw{row} max v(xmacro.wl{row}) from={seconds(RETENTION_WAKE)} to={seconds(start)}" for row in range(ROWS)),
               f".meas tran wl_wake_max_v param='{_max([f'wlw{row}' for row in range(ROWS)])}'"]
     body, terms, *_ = checks(program, edges, "w", {row: stored_word(row) for row in range(ROWS)})
+    lines += body
+    lines.append(f".meas tran errors param='lost + {' + '.join(f'({term})' for term in terms)}'")
+    lines += ["", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+#  Wake-up from a forced sequencer state
+# ------------------------------------------------------------------------------
+
+WAKE_FORCED_ROW = 10            # address held by the forced state, not the reset value 0
+WAKE_FORCED_RET_FALL = 0.2e-9   # RET falls almost at once, so the reset gets no head start
+WAKE_FORCED_RELEASE = 0.25      # forcing lets go at this share of VDD on VDDP, where the flops latch
+WAKE_FORCED_READS = [0, 5, WAKE_FORCED_ROW, 15]
+SEQUENCER_NETLIST = ROOT / "build" / "rtl" / "passim_sequencer.sp"
+
+# Every flop of the sequencer starts in a write with the reset already released
+WAKE_FORCED_STATE = {"sync_first": 1, "reset_n": 1, "busy": 1, "taken": 1, "write_q": 1, "write_strobe": 1,
+                     "ASSIST": 1, "read_strobe": 0, "TMQ": 0, "read_ended": 0, "write_ended": 0}
+WAKE_FORCED_STATE.update({f"AQ{bit}": bus(WAKE_FORCED_ROW, bit) for bit in range(4)})
+WAKE_FORCED_STATE.update({f"DQ{bit}": 1 - bus(stored_word(WAKE_FORCED_ROW), bit) for bit in range(BITS)})
+
+# Storage nodes of the kit flop sg13g2_dfrbp_1 for Q = 1: master net6 and net4, slave net5 and
+# net2, output stage net1 (0 stands for the complement)
+FLOP_NODES = {"net6": 0, "net4": 1, "net5": 1, "net2": 0, "net1": 0}
+
+
+def sequencer_flops(netlist=SEQUENCER_NETLIST):
+    """Every flop of the synthesized sequencer as (instance, Q net, Q_N net), and the port names."""
+    if not netlist.exists():
+        raise SystemExit(f"gen_benches: {netlist.relative_to(ROOT)} is missing; run make sequencer")
+    text = netlist.read_text().replace("\n+", " ")
+    ports = []
+    flops = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:2] == [".subckt", "passim_sequencer"]:
+            ports = words[2:]
+        elif words and words[-1] == "sg13g2_dfrbp_1":
+            flops.append((words[0].lower(), words[1], words[2]))
+    return flops, ports
+
+
+def wake_forced_bench():
+    program = [("read", row, None) for row in WAKE_FORCED_READS]
+    stimulus, pins, edges = program_stimulus(program, WAKE, WAKE_FORCED_RET_FALL)
+    stop = edges[-1] + PERIOD
+    stored = {row: stored_word(row) for row in range(ROWS)}
+    macro = retention_macro()
+    branches = re.findall(r"^VBR_\w+ VDDP (VDDP_\w+) 0$", macro, re.M)
+    lines = header("* Passim whole macro: wake-up from retention with the sequencer forced into a write")
+    lines += ["", "* " + "-" * 60, "*  Bench copy of the macro top with supply branches", "* " + "-" * 60, macro]
+    lines += retention_top(stimulus, pins)
+
+    lines += ["", "* " + "-" * 60, "*  Start state: stored words, retention levels", "* " + "-" * 60]
+    state, cells = retention_start(f"{RETENTION_VSSC:g}")
+    lines += state
+
+    flops, ports = sequencer_flops()
+    missing = sorted({q for _, q, _ in flops} ^ set(WAKE_FORCED_STATE))
+    if missing:
+        raise SystemExit(f"gen_benches: forced state and sequencer flops differ in {', '.join(missing)}")
+    lines += ["", "* " + "-" * 60, f"*  Sequencer forced into a write to row {WAKE_FORCED_ROW}, reset released",
+              "* " + "-" * 60,
+              "* An .ic on the flops does not hold. With uic the first step shares their charge with",
+              "* every periphery node that starts at zero, which pulled VDDP from 0.3 to 0.1 V and the",
+              "* forced nodes down by 0.2 to 0.4 V at tt. Switches hold every storage node at VDDP or VSS",
+              "* instead, and open once VDDP passes vddp_release, so the flops and the reset are on",
+              "* their own for the rest of the ramp.",
+              f".param vddp_release='{WAKE_FORCED_RELEASE:g}*vdd'",
+              ".model forcing sw vt=0 vh=5m ron=1k roff=1e12",
+              "VRELEASE RELEASE VSS {vddp_release}"]
+    supply = "xmacro.vddp_seq"
+    if "vddp_seq" not in [branch.lower() for branch in branches]:
+        raise SystemExit("gen_benches: no VDDP_SEQ branch in the bench copy of the macro top")
+
+    def net(name):
+        return f"xmacro.{name.lower()}" if name in ports else f"xmacro.xseq.{name.lower()}"
+
+    for instance, q, qn in flops:
+        value = WAKE_FORCED_STATE[q]
+        nodes = [("Q", net(q), value), ("QN", net(qn), 1 - value)]
+        nodes += [(node.upper(), f"xmacro.xseq.{instance}.{node}", value if sense else 1 - value)
+                  for node, sense in FLOP_NODES.items()]
+        for tag, node, level in nodes:
+            lines.append(f"SF{instance.upper()}{tag:<5s} {node} {supply if level else 'VSS'} RELEASE {supply} forcing")
+
+    probes = ["v(xmacro.wr)", "v(xmacro.wrd)", "v(xmacro.assist)", "v(xmacro.rd)", "v(xmacro.vgood)",
+              "v(xmacro.hold)", "v(xmacro.xseq.reset_n)", "v(xmacro.xseq.busy)",
+              *(f"v(xmacro.aq{bit})" for bit in range(4))]
+    lines += ["", "* " + "-" * 60, "*  Analysis", "* " + "-" * 60,
+              "* The default truncation-error bound, as in the retention bench",
+              ".option method=gear reltol=1e-4",
+              f".tran 100p {seconds(stop)} 0 100p uic",
+              ".save v(clk) v(rdy) v(xmacro.vddp) v(xmacro.vssc) " + " ".join(probes) + " "
+              + " ".join(f"v(q{bit})" for bit in range(BITS)) + " "
+              + " ".join(f"v(xmacro.wl{row}) v(xmacro.rl{row})" for row in range(ROWS)) + " "
+              + " ".join(f"v({cell}.q) v({cell}.qb)" for _, _, cell, _ in cells), ""]
+
+    start = edges[0]
+    lines += ["* " + "-" * 60, "*  Word lines, read lines and write enable before the first access", "* " + "-" * 60]
+    for row in range(ROWS):
+        lines.append(f".meas tran wlw{row} max v(xmacro.wl{row}) from=0 to={seconds(start)}")
+        lines.append(f".meas tran rlw{row} max v(xmacro.rl{row}) from=0 to={seconds(start)}")
+    lines += [f".meas tran wl_wake_max_v param='{_max([f'wlw{row}' for row in range(ROWS)])}'",
+              f".meas tran rl_wake_max_v param='{_max([f'rlw{row}' for row in range(ROWS)])}'",
+              f".meas tran wr_wake_max_v max v(xmacro.wr) from=0 to={seconds(start)}",
+              f".meas tran wrd_wake_max_v max v(xmacro.wrd) from=0 to={seconds(start)}",
+              f".meas tran assist_wake_max_v max v(xmacro.assist) from=0 to={seconds(start)}"]
+
+    lines += ["", "* " + "-" * 60, "*  Reset, clamps and supply", "* " + "-" * 60,
+              ".meas tran twrclear when v(xmacro.wr)='0.1*vdd' fall=last",
+              ".meas tran wr_clear_ns param='twrclear * 1e9'",
+              ".meas tran vddp_at_wr_clear_v find v(xmacro.vddp) when v(xmacro.wr)='0.1*vdd' fall=last",
+              ".meas tran tvddp when v(xmacro.vddp)='0.9*vdd' rise=1",
+              ".meas tran vddp_90_ns param='tvddp * 1e9'",
+              ".meas tran tvgood when v(xmacro.vgood)='vdd/2' rise=1",
+              ".meas tran vgood_ns param='tvgood * 1e9'",
+              ".meas tran treset when v(xmacro.xseq.reset_n)='vdd/2' rise=last",
+              ".meas tran reset_release_ns param='treset * 1e9'"]
+
+    lines += ["", "* " + "-" * 60, "*  Cells changed by the wake-up, at the first access edge", "* " + "-" * 60]
+    lines += lost_cells(cells, start)
+
+    lines += ["", "* " + "-" * 60, "*  Read-back", "* " + "-" * 60]
+    body, terms, *_ = checks(program, edges, "w", stored)
     lines += body
     lines.append(f".meas tran errors param='lost + {' + '.join(f'({term})' for term in terms)}'")
     lines += ["", ".end", ""]
@@ -670,6 +823,7 @@ def _max(names):
 def main():
     for name, text in (("macro.sp", macro_bench()), ("handshake.sp", handshake_bench()),
                        ("retention.sp", retention_bench()),
+                       ("wake_forced.sp", wake_forced_bench()),
                        ("tm_proof.sp", tm_proof_bench(TM_DEVICE, TM_SHIFT_SHARE))):
         path = ROOT / "benches" / name
         path.write_text(text)

@@ -10,7 +10,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from gen_benches import BITS, ROWS, bus, stored_word  # noqa: E402
+from gen_benches import BITS, ROWS, stored_cells  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -87,14 +87,8 @@ def array_retention():
               "XFOOTER VSSC  VSS   VSSF  passim_footer",
               "", "* " + "-" * 60, "*  Start state", "* " + "-" * 60]
     high, low = f"{ARRAY_VDDC:g}*vdd", f"{ARRAY_VSSC:g}"
-    cells = []
-    for row in range(ROWS):
-        for bit in range(BITS):
-            level = bus(stored_word(row), bit)
-            cell = f"xarray.xcol{bit}.xcell{row}"
-            cells.append((row, bit, cell, level))
-            q, qb = (high, low) if level else (low, high)
-            lines.append(f".ic v({cell}.q)='{q}' v({cell}.qb)='{qb}'")
+    state, cells = stored_cells("xarray", high, low)
+    lines += state
     lines.append(".ic " + " ".join(f"v(xarray.vddc{row})='{high}'" for row in range(ROWS)) + f" v(vssc)={low}")
     lines.append(".ic " + " ".join(f"v(xarray.sl{row})='vdd'" for row in range(ROWS)) + " v(foot)=0")
 

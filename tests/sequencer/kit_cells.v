@@ -17,3 +17,7 @@ endmodule
 module sg13g2_buf_2 (output X, input A);
   assign X = A;
 endmodule
+
+module sg13g2_and2_2 (output X, input A, input B);
+  assign X = A & B;
+endmodule
