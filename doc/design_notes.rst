@@ -70,6 +70,12 @@ run that showed it is named where one exists.
    the replica discharge time, so the test-mode ratio sat near 75 %. The replica load was raised
    so that the replica time is about 1.5 times the SE path delay.
 
+2.7 Offset at ff, 1.32 V and 105 C
+   The first phase of the amplifier has the least gain at ff and high supply, so make offset-ff
+   runs the offset bench there once, outside CI, with the 30 fixed-seed mismatch samples of the
+   sign-off row (signoff sim, folder /tmp/runs/main/offset_ff, 25 December 2026). The sigma is
+   4.63 mV, with samples from -7.07 to 12.97 mV, against 12 mV. The same samples give 4.4 mV at tt.
+
 3. Sequencer, timers and sleep switch
 =====================================
 
@@ -510,6 +516,17 @@ supply is a stack of two 0.6/0.13 um devices, and the SL footer is 12/0.13 um.
    stays below 9.5 mV, the write flop clears at 5.9 ns, VGOOD rises at 11.4 ns, no cell is
    lost and the read-back has no error. The gate adds one stage to RD and WR, which reaches the
    decoder and the dummy row alike, so the replica still tracks.
+
+6.11 The widened replica precharge leaked from VDD
+   The sign-off run of 25 December 2026 (folder /tmp/runs/main/full1) measured 1.006 nA a bit at
+   ff, 1.32 V and 105 C, against 0.955 nA in section 6.2. The precharge domain had grown from
+   34.5 to 45.3 nA. The replica precharge had been widened from 0.6 to 2 um for the read cycle
+   (3.8), and in retention it leaked from VDD into the replica bitline's off load devices, which
+   hold RBL near VSS, so it ran at its full off current. It is now fed from VDDP, which collapses
+   in retention. The retention bench at ff, 1.32 V and 105 C (signoff sim, folder
+   /tmp/runs/main/ret_ff_vddp) then gives 0.965 nA a bit, with 29.8 nA in the precharge domain,
+   23.4 nA in the SL path, no bit lost and a read-back without error. The precharge level of RBL
+   now follows VDDP, as the SE inverter's trip point already did.
 
 7. Read energy and split
 ========================

@@ -65,7 +65,9 @@ XMAX15  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 
 * Precharge, equalise and write driver drains; the dummy sense amplifier
 * below is the amplifier's load
-XMPRE   RBL    PRE_N  VDD    VDD   sg13_lv_pmos w=2u    l=0.13u ng=2   $ RBL falls near VSS, so its restore to the trip point ends the read cycle
+* The precharge is fed from VDDP, which collapses in retention. From VDD
+* its 2 um leaked 11 nA at ff 105 C into the off load devices.
+XMPRE   RBL    PRE_N  VDDP   VDD   sg13_lv_pmos w=2u    l=0.13u ng=2   $ RBL falls near VSS, so its restore to the trip point ends the read cycle
 XMEQD   RBL    VDD    VDD    VDD   sg13_lv_pmos w=0.3u  l=0.13u ng=1
 XMWRD   RBL    VSS    WRN    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
 XMWDD   WRN    VSS    VSS    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
