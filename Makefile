@@ -6,7 +6,7 @@ PYTHON ?= python3
 YOSYS  ?= yosys
 BUILD  := build
 
-.PHONY: all tables sequencer netlists benches energy sequencer-smoke test signoff check crossings drv clean
+.PHONY: all tables sequencer netlists benches layout energy sequencer-smoke test signoff check crossings drv clean
 
 all: tables sequencer netlists benches
 
@@ -45,6 +45,18 @@ netlists:
 
 benches: netlists
 	$(PYTHON) scripts/gen_benches.py
+
+# ----------------------------------------------------------------------------
+#  Column layout, and the netlist that its LVS compares without wire loads
+# ----------------------------------------------------------------------------
+
+layout: $(BUILD)/gds/passim_column.gds $(BUILD)/column/passim_column.sp
+
+$(BUILD)/gds/passim_column.gds: scripts/draw_column.py
+	$(PYTHON) scripts/draw_column.py --output $@
+
+$(BUILD)/column/passim_column.sp: scripts/gen_column.py
+	$(PYTHON) scripts/gen_column.py --drawn $@
 
 # ----------------------------------------------------------------------------
 #  Read energy by supply branch, at typical

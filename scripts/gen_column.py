@@ -4,6 +4,7 @@
 # ============================================================
 """Write spice/passim_column.sp: 16 bit cells on one bitline pair and the column periphery."""
 
+import argparse
 import pathlib
 import sys
 
@@ -15,7 +16,7 @@ ROWS = 16
 WIRE_FF = 12
 
 
-def column_netlist() -> str:
+def column_netlist(wire_load=True) -> str:
     def indexed(name):
         return " ".join(f"{name}{row}" for row in range(ROWS))
 
@@ -49,20 +50,31 @@ def column_netlist() -> str:
         "XSENSE   BL BLB SE OUTBL OUTBLB VDDP VSS     passim_senseamp",
         "XLATCH   OUTBL OUTBLB Q VDDP VSS             passim_outlatch",
         "",
-        "* Estimated wire load, removed once drawn",
-        f"CWBL     BL  VSS {WIRE_FF}f",
-        f"CWBLB    BLB VSS {WIRE_FF}f",
-        "",
-        ".ends passim_column",
-        "",
     ]
+    if wire_load:
+        lines += [
+            "* Estimated wire load, removed once drawn",
+            f"CWBL     BL  VSS {WIRE_FF}f",
+            f"CWBLB    BLB VSS {WIRE_FF}f",
+            "",
+        ]
+    lines += [".ends passim_column", ""]
     return "\n".join(lines)
 
 
 def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--drawn", metavar="PATH",
+                        help="write the netlist that the drawn column is compared with, without the wire load, to PATH")
+    arguments = parser.parse_args()
     root = pathlib.Path(__file__).resolve().parent.parent
-    target = root / "spice" / "passim_column.sp"
-    target.write_text(column_netlist())
+    if arguments.drawn:
+        target = pathlib.Path(arguments.drawn)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(column_netlist(wire_load=False))
+    else:
+        target = root / "spice" / "passim_column.sp"
+        target.write_text(column_netlist())
     print(f"wrote {target}")
     return 0
 

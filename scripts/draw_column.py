@@ -1,0 +1,456 @@
+#!/usr/bin/env python3
+# ==============================================================================
+#  draw_column.py - gdstk layout of the passim_column cell
+# ==============================================================================
+"""Draw passim_column: 16 bit cells, precharge, write driver, sense amplifier and output latch."""
+
+import argparse
+import pathlib
+import sys
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+ROWS = 16
+
+# ------------------------------------------------------------------------------
+#  Layers
+# ------------------------------------------------------------------------------
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+
+# ------------------------------------------------------------------------------
+#  Pitches and sizes in nm
+# ------------------------------------------------------------------------------
+
+COLUMN = 560        # one contact or gate column; two 0.3 um Metal2 straps with 0.26 um between
+CONTACT = 160
+PAD = 300           # Activ or GatPoly around one contact
+METAL = 310         # Metal1 around one contact or Via1
+STRAP = 300         # Metal2, Metal3 and Metal4 lines hold a via with 55 nm all round
+VIA = 190
+TRACK = 600         # Metal3 track pitch in a field
+LINE = 600          # Metal4 line pitch
+ROW_GAP = 1000      # NMOS Activ to PMOS Activ, across the well edge
+WELL_MARGIN = 400   # NWell beyond PMOS Activ
+WELL_GAP = 3000     # Activ to Activ across two wells of different nets
+BLOCK_GAP = 600     # well edge to the substrate tie of the next block
+
+# ------------------------------------------------------------------------------
+#  Blocks
+# ------------------------------------------------------------------------------
+
+# A device is (name, drain, gate, source, finger width, length, fingers), in nm.
+# Rows list devices from left to right; the PMOS row is split into wells, each
+# with its body net. Fields list their Metal3 tracks from the row outwards.
+
+
+def bitcell(row):
+    return {
+        "name": f"cell{row}",
+        "nmos": [
+            ("MPD1", "STORE", "STOREB", "VSSC", 300, 130, 1),
+            ("MPD2", "STOREB", "STORE", "VSSC", 300, 130, 1),
+            ("MAX1", "BL", f"WL{row}", "STORE", 300, 130, 1),
+            ("MAX2", "BLB", f"WL{row}", "STOREB", 300, 130, 1),
+            ("MRL1", "BL", f"RL{row}", "RN1", 150, 130, 1),
+            ("MRD1", "RN1", "STOREB", f"SL{row}", 150, 1400, 1),
+            ("MRL2", "BLB", f"RL{row}", "RN2", 150, 130, 1),
+            ("MRD2", "RN2", "STORE", f"SL{row}", 150, 1400, 1),
+        ],
+        "pmos": [
+            (f"VDDC{row}", [
+                ("MPU1", "STORE", "STOREB", f"VDDC{row}", 150, 1000, 1),
+                ("MPU2", "STOREB", "STORE", f"VDDC{row}", 150, 1000, 1),
+            ]),
+        ],
+        "nfield": ["STORE", "STOREB", "RN1", "RN2", "BL", "BLB", f"WL{row}", f"RL{row}", f"SL{row}", "VSSC", "VSS"],
+        "pfield": ["STORE", "STOREB", f"VDDC{row}"],
+    }
+
+
+PRECHARGE = {
+    "name": "precharge",
+    "nmos": [],
+    "pmos": [
+        ("VDD", [
+            ("MPRE1", "BL", "PRE_N", "VDD", 600, 300, 1),
+            ("MPRE2", "BLB", "PRE_N", "VDD", 600, 300, 1),
+            ("MEQ", "BL", "PRE_N", "BLB", 1000, 130, 1),
+        ]),
+    ],
+    "nfield": [],
+    "pfield": ["BL", "BLB", "PRE_N", "VDD"],
+}
+
+WRITEDRIVER = {
+    "name": "writedriver",
+    "nmos": [
+        ("MDINVN", "DN", "D", "VSS", 740, 130, 1),
+        ("MWR1", "BL", "WR", "NBL", 1250, 130, 4),
+        ("MDA1", "NBL", "DN", "VSS", 1250, 130, 4),
+        ("MWR2", "BLB", "WR", "NBLB", 1250, 130, 4),
+        ("MDA2", "NBLB", "D", "VSS", 1250, 130, 4),
+    ],
+    "pmos": [
+        ("VDDP", [
+            ("MDINVP", "DN", "D", "VDDP", 1120, 130, 1),
+        ]),
+    ],
+    "nfield": ["DN", "D", "NBL", "NBLB", "BL", "BLB", "WR", "VSS"],
+    "pfield": ["DN", "D", "VDDP"],
+}
+
+# The input and latch pairs are split into two halves each and placed
+# A B B A, so that each pair shares one centroid along the row.
+SENSEAMP = {
+    "name": "senseamp",
+    "nmos": [
+        ("MISN1", "SEISN", "SE", "VSS", 150, 130, 1),
+        ("MISN2", "SEISO", "SEISN", "VSS", 150, 130, 1),
+        ("MIN1A", "X1", "BLG", "TAIL", 2000, 500, 1),
+        ("MIN2A", "X2", "BLBG", "TAIL", 2000, 500, 1),
+        ("MIN2B", "X2", "BLBG", "TAIL", 2000, 500, 1),
+        ("MIN1B", "X1", "BLG", "TAIL", 2000, 500, 1),
+        ("MTAILI", "TAIL", "SE", "VSS", 300, 130, 1),
+        ("MTAILR", "TAIL", "SEDLY", "VSS", 2000, 130, 1),
+        ("MDLYN1", "SEDN", "SE", "VSS", 150, 1500, 1),
+        ("MDLYN2", "SEDLY", "SEDN", "VSS", 150, 130, 1),
+        ("MLN1A", "OUTBL", "OUTBLB", "X1", 2000, 500, 1),
+        ("MLN2A", "OUTBLB", "OUTBL", "X2", 2000, 500, 1),
+        ("MLN2B", "OUTBLB", "OUTBL", "X2", 2000, 500, 1),
+        ("MLN1B", "OUTBL", "OUTBLB", "X1", 2000, 500, 1),
+    ],
+    "pmos": [
+        ("BL", [
+            ("MISO1", "BLG", "SEISO", "BL", 500, 130, 1),
+        ]),
+        ("BLB", [
+            ("MISO2", "BLBG", "SEISO", "BLB", 500, 130, 1),
+        ]),
+        ("VDDP", [
+            ("MISP1", "SEISN", "SE", "VDDP", 300, 130, 1),
+            ("MISP2", "SEISO", "SEISN", "VDDP", 300, 130, 1),
+            ("MDLYP1", "SEDN", "SE", "VDDP", 300, 130, 1),
+            ("MDLYP2", "SEDLY", "SEDN", "VDDP", 300, 130, 1),
+            ("MLP1A", "OUTBL", "OUTBLB", "VDDP", 500, 500, 1),
+            ("MLP2A", "OUTBLB", "OUTBL", "VDDP", 500, 500, 1),
+            ("MLP2B", "OUTBLB", "OUTBL", "VDDP", 500, 500, 1),
+            ("MLP1B", "OUTBL", "OUTBLB", "VDDP", 500, 500, 1),
+            ("MRO1", "OUTBL", "SE", "VDDP", 500, 130, 1),
+            ("MRO2", "OUTBLB", "SE", "VDDP", 500, 130, 1),
+            ("MRX1", "X1", "SE", "VDDP", 500, 130, 1),
+            ("MRX2", "X2", "SE", "VDDP", 500, 130, 1),
+        ]),
+    ],
+    "nfield": ["OUTBL", "OUTBLB", "X1", "X2", "BLG", "BLBG", "TAIL", "SEDN", "SEDLY", "SEISO", "SEISN", "SE", "VSS"],
+    "pfield": ["OUTBL", "OUTBLB", "X1", "X2", "SEDN", "SEDLY", "SE", "SEISN", "SEISO", "BLG", "BLBG", "BL", "BLB", "VDDP"],
+}
+
+# Inverters, NOR gates and the Q buffer are drawn at the kit cells' sizes
+OUTLATCH = {
+    "name": "outlatch",
+    "nmos": [
+        ("MINVSN", "SET", "OUTBL", "VSS", 740, 130, 1),
+        ("MINVRN", "RESET", "OUTBLB", "VSS", 740, 130, 1),
+        ("MSETN0", "QSET", "RESET", "VSS", 740, 130, 1),
+        ("MSETN1", "QSET", "QRESET", "VSS", 740, 130, 1),
+        ("MRESETN0", "QRESET", "SET", "VSS", 740, 130, 1),
+        ("MRESETN1", "QRESET", "QSET", "VSS", 740, 130, 1),
+        ("MBUFN0", "QBUF", "QSET", "VSS", 550, 130, 1),
+        ("MBUFN1", "Q", "QBUF", "VSS", 740, 130, 1),
+    ],
+    "pmos": [
+        ("VDDP", [
+            ("MINVSP", "SET", "OUTBL", "VDDP", 1120, 130, 1),
+            ("MINVRP", "RESET", "OUTBLB", "VDDP", 1120, 130, 1),
+            ("MSETP0", "NSET", "RESET", "VDDP", 1120, 130, 1),
+            ("MSETP1", "QSET", "QRESET", "NSET", 1120, 130, 1),
+            ("MRESETP0", "NRESET", "SET", "VDDP", 1120, 130, 1),
+            ("MRESETP1", "QRESET", "QSET", "NRESET", 1120, 130, 1),
+            ("MBUFP0", "QBUF", "QSET", "VDDP", 840, 130, 1),
+            ("MBUFP1", "Q", "QBUF", "VDDP", 1120, 130, 1),
+        ]),
+    ],
+    "nfield": ["SET", "RESET", "QSET", "QRESET", "QBUF", "Q", "OUTBL", "OUTBLB", "VSS"],
+    "pfield": ["SET", "RESET", "QSET", "QRESET", "QBUF", "Q", "NSET", "NRESET", "OUTBL", "OUTBLB", "VDDP"],
+}
+
+# Metal4 lines that run the column's height, left to right beside the devices
+SPINE = ["BL", "BLB", "VSSC", "VSS", "VDDP", "OUTBL", "OUTBLB"]
+
+PORTS = (["BL", "BLB"] + [f"{name}{row}" for name in ("WL", "RL", "SL", "VDDC") for row in range(ROWS)]
+         + ["PRE_N", "D", "WR", "SE", "Q", "VSSC", "VDD", "VDDP", "VSS"])
+
+# Word, read, source and supply lines run the full width, to abut the next column
+ACROSS = {f"{name}{row}" for name in ("WL", "RL", "SL", "VDDC") for row in range(ROWS)}
+
+
+# ------------------------------------------------------------------------------
+#  Shapes
+# ------------------------------------------------------------------------------
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        for value in (x0, y0, x1, y1):
+            assert value % 5 == 0, f"off the 5 nm grid: {value}"
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=layer[1]))
+
+
+def contacts_along(start, stop):
+    """Contact centres on a column or row from start to stop, 0.34 um apart."""
+    count = max(1, (stop - start - CONTACT) // (CONTACT + 180) + 1)
+    first = (start + stop) // 2 - (count - 1) * (CONTACT + 180) // 2
+    return [first + index * (CONTACT + 180) for index in range(count)]
+
+
+def gate_step(length):
+    return max(COLUMN, -(-(length // 2 + 300) // 5) * 5)
+
+
+def reach(device):
+    """Activ beyond the row edge: the channel, or the contact landings of a narrow one."""
+    width = device[4]
+    return max(width, width // 2 + PAD // 2)
+
+
+def device_span(device):
+    *_, length, fingers = device
+    return 2 * fingers * gate_step(length)
+
+
+def draw_device(drawing, device, x0, baseline, side):
+    """One MOS with its row edge at baseline; side -1 puts the gates and the field below.
+    Returns the terminals as (x, y of Via1, net)."""
+    name, drain, gate, source, width, length, fingers = device
+    step = gate_step(length)
+    columns = [x0 + 2 * step * index for index in range(fingers + 1)]
+    gates = [x0 + step * (2 * index + 1) for index in range(fingers)]
+    near, far = (baseline, baseline + width) if side < 0 else (baseline - width, baseline)
+    centre = (near + far) // 2
+
+    # Activ, with a contact landing on each end of a narrow channel
+    drawing.box(ACTIV, columns[0] - PAD // 2, near, columns[-1] + PAD // 2, far)
+    if width < PAD:
+        for x in columns:
+            drawing.box(ACTIV, x - PAD // 2, centre - PAD // 2, x + PAD // 2, centre + PAD // 2)
+
+    # Source and drain columns
+    terminals = []
+    low, high = (near, far) if width >= PAD else (centre - PAD // 2, centre + PAD // 2)
+    for index, x in enumerate(columns):
+        spots = contacts_along(low + 70, high - 70)
+        for y in spots:
+            drawing.square(CONT, x, y, CONTACT)
+        bottom, top = spots[0] - CONTACT // 2 - 75, spots[-1] + CONTACT // 2 + 75
+        drawing.box(METAL1, x - METAL // 2, bottom, x + METAL - METAL // 2, top)
+        via = bottom + 155 if side < 0 else top - 155
+        drawing.square(VIA1, x, via, VIA)
+        terminals.append((x, via, source if index % 2 == 0 else drain))
+
+    # Gates, each with its own contact on the field side
+    for x in gates:
+        half = max(length // 2, PAD // 2)
+        if side < 0:
+            drawing.box(GATPOLY, x - length // 2, near - 100, x + length - length // 2, far + 180)
+            drawing.box(GATPOLY, x - half, near - 400, x + half, near - 100)
+            pad = near - 250
+        else:
+            drawing.box(GATPOLY, x - length // 2, near - 180, x + length - length // 2, far + 100)
+            drawing.box(GATPOLY, x - half, far + 100, x + half, far + 400)
+            pad = far + 250
+        drawing.square(CONT, x, pad, CONTACT)
+        drawing.square(METAL1, x, pad, METAL)
+        drawing.square(VIA1, x, pad, VIA)
+        terminals.append((x, pad, gate))
+    return terminals
+
+
+def draw_tie(drawing, x0, x1, y, well):
+    """A tie strip from x0 to x1 with its lower edge at y: P+ to the substrate, or N+ in a well."""
+    drawing.box(ACTIV, x0, y, x1, y + PAD)
+    if not well:
+        drawing.box(PSD, x0 - 100, y - 100, x1 + 100, y + PAD + 100)
+    for x in contacts_along(x0 + 100, x1 - 100):
+        drawing.square(CONT, x, y + PAD // 2, CONTACT)
+    drawing.box(METAL1, x0, y + PAD // 2 - METAL // 2, x1, y + PAD // 2 + METAL - METAL // 2)
+
+
+# ------------------------------------------------------------------------------
+#  Block
+# ------------------------------------------------------------------------------
+
+class Block:
+    """A block drawn from its bottom edge at y: substrate tie, NMOS field, NMOS row,
+    PMOS row, PMOS field, well ties. Each terminal climbs a Metal2 strap to its track."""
+
+    def __init__(self, drawing, spec, y, left):
+        self.drawing, self.spec, self.left = drawing, spec, left
+        self.tracks = {}          # (field, net): y
+        self.reach = {}           # (field, net): [x, ...]
+        self.right = left
+        self.bottom = y
+        nmos, pmos = spec["nmos"], spec["pmos"]
+
+        # Vertical plan
+        if nmos:
+            self.ntie = y
+            first = y + PAD // 2 + TRACK
+            for index, net in enumerate(reversed(spec["nfield"])):
+                self.tracks["n", net] = first + index * TRACK
+            self.nbase = first + (len(spec["nfield"]) - 1) * TRACK + 850
+            ntop = self.nbase + max(reach(device) for device in nmos)
+            pbottom = ntop + ROW_GAP
+        else:
+            pbottom = y + WELL_MARGIN
+        self.pbase = pbottom + max(reach(device) for _, devices in pmos for device in devices)
+        first = self.pbase + 850
+        for index, net in enumerate(spec["pfield"]):
+            self.tracks["p", net] = first + index * TRACK
+        self.ptie = first + (len(spec["pfield"]) - 1) * TRACK + TRACK - PAD // 2
+        self.top = self.ptie + PAD + 300
+
+        # NMOS row and its substrate tie
+        if nmos:
+            x = left + COLUMN
+            for device in nmos:
+                x += COLUMN
+                for terminal in draw_device(drawing, device, x, self.nbase, -1):
+                    self.strap("n", *terminal)
+                x += device_span(device)
+            draw_tie(drawing, left, x + COLUMN, self.ntie, well=False)
+            drawing.square(VIA1, left + COLUMN // 2, self.ntie + PAD // 2, VIA)
+            self.strap("n", left + COLUMN // 2, self.ntie + PAD // 2, "VSS")
+            self.right = max(self.right, x + COLUMN)
+
+        # PMOS row, one well for each body net
+        x = left
+        for body, devices in pmos:
+            start = x
+            x += COLUMN
+            for device in devices:
+                x += COLUMN
+                for terminal in draw_device(drawing, device, x, self.pbase, +1):
+                    self.strap("p", *terminal)
+                x += device_span(device)
+            draw_tie(drawing, start, x + COLUMN, self.ptie, well=True)
+            drawing.square(VIA1, start + COLUMN // 2, self.ptie + PAD // 2, VIA)
+            self.strap("p", start + COLUMN // 2, self.ptie + PAD // 2, body)
+            drawing.box(PSD, start + 2 * COLUMN - PAD // 2 - 300, pbottom - 300, x + PAD // 2 + 300, self.pbase + 300)
+            drawing.box(NWELL, start - WELL_MARGIN, pbottom - WELL_MARGIN, x + COLUMN + WELL_MARGIN, self.top)
+            x += COLUMN + WELL_GAP
+            self.right = max(self.right, x - WELL_GAP)
+
+    def strap(self, field, x, y, net):
+        track = self.tracks[field, net]
+        low, high = min(y, track), max(y, track)
+        self.drawing.box(METAL2, x - STRAP // 2, low - STRAP // 2, x + STRAP // 2, high + STRAP // 2)
+        self.drawing.square(VIA2, x, track, VIA)
+        self.reach.setdefault((field, net), []).append(x)
+
+    def nets(self):
+        return {net for _, net in self.tracks}
+
+    def fields_of(self, net):
+        return [field for field, name in self.tracks if name == net]
+
+
+# ------------------------------------------------------------------------------
+#  Column
+# ------------------------------------------------------------------------------
+
+def draw(library_name="passim_column"):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(library_name)
+    drawing = Drawing(cell)
+
+    # Blocks from the bottom: output latch, sense amplifier, write driver, cells, precharge
+    specs = [OUTLATCH, SENSEAMP, WRITEDRIVER] + [bitcell(row) for row in range(ROWS)] + [PRECHARGE]
+    blocks, y = [], 0
+    for spec in specs:
+        if not spec["nmos"]:
+            y += 2000 - BLOCK_GAP   # PWell of 1.8 um between wells of different nets
+        block = Block(drawing, spec, y, 0)
+        blocks.append(block)
+        y = block.top + BLOCK_GAP
+    devices_right = max(block.right for block in blocks)
+
+    # Metal4 lines: the spine, then each block's own nets that join its two fields
+    spine_x = {net: devices_right + LINE + index * LINE for index, net in enumerate(SPINE)}
+    local_first = devices_right + LINE + len(SPINE) * LINE
+    lines = {net: [] for net in SPINE}
+    local = []
+    for block in blocks:
+        own = sorted(net for net in block.nets() if net not in SPINE and len(block.fields_of(net)) > 1)
+        for index, net in enumerate(own):
+            x = local_first + index * LINE
+            local.append((block, net, x))
+    width = max([local_first + LINE] + [x + LINE for *_, x in local])
+
+    def join(block, net, x, field):
+        drawing.square(VIA3, x, block.tracks[field, net], VIA)
+        block.reach.setdefault((field, net), []).append(x)
+        return block.tracks[field, net]
+
+    for block in blocks:
+        for field, net in block.tracks:
+            if net in SPINE:
+                lines[net].append(join(block, net, spine_x[net], field))
+    for net, ys in lines.items():
+        if ys:
+            drawing.box(METAL4, spine_x[net] - STRAP // 2, min(ys) - STRAP // 2, spine_x[net] + STRAP // 2, max(ys) + STRAP // 2)
+    for block, net, x in local:
+        ys = [join(block, net, x, field) for field in block.fields_of(net)]
+        drawing.box(METAL4, x - STRAP // 2, min(ys) - STRAP // 2, x + STRAP // 2, max(ys) + STRAP // 2)
+
+    # Metal3 tracks, from the first to the last via, or the full width for the row lines
+    labelled = set()
+    for block in blocks:
+        for (field, net), y in block.tracks.items():
+            xs = block.reach.get((field, net), [])
+            assert xs, f"{block.spec['name']}: track {net} in the {field} field reaches nothing"
+            x0, x1 = (0, width) if net in ACROSS else (min(xs) - STRAP, max(xs) + STRAP)
+            drawing.box(METAL3, x0, y - STRAP // 2, x1, y + STRAP // 2)
+            if net in PORTS and net not in labelled:
+                drawing.label(METAL3, net, x0 + STRAP // 2 if net in ACROSS else min(xs), y)
+                labelled.add(net)
+    missing = set(PORTS) - labelled
+    assert not missing, f"ports with no track: {sorted(missing)}"
+    return library
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--output", default=str(ROOT / "build" / "gds" / "passim_column.gds"))
+    arguments = parser.parse_args()
+    library = draw()
+    output = pathlib.Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output))
+    print(f"wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
