@@ -38,9 +38,10 @@ COLUMN = 560        # one contact or gate column; two 0.3 um Metal2 straps with 
 CONTACT = 160
 PAD = 300           # Activ or GatPoly around one contact
 METAL = 310         # Metal1 around one contact or Via1
-STRAP = 300         # Metal2, Metal3 and Metal4 lines hold a via with 55 nm all round
+STRAP = 300         # Metal2 and Metal4 lines hold a via with 55 nm all round
 VIA = 190
-TRACK = 600         # Metal3 track pitch in a field
+TRACK = 420         # Metal3 track pitch in a field
+TRACK_WIDTH = 200   # a via at a crossing is enclosed 5 nm across the track
 LINE = 600          # Metal4 line pitch
 ROW_GAP = 1000      # NMOS Activ to PMOS Activ, across the well edge
 WELL_MARGIN = 400   # NWell beyond PMOS Activ
@@ -52,22 +53,22 @@ BLOCK_GAP = 600     # well edge to the substrate tie of the next block
 # ------------------------------------------------------------------------------
 
 # A device is (name, drain, gate, source, finger width, length, fingers), in nm.
-# Rows list devices from left to right; the PMOS row is split into wells, each
-# with its body net. Fields list their Metal3 tracks from the row outwards.
+# A series stack names its gates and lengths in tuples, left to right. Rows
+# list devices from left to right; the PMOS row is split into wells, each with
+# its body net. Fields list their Metal3 tracks from the row outwards, None for
+# a free track that keeps a bitline off its neighbours.
 
 
 def bitcell(row):
     return {
         "name": f"cell{row}",
         "nmos": [
+            ("MAX1", "BL", f"WL{row}", "STORE", 300, 130, 1),
+            ("MRL1 MRD1", f"SL{row}", (f"RL{row}", "STOREB"), "BL", 150, (130, 1400), 2),
             ("MPD1", "STORE", "STOREB", "VSSC", 300, 130, 1),
             ("MPD2", "STOREB", "STORE", "VSSC", 300, 130, 1),
-            ("MAX1", "BL", f"WL{row}", "STORE", 300, 130, 1),
-            ("MAX2", "BLB", f"WL{row}", "STOREB", 300, 130, 1),
-            ("MRL1", "BL", f"RL{row}", "RN1", 150, 130, 1),
-            ("MRD1", "RN1", "STOREB", f"SL{row}", 150, 1400, 1),
-            ("MRL2", "BLB", f"RL{row}", "RN2", 150, 130, 1),
-            ("MRD2", "RN2", "STORE", f"SL{row}", 150, 1400, 1),
+            ("MRD2 MRL2", "BLB", ("STORE", f"RL{row}"), f"SL{row}", 150, (1400, 130), 2),
+            ("MAX2", "STOREB", f"WL{row}", "BLB", 300, 130, 1),
         ],
         "pmos": [
             (f"VDDC{row}", [
@@ -75,7 +76,7 @@ def bitcell(row):
                 ("MPU2", "STOREB", "STORE", f"VDDC{row}", 150, 1000, 1),
             ]),
         ],
-        "nfield": ["STORE", "STOREB", "RN1", "RN2", "BL", "BLB", f"WL{row}", f"RL{row}", f"SL{row}", "VSSC", "VSS"],
+        "nfield": ["BLB", "BL", None, f"WL{row}", f"RL{row}", f"SL{row}", "STORE", "STOREB", "VSSC", "VSS"],
         "pfield": ["STORE", "STOREB", f"VDDC{row}"],
     }
 
@@ -85,9 +86,9 @@ PRECHARGE = {
     "nmos": [],
     "pmos": [
         ("VDD", [
-            ("MPRE1", "BL", "PRE_N", "VDD", 600, 300, 1),
+            ("MPRE1", "VDD", "PRE_N", "BL", 600, 300, 1),
+            ("MEQ", "BLB", "PRE_N", "BL", 1000, 130, 1),
             ("MPRE2", "BLB", "PRE_N", "VDD", 600, 300, 1),
-            ("MEQ", "BL", "PRE_N", "BLB", 1000, 130, 1),
         ]),
     ],
     "nfield": [],
@@ -97,9 +98,9 @@ PRECHARGE = {
 WRITEDRIVER = {
     "name": "writedriver",
     "nmos": [
-        ("MDINVN", "DN", "D", "VSS", 740, 130, 1),
         ("MWR1", "BL", "WR", "NBL", 1250, 130, 4),
         ("MDA1", "NBL", "DN", "VSS", 1250, 130, 4),
+        ("MDINVN", "DN", "D", "VSS", 740, 130, 1),
         ("MWR2", "BLB", "WR", "NBLB", 1250, 130, 4),
         ("MDA2", "NBLB", "D", "VSS", 1250, 130, 4),
     ],
@@ -136,9 +137,6 @@ SENSEAMP = {
         ("BL", [
             ("MISO1", "BLG", "SEISO", "BL", 500, 130, 1),
         ]),
-        ("BLB", [
-            ("MISO2", "BLBG", "SEISO", "BLB", 500, 130, 1),
-        ]),
         ("VDDP", [
             ("MISP1", "SEISN", "SE", "VDDP", 300, 130, 1),
             ("MISP2", "SEISO", "SEISN", "VDDP", 300, 130, 1),
@@ -152,6 +150,9 @@ SENSEAMP = {
             ("MRO2", "OUTBLB", "SE", "VDDP", 500, 130, 1),
             ("MRX1", "X1", "SE", "VDDP", 500, 130, 1),
             ("MRX2", "X2", "SE", "VDDP", 500, 130, 1),
+        ]),
+        ("BLB", [
+            ("MISO2", "BLB", "SEISO", "BLBG", 500, 130, 1),
         ]),
     ],
     "nfield": ["OUTBL", "OUTBLB", "X1", "X2", "BLG", "BLBG", "TAIL", "SEDN", "SEDLY", "SEISO", "SEISN", "SE", "VSS"],
@@ -187,8 +188,11 @@ OUTLATCH = {
     "pfield": ["SET", "RESET", "QSET", "QRESET", "QBUF", "Q", "NSET", "NRESET", "OUTBL", "OUTBLB", "VDDP"],
 }
 
-# Metal4 lines that run the column's height, left to right beside the devices
+# Metal4 lines that run the column's height. BL runs left of the devices and
+# BLB first on their right, with a free line beside it, so that each bitline
+# meets short tracks and no long neighbour.
 SPINE = ["BL", "BLB", "VSSC", "VSS", "VDDP", "OUTBL", "OUTBLB"]
+LEFT = 1200
 
 PORTS = (["BL", "BLB"] + [f"{name}{row}" for name in ("WL", "RL", "SL", "VDDC") for row in range(ROWS)]
          + ["PRE_N", "D", "WR", "SE", "Q", "VSSC", "VDD", "VDDP", "VSS"])
@@ -229,6 +233,14 @@ def gate_step(length):
     return max(COLUMN, -(-(length // 2 + 300) // 5) * 5)
 
 
+def gates_of(device):
+    """(net, length) of each gate from left to right. A stack names its gates and lengths in tuples."""
+    _, _, gate, _, _, length, fingers = device
+    if isinstance(gate, tuple):
+        return list(zip(gate, length))
+    return [(gate, length)] * fingers
+
+
 def reach(device):
     """Activ beyond the row edge: the channel, or the contact landings of a narrow one."""
     width = device[4]
@@ -236,30 +248,34 @@ def reach(device):
 
 
 def device_span(device):
-    *_, length, fingers = device
-    return 2 * fingers * gate_step(length)
+    return sum(2 * gate_step(length) for _, length in gates_of(device))
 
 
 def draw_device(drawing, device, x0, baseline, side):
-    """One MOS with its row edge at baseline; side -1 puts the gates and the field below.
-    Returns the terminals as (x, y of Via1, net)."""
-    name, drain, gate, source, width, length, fingers = device
-    step = gate_step(length)
-    columns = [x0 + 2 * step * index for index in range(fingers + 1)]
-    gates = [x0 + step * (2 * index + 1) for index in range(fingers)]
+    """One MOS or series stack with its row edge at baseline; side -1 puts the gates and the
+    field below. Returns the terminals as (x, y of Via1, net)."""
+    name, drain, gate, source, width, _, _ = device
+    stack = isinstance(gate, tuple)
+    columns, gates = [x0], []
+    for net, length in gates_of(device):
+        step = gate_step(length)
+        gates.append((columns[-1] + step, net, length))
+        columns.append(columns[-1] + 2 * step)
     near, far = (baseline, baseline + width) if side < 0 else (baseline - width, baseline)
     centre = (near + far) // 2
 
     # Activ, with a contact landing on each end of a narrow channel
     drawing.box(ACTIV, columns[0] - PAD // 2, near, columns[-1] + PAD // 2, far)
+    contacted = [columns[0], columns[-1]] if stack else columns
     if width < PAD:
-        for x in columns:
+        for x in contacted:
             drawing.box(ACTIV, x - PAD // 2, centre - PAD // 2, x + PAD // 2, centre + PAD // 2)
 
-    # Source and drain columns
+    # Source and drain columns; a stack's inner nodes stay uncontacted
     terminals = []
     low, high = (near, far) if width >= PAD else (centre - PAD // 2, centre + PAD // 2)
-    for index, x in enumerate(columns):
+    for x in contacted:
+        index = columns.index(x)
         spots = contacts_along(low + 70, high - 70)
         for y in spots:
             drawing.square(CONT, x, y, CONTACT)
@@ -267,10 +283,14 @@ def draw_device(drawing, device, x0, baseline, side):
         drawing.box(METAL1, x - METAL // 2, bottom, x + METAL - METAL // 2, top)
         via = bottom + 155 if side < 0 else top - 155
         drawing.square(VIA1, x, via, VIA)
-        terminals.append((x, via, source if index % 2 == 0 else drain))
+        if stack:
+            net = source if index == 0 else drain
+        else:
+            net = source if index % 2 == 0 else drain
+        terminals.append((x, via, net))
 
     # Gates, each with its own contact on the field side
-    for x in gates:
+    for x, net, length in gates:
         half = max(length // 2, PAD // 2)
         if side < 0:
             drawing.box(GATPOLY, x - length // 2, near - 100, x + length - length // 2, far + 180)
@@ -283,7 +303,7 @@ def draw_device(drawing, device, x0, baseline, side):
         drawing.square(CONT, x, pad, CONTACT)
         drawing.square(METAL1, x, pad, METAL)
         drawing.square(VIA1, x, pad, VIA)
-        terminals.append((x, pad, gate))
+        terminals.append((x, pad, net))
     return terminals
 
 
@@ -316,9 +336,10 @@ class Block:
         # Vertical plan
         if nmos:
             self.ntie = y
-            first = y + PAD // 2 + TRACK
+            first = y + PAD // 2 + 600
             for index, net in enumerate(reversed(spec["nfield"])):
-                self.tracks["n", net] = first + index * TRACK
+                if net:
+                    self.tracks["n", net] = first + index * TRACK
             self.nbase = first + (len(spec["nfield"]) - 1) * TRACK + 850
             ntop = self.nbase + max(reach(device) for device in nmos)
             pbottom = ntop + ROW_GAP
@@ -327,8 +348,9 @@ class Block:
         self.pbase = pbottom + max(reach(device) for _, devices in pmos for device in devices)
         first = self.pbase + 850
         for index, net in enumerate(spec["pfield"]):
-            self.tracks["p", net] = first + index * TRACK
-        self.ptie = first + (len(spec["pfield"]) - 1) * TRACK + TRACK - PAD // 2
+            if net:
+                self.tracks["p", net] = first + index * TRACK
+        self.ptie = first + (len(spec["pfield"]) - 1) * TRACK + 600 - PAD // 2
         self.top = self.ptie + PAD + 300
 
         # NMOS row and its substrate tie
@@ -391,22 +413,26 @@ def draw(library_name="passim_column"):
     for spec in specs:
         if not spec["nmos"]:
             y += 2000 - BLOCK_GAP   # PWell of 1.8 um between wells of different nets
-        block = Block(drawing, spec, y, 0)
+        block = Block(drawing, spec, y, LEFT)
         blocks.append(block)
         y = block.top + BLOCK_GAP
+    cells_right = max(block.right for block in blocks if block.spec["name"].startswith("cell"))
     devices_right = max(block.right for block in blocks)
 
-    # Metal4 lines: the spine, then each block's own nets that join its two fields
-    spine_x = {net: devices_right + LINE + index * LINE for index, net in enumerate(SPINE)}
-    local_first = devices_right + LINE + len(SPINE) * LINE
+    # Metal4 lines: the spine, then each block's own nets that join its two fields.
+    # The array's lines run just right of the cells and cross the wider periphery.
+    spine_x = {"BL": LEFT // 2, "BLB": cells_right + LINE, "VSSC": cells_right + 3 * LINE, "VSS": cells_right + 4 * LINE}
+    periphery_first = max(devices_right + LINE, cells_right + 5 * LINE)
+    for index, net in enumerate(["VDDP", "OUTBL", "OUTBLB"]):
+        spine_x[net] = periphery_first + index * LINE
     lines = {net: [] for net in SPINE}
     local = []
     for block in blocks:
+        first = cells_right + 5 * LINE if block.spec["name"].startswith("cell") else max(spine_x.values()) + LINE
         own = sorted(net for net in block.nets() if net not in SPINE and len(block.fields_of(net)) > 1)
         for index, net in enumerate(own):
-            x = local_first + index * LINE
-            local.append((block, net, x))
-    width = max([local_first + LINE] + [x + LINE for *_, x in local])
+            local.append((block, net, first + index * LINE))
+    width = max([max(spine_x.values()) + LINE] + [x + LINE for *_, x in local])
 
     def join(block, net, x, field):
         drawing.square(VIA3, x, block.tracks[field, net], VIA)
@@ -431,7 +457,7 @@ def draw(library_name="passim_column"):
             xs = block.reach.get((field, net), [])
             assert xs, f"{block.spec['name']}: track {net} in the {field} field reaches nothing"
             x0, x1 = (0, width) if net in ACROSS else (min(xs) - STRAP, max(xs) + STRAP)
-            drawing.box(METAL3, x0, y - STRAP // 2, x1, y + STRAP // 2)
+            drawing.box(METAL3, x0, y - TRACK_WIDTH // 2, x1, y + TRACK_WIDTH // 2)
             if net in PORTS and net not in labelled:
                 drawing.label(METAL3, net, x0 + STRAP // 2 if net in ACROSS else min(xs), y)
                 labelled.add(net)
