@@ -43,10 +43,12 @@ VIA = 190
 TRACK = 420         # Metal3 track pitch in a field
 TRACK_WIDTH = 200   # a via at a crossing is enclosed 5 nm across the track
 LINE = 600          # Metal4 line pitch
-ROW_GAP = 1000      # NMOS Activ to PMOS Activ, across the well edge
-WELL_MARGIN = 400   # NWell beyond PMOS Activ
+ROW_GAP = 700       # NMOS Activ to PMOS Activ, across the well edge
+WELL_MARGIN = 350   # NWell beyond PMOS Activ
+TIE_TRACK = 520     # tie centre to the nearest track
+ROW_TRACK = 650     # row edge to the nearest track
 WELL_GAP = 3000     # Activ to Activ across two wells of different nets
-BLOCK_GAP = 600     # well edge to the substrate tie of the next block
+BLOCK_GAP = 400     # well edge to the substrate tie of the next block
 
 # ------------------------------------------------------------------------------
 #  Blocks
@@ -65,7 +67,7 @@ def bitcell(row):
         "nmos": [
             ("MAX1", "BL", f"WL{row}", "STORE", 300, 130, 1),
             ("MRL1 MRD1", f"SL{row}", (f"RL{row}", "STOREB"), "BL", 150, (130, 1400), 2),
-            ("MPD1", "STORE", "STOREB", "VSSC", 300, 130, 1),
+            ("MPD1", "VSSC", "STOREB", "STORE", 300, 130, 1),
             ("MPD2", "STOREB", "STORE", "VSSC", 300, 130, 1),
             ("MRD2 MRL2", "BLB", ("STORE", f"RL{row}"), f"SL{row}", 150, (1400, 130), 2),
             ("MAX2", "STOREB", f"WL{row}", "BLB", 300, 130, 1),
@@ -76,7 +78,7 @@ def bitcell(row):
                 ("MPU2", "STOREB", "STORE", f"VDDC{row}", 150, 1000, 1),
             ]),
         ],
-        "nfield": ["BLB", "BL", None, f"WL{row}", f"RL{row}", f"SL{row}", "STORE", "STOREB", "VSSC", "VSS"],
+        "nfield": ["BLB", "BL", None, f"WL{row}", f"RL{row}", f"SL{row}", "STORE", "STOREB", "VSSC"],
         "pfield": ["STORE", "STOREB", f"VDDC{row}"],
     }
 
@@ -336,22 +338,22 @@ class Block:
         # Vertical plan
         if nmos:
             self.ntie = y
-            first = y + PAD // 2 + 600
+            first = y + PAD // 2 + TIE_TRACK
             for index, net in enumerate(reversed(spec["nfield"])):
                 if net:
                     self.tracks["n", net] = first + index * TRACK
-            self.nbase = first + (len(spec["nfield"]) - 1) * TRACK + 850
+            self.nbase = first + (len(spec["nfield"]) - 1) * TRACK + ROW_TRACK
             ntop = self.nbase + max(reach(device) for device in nmos)
             pbottom = ntop + ROW_GAP
         else:
             pbottom = y + WELL_MARGIN
         self.pbase = pbottom + max(reach(device) for _, devices in pmos for device in devices)
-        first = self.pbase + 850
+        first = self.pbase + ROW_TRACK
         for index, net in enumerate(spec["pfield"]):
             if net:
                 self.tracks["p", net] = first + index * TRACK
-        self.ptie = first + (len(spec["pfield"]) - 1) * TRACK + 600 - PAD // 2
-        self.top = self.ptie + PAD + 300
+        self.ptie = first + (len(spec["pfield"]) - 1) * TRACK + TIE_TRACK - PAD // 2
+        self.top = self.ptie + PAD + 250
 
         # NMOS row and its substrate tie
         if nmos:
@@ -362,8 +364,9 @@ class Block:
                     self.strap("n", *terminal)
                 x += device_span(device)
             draw_tie(drawing, left, x + COLUMN, self.ntie, well=False)
-            drawing.square(VIA1, left + COLUMN // 2, self.ntie + PAD // 2, VIA)
-            self.strap("n", left + COLUMN // 2, self.ntie + PAD // 2, "VSS")
+            if "VSS" in spec["nfield"]:
+                drawing.square(VIA1, left + COLUMN // 2, self.ntie + PAD // 2, VIA)
+                self.strap("n", left + COLUMN // 2, self.ntie + PAD // 2, "VSS")
             self.right = max(self.right, x + COLUMN)
 
         # PMOS row, one well for each body net
@@ -402,6 +405,12 @@ class Block:
 #  Column
 # ------------------------------------------------------------------------------
 
+def middle(block, net):
+    """A block's own line for a net stands over the middle of its terminals, on the 5 nm grid."""
+    xs = sorted(x for field in block.fields_of(net) for x in block.reach[field, net])
+    return xs[len(xs) // 2] // 5 * 5
+
+
 def draw(library_name="passim_column"):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(library_name)
@@ -412,26 +421,35 @@ def draw(library_name="passim_column"):
     blocks, y = [], 0
     for spec in specs:
         if not spec["nmos"]:
-            y += 2000 - BLOCK_GAP   # PWell of 1.8 um between wells of different nets
+            y += 1900 - BLOCK_GAP   # PWell of 1.8 um between wells of different nets
         block = Block(drawing, spec, y, LEFT)
         blocks.append(block)
         y = block.top + BLOCK_GAP
     cells_right = max(block.right for block in blocks if block.spec["name"].startswith("cell"))
     devices_right = max(block.right for block in blocks)
 
-    # Metal4 lines: the spine, then each block's own nets that join its two fields.
-    # The array's lines run just right of the cells and cross the wider periphery.
-    spine_x = {"BL": LEFT // 2, "BLB": cells_right + LINE, "VSSC": cells_right + 3 * LINE, "VSS": cells_right + 4 * LINE}
-    periphery_first = max(devices_right + LINE, cells_right + 5 * LINE)
+    # Metal4 lines: the spine, then each block's own nets that join its two fields,
+    # each over the middle of its terminals and clear of the others. The cell
+    # grounds run over the pull-down sources in the middle of the cells, so that
+    # no ground track passes under a bitline.
+    ground = sorted(blocks[3].reach["n", "VSSC"])
+    spine_x = {"BL": LEFT // 2, "BLB": cells_right + LINE}
+    spine_x["VSSC"] = (ground[0] + ground[-1]) // 10 * 5
+    spine_x["VSS"] = spine_x["VSSC"] + LINE
+    periphery_first = devices_right + LINE
     for index, net in enumerate(["VDDP", "OUTBL", "OUTBLB"]):
         spine_x[net] = periphery_first + index * LINE
     lines = {net: [] for net in SPINE}
     local = []
     for block in blocks:
-        first = cells_right + 5 * LINE if block.spec["name"].startswith("cell") else max(spine_x.values()) + LINE
-        own = sorted(net for net in block.nets() if net not in SPINE and len(block.fields_of(net)) > 1)
-        for index, net in enumerate(own):
-            local.append((block, net, first + index * LINE))
+        own = sorted((middle(block, net), net) for net in block.nets() if net not in SPINE and len(block.fields_of(net)) > 1)
+        taken = list(spine_x.values())
+        for wanted, net in own:
+            x = wanted
+            while any(abs(x - other) < LINE for other in taken):
+                x += 5
+            taken.append(x)
+            local.append((block, net, x))
     width = max([max(spine_x.values()) + LINE] + [x + LINE for *_, x in local])
 
     def join(block, net, x, field):
@@ -443,6 +461,17 @@ def draw(library_name="passim_column"):
         for field, net in block.tracks:
             if net in SPINE:
                 lines[net].append(join(block, net, spine_x[net], field))
+    # A cell's substrate tie meets the ground line through a stack of vias
+    for block in blocks:
+        if block.spec["nmos"] and "VSS" not in block.spec["nfield"]:
+            x, y = spine_x["VSS"], block.ntie + PAD // 2
+            drawing.square(VIA1, x, y, VIA)
+            drawing.box(METAL2, x - 260, y - 140, x + 260, y + 140)
+            drawing.square(VIA2, x, y, VIA)
+            drawing.box(METAL3, x - 260, y - 140, x + 260, y + 140)
+            drawing.square(VIA3, x, y, VIA)
+            lines["VSS"].append(y)
+
     for net, ys in lines.items():
         if ys:
             drawing.box(METAL4, spine_x[net] - STRAP // 2, min(ys) - STRAP // 2, spine_x[net] + STRAP // 2, max(ys) + STRAP // 2)
@@ -456,7 +485,7 @@ def draw(library_name="passim_column"):
         for (field, net), y in block.tracks.items():
             xs = block.reach.get((field, net), [])
             assert xs, f"{block.spec['name']}: track {net} in the {field} field reaches nothing"
-            x0, x1 = (0, width) if net in ACROSS else (min(xs) - STRAP, max(xs) + STRAP)
+            x0, x1 = (0, width) if net in ACROSS else (min(xs) - STRAP, max(max(xs) + STRAP, min(xs) + 450))
             drawing.box(METAL3, x0, y - TRACK_WIDTH // 2, x1, y + TRACK_WIDTH // 2)
             if net in PORTS and net not in labelled:
                 drawing.label(METAL3, net, x0 + STRAP // 2 if net in ACROSS else min(xs), y)
