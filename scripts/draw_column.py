@@ -157,8 +157,10 @@ SENSEAMP = {
             ("MISO2", "BLB", "SEISO", "BLBG", 500, 130, 1),
         ]),
     ],
-    "nfield": ["OUTBL", "OUTBLB", "X1", "X2", "BLG", "BLBG", "TAIL", "SEDN", "SEDLY", "SEISO", "SEISN", "SE", "VSS"],
-    "pfield": ["OUTBL", "OUTBLB", "X1", "X2", "SEDN", "SEDLY", "SE", "SEISN", "SEISO", "BLG", "BLBG", "BL", "BLB", "VDDP"],
+    "nfield": ["OUTBL", None, "OUTBLB", None, "X1", None, "X2", None, "TAIL", "SEDN", "SEDLY", "SEISN", "SE", None,
+               "BLG", None, "SEISO", None, "BLBG", None, "VSS"],
+    "pfield": ["OUTBLB", None, "OUTBL", None, "X2", None, "X1", None, "SEDN", "SEDLY", "SE", "SEISN", None,
+               "BLBG", None, "SEISO", None, "BLG", None, "BL", "BLB", "VDDP"],
 }
 
 # Inverters, NOR gates and the Q buffer are drawn at the kit cells' sizes
@@ -186,8 +188,8 @@ OUTLATCH = {
             ("MBUFP1", "Q", "QBUF", "VDDP", 1120, 130, 1),
         ]),
     ],
-    "nfield": ["SET", "RESET", "QSET", "QRESET", "QBUF", "Q", "OUTBL", "OUTBLB", "VSS"],
-    "pfield": ["SET", "RESET", "QSET", "QRESET", "QBUF", "Q", "NSET", "NRESET", "OUTBL", "OUTBLB", "VDDP"],
+    "nfield": ["OUTBL", None, "OUTBLB", None, "SET", "RESET", "QSET", "QRESET", "QBUF", "Q", "VSS"],
+    "pfield": ["OUTBLB", None, "OUTBL", None, "SET", "RESET", "QSET", "QRESET", "QBUF", "Q", "NSET", "NRESET", "VDDP"],
 }
 
 # Metal4 lines that run the column's height. BL runs left of the devices and
@@ -195,6 +197,9 @@ OUTLATCH = {
 # meets short tracks and no long neighbour.
 SPINE = ["BL", "BLB", "VSSC", "VSS", "VDDP", "OUTBL", "OUTBLB"]
 LEFT = 1200
+
+PAIRS = {"OUTBL": "OUTBLB", "BLG": "BLBG", "X1": "X2"}
+PAIRS.update({second: first for first, second in PAIRS.items()})
 
 PORTS = (["BL", "BLB"] + [f"{name}{row}" for name in ("WL", "RL", "SL", "VDDC") for row in range(ROWS)]
          + ["PRE_N", "D", "WR", "SE", "Q", "VSSC", "VDD", "VDDP", "VSS"])
@@ -429,26 +434,47 @@ def draw(library_name="passim_column"):
     devices_right = max(block.right for block in blocks)
 
     # Metal4 lines: the spine, then each block's own nets that join its two fields,
-    # each over the middle of its terminals and clear of the others. The cell
+    # each over the middle of its terminals with a free line to the next, and the
+    # amplifier's pairs further apart. The cell
     # grounds run over the pull-down sources in the middle of the cells, so that
     # no ground track passes under a bitline.
     ground = sorted(blocks[3].reach["n", "VSSC"])
     spine_x = {"BL": LEFT // 2, "BLB": cells_right + LINE}
     spine_x["VSSC"] = (ground[0] + ground[-1]) // 10 * 5
     spine_x["VSS"] = spine_x["VSSC"] + LINE
-    periphery_first = devices_right + LINE
-    for index, net in enumerate(["VDDP", "OUTBL", "OUTBLB"]):
-        spine_x[net] = periphery_first + index * LINE
+    spine_x["VDDP"] = devices_right + LINE
+
+    # The amplifier outputs run side by side over the middle of their terminals
+    # in both blocks, so that their loads stay small and alike.
+    outputs = sorted(x for block in blocks for (field, net), xs in block.reach.items()
+                     if net in ("OUTBL", "OUTBLB") for x in xs)
+    x = outputs[len(outputs) // 2] // 5 * 5 - LINE // 2
+    while any(abs(x + shift - other) < LINE for shift in (0, LINE) for other in spine_x.values()):
+        x += 5
+    spine_x["OUTBL"], spine_x["OUTBLB"] = x, x + LINE
     lines = {net: [] for net in SPINE}
     local = []
     for block in blocks:
-        own = sorted((middle(block, net), net) for net in block.nets() if net not in SPINE and len(block.fields_of(net)) > 1)
-        taken = list(spine_x.values())
-        for wanted, net in own:
+        own = [net for net in block.nets() if net not in SPINE and len(block.fields_of(net)) > 1]
+        taken = [(x, LINE) for x in spine_x.values()]
+
+        # Pairs first, side by side, with two free lines on either side
+        for first, second in (("X1", "X2"), ("BLG", "BLBG")):
+            if first in own and second in own:
+                xs = sorted(x for net in (first, second) for field in block.fields_of(net) for x in block.reach[field, net])
+                x = xs[len(xs) // 2] // 5 * 5 - LINE // 2
+                while any(abs(x + shift - other) < max(clear, 3 * LINE) for shift in (0, LINE) for other, clear in taken):
+                    x += 5
+                for shift, net in enumerate((first, second)):
+                    taken.append((x + shift * LINE, 3 * LINE))
+                    local.append((block, net, x + shift * LINE))
+                    own.remove(net)
+
+        for wanted, net in sorted((middle(block, net), net) for net in own):
             x = wanted
-            while any(abs(x - other) < LINE for other in taken):
+            while any(abs(x - other) < max(clear, 2 * LINE) for other, clear in taken):
                 x += 5
-            taken.append(x)
+            taken.append((x, 2 * LINE))
             local.append((block, net, x))
     width = max([max(spine_x.values()) + LINE] + [x + LINE for *_, x in local])
 
@@ -479,12 +505,15 @@ def draw(library_name="passim_column"):
         ys = [join(block, net, x, field) for field in block.fields_of(net)]
         drawing.box(METAL4, x - STRAP // 2, min(ys) - STRAP // 2, x + STRAP // 2, max(ys) + STRAP // 2)
 
-    # Metal3 tracks, from the first to the last via, or the full width for the row lines
+    # Metal3 tracks, from the first to the last via, or the full width for the row lines.
+    # The two tracks of a pair span the same length, so that they load alike.
     labelled = set()
     for block in blocks:
         for (field, net), y in block.tracks.items():
             xs = block.reach.get((field, net), [])
             assert xs, f"{block.spec['name']}: track {net} in the {field} field reaches nothing"
+            twin = PAIRS.get(net)
+            xs = xs + block.reach.get((field, twin), [])
             x0, x1 = (0, width) if net in ACROSS else (min(xs) - STRAP, max(max(xs) + STRAP, min(xs) + 450))
             drawing.box(METAL3, x0, y - TRACK_WIDTH // 2, x1, y + TRACK_WIDTH // 2)
             if net in PORTS and net not in labelled:
