@@ -56,7 +56,7 @@ BLOCK_GAP = 400     # well edge to the substrate tie of the next block
 
 # A device is (name, drain, gate, source, finger width, length, fingers), in nm.
 # A series stack names its gates and lengths in tuples, left to right. Rows
-# list devices from left to right; the PMOS row is split into wells, each with
+# list devices from left to right, a number for free columns; the PMOS row is split into wells, each with
 # its body net. Fields list their Metal3 tracks from the row outwards, None for
 # a free track that keeps a bitline off its neighbours.
 
@@ -80,6 +80,7 @@ def bitcell(row):
         ],
         "nfield": ["BLB", "BL", None, f"WL{row}", f"RL{row}", f"SL{row}", "STORE", "STOREB", "VSSC"],
         "pfield": ["STORE", "STOREB", f"VDDC{row}"],
+        "align": {"MPU1": ("MPD1", "STORE"), "MPU2": ("MPD2", "STOREB")},
     }
 
 
@@ -113,6 +114,7 @@ WRITEDRIVER = {
     ],
     "nfield": ["DN", "D", "NBL", "NBLB", "BL", "BLB", "WR", "VSS"],
     "pfield": ["DN", "D", "VDDP"],
+    "align": {"MDINVP": ("MDINVN", "DN")},
 }
 
 # The input and latch pairs are split into two halves each and placed
@@ -120,14 +122,15 @@ WRITEDRIVER = {
 SENSEAMP = {
     "name": "senseamp",
     "nmos": [
-        ("MISN1", "SEISN", "SE", "VSS", 150, 130, 1),
-        ("MISN2", "SEISO", "SEISN", "VSS", 150, 130, 1),
         ("MIN1A", "X1", "BLG", "TAIL", 2000, 500, 1),
         ("MIN2A", "X2", "BLBG", "TAIL", 2000, 500, 1),
         ("MIN2B", "X2", "BLBG", "TAIL", 2000, 500, 1),
         ("MIN1B", "X1", "BLG", "TAIL", 2000, 500, 1),
+        4,
         ("MTAILI", "TAIL", "SE", "VSS", 300, 130, 1),
         ("MTAILR", "TAIL", "SEDLY", "VSS", 2000, 130, 1),
+        ("MISN1", "SEISN", "SE", "VSS", 150, 130, 1),
+        ("MISN2", "SEISO", "SEISN", "VSS", 150, 130, 1),
         ("MDLYN1", "SEDN", "SE", "VSS", 150, 1500, 1),
         ("MDLYN2", "SEDLY", "SEDN", "VSS", 150, 130, 1),
         ("MLN1A", "OUTBL", "OUTBLB", "X1", 2000, 500, 1),
@@ -138,6 +141,9 @@ SENSEAMP = {
     "pmos": [
         ("BL", [
             ("MISO1", "BLG", "SEISO", "BL", 500, 130, 1),
+        ]),
+        ("BLB", [
+            ("MISO2", "BLB", "SEISO", "BLBG", 500, 130, 1),
         ]),
         ("VDDP", [
             ("MISP1", "SEISN", "SE", "VDDP", 300, 130, 1),
@@ -153,14 +159,16 @@ SENSEAMP = {
             ("MRX1", "X1", "SE", "VDDP", 500, 130, 1),
             ("MRX2", "X2", "SE", "VDDP", 500, 130, 1),
         ]),
-        ("BLB", [
-            ("MISO2", "BLB", "SEISO", "BLBG", 500, 130, 1),
-        ]),
     ],
-    "nfield": ["OUTBL", None, "OUTBLB", None, "X1", None, "X2", None, "TAIL", "SEDN", "SEDLY", "SEISN", "SE", None,
-               "BLG", None, "SEISO", None, "BLBG", None, "VSS"],
-    "pfield": ["OUTBLB", None, "OUTBL", None, "X2", None, "X1", None, "SEDN", "SEDLY", "SE", "SEISN", None,
-               "BLBG", None, "SEISO", None, "BLG", None, "BL", "BLB", "VDDP"],
+    "nfield": ["SEISN", "SEDN", "SEDLY", None, "OUTBL", "OUTBLB", None, "X1", "X2", None, "BLG", "BLBG", None,
+               "TAIL", "SE", "VSS"],
+    "pfield": ["OUTBLB", "OUTBL", None, "X2", "X1", None, "BLBG", "BLG", None, "SE", "SEISO", "VDDP", "BL", "BLB"],
+    "align": {
+        "MISP1": ("MISN1", "SEISN"), "MISP2": ("MISN2", "SEISO"),
+        "MDLYP1": ("MDLYN1", "SEDN"), "MDLYP2": ("MDLYN2", "SEDLY"),
+        "MLP1A": ("MLN1A", "OUTBL"), "MLP2A": ("MLN2A", "OUTBLB"),
+        "MLP2B": ("MLN2B", "OUTBLB"), "MLP1B": ("MLN1B", "OUTBL"),
+    },
 }
 
 # Inverters, NOR gates and the Q buffer are drawn at the kit cells' sizes
@@ -188,8 +196,15 @@ OUTLATCH = {
             ("MBUFP1", "Q", "QBUF", "VDDP", 1120, 130, 1),
         ]),
     ],
-    "nfield": ["OUTBL", None, "OUTBLB", None, "SET", "RESET", "QSET", "QRESET", "QBUF", "Q", "VSS"],
-    "pfield": ["OUTBLB", None, "OUTBL", None, "SET", "RESET", "QSET", "QRESET", "QBUF", "Q", "NSET", "NRESET", "VDDP"],
+    "nfield": ["OUTBL", "OUTBLB", None, "SET", "RESET", None, "QSET", "QRESET", None, "QBUF", "Q", "VSS"],
+    "pfield": ["OUTBLB", "OUTBL", None, "RESET", "SET", None, "QRESET", "QSET", None, "QBUF", "Q", "NSET", "NRESET",
+               "VDDP"],
+    "align": {
+        "MINVSP": ("MINVSN", "SET"), "MINVRP": ("MINVRN", "RESET"),
+        "MSETP0": ("MSETN0", "RESET"), "MSETP1": ("MSETN1", "QSET"),
+        "MRESETP0": ("MRESETN0", "SET"), "MRESETP1": ("MRESETN1", "QRESET"),
+        "MBUFP0": ("MBUFN0", "QBUF"), "MBUFP1": ("MBUFN1", "Q"),
+    },
 }
 
 # Metal4 lines that run the column's height. BL runs left of the devices and
@@ -198,7 +213,7 @@ OUTLATCH = {
 SPINE = ["BL", "BLB", "VSSC", "VSS", "VDDP", "OUTBL", "OUTBLB"]
 LEFT = 1200
 
-PAIRS = {"OUTBL": "OUTBLB", "BLG": "BLBG", "X1": "X2"}
+PAIRS = {"OUTBL": "OUTBLB", "BLG": "BLBG", "X1": "X2", "SET": "RESET", "QSET": "QRESET"}
 PAIRS.update({second: first for first, second in PAIRS.items()})
 
 PORTS = (["BL", "BLB"] + [f"{name}{row}" for name in ("WL", "RL", "SL", "VDDC") for row in range(ROWS)]
@@ -213,12 +228,16 @@ ACROSS = {f"{name}{row}" for name in ("WL", "RL", "SL", "VDDC") for row in range
 # ------------------------------------------------------------------------------
 
 class Drawing:
+    """Shapes in nm on a gdstk cell; with no cell, a dry run that only places."""
+
     def __init__(self, cell):
         self.cell = cell
 
     def box(self, layer, x0, y0, x1, y1):
         for value in (x0, y0, x1, y1):
             assert value % 5 == 0, f"off the 5 nm grid: {value}"
+        if self.cell is None:
+            return
         self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
                                       layer=layer[0], datatype=layer[1]))
 
@@ -241,11 +260,11 @@ def gate_step(length):
 
 
 def gates_of(device):
-    """(net, length) of each gate from left to right. A stack names its gates and lengths in tuples."""
+    """(net, length, step) of each gate from left to right. A stack names its gates and lengths in tuples."""
     _, _, gate, _, _, length, fingers = device
     if isinstance(gate, tuple):
-        return list(zip(gate, length))
-    return [(gate, length)] * fingers
+        return [(net, size, gate_step(size)) for net, size in zip(gate, length)]
+    return [(gate, length, gate_step(length))] * fingers
 
 
 def reach(device):
@@ -255,7 +274,7 @@ def reach(device):
 
 
 def device_span(device):
-    return sum(2 * gate_step(length) for _, length in gates_of(device))
+    return sum(2 * step for *_, step in gates_of(device))
 
 
 def draw_device(drawing, device, x0, baseline, side):
@@ -264,8 +283,7 @@ def draw_device(drawing, device, x0, baseline, side):
     name, drain, gate, source, width, _, _ = device
     stack = isinstance(gate, tuple)
     columns, gates = [x0], []
-    for net, length in gates_of(device):
-        step = gate_step(length)
+    for net, length, step in gates_of(device):
         gates.append((columns[-1] + step, net, length))
         columns.append(columns[-1] + 2 * step)
     near, far = (baseline, baseline + width) if side < 0 else (baseline - width, baseline)
@@ -335,6 +353,7 @@ class Block:
     def __init__(self, drawing, spec, y, left):
         self.drawing, self.spec, self.left = drawing, spec, left
         self.tracks = {}          # (field, net): y
+        self.loose = []           # terminals with no track in their field, joined across the rows
         self.reach = {}           # (field, net): [x, ...]
         self.right = left
         self.bottom = y
@@ -348,7 +367,7 @@ class Block:
                 if net:
                     self.tracks["n", net] = first + index * TRACK
             self.nbase = first + (len(spec["nfield"]) - 1) * TRACK + ROW_TRACK
-            ntop = self.nbase + max(reach(device) for device in nmos)
+            ntop = self.nbase + max(reach(device) for device in nmos if not isinstance(device, int))
             pbottom = ntop + ROW_GAP
         else:
             pbottom = y + WELL_MARGIN
@@ -361,11 +380,16 @@ class Block:
         self.top = self.ptie + PAD + 250
 
         # NMOS row and its substrate tie
+        terminals = {}
         if nmos:
             x = left + COLUMN
             for device in nmos:
+                if isinstance(device, int):
+                    x += device * COLUMN
+                    continue
                 x += COLUMN
-                for terminal in draw_device(drawing, device, x, self.nbase, -1):
+                terminals[device[0]] = draw_device(drawing, device, x, self.nbase, -1)
+                for terminal in terminals[device[0]]:
                     self.strap("n", *terminal)
                 x += device_span(device)
             draw_tie(drawing, left, x + COLUMN, self.ntie, well=False)
@@ -374,14 +398,23 @@ class Block:
                 self.strap("n", left + COLUMN // 2, self.ntie + PAD // 2, "VSS")
             self.right = max(self.right, x + COLUMN)
 
-        # PMOS row, one well for each body net
+        # PMOS row, one well for each body net; a device named in align stands
+        # with its terminal on the named net over the same terminal of its NMOS
+        align = spec.get("align", {})
         x = left
         for body, devices in pmos:
             start = x
             x += COLUMN
             for device in devices:
                 x += COLUMN
-                for terminal in draw_device(drawing, device, x, self.pbase, +1):
+                if device[0] in align:
+                    partner, net = align[device[0]]
+                    target = next(spot for spot, _, name in terminals[partner] if name == net)
+                    offset = next(spot for spot, _, name in draw_device(Drawing(None), device, 0, 0, +1) if name == net)
+                    assert target - offset >= x, f"{device[0]} cannot stand over {partner}"
+                    x = target - offset
+                terminals[device[0]] = draw_device(drawing, device, x, self.pbase, +1)
+                for terminal in terminals[device[0]]:
                     self.strap("p", *terminal)
                 x += device_span(device)
             draw_tie(drawing, start, x + COLUMN, self.ptie, well=True)
@@ -392,7 +425,22 @@ class Block:
             x += COLUMN + WELL_GAP
             self.right = max(self.right, x - WELL_GAP)
 
+        # Aligned pairs join their common nets with a Metal2 strap across both rows
+        self.through, joined = set(), set()
+        for upper, (lower, _) in align.items():
+            for spot, low, net in terminals[lower]:
+                for other, high, name in terminals[upper]:
+                    if (other, name) == (spot, net):
+                        drawing.box(METAL2, spot - STRAP // 2, low - STRAP // 2, spot + STRAP // 2, high + STRAP // 2)
+                        self.through.add(net)
+                        joined.add((spot, net))
+        for field, spot, net in self.loose:
+            assert (spot, net) in joined, f"{spec['name']}: {net} at {spot} has no track in the {field} field"
+
     def strap(self, field, x, y, net):
+        if (field, net) not in self.tracks:
+            self.loose.append((field, x, net))
+            return
         track = self.tracks[field, net]
         low, high = min(y, track), max(y, track)
         self.drawing.box(METAL2, x - STRAP // 2, low - STRAP // 2, x + STRAP // 2, high + STRAP // 2)
@@ -455,7 +503,7 @@ def draw(library_name="passim_column"):
     lines = {net: [] for net in SPINE}
     local = []
     for block in blocks:
-        own = [net for net in block.nets() if net not in SPINE and len(block.fields_of(net)) > 1]
+        own = [net for net in block.nets() if net not in SPINE and net not in block.through and len(block.fields_of(net)) > 1]
         taken = [(x, LINE) for x in spine_x.values()]
 
         # Pairs first, side by side, with two free lines on either side
