@@ -596,3 +596,140 @@ window is the one the macro bench uses for read_energy_pj. Every figure below co
    The isolation leaves room in the offset for smaller devices, but a smaller input pair also
    keeps less of the split behind the isolation devices (0.75 with a 1 um2 pair and 1 um2 latch
    NMOS, amplifier bench), which the proof does not allow.
+
+8. Column layout
+================
+
+One full column is drawn by scripts/draw_column.py with gdstk (``make layout``, cell
+passim_column in build/gds/passim_column.gds). Every device is drawn by layer at the size of its SPICE
+block, and the kit gates of the write driver and the output latch as transistors of the kit's
+own sizes. The column is 36.98 um wide and 189.54 um tall (7009 um2). Its sign-off configuration
+signoff/passim_column.toml is of kind analog and holds the column alone. It compares the layout
+with the column netlist less its estimated wire load, which ``make layout`` writes to
+build/column/passim_column.sp with scripts/gen_column.py. All figures below come from runs on
+25 December 2026 in folders under /tmp/runs/column.
+
+8.1 Floorplan
+   The blocks are stacked from the output latch at the bottom to the precharge at the top, and
+   the bitlines run up the full height. Each block holds, from its lower edge, a substrate tie,
+   the NMOS field of Metal3 tracks, the NMOS row, the PMOS row, the PMOS field and the well
+   ties. Every terminal climbs a Metal2 strap to the track of its net in its own field, and
+   Metal4 lines join the fields. The following table gives the blocks as drawn.
+
+   =================  ===========  ==========  ======  ======
+   Block              Height (um)  Width (um)  Tracks  Wells
+   =================  ===========  ==========  ======  ======
+   Output latch       15.53        15.76       20      VDDP
+   Sense amplifier    17.85        35.78       23      BL, BLB, VDDP
+   Write driver       9.74         24.16       11      VDDP
+   Bit cell (x16)     8.31         16.40       11      VDDCn
+   Precharge          4.18         7.36        4       VDD
+   =================  ===========  ==========  ======  ======
+
+   Blocks are 0.4 um apart, and the precharge 1.9 um above the last cell, so that wells of
+   different nets keep 1.8 um of PWell between them. BL runs on Metal4 left of the devices and
+   BLB just right of the cells, so that each bitline meets short tracks and no long neighbour.
+   The cell grounds VSSC and VSS run over the pull-down sources in the middle of the cells,
+   and each cell's substrate tie reaches VSS through a stack of vias. The read port of each
+   half cell is one Activ with the RL and read device gates in series. The word, read and
+   source lines and VDDCn span the full width, so that columns can abut. All 75 ports are
+   labelled on their Metal3 tracks in the top cell.
+
+8.2 Sense amplifier
+   The input pair, the latch NMOS and the latch PMOS are each split into two halves of half the
+   width and placed A B B A in their row, so that each pair shares one centroid. Every latch
+   PMOS half stands over the latch NMOS half of the same side, and each inverter of the SE path
+   over its NMOS, so that their common nets join with one Metal2 strap across both rows and
+   need no Metal4 line. The nets of a pair (OUTBL and OUTBLB, X1 and X2, BLG and BLBG, and SET
+   and RESET in the latch) run on adjacent tracks of equal length with a free track on either
+   side, and their Metal4 lines stand side by side. The output lines serve both the amplifier
+   and the latch. The isolation devices sit in their own wells on BL and BLB at the left end of
+   the PMOS row.
+
+8.3 Latch-up ties
+   The kit limits the distance from any N+ Activ in PWell to a substrate tie (LU.b) and from any
+   P+ Activ in a well to a well tie (LU.a) to 20 um, and the extension of a tie's Activ beyond
+   its last contact (LU.d, LU.d1) to 6 um. Every NMOS row has a substrate tie along its full
+   length and every well its own tie along the well, both contacted every 0.34 um. The worst
+   distances in the drawn column follow.
+
+   ===============================  =========  ==========  =====
+   Rule                             Ties       Worst (um)  Limit
+   ===============================  =========  ==========  =====
+   N+ Activ to substrate tie, LU.b  19         9.32        20
+   P+ Activ to well tie, LU.a       22         7.60        20
+   ===============================  =========  ==========  =====
+
+8.4 Sign-off results
+   The sign-off run final1 (``signoff run signoff/passim_column.toml``, two cores) passed DRC
+   with the kit's KLayout decks on one thread each, matched 207 devices and 75 ports in LVS,
+   extracted 844 fF of wiring and caught the planted fault in LVS. The configuration's own row is
+   the larger bitline capacitance in the precharged read state with SE low (bench
+   column_bitline), held to the 28.7 fF that the read timing was set for, which is the schematic
+   device load of 16.7 fF plus the 12 fF wire estimate. The following table gives the row.
+
+   ======  =======  ========  ======
+   Corner  BL (fF)  BLB (fF)  Status
+   ======  =======  ========  ======
+   tt      63.07    60.59     missed
+   ss      63.67    61.19     missed
+   ff      61.85    59.19     missed
+   ======  =======  ========  ======
+
+   The devices alone give 19.6 fF at tt (the same run with the wiring capacitors taken out,
+   folder devshare), and the rest is wiring. The largest parts are the Metal4 bitline's
+   capacitance to the substrate and its crossings with the word and read lines. The cell pitch
+   of 8.7 um, against the 2.4 um of the estimate, sets them, because every net of a cell has its
+   own track.
+
+8.5 Sense amplifier on the extracted column
+   Hand runs of the offset deck at tt, with the search widened to 300 mV and the window
+   lengthened from 1 ns to 2 ns, compare the extracted column (folder sa_extracted) with the
+   column netlist (folder sa_schematic). Times are from SE at half swing to the node at half
+   swing. The following table gives the result.
+
+   ==================================  =========  =========
+   Figure                              Schematic  Extracted
+   ==================================  =========  =========
+   SE to SEISO (ps)                    73         221
+   SE to SEDLY (ps)                    242        538
+   SE to OUTBL falling (ps)            422        732
+   Systematic offset, 2 ns (mV)        -0.22      -0.22
+   ==================================  =========  =========
+
+   Both offsets fall in the same 0.15 mV step of the search. Within the deck's own 1 ns window
+   the extracted amplifier does not resolve, and the deck reports the offset above its search
+   range. The starved pull-down that sets the tail delay and the small isolation inverters now
+   drive 2.8 to 7.7 fF of wiring, which the schematic lacks, beside device loads of about 1 fF.
+   The tail delay and the offset deck's window need their own look with the extracted column.
+
+8.6 Design failures
+   The following failures were met while drawing the column.
+
+   LVS, run first. The layout had 183 nets against 160, and every PMOS body was a net of its
+   own. The straps of the tie strips had no Via1 between the tie's Metal1 and the strap, so no
+   well reached its net. A Via1 on each tie strap fixed it (run second, 207 devices and 75
+   ports matched, DRC clean).
+
+   DRC, run fifth. Sixteen M2.b errors came from the via stacks that join the cell substrate
+   ties to VSS, whose 0.3 um Metal2 pads ended 0.20 um below the straps landing on the lowest
+   track. Pads of 0.28 um and 0.52 um from tie to track fixed them. Two M3.d errors came from
+   tracks with one via, 0.6 um long. Tracks of at least 0.75 um fixed them (run sixth, clean).
+
+   Bitline load. The first extraction gave 257 fF on BL and 325 fF on BLB (column_bitline at
+   tt after run second), 112 fF of it between the two bitlines, whose Metal4 lines and cell
+   tracks ran side by side beyond the widest block. Moving BL left and BLB right of the cells,
+   drawing each read port as one series stack, a free track beside the bitline tracks, the cell
+   grounds over the pull-downs and Metal4 lines over their own terminals brought it to 59 and
+   64 fF (after run sixth). BLG had carried 30 fF, because its Metal4 line stood right of all
+   devices.
+
+   Amplifier offset. With one-sided neighbours on the pair tracks (SE beside OUTBL and X2, VDDP
+   beside X1), OUTBL coupled 2.34 fF to SE against 0.19 fF on OUTBLB, and X2 3.77 fF against
+   0.49 fF on X1. The systematic offset was 21.9 mV in the 2 ns window (folder sa_one_sided).
+   Pairs on adjacent tracks between free tracks brought it to -0.22 mV (folder sa_extracted).
+
+   Amplifier speed. At first the SE path inverters had their NMOS and PMOS apart, with 15 and
+   19 fF on SEISN and SEISO and 10 fF on SEDN, and neither SEISO nor SEDLY rose within 0.54 ns
+   of SE (folder offx2). Stacking each PMOS over its NMOS brought SEISN and SEDN to 2.8 fF, with
+   the times of section 8.5.

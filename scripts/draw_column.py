@@ -56,9 +56,10 @@ BLOCK_GAP = 400     # well edge to the substrate tie of the next block
 
 # A device is (name, drain, gate, source, finger width, length, fingers), in nm.
 # A series stack names its gates and lengths in tuples, left to right. Rows
-# list devices from left to right, a number for free columns; the PMOS row is split into wells, each with
-# its body net. Fields list their Metal3 tracks from the row outwards, None for
-# a free track that keeps a bitline off its neighbours.
+# list devices from left to right, a number for free columns. The PMOS row is
+# split into wells, each with its body net. Fields list their Metal3 tracks
+# from the row outwards, None for a free track. A PMOS named in align stands
+# over its NMOS, terminal on terminal for the net named.
 
 
 def bitcell(row):
@@ -207,12 +208,14 @@ OUTLATCH = {
     },
 }
 
-# Metal4 lines that run the column's height. BL runs left of the devices and
-# BLB first on their right, with a free line beside it, so that each bitline
-# meets short tracks and no long neighbour.
+# Metal4 lines between blocks. BL runs left of the devices and BLB right of
+# the cells, so that each bitline meets short tracks and no long neighbour.
 SPINE = ["BL", "BLB", "VSSC", "VSS", "VDDP", "OUTBL", "OUTBLB"]
 LEFT = 1200
 
+# Nets of a pair get tracks of one length and like neighbours. With a shared
+# neighbour on one side only, the outputs coupled unequally to SE, VDDP, X1
+# and X2, and the drawn amplifier had a systematic offset of 23 mV.
 PAIRS = {"OUTBL": "OUTBLB", "BLG": "BLBG", "X1": "X2", "SET": "RESET", "QSET": "QRESET"}
 PAIRS.update({second: first for first, second in PAIRS.items()})
 
@@ -398,8 +401,7 @@ class Block:
                 self.strap("n", left + COLUMN // 2, self.ntie + PAD // 2, "VSS")
             self.right = max(self.right, x + COLUMN)
 
-        # PMOS row, one well for each body net; a device named in align stands
-        # with its terminal on the named net over the same terminal of its NMOS
+        # PMOS row, one well for each body net
         align = spec.get("align", {})
         x = left
         for body, devices in pmos:
@@ -481,12 +483,9 @@ def draw(library_name="passim_column"):
     cells_right = max(block.right for block in blocks if block.spec["name"].startswith("cell"))
     devices_right = max(block.right for block in blocks)
 
-    # Metal4 lines: the spine, then each block's own nets that join its two fields,
-    # each over the middle of its terminals with a free line to the next, and the
-    # amplifier's pairs further apart. The cell
-    # grounds run over the pull-down sources in the middle of the cells, so that
-    # no ground track passes under a bitline.
-    ground = sorted(blocks[3].reach["n", "VSSC"])
+    # Metal4 spine. The cell grounds run over the pull-down sources in the middle
+    # of the cells, so that no ground track passes under a bitline.
+    ground = sorted(next(block for block in blocks if block.spec["name"] == "cell0").reach["n", "VSSC"])
     spine_x = {"BL": LEFT // 2, "BLB": cells_right + LINE}
     spine_x["VSSC"] = (ground[0] + ground[-1]) // 10 * 5
     spine_x["VSS"] = spine_x["VSSC"] + LINE
@@ -500,6 +499,9 @@ def draw(library_name="passim_column"):
     while any(abs(x + shift - other) < LINE for shift in (0, LINE) for other in spine_x.values()):
         x += 5
     spine_x["OUTBL"], spine_x["OUTBLB"] = x, x + LINE
+
+    # Each block's own nets that join its two fields, each line over the middle
+    # of its terminals with a free line to the next
     lines = {net: [] for net in SPINE}
     local = []
     for block in blocks:
@@ -535,6 +537,7 @@ def draw(library_name="passim_column"):
         for field, net in block.tracks:
             if net in SPINE:
                 lines[net].append(join(block, net, spine_x[net], field))
+
     # A cell's substrate tie meets the ground line through a stack of vias
     for block in blocks:
         if block.spec["nmos"] and "VSS" not in block.spec["nfield"]:
