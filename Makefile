@@ -8,7 +8,7 @@ BUILD  := build
 
 .PHONY: all tables sequencer netlists benches layout energy sequencer-smoke test signoff check crossings drv clean
 
-all: tables sequencer netlists benches
+all: tables sequencer netlists benches layout
 
 # ----------------------------------------------------------------------------
 #  Sizing tables
