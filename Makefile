@@ -6,9 +6,9 @@ PYTHON ?= python3
 YOSYS  ?= yosys
 BUILD  := build
 
-.PHONY: all tables sequencer netlists benches energy sequencer-smoke test signoff check crossings drv wake-forced offset-ff clean
+.PHONY: all tables sequencer netlists benches layout energy sequencer-smoke test signoff check crossings drv wake-forced offset-ff clean
 
-all: tables sequencer netlists benches
+all: tables sequencer netlists benches layout
 
 # ----------------------------------------------------------------------------
 #  Sizing tables
@@ -47,6 +47,18 @@ benches: netlists
 	$(PYTHON) scripts/gen_benches.py
 
 # ----------------------------------------------------------------------------
+#  Column layout, and the netlist that its LVS compares without wire loads
+# ----------------------------------------------------------------------------
+
+layout: $(BUILD)/gds/passim_column.gds $(BUILD)/column/passim_column.sp
+
+$(BUILD)/gds/passim_column.gds: scripts/draw_column.py
+	$(PYTHON) scripts/draw_column.py --output $@
+
+$(BUILD)/column/passim_column.sp: scripts/gen_column.py
+	$(PYTHON) scripts/gen_column.py --drawn $@
+
+# ----------------------------------------------------------------------------
 #  Read energy by supply branch, at typical
 # ----------------------------------------------------------------------------
 
@@ -64,9 +76,12 @@ energy: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn column first, then the macro; either failing fails the target
 signoff:
+	signoff run signoff/passim_column.toml; column=$$?; \
 	signoff run signoff/passim.toml; status=$$?; \
-	$(PYTHON) scripts/cpu_times.py build/signoff/passim; exit $$status
+	$(PYTHON) scripts/cpu_times.py build/signoff/passim; \
+	if [ $$column -ne 0 ]; then exit $$column; fi; exit $$status
 
 check: test signoff
 
