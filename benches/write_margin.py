@@ -159,6 +159,7 @@ VWL      wl      0  0
 .control
 dc vwl 0 {top} {step}
 wrdata {output} v(xcell0.q) v(xcell0.qb) v(vddc)
+rusage totalcputime
 .endc
 .end
 """

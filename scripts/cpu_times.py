@@ -33,6 +33,9 @@ def runs(folder):
     """{(bench, point): (seconds or None, source)} from the ngspice logs of each run folder."""
     found = {}
     for log in sorted(pathlib.Path(folder).glob("spec/*/*/*.log")):
+        # A command bench's own console log; its ngspice runs keep logs of their own
+        if log.name == "command.log" and len(list(log.parent.glob("*.log"))) > 1:
+            continue
         key = (log.parent.parent.name, log.parent.name)
         seconds, source = log_seconds(log.read_text(errors="replace"))
         previous, _ = found.get(key, (0.0, ""))

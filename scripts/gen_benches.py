@@ -804,6 +804,7 @@ def tm_proof_bench(device, share):
               'echo "shift_mv = $&shift_mv"',
               'echo "normal_errors = $&normal_errors"',
               'echo "tm_errors = $&tm_errors"',
+              "rusage totalcputime",
               ".endc", "", ".end", ""]
     return "\n".join(lines)
 
