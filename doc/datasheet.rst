@@ -1,6 +1,6 @@
-=================================
-Passim 16 x 16 SRAM, first cut
-=================================
+=====================
+Passim 16 x 16 SRAM
+=====================
 
 1. Description
 ==============
@@ -14,17 +14,18 @@ of its row and no cell is ever half-selected.
 The bit cell is the decoupled-read cell of "Ultra-low Power FinFET SRAM Cell with Improved Stability
 Suitable for Low Power Applications" (Section III), mapped to planar devices: a cross-coupled pair on
 the row's cell supply VDDC, two write access devices on BL and BLB, and two read stacks from BL and
-BLB to the row's source line SL. One PMOS header per row feeds VDDC. In hold and write SL stays at
-VDD, so the read port carries no current and read stability equals hold stability.
+BLB to the row's source line SL. One PMOS header per row feeds VDDC, and the pull-down sources of
+every cell share the cell ground VSSC. In hold and write SL stays at VDD, so the read port carries
+no current and read stability equals hold stability.
 
-All figures in this datasheet come from the schematic with estimated wire loads. No block is drawn
-yet.
+The figures in this datasheet come from the schematic with estimated wire loads, except those of
+section 7, which come from the drawn and extracted column.
 
 2. Pins
 =======
 
-The pins are listed in the following table. Inputs are registered on the rising edge of CLK while the
-macro is idle.
+The pins are listed in the following table. Inputs are registered on the rising edge of CLK while
+RDY is high.
 
 =========  =========  ==========================================================================
 Pin        Direction  Function
@@ -37,7 +38,7 @@ TM         in         Margin test mode, registered with a read
 RET        in         Retention and sequencer reset; high at power-up
 Q[15:0]    out        Read data, latched until the next read
 RDY        out        High when the macro is idle and its bitlines are restored
-VDD, VSS   supply     One supply; VDDP and VDDC[15:0] are internal
+VDD, VSS   supply     One supply; VDDP, VDDC[15:0] and VSSC are internal
 =========  =========  ==========================================================================
 
 3. Operation
@@ -50,62 +51,99 @@ A rising CLK with RE high starts a read. The sequencer drops RDY, releases prech
 The decoder raises RL of the addressed row and its SL pull-down, and the same RD edge enables the
 replica stacks through a dummy decode row of the same gate types and loads. The replica bitline RBL
 falls, an inverter on RBL fires SE, and the 16 StrongARM amplifiers resolve into the output latches.
-A dummy amplifier on SE gives DONE, which ends RD. Precharge then returns, and RDY rises only after
-a precharge timer (PDONE) has covered the full restore of the bitlines.
+A dummy amplifier on SE gives DONE, which ends RD and returns precharge at once. RDY rises once a
+short restore timer (PRDONE) has run and DONE has fallen.
 
 3.2 Write
 ---------
 
 A rising CLK with WE high starts a write. The write drivers pull BL or BLB low, WL rises, and the
 row's header switches to diode mode while ASSIST is high, so VDDC sags while the cells fight. A
-timer tap TA ends the assist before a later tap TW ends WR. Precharge returns only after a dummy word
-line, a copy of the decode and driver path, has fallen, so a precharged bitline never meets an open
-access device.
+timer tap TA ends the assist before a later tap TW ends WR. Precharge returns only after a dummy
+word line, a copy of the decode and driver path, has fallen, so a precharged bitline never meets
+an open access device. RDY rises after the full restore timer (PDONE), which covers a bitline
+restored from VSS.
 
-3.3 Retention
+3.3 Handshake
+-------------
+
+Every flop that an access edge loads hangs on one gated clock, whose enable is the macro's own
+ready state and a request, so an edge is taken by all of them or by none. An edge while RDY is
+low is ignored, including a second edge during a write with a new address and data. An edge that
+races the rise of RDY is either taken in full or ignored in full, and the controller must then
+hold its request for the next edge. The handshake bench clocks reads from the rise of RDY itself,
+from one and two delay gates after it, and from the restore timer just ahead of it, at every
+corner.
+
+3.4 Retention
 -------------
 
 With RET high the sleep switch turns the periphery supply VDDP off, every header goes to diode
 mode, WL and RL are clamped low, the SL pull-ups hold every SL at VDD, and the shared SL footer is
-off. The bitlines float. When RET falls the sleep switch turns on, and the clamps, the diode mode and
-the sequencer reset are held until VDDP is detected good. The reset is then released through two
-flops on CLK, and RDY rises. CLK must run after wake-up.
+off. The cell ground footer's wide switch turns off, and VSSC rises on the cells' own leakage to
+the level that two diode-connected devices set, so the cells keep their data across VDDC minus
+VSSC. The bitlines float. When RET falls the sleep switch turns on, and the clamps, the diode mode
+and the sequencer reset are held until VDDP is detected good. VDDP-good also holds RD and WR low in
+their output gates, so a flop that powers up in a write cannot raise a word line. The reset is
+then released through two flops on CLK, and RDY rises. CLK must run after wake-up. RET may rise
+only while RDY is high and may fall at any time.
 
-3.4 Test mode
+3.5 Test mode
 -------------
 
 TM is registered with a read and selects eight more replica stacks through their data gates, a
-static select that settles before RD rises. SE therefore fires on 50 to 75 % of the normal split,
+static select that settles before RD rises. SE therefore fires on 62 to 66 % of the normal split,
 and a column whose cell current or amplifier offset leaves too little margin reads wrong in test
-mode while it still reads right in normal mode.
+mode while it still reads right in normal mode. A tester writes a checkerboard, reads it back in
+normal mode and then with TM high, and rejects a macro that reads any bit wrong in either.
 
-4. Characteristics
+4. Timing
+=========
+
+The read and write cycles, from the rise of CLK to the rise of RDY, are the minimum cycle of each
+access. They are given in the following table from the handshake bench, with the read access
+from the macro bench (sign-off run of 25 December 2026, folder /tmp/runs/main/full2).
+
+======  ============  =============  ==============
+Corner  Access (ns)   Read cycle     Write cycle
+                      (ns)           (ns)
+======  ============  =============  ==============
+tt      2.35          3.95           3.83
+ss      3.71          6.38           6.08
+ff      1.94          2.97           2.77
+fs      2.87          4.99           4.89
+sf      3.18          5.14           4.88
+======  ============  =============  ==============
+
+5. Characteristics
 ==================
 
 The characteristics below are taken on the schematic with estimated wire loads in the sign-off
-run of the first cut. Each names its bench and corner.
+run of 25 December 2026 (folder /tmp/runs/main/full2), unless another run is named. Each names its
+bench and corner.
 
 ==========================================  ===============  ==========================================
 Characteristic                              Value            Bench, corner
 ==========================================  ===============  ==========================================
-Read access, CLK to Q                       2.39 ns          macro, tt
-Read access, worst measured                 3.36 ns          macro, sf
-Read energy, 16-bit read                    6.67 pJ          macro, tt
-Split at SE, normal mode                    267 mV           split, tt
-Split at SE, worst corner                   211 mV           split, sf
-Test-mode split ratio                       58.0 to 61.1 %   split, all corners
-Sense amplifier offset sigma                7.9 mV           offset, tt, 30 samples
-Read SNM at 1.08 V, worst corner            342 mV           snm, ff
-Write margin with assist                    548 mV           write_margin, ss, -40 C
-Complement write flip time, worst           110 ps           write_margin, ss
-Retention leakage per bit                   2.35 nA          retention, ff (run from an operating point)
+Read access, CLK to Q                       2.35 ns          macro, tt
+Read access, worst measured                 3.71 ns          macro, ss
+Read energy, 16-bit read                    4.74 pJ          macro, tt
+Split at SE, normal mode                    170.8 mV         split, tt
+Split at SE, worst corner                   135.5 mV         split, sf
+Test-mode split ratio                       62.7 to 65.8 %   split, all corners
+Sense amplifier offset sigma                4.40 mV          offset, tt, 30 samples
+Sense amplifier offset sigma, hot           4.63 mV          offset, ff, 1.32 V, 105 C, 30 samples
+Read SNM at 1.08 V, worst corner            341.7 mV         snm, ff
+Write margin with assist                    542.6 mV         write_margin, ss, -40 C
+Write pulse over the worst flip             3.89             write_margin, ss
+Retention leakage per bit                   0.965 nA         retention, ff, 1.32 V, 105 C
 Sleep switch off current                    28.8 nA          sleep, ff
 ==========================================  ===============  ==========================================
 
-The read access at ss has no value yet, and the retention leakage is above the specification's
-1 nA. Both are listed in the pending list of the sign-off.
+The read energy is above the specification's 4 pJ, and is listed in the pending list of the
+sign-off with its attempts.
 
-5. Curves
+6. Curves
 =========
 
 The butterfly of the read configuration at tt and 1.08 V (snm bench) is shown below.
@@ -121,4 +159,15 @@ limit dashed.
 
 .. image:: plots/split_corners.png
 
-The plots are written by scripts/plot_datasheet.py from the sign-off run named in section 4.
+The plots are written by scripts/plot_datasheet.py from the sign-off run named in section 5.
+
+7. Drawn column
+===============
+
+One full column is drawn (section 8 of the design notes). It is 36.98 um wide and 189.54 um tall,
+passes the kit's KLayout DRC decks with no error and matches its schematic in LVS (207 devices and
+75 ports), in the column's sign-off run of 25 December 2026 (folder /tmp/runs/column/final2). Its
+extracted bitline carries 61.9 to 63.7 fF, against the 28.7 fF that the read timing was set for,
+so the macro's figures above do not yet hold for the drawn column.
+
+.. image:: column_layout.png

@@ -151,6 +151,26 @@ run that showed it is named where one exists.
    restore, and RDY waits for the restore of the last access itself (the short timer and the
    fall of DONE after a read, the full timer after a write).
 
+   The stage budget at ss with these changes (macro bench at ss in the sign-off run of
+   25 December 2026, folder /tmp/runs/main/full2, read of row 1 and write of row 1) is given in
+   the following table. The read cycle is 6.36 ns and the write cycle 5.89 ns, so the bench's
+   10 ns clock leaves 57 % over the slower one.
+
+   ========================================  ==========  ========================================  ==========
+   Read stage at ss                          Delay (ns)  Write stage at ss                         Delay (ns)
+   ========================================  ==========  ========================================  ==========
+   CLK to RD                                 0.93        CLK to WR                                 0.95
+   RD to SE (decoder, replica discharge)     1.66        WR to WL1                                 0.56
+   SE to DONE (dummy sense amplifier)        1.14        WL1 to the fall of WR (write timer)       1.27
+   DONE to PRE                               0.20        Fall of WR to the fall of DWL             0.37
+   PRE to the fall of DONE                   1.12        Fall of DWL to PRE                        0.66
+   Fall of DONE to PRDONE                    -0.15       PRE to PDONE (restore timer)              1.49
+   PRDONE to RDY                             1.45        PDONE to RDY                              0.54
+   ========================================  ==========  ========================================  ==========
+
+   PRDONE, the short restore timer, ends before DONE falls, so after a read RDY waits for the
+   fall of DONE and for the end flag, which clears only once busy has cleared.
+
 3.9 Tool notes
    Yosys reported all outputs undriven until the Liberty file was read with read_liberty -lib.
    Icarus does not compile the kit's Verilog models, so the sequencer's smoke bench runs on the RTL.
@@ -174,6 +194,11 @@ run that showed it is named where one exists.
    macro bench at tt: the first run with a 5 ps step limit did not finish in 30 minutes. With
    steps of up to 100 ps and trtol 20 it takes about 21 minutes of CPU at tt, still above the
    15 minutes at ss that the plan allows.
+   In the sign-off run of 25 December 2026 (folder /tmp/runs/main/full1) the macro bench took
+   841 to 945 s of CPU a corner and the handshake bench 986 to 1145 s. A hand run of the
+   handshake deck at tt with a 250 ps step limit (folder /tmp/runs/main/hs_step) was still
+   running after 1240 s, against 1130 s with 100 ps, and was stopped: the steps are set by the
+   edges, not by the limit.
 
 4.4 A stray-edge write lost at a 15 ns bench clock
    macro bench at ss with its 10 ns clock: every read that followed a read was ignored, giving

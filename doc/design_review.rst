@@ -37,16 +37,16 @@ The findings below changed the plan before any circuit was drawn.
      - The source line is held by an always-on keeper. Periphery logic drives only the gate
        of an NMOS pull-down whose shared footer is off in retention. No node held high in
        retention touches a drain or well of a VDDP PMOS.
-     - retention bench at ff (vddp_ret_v, leak_per_bit_na); the split of the leakage by
-       domain is pending
+     - retention bench at ff (vddp_ret_v, leak_per_bit_na, and the leakage by domain)
    * - R3
      - The only reset is released while VDDP ramps, so the sequencer can wake in a write state
        with a random address and overwrite a retained word.
      - high
      - Reset, clamps and diode mode are held until VDDP is good. The reset is released through
        two flops on CLK, and RDY rises when the sequencer leaves reset.
-     - retention bench at every corner (errors, wl_wake_max_v); the start in a forced write
-       state and the Icarus reset test are pending
+     - retention bench at every corner (errors, wl_wake_max_v); make wake-forced at ss and ff,
+       from a forced write state, outside CI (design notes 6.10); the Icarus reset test is
+       pending
    * - R4
      - A sleep switch small enough to leak 30 nA droops VDDP by 0.16 to 0.34 V in a read at ss.
      - high
@@ -62,19 +62,20 @@ The findings below changed the plan before any circuit was drawn.
      - The DC write margin credits an assist that a fast transient write does not get.
      - medium
      - Header, assist and write timer are sized from a transient complement write.
-     - write_margin bench (flip_ps) at every corner, beside the DC row at ss; the pulsed
-       word-line margin is pending
+     - write_margin bench (flip_ps, timer_flip_ratio) at every corner, and its pulsed
+       word-line margin at ss and sf, beside the DC row at ss
    * - R7
      - Precharge returns while the word line is still high at the end of a write.
      - medium
      - Precharge returns only after a dummy word line, a copy of the decode and driver path,
        has fallen.
-     - macro bench at every corner (wl_pre_overlap_ns, zero or less)
+     - handshake bench at every corner (wl_pre_overlap_ns, zero or less)
    * - R8
      - The offset budget counted only delvto.
      - medium
      - All four mismatch terms are budgeted, and input and latch pairs take L of 0.5 um or more.
-     - offset bench, 30 samples at tt; the run at ff is pending
+     - offset bench, 30 samples at tt; the same samples at ff, 1.32 V and 105 C outside CI
+       (design notes 2.7)
    * - R9
      - The whole-macro runs and the offset samples did not fit the CPU budget.
      - medium
@@ -108,13 +109,13 @@ These cases were found by reading the plan and were each run on the first cut.
        clocked at RDY can start on a leftover split.
      - high
      - A precharge timer (PDONE) gates RDY after reads and writes.
-     - the macro read clocked at RDY's rise after a write is pending
+     - handshake bench at every corner: test-mode reads clocked at RDY's rise after a write,
+       at two later taps and one raced at PDONE (handshake_errors)
    * - C3
      - A CLK edge during a write can move the open word line to another row.
      - high
      - Input registers hold while an access runs, and the edge is ignored.
-     - macro bench (stray_wl, project row write_edge_ignored): 0 at tt, ff, fs and sf; no value
-       at ss yet, where reads that follow reads are skipped
+     - handshake bench at every corner (stray_wl, project row write_edge_ignored)
    * - C4
      - The retention bench can wake before VDDP and the cell supplies have settled.
      - medium
@@ -125,7 +126,7 @@ These cases were found by reading the plan and were each run on the first cut.
        bitline.
      - medium
      - When the column is extracted, the replica bitline takes the extracted bitline load.
-     - pending with the drawn column
+     - pending: the column is drawn and extracted, but not yet simulated in the macro benches
 
 3. Review of the first cut
 ==========================

@@ -8,8 +8,10 @@ are timed by a replica bitline that fires the sense enable (SE) of sixteen untri
 sense amplifiers. A margin test mode (TM) doubles the replica current, so SE fires on a smaller
 split and a column with a weak cell or a poorly matched amplifier fails on the tester.
 
-This is the first cut of the macro: every block exists on transistors and runs, and no block has
-been drawn yet. Figures that are not met are listed in section 4 and in `signoff/pending`.
+Every block exists on transistors and the whole macro writes and reads back at all five corners.
+One full column is drawn, passes the kit's DRC and matches its schematic in LVS, but the macro's
+benches still run on the schematic with estimated wire loads. Figures that are not met, and parts
+not built yet, are listed in section 4 and in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -51,44 +53,63 @@ macro is idle.
 
 ## 3. Results
 
-The figures below come from the sign-off run of the first cut (`signoff run signoff/passim.toml`
-on the schematic with estimated wire loads; bench and corner named in each row). No figure comes
-from a drawn layout or from the model yet.
+The figures below come from the sign-off run of 25 December 2026 (`signoff run
+signoff/passim.toml -j 5`, folder /tmp/runs/main/full2) on the schematic with estimated wire
+loads, and from the column's own sign-off run on the drawn and extracted column (folder
+/tmp/runs/column/final2). Each row names its bench and the corner of its worst figure. No figure
+comes from the model yet.
 
-| Row | Limit | Figure | Run | Status |
-|---|---|---|---|---|
-| Write and read-back errors at typical | 0 | 0 | macro, tt | met |
-| Write and read-back errors, every corner | 0 | 0 at tt, ff, fs, sf; 34 at ss | macro, ss | not met |
-| Read access, clock to data | 5.0 ns | 3.36 ns worst of tt, ff, fs, sf | macro, sf | no value at ss |
-| Sense amplifier offset sigma | 12 mV | 7.9 mV, 30 samples | offset, tt | met |
-| Split at SE, normal mode | 90 mV min | 211 mV | split, sf | met |
-| Test-mode split ratio | 50 to 75 % | 58.0 to 61.1 % | split, ff and ss | met |
-| Read SNM at 1.08 V | 250 mV min | 342 mV | snm, ff | met |
-| Write margin with assist | 300 mV min | 548 mV | write_margin, ss, -40 C | met |
-| Retention leakage per bit | 1 nA | 2.35 nA | retention, ff (earlier run from an operating point) | not met |
-| Retention data kept | 0 | 0 lost cells at every corner run; 11 read-back errors at ss | retention, ss | not met |
-| Read energy of a 16-bit read | 4 pJ | 6.67 pJ | macro, tt | not met |
-| Test-mode proof, normal mode | 0 | 0 | tm_proof, tt | met |
-| Test-mode proof, test mode | 1 min | 2 | tm_proof, tt | met |
-| Decoder over all 16 addresses (project row) | 0 | 0 | decoder, every corner | met |
-| Replica RL skew (project row) | 20 ps | 1.4 ps | split, sf | met |
-| Sleep switch off current (project row) | 60 nA | 28.8 nA | sleep, ff | met |
-| Input-referred latch noise (estimate from .noise) | none | 2.79 mV rms | sa_noise, tt | printed |
+| Row | Limit | Figure | Run | Source | Status |
+|---|---|---|---|---|---|
+| Write and read-back errors, every corner | 0 | 0 at all five corners | macro | schematic | met |
+| Read access, clock to data | 5.0 ns | 3.71 ns (1.94 at ff, 2.35 at tt) | macro, ss | schematic | met |
+| Read access, stretch | 3.5 ns | 3.71 ns | macro, ss | schematic | printed |
+| Sense amplifier offset sigma | 12 mV | 4.40 mV, 30 samples | offset, tt | schematic | met |
+| Split at SE, normal mode | 90 mV min | 135.5 mV | split, sf | schematic | met |
+| Test-mode split ratio | 50 to 75 % | 62.7 to 65.8 % | split, all corners | schematic | met |
+| Read SNM at 1.08 V | 250 mV min | 341.7 mV | snm, ff | schematic | met |
+| Write margin with assist | 300 mV min | 542.6 mV | write_margin, ss, -40 C | schematic | met |
+| Retention leakage per bit | 1 nA | 0.965 nA | retention, ff, 1.32 V, 105 C | schematic | met |
+| Retention data kept and read back | 0 | 0 at every corner | retention | schematic | met |
+| Read energy of a 16-bit read | 4 pJ | 4.74 pJ | macro, tt | schematic | not met |
+| Test-mode proof, normal mode | 0 | 0 | tm_proof, tt | schematic | met |
+| Test-mode proof, test mode | 1 min | 2 | tm_proof, tt | schematic | met |
+| Handshake errors (project row) | 0 | 0 at every corner | handshake, every corner | schematic | met |
+| Stray edge during a write (project row) | 0 | 0 at every corner | handshake, every corner | schematic | met |
+| Word line against precharge (project row) | 0 ns | -0.39 ns | handshake, ff | schematic | met |
+| Read cycle, CLK to RDY (project row) | 7 ns | 6.38 ns | handshake, ss | schematic | met |
+| Write cycle, CLK to RDY (project row) | 7 ns | 6.08 ns | handshake, ss | schematic | met |
+| Write pulse over the worst flip (project row) | 2 min | 3.89 | write_margin, ss | schematic | met |
+| Decoder over all 16 addresses (project row) | 0 | 0 | decoder, every corner | schematic | met |
+| Replica RL skew (project row) | 20 ps | 1.5 ps | split, sf | schematic | met |
+| Sleep switch off current (project row) | 60 nA | 28.8 nA | sleep, ff | schematic | met |
+| Input-referred latch noise (estimate from .noise) | none | 3.21 mV rms | sa_noise, tt | schematic | printed |
+| Column DRC, kit KLayout decks | 0 | 0 | column | drawn | met |
+| Column LVS | match | 207 devices, 75 ports | column | drawn | met |
+| Bitline capacitance (column project row) | 30 fF | 63.7 fF | column_bitline, ss | extracted | not met |
+
+Runs outside CI, recorded in the design notes: the wake-up from a forced write state (make
+wake-forced, no error at ss and ff), the offset at ff, 1.32 V and 105 C (4.63 mV), the data
+retention voltage (make drv), the crossings of the ranges (make crossings) and the read energy by
+supply branch (make energy).
 
 ## 4. Not met or not built
 
 The rows below are not met or have no value yet. Each stands in `signoff/pending` with its
-figure and reason, and the design notes (doc/design_notes.rst) give the cause where it is known.
+figure and reason, and the design notes (doc/design_notes.rst) give the cause.
 
-- Function at ss: every read that follows a read is ignored, because the read cycle at ss ends
-  close to the 10 ns bench clock. Read access and the project rows of the macro bench have no
-  value at ss for the same reason.
-- Retention leakage: 2.35 nA a bit at ff against 1 nA. The minimum-length NMOS of the cell leak
-  0.7 to 1.0 nA a bit at ff, 105 C on their own. The retention run at ff stops with a timestep
-  too small at wake-up.
-- Read energy: 6.67 pJ at tt against 4 pJ.
+- Read energy: 4.74 pJ at tt against 4 pJ, after four recorded attempts with the energy by
+  supply branch. Smaller amplifier devices would cut it, but leave too little of the split behind
+  the input isolation for the test-mode proof.
+- Bitline capacitance of the drawn column: about 63 fF against the 28.7 fF that the read timing
+  was set for, because the drawn cell pitch is 8.7 um.
+- The drawn column is not yet simulated in the macro, split, offset and tm_proof benches, and the
+  replica has not been given its extracted load.
 - Not built yet: the real-number model and its agreement row, the sequencer's self-checking bench,
-  reset test and OpenROAD flow, the drawn and extracted column, and the four planted faults.
+  reset test and OpenROAD flow, and two of the four planted faults (the replica enable slip and
+  the precharge logic slip).
+- CI time: the sign-off reads about 3.9 hours of CPU, so CI takes more than 30 minutes on 8
+  cores, and the whole-macro benches take up to 19 minutes of CPU a corner against 15.
 
 ## 5. Build and test
 
@@ -97,14 +118,16 @@ Icarus Verilog and `signoff`, the project's sign-off command (`signoff help` des
 SG13G2 kit is read from `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
 
 `make all` builds the sizing tables (`build/sizing/`), the synthesised sequencer netlist
-(`build/rtl/passim_sequencer.sp`) and the generated netlists and benches. The test command is
+(`build/rtl/passim_sequencer.sp`), the generated netlists and benches, and the column layout
+(`build/gds/passim_column.gds`, drawn by `scripts/draw_column.py`). The test command is
 
 ```
 make check
 ```
 
-It runs the pytest tests and then `signoff run signoff/passim.toml`, whole, and prints the CPU time
-of every bench run. The last line of the sign-off is its verdict. Only SIGNOFF PASS is signed off.
+It runs the pytest tests, then `signoff run signoff/passim_column.toml` on the drawn column and
+`signoff run signoff/passim.toml`, both whole, and prints the CPU time of every bench run of the
+macro. The last line of the sign-off is its verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 `.ci/run` installs what the build uses and runs both.
 
@@ -121,6 +144,7 @@ rules, so the project writes no second check of them.
 | `benches/` | ngspice decks and command benches of the sign-off; the whole-macro decks are generated by `scripts/gen_benches.py` |
 | `passim/` | Product Python code: butterfly SNM and word-line write margin |
 | `sizing/` | gm/ID and gate delay table scripts |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, design notes and design review |
+| `scripts/` | Netlist and bench generators, the column drawing script and the make targets' run scripts |
+| `signoff/` | Sign-off configurations of the macro and of the drawn column, the locked limits and the pending list |
+| `doc/` | Datasheet, design notes, design review and the layout plot |
 | `tests/` | pytest tests, the sequencer smoke testbench and test inputs |
