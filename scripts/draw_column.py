@@ -62,29 +62,6 @@ BLOCK_GAP = 400     # well edge to the substrate tie of the next block
 # over its NMOS, terminal on terminal for the net named.
 
 
-def bitcell(row):
-    return {
-        "name": f"cell{row}",
-        "nmos": [
-            ("MAX1", "BL", f"WL{row}", "STORE", 300, 130, 1),
-            ("MRL1 MRD1", f"SL{row}", (f"RL{row}", "STOREB"), "BL", 150, (130, 1400), 2),
-            ("MPD1", "VSSC", "STOREB", "STORE", 300, 130, 1),
-            ("MPD2", "STOREB", "STORE", "VSSC", 300, 130, 1),
-            ("MRD2 MRL2", "BLB", ("STORE", f"RL{row}"), f"SL{row}", 150, (1400, 130), 2),
-            ("MAX2", "STOREB", f"WL{row}", "BLB", 300, 130, 1),
-        ],
-        "pmos": [
-            (f"VDDC{row}", [
-                ("MPU1", "STORE", "STOREB", f"VDDC{row}", 150, 1000, 1),
-                ("MPU2", "STOREB", "STORE", f"VDDC{row}", 150, 1000, 1),
-            ]),
-        ],
-        "nfield": ["BLB", "BL", None, f"WL{row}", f"RL{row}", f"SL{row}", "STORE", "STOREB", "VSSC"],
-        "pfield": ["STORE", "STOREB", f"VDDC{row}"],
-        "align": {"MPU1": ("MPD1", "STORE"), "MPU2": ("MPD2", "STOREB")},
-    }
-
-
 PRECHARGE = {
     "name": "precharge",
     "nmos": [],
@@ -208,8 +185,7 @@ OUTLATCH = {
     },
 }
 
-# Metal4 lines between blocks. BL runs left of the devices and BLB right of
-# the cells, so that each bitline meets short tracks and no long neighbour.
+# Metal4 lines between blocks
 SPINE = ["BL", "BLB", "VSSC", "VSS", "VDDP", "OUTBL", "OUTBLB"]
 LEFT = 1200
 
@@ -222,8 +198,6 @@ PAIRS.update({second: first for first, second in PAIRS.items()})
 PORTS = (["BL", "BLB"] + [f"{name}{row}" for name in ("WL", "RL", "SL", "VDDC") for row in range(ROWS)]
          + ["PRE_N", "D", "WR", "SE", "Q", "VSSC", "VDD", "VDDP", "VSS"])
 
-# Word, read, source and supply lines run the full width, to abut the next column
-ACROSS = {f"{name}{row}" for name in ("WL", "RL", "SL", "VDDC") for row in range(ROWS)}
 
 
 # ------------------------------------------------------------------------------
@@ -457,6 +431,138 @@ class Block:
 
 
 # ------------------------------------------------------------------------------
+#  Bit cell
+# ------------------------------------------------------------------------------
+
+# The cell is drawn by hand, in nm from its centre line and lower edge. Three
+# rows run across it: the read stacks, the access and pull-down devices, and
+# the pull-ups in the cell's own well. The word, read, source and supply lines
+# cross it on Metal3; BL, BLB, VSSC and VSS drop onto pads in one Metal3 row.
+CELL_PITCH = 2800
+READ_ROW, MAIN_ROW, PMOS_ROW = 550, 1390, 2310
+RL_LINE, SL_LINE, PAD_ROW, VDDC_LINE, WL_LINE = 170, 600, 1390, 1880, 2310
+BITLINE = 2230          # BL and BLB contacts either side of the centre
+WELL_TIE = 2900
+SUBSTRATE_TIE = 3680
+NWELL_TOP = 2770
+ARRAY = LEFT // 2 + BITLINE   # BL over the left edge of the periphery, as before
+CELL_SPINE = {"BL": -BITLINE, "BLB": BITLINE, "VSSC": 0, "VSS": SUBSTRATE_TIE}
+
+
+class Cell:
+    """One bit cell with its centre at x and lower edge at y."""
+
+    def __init__(self, drawing, row, x, y):
+        self.drawing, self.row, self.x, self.y = drawing, row, x, y
+        self.lines = {f"RL{row}": y + RL_LINE, f"SL{row}": y + SL_LINE,
+                      f"VDDC{row}": y + VDDC_LINE, f"WL{row}": y + WL_LINE}
+        self.pads = {net: (x + offset, y + PAD_ROW) for net, offset in CELL_SPINE.items()}
+        self.top = y + CELL_PITCH
+        self.draw()
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.drawing.box(layer, self.x + x0, self.y + y0, self.x + x1, self.y + y1)
+
+    def both(self, layer, x0, y0, x1, y1):
+        """A shape and its mirror image across the centre line."""
+        self.box(layer, x0, y0, x1, y1)
+        self.box(layer, -x1, y0, -x0, y1)
+
+    def cut(self, layer, x, y):
+        size = CONTACT if layer == CONT else VIA
+        self.drawing.square(layer, self.x + x, self.y + y, size)
+
+    def stack(self, x, y, top):
+        """Via1 to Via2, or on to Via3 with a Metal3 pad; Metal1 below is drawn by the caller."""
+        self.cut(VIA1, x, y)
+        self.box(METAL2, x - 260, y - 140, x + 260, y + 140)
+        self.cut(VIA2, x, y)
+        if top:
+            self.box(METAL3, x - 280, y - 130, x + 280, y + 130)
+            self.cut(VIA3, x, y)
+
+    def draw(self):
+        # Read row: BL, RL, QB 1.4 um, SL, Q 1.4 um, RL, BLB
+        self.box(ACTIV, -2380, READ_ROW - 75, 2380, READ_ROW + 75)
+        for x in (-BITLINE, 0, BITLINE):
+            self.box(ACTIV, x - 150, READ_ROW - 150, x + 150, READ_ROW + 150)
+            self.cut(CONT, x, READ_ROW)
+        self.both(GATPOLY, -2005, 170, -1875, 805)
+        self.both(GATPOLY, -1625, 295, -225, 805)
+
+        # Main row: BL, WL, Q, QB, VSSC, Q, QB, WL, BLB
+        self.box(ACTIV, -2380, MAIN_ROW - 150, 2380, MAIN_ROW + 150)
+        for x in (-BITLINE, -1720, 0, 1720, BITLINE):
+            self.cut(CONT, x, MAIN_ROW)
+        self.both(GATPOLY, -2040, 1060, -1910, 2160)
+        self.both(GATPOLY, -1530, 700, -1400, 1980)
+
+        # Pull-up row in the cell's own well, and its tie
+        self.box(ACTIV, -1600, PMOS_ROW - 75, 1600, PMOS_ROW + 75)
+        for x in (-1450, 0, 1450):
+            self.box(ACTIV, x - 150, PMOS_ROW - 150, x + 150, PMOS_ROW + 150)
+            self.cut(CONT, x, PMOS_ROW)
+        self.box(GATPOLY, -1225, 1720, -225, 2870)
+        self.box(GATPOLY, 225, 1720, 1225, 2565)
+        self.both(GATPOLY, -1530, 1720, -225, 1980)
+        self.box(PSD, -1780, 1935, 1780, 2685)
+        self.box(ACTIV, WELL_TIE - 150, PMOS_ROW - 220, WELL_TIE + 150, PMOS_ROW + 220)
+        self.cut(CONT, WELL_TIE, PMOS_ROW)
+        self.box(NWELL, -1910, 1850, WELL_TIE + 390, NWELL_TOP)
+
+        # Substrate tie beside the cell
+        self.box(ACTIV, SUBSTRATE_TIE - 150, 400, SUBSTRATE_TIE + 150, 1540)
+        self.box(PSD, SUBSTRATE_TIE - 250, 300, SUBSTRATE_TIE + 250, 1640)
+        for y in contacts_along(470, 1470):
+            self.cut(CONT, SUBSTRATE_TIE, y)
+        self.box(METAL1, SUBSTRATE_TIE - 145, 400, SUBSTRATE_TIE + 145, 1540)
+        self.stack(SUBSTRATE_TIE, PAD_ROW, True)
+
+        # Gate contacts: RL below the read row, WL beside the pull-ups, Q between the
+        # NMOS rows and QB above the pull-ups
+        self.both(GATPOLY, -2140, 20, -1840, 320)
+        self.both(GATPOLY, -2350, 2160, -1910, 2460)
+        self.box(GATPOLY, 1325, 700, 1625, 1120)
+        for x, y in ((-1990, RL_LINE), (1990, RL_LINE), (-2200, WL_LINE), (2200, WL_LINE), (1475, 970), (-725, 2720)):
+            self.cut(CONT, x, y)
+
+        # Word and read lines
+        self.both(METAL1, -2135, -45, -1845, 275)
+        self.both(METAL1, -2345, 2150, -2055, 2470)
+        for x in (-1990, 1990):
+            self.stack(x, RL_LINE, False)
+        for x in (-2200, 2200):
+            self.stack(x, WL_LINE, False)
+
+        # Bitlines, both rows joined on Metal1
+        self.both(METAL1, -2375, 470, -2085, 1495)
+        for x in (-BITLINE, BITLINE):
+            self.stack(x, PAD_ROW, True)
+
+        # Source line, cell ground and cell supply
+        self.box(METAL1, -145, 390, 145, 710)
+        self.cut(VIA1, 0, READ_ROW)
+        self.box(METAL2, -260, 405, 260, 745)
+        self.cut(VIA2, 0, SL_LINE)
+        self.box(METAL1, -145, 1230, 145, 1550)
+        self.stack(0, PAD_ROW, True)
+        self.box(METAL1, -145, 1775, 145, 2440)
+        self.stack(0, VDDC_LINE, False)
+        self.box(METAL1, WELL_TIE - 145, 1775, WELL_TIE + 145, 2440)
+        self.stack(WELL_TIE, VDDC_LINE, False)
+
+        # Storage nodes. Q runs between the NMOS rows to the read gate, QB over the
+        # pull-ups to their gate, so that the two never cross.
+        self.box(METAL1, -1800, 890, -1640, 2390)
+        self.box(METAL1, -1800, 2230, -1320, 2390)
+        self.box(METAL1, -1800, 890, 1605, 1050)
+        self.box(METAL1, 1640, 1260, 1800, 2390)
+        self.box(METAL1, 1320, 2230, 1800, 2390)
+        self.box(METAL1, 1370, 2230, 1530, 2800)
+        self.box(METAL1, -855, 2640, 1530, 2800)
+
+
+# ------------------------------------------------------------------------------
 #  Column
 # ------------------------------------------------------------------------------
 
@@ -472,23 +578,22 @@ def draw(library_name="passim_column"):
     drawing = Drawing(cell)
 
     # Blocks from the bottom: output latch, sense amplifier, write driver, cells, precharge
-    specs = [OUTLATCH, SENSEAMP, WRITEDRIVER] + [bitcell(row) for row in range(ROWS)] + [PRECHARGE]
     blocks, y = [], 0
-    for spec in specs:
-        if not spec["nmos"]:
-            y += 1900 - BLOCK_GAP   # PWell of 1.8 um between wells of different nets
+    for spec in (OUTLATCH, SENSEAMP, WRITEDRIVER):
         block = Block(drawing, spec, y, LEFT)
         blocks.append(block)
         y = block.top + BLOCK_GAP
-    cells_right = max(block.right for block in blocks if block.spec["name"].startswith("cell"))
+    cells = []
+    for row in range(ROWS):
+        cells.append(Cell(drawing, row, ARRAY, y))
+        y = cells[-1].top
+    y = cells[-1].y + NWELL_TOP + 1900   # PWell of 1.8 um between wells of different nets
+    blocks.append(Block(drawing, PRECHARGE, y, LEFT))
     devices_right = max(block.right for block in blocks)
 
-    # Metal4 spine. The cell grounds run over the pull-down sources in the middle
-    # of the cells, so that no ground track passes under a bitline.
-    ground = sorted(next(block for block in blocks if block.spec["name"] == "cell0").reach["n", "VSSC"])
-    spine_x = {"BL": LEFT // 2, "BLB": cells_right + LINE}
-    spine_x["VSSC"] = (ground[0] + ground[-1]) // 10 * 5
-    spine_x["VSS"] = spine_x["VSSC"] + LINE
+    # Metal4 spine. BL and BLB stand over the cells' bitline contacts, the cell
+    # ground over their pull-down sources and VSS over their substrate ties.
+    spine_x = {net: ARRAY + offset for net, offset in CELL_SPINE.items()}
     spine_x["VDDP"] = devices_right + LINE
 
     # The amplifier outputs run side by side over the middle of their terminals
@@ -538,16 +643,9 @@ def draw(library_name="passim_column"):
             if net in SPINE:
                 lines[net].append(join(block, net, spine_x[net], field))
 
-    # A cell's substrate tie meets the ground line through a stack of vias
-    for block in blocks:
-        if block.spec["nmos"] and "VSS" not in block.spec["nfield"]:
-            x, y = spine_x["VSS"], block.ntie + PAD // 2
-            drawing.square(VIA1, x, y, VIA)
-            drawing.box(METAL2, x - 260, y - 140, x + 260, y + 140)
-            drawing.square(VIA2, x, y, VIA)
-            drawing.box(METAL3, x - 260, y - 140, x + 260, y + 140)
-            drawing.square(VIA3, x, y, VIA)
-            lines["VSS"].append(y)
+    for cell in cells:
+        for net, (x, y) in cell.pads.items():
+            lines[net].append(y)
 
     for net, ys in lines.items():
         if ys:
@@ -556,8 +654,8 @@ def draw(library_name="passim_column"):
         ys = [join(block, net, x, field) for field in block.fields_of(net)]
         drawing.box(METAL4, x - STRAP // 2, min(ys) - STRAP // 2, x + STRAP // 2, max(ys) + STRAP // 2)
 
-    # Metal3 tracks, from the first to the last via, or the full width for the row lines.
-    # The two tracks of a pair span the same length, so that they load alike.
+    # Metal3 tracks from the first to the last via. The two tracks of a pair
+    # span the same length, so that they load alike.
     labelled = set()
     for block in blocks:
         for (field, net), y in block.tracks.items():
@@ -565,11 +663,19 @@ def draw(library_name="passim_column"):
             assert xs, f"{block.spec['name']}: track {net} in the {field} field reaches nothing"
             twin = PAIRS.get(net)
             xs = xs + block.reach.get((field, twin), [])
-            x0, x1 = (0, width) if net in ACROSS else (min(xs) - STRAP, max(max(xs) + STRAP, min(xs) + 450))
+            x0, x1 = min(xs) - STRAP, max(max(xs) + STRAP, min(xs) + 450)
             drawing.box(METAL3, x0, y - TRACK_WIDTH // 2, x1, y + TRACK_WIDTH // 2)
             if net in PORTS and net not in labelled:
-                drawing.label(METAL3, net, x0 + STRAP // 2 if net in ACROSS else min(xs), y)
+                drawing.label(METAL3, net, min(xs), y)
                 labelled.add(net)
+    # Word, read, source and supply lines run the full width, to abut the next column
+    for cell in cells:
+        for net, y in cell.lines.items():
+            drawing.box(METAL3, 0, y - TRACK_WIDTH // 2, width, y + TRACK_WIDTH // 2)
+            drawing.label(METAL3, net, STRAP // 2, y)
+            labelled.add(net)
+    drawing.label(METAL3, "VSSC", *cells[0].pads["VSSC"])
+    labelled.add("VSSC")
     missing = set(PORTS) - labelled
     assert not missing, f"ports with no track: {sorted(missing)}"
     return library
