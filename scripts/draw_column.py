@@ -80,17 +80,17 @@ WRITEDRIVER = {
     "name": "writedriver",
     "nmos": [
         ("MWR1", "BL", "WR", "NBL", 1250, 130, 4),
-        ("MDA1", "NBL", "DN", "VSS", 1250, 130, 4),
-        ("MDINVN", "DN", "D", "VSS", 740, 130, 1),
         ("MWR2", "BLB", "WR", "NBLB", 1250, 130, 4),
+        ("MDA1", "NBL", "DN", "VSS", 1250, 130, 4),
         ("MDA2", "NBLB", "D", "VSS", 1250, 130, 4),
+        ("MDINVN", "DN", "D", "VSS", 740, 130, 1),
     ],
     "pmos": [
         ("VDDP", [
             ("MDINVP", "DN", "D", "VDDP", 1120, 130, 1),
         ]),
     ],
-    "nfield": ["DN", "D", "NBL", "NBLB", "BL", "BLB", "WR", "VSS"],
+    "nfield": ["BL", "BLB", None, "NBL", "NBLB", "DN", "D", "WR", "VSS"],
     "pfield": ["DN", "D", "VDDP"],
     "align": {"MDINVP": ("MDINVN", "DN")},
 }
@@ -138,9 +138,9 @@ SENSEAMP = {
             ("MRX2", "X2", "SE", "VDDP", 500, 130, 1),
         ]),
     ],
-    "nfield": ["SEISN", "SEDN", "SEDLY", None, "OUTBL", "OUTBLB", None, "X1", "X2", None, "BLG", "BLBG", None,
+    "nfield": ["SEISN", "SEDN", "SEDLY", None, "OUTBL", "OUTBLB", None, "X1", "X2", None, "BLG", None, "BLBG", None,
                "TAIL", "SE", "VSS"],
-    "pfield": ["OUTBLB", "OUTBL", None, "X2", "X1", None, "BLBG", "BLG", None, "SE", "SEISO", "VDDP", "BL", "BLB"],
+    "pfield": ["OUTBLB", "OUTBL", None, "X2", "X1", None, "BLBG", None, "BLG", None, "SE", "SEISO", "VDDP", "BL", "BLB"],
     "align": {
         "MISP1": ("MISN1", "SEISN"), "MISP2": ("MISN2", "SEISO"),
         "MDLYP1": ("MDLYN1", "SEDN"), "MDLYP2": ("MDLYN2", "SEDLY"),
@@ -445,7 +445,7 @@ BITLINE = 2230          # BL and BLB contacts either side of the centre
 WELL_TIE = 2900
 SUBSTRATE_TIE = 3680
 NWELL_TOP = 2770
-ARRAY = LEFT // 2 + BITLINE   # BL over the left edge of the periphery, as before
+ARRAY = 5780        # BL and BLB lines between the bitline terminals of the periphery
 CELL_SPINE = {"BL": -BITLINE, "BLB": BITLINE, "VSSC": 0, "VSS": SUBSTRATE_TIE}
 
 
@@ -613,16 +613,17 @@ def draw(library_name="passim_column"):
         own = [net for net in block.nets() if net not in SPINE and net not in block.through and len(block.fields_of(net)) > 1]
         taken = [(x, LINE) for x in spine_x.values()]
 
-        # Pairs first, side by side, with two free lines on either side
-        for first, second in (("X1", "X2"), ("BLG", "BLBG")):
+        # Pairs first, with two free lines on either side. The amplifier inputs
+        # keep a free line between them, as each loads its bitline.
+        for first, second, pitch in (("X1", "X2", LINE), ("BLG", "BLBG", 2 * LINE)):
             if first in own and second in own:
                 xs = sorted(x for net in (first, second) for field in block.fields_of(net) for x in block.reach[field, net])
-                x = xs[len(xs) // 2] // 5 * 5 - LINE // 2
-                while any(abs(x + shift - other) < max(clear, 3 * LINE) for shift in (0, LINE) for other, clear in taken):
+                x = xs[len(xs) // 2] // 5 * 5 - pitch // 2
+                while any(abs(x + shift - other) < max(clear, 3 * LINE) for shift in (0, pitch) for other, clear in taken):
                     x += 5
                 for shift, net in enumerate((first, second)):
-                    taken.append((x + shift * LINE, 3 * LINE))
-                    local.append((block, net, x + shift * LINE))
+                    taken.append((x + shift * pitch, 3 * LINE))
+                    local.append((block, net, x + shift * pitch))
                     own.remove(net)
 
         for wanted, net in sorted((middle(block, net), net) for net in own):
