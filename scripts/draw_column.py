@@ -29,6 +29,8 @@ METAL3 = (30, 0)
 NWELL = (31, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
 
 # ------------------------------------------------------------------------------
 #  Pitches and sizes in nm
@@ -185,8 +187,10 @@ OUTLATCH = {
     },
 }
 
-# Metal4 lines between blocks
+# Metal4 lines between blocks. The bitlines run on Metal5, two dielectrics
+# above the Metal3 lines that they cross in every cell.
 SPINE = ["BL", "BLB", "VSSC", "VSS", "VDDP", "OUTBL", "OUTBLB"]
+BITLINES = {"BL", "BLB"}
 LEFT = 1200
 
 # Nets of a pair get tracks of one length and like neighbours. With a shared
@@ -635,9 +639,16 @@ def draw(library_name="passim_column"):
     width = max([max(spine_x.values()) + LINE] + [x + LINE for *_, x in local])
 
     def join(block, net, x, field):
-        drawing.square(VIA3, x, block.tracks[field, net], VIA)
+        y = block.tracks[field, net]
+        drawing.square(VIA3, x, y, VIA)
+        if net in BITLINES:
+            climb(x, y)
         block.reach.setdefault((field, net), []).append(x)
-        return block.tracks[field, net]
+        return y
+
+    def climb(x, y):
+        drawing.box(METAL4, x - STRAP // 2, y - 245, x + STRAP // 2, y + 245)
+        drawing.square(VIA4, x, y, VIA)
 
     for block in blocks:
         for field, net in block.tracks:
@@ -646,11 +657,14 @@ def draw(library_name="passim_column"):
 
     for cell in cells:
         for net, (x, y) in cell.pads.items():
+            if net in BITLINES:
+                climb(x, y)
             lines[net].append(y)
 
     for net, ys in lines.items():
         if ys:
-            drawing.box(METAL4, spine_x[net] - STRAP // 2, min(ys) - STRAP // 2, spine_x[net] + STRAP // 2, max(ys) + STRAP // 2)
+            layer, half = (METAL5, 100) if net in BITLINES else (METAL4, STRAP // 2)
+            drawing.box(layer, spine_x[net] - half, min(ys) - STRAP // 2, spine_x[net] + half, max(ys) + STRAP // 2)
     for block, net, x in local:
         ys = [join(block, net, x, field) for field in block.fields_of(net)]
         drawing.box(METAL4, x - STRAP // 2, min(ys) - STRAP // 2, x + STRAP // 2, max(ys) + STRAP // 2)
