@@ -140,9 +140,10 @@ SENSEAMP = {
             ("MRX2", "X2", "SE", "VDDP", 500, 130, 1),
         ]),
     ],
-    "nfield": ["SEISN", "SEDN", "SEDLY", None, "OUTBL", "OUTBLB", None, "X1", "X2", None, "BLG", None, "BLBG", None,
-               "TAIL", "SE", "VSS"],
-    "pfield": ["OUTBLB", "OUTBL", None, "X2", "X1", None, "BLBG", None, "BLG", None, "SE", "SEISO", "VDDP", "BL", "BLB"],
+    "nfield": ["SEISN", "SEDN", "SEDLY", None, "OUTBL", "OUTBLB", None, "X1", None, "BLG", None, "BLBG", None, "X2",
+               None, "TAIL", "SE", "VSS"],
+    "pfield": ["OUTBLB", "OUTBL", None, "X2", None, "BLBG", None, "BLG", None, "X1", None, "SE", "SEISO", "VDDP", "BL",
+               "BLB"],
     "align": {
         "MISP1": ("MISN1", "SEISN"), "MISP2": ("MISN2", "SEISO"),
         "MDLYP1": ("MDLYN1", "SEDN"), "MDLYP2": ("MDLYN2", "SEDLY"),
@@ -445,6 +446,7 @@ class Block:
 CELL_PITCH = 2800
 READ_ROW, MAIN_ROW, PMOS_ROW = 550, 1390, 2310
 RL_LINE, SL_LINE, PAD_ROW, VDDC_LINE, WL_LINE = 170, 600, 1390, 1880, 2310
+BITLINE_PAD = 1240      # bitline pads midway between the source and supply lines
 BITLINE = 2230          # BL and BLB contacts either side of the centre
 WELL_TIE = 2900
 SUBSTRATE_TIE = 3680
@@ -460,7 +462,8 @@ class Cell:
         self.drawing, self.row, self.x, self.y = drawing, row, x, y
         self.lines = {f"RL{row}": y + RL_LINE, f"SL{row}": y + SL_LINE,
                       f"VDDC{row}": y + VDDC_LINE, f"WL{row}": y + WL_LINE}
-        self.pads = {net: (x + offset, y + PAD_ROW) for net, offset in CELL_SPINE.items()}
+        self.pads = {net: (x + offset, y + (BITLINE_PAD if net in BITLINES else PAD_ROW))
+                     for net, offset in CELL_SPINE.items()}
         self.top = y + CELL_PITCH
         self.draw()
 
@@ -539,9 +542,11 @@ class Cell:
             self.stack(x, WL_LINE, False)
 
         # Bitlines, both rows joined on Metal1
-        self.both(METAL1, -2375, 470, -2085, 1495)
+        self.both(METAL1, -2360, 470, -2100, 630)
+        self.both(METAL1, -2310, 470, -2150, 1520)
+        self.both(METAL1, -2375, BITLINE_PAD - 105, -2085, BITLINE_PAD + 105)
         for x in (-BITLINE, BITLINE):
-            self.stack(x, PAD_ROW, True)
+            self.stack(x, BITLINE_PAD, True)
 
         # Source line, cell ground and cell supply
         self.box(METAL1, -145, 390, 145, 710)
@@ -617,17 +622,16 @@ def draw(library_name="passim_column"):
         own = [net for net in block.nets() if net not in SPINE and net not in block.through and len(block.fields_of(net)) > 1]
         taken = [(x, LINE) for x in spine_x.values()]
 
-        # Pairs first, with two free lines on either side. The amplifier inputs
-        # keep a free line between them, as each loads its bitline.
-        for first, second, pitch in (("X1", "X2", LINE), ("BLG", "BLBG", 2 * LINE)):
+        # Pairs first, side by side, with two free lines on either side
+        for first, second in (("X1", "X2"), ("BLG", "BLBG")):
             if first in own and second in own:
                 xs = sorted(x for net in (first, second) for field in block.fields_of(net) for x in block.reach[field, net])
-                x = xs[len(xs) // 2] // 5 * 5 - pitch // 2
-                while any(abs(x + shift - other) < max(clear, 3 * LINE) for shift in (0, pitch) for other, clear in taken):
+                x = xs[len(xs) // 2] // 5 * 5 - LINE // 2
+                while any(abs(x + shift - other) < max(clear, 3 * LINE) for shift in (0, LINE) for other, clear in taken):
                     x += 5
                 for shift, net in enumerate((first, second)):
-                    taken.append((x + shift * pitch, 3 * LINE))
-                    local.append((block, net, x + shift * pitch))
+                    taken.append((x + shift * LINE, 3 * LINE))
+                    local.append((block, net, x + shift * LINE))
                     own.remove(net)
 
         for wanted, net in sorted((middle(block, net), net) for net in own):
