@@ -445,7 +445,8 @@ class Block:
 # cross it on Metal3; BL, BLB, VSSC and VSS drop onto pads in one Metal3 row.
 CELL_PITCH = 2800
 READ_ROW, MAIN_ROW, PMOS_ROW = 550, 1390, 2310
-RL_LINE, SL_LINE, PAD_ROW, VDDC_LINE, WL_LINE = 170, 600, 1390, 1880, 2310
+SL_LINE, RL_LINE, PAD_ROW, VDDC_LINE, WL_LINE = -70, 350, 1390, 1880, 2310
+RL_GATE = 170
 BITLINE_PAD = 1240      # bitline pads midway between the source and supply lines
 BITLINE = 2230          # BL and BLB contacts either side of the centre
 WELL_TIE = 2900
@@ -530,14 +531,16 @@ class Cell:
         self.both(GATPOLY, -2140, 20, -1840, 320)
         self.both(GATPOLY, -2350, 2160, -1910, 2460)
         self.box(GATPOLY, 1325, 700, 1625, 1120)
-        for x, y in ((-1990, RL_LINE), (1990, RL_LINE), (-2200, WL_LINE), (2200, WL_LINE), (1475, 970), (-725, 2720)):
+        for x, y in ((-1990, RL_GATE), (1990, RL_GATE), (-2200, WL_LINE), (2200, WL_LINE), (1475, 970), (-725, 2720)):
             self.cut(CONT, x, y)
 
         # Word and read lines
         self.both(METAL1, -2135, -45, -1845, 275)
         self.both(METAL1, -2345, 2150, -2055, 2470)
+        self.both(METAL2, -2095, RL_GATE - 145, -1700, RL_LINE + 145)
         for x in (-1990, 1990):
-            self.stack(x, RL_LINE, False)
+            self.cut(VIA1, x, RL_GATE)
+            self.cut(VIA2, x, RL_LINE)
         for x in (-2200, 2200):
             self.stack(x, WL_LINE, False)
 
@@ -551,7 +554,7 @@ class Cell:
         # Source line, cell ground and cell supply
         self.box(METAL1, -145, 390, 145, 710)
         self.cut(VIA1, 0, READ_ROW)
-        self.box(METAL2, -260, 405, 260, 745)
+        self.box(METAL2, -100, SL_LINE - 145, 100, READ_ROW + 145)
         self.cut(VIA2, 0, SL_LINE)
         self.box(METAL1, -145, 1230, 145, 1550)
         self.stack(0, PAD_ROW, True)
