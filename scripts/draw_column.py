@@ -75,7 +75,7 @@ PRECHARGE = {
         ]),
     ],
     "nfield": [],
-    "pfield": ["BL", "BLB", "PRE_N", "VDD"],
+    "pfield": ["BL", "BLB", None, "PRE_N", "VDD"],
 }
 
 WRITEDRIVER = {
