@@ -617,31 +617,45 @@ def draw(library_name="passim_column"):
         x += 5
     spine_x["OUTBL"], spine_x["OUTBLB"] = x, x + LINE
 
+    # Height of each spine line, so that a block's own lines keep clear only of
+    # the spine lines beside them
+    heights = {}
+    for net in SPINE:
+        ys = [y for block in blocks for (_, name), y in block.tracks.items() if name == net]
+        ys += [cell.pads[net][1] for cell in cells if net in cell.pads]
+        heights[net] = (min(ys), max(ys))
+
+    def free(x, low, high, taken, least):
+        return not any(abs(x - other) < max(clear, least) and low < top + LINE and high > bottom - LINE
+                       for other, clear, bottom, top in taken)
+
     # Each block's own nets that join its two fields, each line over the middle
     # of its terminals with a free line to the next
     lines = {net: [] for net in SPINE}
     local = []
     for block in blocks:
         own = [net for net in block.nets() if net not in SPINE and net not in block.through and len(block.fields_of(net)) > 1]
-        taken = [(x, LINE) for x in spine_x.values()]
+        taken = [(spine_x[net], LINE, *heights[net]) for net in SPINE]
 
         # Pairs first, side by side, with two free lines on either side
-        for first, second in (("X1", "X2"), ("BLG", "BLBG")):
+        for first, second in (("X1", "X2"), ("BLBG", "BLG")):
             if first in own and second in own:
                 xs = sorted(x for net in (first, second) for field in block.fields_of(net) for x in block.reach[field, net])
+                ys = [block.tracks[field, net] for net in (first, second) for field in block.fields_of(net)]
                 x = xs[len(xs) // 2] // 5 * 5 - LINE // 2
-                while any(abs(x + shift - other) < max(clear, 3 * LINE) for shift in (0, LINE) for other, clear in taken):
+                while not all(free(x + shift, min(ys), max(ys), taken, 3 * LINE) for shift in (0, LINE)):
                     x += 5
                 for shift, net in enumerate((first, second)):
-                    taken.append((x + shift * LINE, 3 * LINE))
+                    taken.append((x + shift * LINE, 3 * LINE, min(ys), max(ys)))
                     local.append((block, net, x + shift * LINE))
                     own.remove(net)
 
         for wanted, net in sorted((middle(block, net), net) for net in own):
+            ys = [block.tracks[field, net] for field in block.fields_of(net)]
             x = wanted
-            while any(abs(x - other) < max(clear, 2 * LINE) for other, clear in taken):
+            while not free(x, min(ys), max(ys), taken, 2 * LINE):
                 x += 5
-            taken.append((x, 2 * LINE))
+            taken.append((x, 2 * LINE, min(ys), max(ys)))
             local.append((block, net, x))
     width = max([max(spine_x.values()) + LINE] + [x + LINE for *_, x in local])
 
