@@ -645,105 +645,157 @@ window is the one the macro bench uses for read_energy_pj. Every figure below co
 One full column is drawn by scripts/draw_column.py with gdstk (``make layout``, cell
 passim_column in build/gds/passim_column.gds). Every device is drawn by layer at the size of its SPICE
 block, and the kit gates of the write driver and the output latch as transistors of the kit's
-own sizes. The column is 36.98 um wide and 189.54 um tall (7009 um2). Its sign-off configuration
-signoff/passim_column.toml is of kind analog and holds the column alone. It compares the layout
-with the column netlist less its estimated wire load, which ``make layout`` writes to
-build/column/passim_column.sp with scripts/gen_column.py. All figures below come from runs on
-25 December 2026 in folders under /tmp/runs/column.
+own sizes. The column is 36.98 um wide and 97.79 um tall (3616 um2, against 7009 um2 for the
+first drawing with one track per net). Its sign-off configuration signoff/passim_column.toml is
+of kind analog and holds the column alone. It compares the layout with the column netlist less
+its estimated wire load, which ``make layout`` writes to build/column/passim_column.sp with
+scripts/gen_column.py. Figures of the first drawing come from runs on 25 December 2026 in
+folders under /tmp/runs/column, and those of the compact drawing from runs of the same day in
+folders under /tmp/runs/column2.
 
 8.1 Floorplan
    The blocks are stacked from the output latch at the bottom to the precharge at the top, and
-   the bitlines run up the full height. Each block holds, from its lower edge, a substrate tie,
-   the NMOS field of Metal3 tracks, the NMOS row, the PMOS row, the PMOS field and the well
-   ties. Every terminal climbs a Metal2 strap to the track of its net in its own field, and
-   Metal4 lines join the fields. The following table gives the blocks as drawn.
+   the bitlines run up the full height on Metal5. Each periphery block holds, from its lower
+   edge, a substrate tie, the NMOS field of Metal3 tracks, the NMOS row, the PMOS row, the PMOS
+   field and the well ties. Every terminal of a periphery block climbs a Metal2 strap to the
+   track of its net in its own field, and Metal4 lines join the fields.
+
+   The bit cell is drawn by hand at a pitch of 2.80 um. It holds three rows across the column.
+   The read row at the bottom is one Activ strip with BL, RL, the 1.4 um read device, SL, the
+   second read device, RL and BLB. The middle row holds the access and pull-down devices
+   between the same two bitline contacts, and the top row holds the two 1.0 um pull-ups in the
+   cell's own well with its tie. The gate of each pull-down runs on in GatPoly to its pull-up
+   and to its read device, so that each storage node needs one gate contact. Q reaches its gate
+   between the two NMOS rows and QB above the pull-ups, and the two never cross. The read and
+   source lines run below the read row, the supply line between the middle and top rows and the
+   word line beside the pull-ups, all on Metal3 across the full width. BL and BLB drop from
+   Metal5 onto pads between the read and supply lines, straight over their contacts, and VSSC
+   and VSS drop onto pads of their own in the same band. Each cell has a substrate tie
+   beside it under the VSS line. The following table gives the blocks as drawn.
 
    =================  ===========  ==========  ======  ======
    Block              Height (um)  Width (um)  Tracks  Wells
    =================  ===========  ==========  ======  ======
    Output latch       15.53        15.76       20      VDDP
-   Sense amplifier    17.85        35.78       23      BL, BLB, VDDP
-   Write driver       9.74         24.16       11      VDDP
-   Bit cell (x16)     8.31         16.40       11      VDDCn
-   Precharge          4.18         7.36        4       VDD
+   Sense amplifier    19.53        35.78       23      BL, BLB, VDDP
+   Write driver       10.16        24.16       11      VDDP
+   Bit cell (x16)     2.80         6.47        4       VDDCn
+   Precharge          4.60         7.36        4       VDD
    =================  ===========  ==========  ======  ======
 
-   Blocks are 0.4 um apart, and the precharge 1.9 um above the last cell, so that wells of
-   different nets keep 1.8 um of PWell between them. BL runs on Metal4 left of the devices and
-   BLB just right of the cells, so that each bitline meets short tracks and no long neighbour.
-   The cell grounds VSSC and VSS run over the pull-down sources in the middle of the cells,
-   and each cell's substrate tie reaches VSS through a stack of vias. The read port of each
-   half cell is one Activ with the RL and read device gates in series. The word, read and
-   source lines and VDDCn span the full width, so that columns can abut. All 75 ports are
-   labelled on their Metal3 tracks in the top cell.
+   Periphery blocks are 0.4 um apart and the precharge well 1.9 um above the last cell's well,
+   so that wells of different nets keep 1.8 um of PWell between them. The cells' own wells are
+   1.88 um apart. The bitline lines stand 4.46 um apart over the cells' bitline contacts and
+   between the bitline terminals of the precharge, write driver and isolation devices. The two
+   write devices stand side by side, each nearest its bitline line, with the bitline tracks
+   next to the row. The word, read and source lines and VDDCn span the full width, so that
+   columns can abut. All 75 ports are labelled on Metal3 in the top cell.
 
 8.2 Sense amplifier
    The input pair, the latch NMOS and the latch PMOS are each split into two halves of half the
    width and placed A B B A in their row, so that each pair shares one centroid. Every latch
    PMOS half stands over the latch NMOS half of the same side, and each inverter of the SE path
    over its NMOS, so that their common nets join with one Metal2 strap across both rows and
-   need no Metal4 line. The nets of a pair (OUTBL and OUTBLB, X1 and X2, BLG and BLBG, and SET
-   and RESET in the latch) run on adjacent tracks of equal length with a free track on either
-   side, and their Metal4 lines stand side by side. The output lines serve both the amplifier
-   and the latch. The isolation devices sit in their own wells on BL and BLB at the left end of
-   the PMOS row.
+   need no Metal4 line. OUTBL and OUTBLB, and SET and RESET in the latch, run on adjacent tracks
+   of equal length with a free track on either side. BLG and BLBG run between X1 and X2 in the
+   order X1, BLG, BLBG, X2 in the NMOS field and its mirror image in the PMOS field, with a free
+   track between each two, so that each input sees its own side's X node at the same distance.
+   The Metal4 lines of each pair stand side by side over the middle of their terminals. The
+   output lines serve both the amplifier and the latch. The isolation devices sit in their own
+   wells on BL and BLB at the left end of the PMOS row.
 
 8.3 Latch-up ties
    The kit limits the distance from any N+ Activ in PWell to a substrate tie (LU.b) and from any
    P+ Activ in a well to a well tie (LU.a) to 20 um, and the extension of a tie's Activ beyond
-   its last contact (LU.d, LU.d1) to 6 um. Every NMOS row has a substrate tie along its full
-   length and every well its own tie along the well, both contacted every 0.34 um. The worst
-   distances in the drawn column follow.
+   its last contact (LU.d, LU.d1) to 6 um. Every periphery NMOS row has a substrate tie along
+   its full length and every periphery well its own tie along the well, both contacted every
+   0.34 um. Each bit cell has a substrate tie of three contacts beside its NMOS rows and a well
+   tie of one contact beside its pull-ups. The worst distances in the drawn column follow.
 
    ===============================  =========  ==========  =====
    Rule                             Ties       Worst (um)  Limit
    ===============================  =========  ==========  =====
-   N+ Activ to substrate tie, LU.b  19         9.32        20
-   P+ Activ to well tie, LU.a       22         7.60        20
+   N+ Activ to substrate tie, LU.b  19         10.16       20
+   P+ Activ to well tie, LU.a       22         7.82        20
    ===============================  =========  ==========  =====
 
 8.4 Sign-off results
-   The sign-off run final1 (``signoff run signoff/passim_column.toml``, two cores) passed DRC
-   with the kit's KLayout decks on one thread each, matched 207 devices and 75 ports in LVS,
-   extracted 844 fF of wiring and caught the planted fault in LVS. The configuration's own row is
-   the larger bitline capacitance in the precharged read state with SE low (bench
-   column_bitline), held to the 28.7 fF that the read timing was set for, which is the schematic
-   device load of 16.7 fF plus the 12 fF wire estimate. The following table gives the row.
+   The sign-off run final (``signoff run signoff/passim_column.toml``, two cores) passed DRC
+   with the kit's KLayout decks on one thread each, matched 282 devices, 160 nets and 75 ports
+   in LVS, extracted 678 fF of wiring (844 fF in the first drawing) and caught the planted
+   fault in LVS. The configuration's own row is the larger bitline capacitance in the
+   precharged read state with SE low (bench column_bitline), held to the 28.7 fF that the read
+   timing was set for, which is the schematic device load of 16.7 fF plus the 12 fF wire
+   estimate. The row is still missed. The following table gives it.
 
    ======  =======  ========  ======
    Corner  BL (fF)  BLB (fF)  Status
    ======  =======  ========  ======
-   tt      63.07    60.59     missed
-   ss      63.67    61.19     missed
-   ff      61.85    59.19     missed
+   tt      40.83    42.81     missed
+   ss      41.27    43.25     missed
+   ff      39.76    41.69     missed
    ======  =======  ========  ======
 
-   The devices alone give 19.6 fF at tt (the same run with the wiring capacitors taken out,
-   folder devshare), and the rest is wiring. The largest parts are the Metal4 bitline's
-   capacitance to the substrate and its crossings with the word and read lines. The cell pitch
-   of 8.7 um, against the 2.4 um of the estimate, sets them, because every net of a cell has its
-   own track.
+   The load on BLB at tt splits into three parts. The devices alone give 17.7 fF (the bench
+   with every wiring capacitor taken out, folder nocap, on the first compact drawing). The
+   wiring of BLB itself adds 16.4 fF (34.1 fF with only the capacitors that touch BL or BLB,
+   folder onlybl_span3). The wiring of BLBG, which the open isolation device joins to BLB,
+   adds the last 8.7 fF. About 8.8 fF of the wiring on BLB is in the 16 cells, at 0.55 fF a
+   cell (a three-cell extraction, folder unit). The other 7.6 fF is in the line through the
+   periphery and in the periphery blocks, chiefly to VSS, SEISO, WR, PRE_N and VDD. The
+   estimate of 28.7 fF leaves 12 fF for all the wiring, and the amplifier input alone takes
+   8.7 fF of it.
+
+   Each step of the compact drawing was a sign-off run with DRC clean and LVS matched. The
+   offset is the systematic offset of a hand run of the offset deck at tt on the extracted
+   column, with the search widened to 300 mV, 12 bisection steps and a 2 ns window, in folder
+   offset_cell4 for run cell4 and likewise for the others. The following table gives the steps
+   in order, with the bitline figure in fF at tt, ss and ff.
+
+   ==========================================================  =======  =====  =====  =====  ===========
+   Step                                                        Run      tt     ss     ff     Offset (mV)
+   ==========================================================  =======  =====  =====  =====  ===========
+   First drawing, one track per net                            base     63.07  63.67  61.85  -0.22
+   Bit cell drawn by hand at 2.8 um pitch                      cell4    52.01  52.46  50.76  -0.37
+   Write devices side by side, free track between the inputs   periph1  45.25  45.70  44.12  -20.00
+   Bitlines on Metal5, 0.2 um wide                             narrow   43.84  44.29  42.72  -20.00
+   Inputs between mirrored X1 and X2 tracks, bitline pads      sa2b     44.57  45.02  43.46  0.07
+   Source and read lines below the read row                    cell6    44.07  44.52  42.96  -0.07
+   Free track between BLB and PRE_N in the precharge           pre1     43.83  44.27  42.71  -0.07
+   Block lines clear only of spine lines at their height       span3    42.81  43.25  41.69  1.54
+   ==========================================================  =======  =====  =====  =====  ===========
+
+   Four further attempts were run and not kept, because each moved the offset. BLG and BLBG on
+   the tracks nearest the rows gave 40.31 fF at tt and -3.7 mV (folder sa1). The mirrored input
+   tracks nearest the rows gave 41.53 fF and -10.6 mV, and raised OUTBL from 34 fF to 44 fF of
+   wiring (folder sa4). The input lines one free line apart gave 43.58 fF and -3.0 mV (folder
+   sa3). With the lines clear of spine lines only at their height and BLG left of BLBG, the
+   figure was 42.75 fF and the offset 2.4 mV (folder span2).
 
 8.5 Sense amplifier on the extracted column
-   Hand runs of the offset deck at tt, with the search widened to 300 mV and the window
-   lengthened from 1 ns to 2 ns, compare the extracted column (folder sa_extracted) with the
-   column netlist (folder sa_schematic). Times are from SE at half swing to the node at half
-   swing. The following table gives the result.
+   Hand runs at tt compare the extracted column with the column netlist. Times are from SE at
+   half swing to the node at half swing, with the offset deck's input at 20 mV for the compact
+   drawing (folder sepath_span3) and the deck's own search for the first two columns. A run of
+   the same kind on the first drawing gave 221, 538 and 732 ps (folder sepath_base). The
+   following table gives the result.
 
-   ==================================  =========  =========
-   Figure                              Schematic  Extracted
-   ==================================  =========  =========
-   SE to SEISO (ps)                    73         221
-   SE to SEDLY (ps)                    242        538
-   SE to OUTBL falling (ps)            422        732
-   Systematic offset, 2 ns (mV)        -0.22      -0.22
-   ==================================  =========  =========
+   ==================================  =========  =============  ===========
+   Figure                              Schematic  First drawing  Compact
+   ==================================  =========  =============  ===========
+   SE to SEISO (ps)                    73         221            225
+   SE to SEDLY (ps)                    242        538            540
+   SE to OUTBL falling (ps)            422        732            776
+   Systematic offset, 2 ns (mV)        -0.22      -0.22          1.54
+   ==================================  =========  =============  ===========
 
-   Both offsets fall in the same 0.15 mV step of the search. Within the deck's own 1 ns window
-   the extracted amplifier does not resolve, and the deck reports the offset above its search
-   range. The starved pull-down that sets the tail delay and the small isolation inverters now
-   drive 2.8 to 7.7 fF of wiring, which the schematic lacks, beside device loads of about 1 fF.
-   The tail delay and the offset deck's window need their own look with the extracted column.
+   The first two columns come from folders sa_schematic and sa_extracted under /tmp/runs/column,
+   where both offsets fall in the same 0.15 mV step of the search. Within the deck's own 1 ns
+   window the extracted amplifier does not resolve, and the deck reports the offset above its
+   search range. The starved pull-down that sets the tail delay and the small isolation
+   inverters drive 2.8 to 7.7 fF of wiring, which the schematic lacks, beside device loads of
+   about 1 fF. The compact drawing leaves the SE path as it was. Its output falls 44 ps later,
+   because the mirrored input tracks moved X1 and X2 apart. The tail delay and the offset
+   deck's window need their own look with the extracted column.
 
 8.6 Design failures
    The following failures were met while drawing the column.
@@ -775,3 +827,28 @@ build/column/passim_column.sp with scripts/gen_column.py. All figures below come
    19 fF on SEISN and SEISO and 10 fF on SEDN, and neither SEISO nor SEDLY rose within 0.54 ns
    of SE (folder offx2). Stacking each PMOS over its NMOS brought SEISN and SEDN to 2.8 fF, with
    the times of section 8.5.
+
+   Compact cell, DRC, run cell1. Sixteen Act.d errors came from the cell well ties of one
+   contact, 0.09 um2 of Activ against 0.122 um2. Ties of 0.3 by 0.44 um fixed them, as a taller
+   tie broke NW.e in the 0.92 um well (run cell2). Sixty-four pSD.i errors came from a pSD edge
+   0.255 um from the pull-up gates against 0.30 um. A taller pSD fixed them (run cell3, clean).
+
+   Amplifier offset after the periphery step, run periph1. The step cut the bitline figure by
+   6.8 fF but set the offset to -20.0 mV. Its free track and free line between BLG and BLBG, in
+   their old place beside X2 and TAIL, left BLG coupled 2.12 fF to X1 and X2 and 1.99 fF to
+   TAIL, against 1.69 fF and 3.12 fF on BLBG. Putting the old arrangement back gave -5.2 mV
+   (folder pad2), as the moved bitline and ground lines had shifted the input couplings a
+   little, BLG to X2 from 0.45 fF to 0.62 fF among them. The mirrored order X1, BLG, BLBG, X2
+   brought the offset to 0.07 mV (run sa2b).
+
+   Bitline strap, DRC, run pad1. A bitline strap of the contact's own width left the read-row
+   contact and the pad's Via1 without the 0.05 um Metal1 end enclosure (M1.c1, V1.c1). A wider
+   piece of Metal1 at each of them fixed it (run pad2). In the same way the read line's Metal2
+   pad first held its two vias with 0.045 um at the ends (M2.c1, V2.c1, run cell5), and 0.05 um
+   fixed it (run cell6).
+
+   Bitline lines in the amplifier, run pre1. The block lines of a pair kept three lines clear
+   of every spine line, even of the bitline lines that end at the top of the amplifier. BLG and
+   BLBG were pushed to 11.1 um, far right of their terminals at 2.9 to 8.5 um, and their tracks
+   ran over the whole input pair. Keeping clear only of the spine lines at a line's own height
+   put them at 5.8 um and cut 1.0 fF (run span3).

@@ -440,19 +440,19 @@ class Block:
 # ------------------------------------------------------------------------------
 
 # The cell is drawn by hand, in nm from its centre line and lower edge. Three
-# rows run across it: the read stacks, the access and pull-down devices, and
+# rows run across it, the read stacks, the access and pull-down devices, and
 # the pull-ups in the cell's own well. The word, read, source and supply lines
-# cross it on Metal3; BL, BLB, VSSC and VSS drop onto pads in one Metal3 row.
+# cross it on Metal3, and BL, BLB, VSSC and VSS drop onto pads between them.
 CELL_PITCH = 2800
 READ_ROW, MAIN_ROW, PMOS_ROW = 550, 1390, 2310
 SL_LINE, RL_LINE, PAD_ROW, VDDC_LINE, WL_LINE = -70, 350, 1390, 1880, 2310
 RL_GATE = 170
-BITLINE_PAD = 1240      # bitline pads midway between the source and supply lines
+BITLINE_PAD = 1240      # bitline pads between the read and supply lines
 BITLINE = 2230          # BL and BLB contacts either side of the centre
 WELL_TIE = 2900
 SUBSTRATE_TIE = 3680
 NWELL_TOP = 2770
-ARRAY = 5780        # BL and BLB lines between the bitline terminals of the periphery
+ARRAY = 5780            # BL and BLB lines between the bitline terminals of the periphery
 CELL_SPINE = {"BL": -BITLINE, "BLB": BITLINE, "VSSC": 0, "VSS": SUBSTRATE_TIE}
 
 
@@ -603,7 +603,7 @@ def draw(library_name="passim_column"):
     blocks.append(Block(drawing, PRECHARGE, y, LEFT))
     devices_right = max(block.right for block in blocks)
 
-    # Metal4 spine. BL and BLB stand over the cells' bitline contacts, the cell
+    # Spine lines. BL and BLB stand over the cells' bitline contacts, the cell
     # ground over their pull-down sources and VSS over their substrate ties.
     spine_x = {net: ARRAY + offset for net, offset in CELL_SPINE.items()}
     spine_x["VDDP"] = devices_right + LINE

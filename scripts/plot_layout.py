@@ -21,7 +21,7 @@ import klayout.lay as lay
 LAYER_PROPERTIES = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # Drawn layers shown; implants, wells and vias beyond Via1 are left out to keep the picture readable
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (30, 0), (31, 0), (50, 0)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (30, 0), (31, 0), (50, 0), (67, 0)}
 
 
 def main():
