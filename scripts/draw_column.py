@@ -637,17 +637,18 @@ def draw(library_name="passim_column"):
         own = [net for net in block.nets() if net not in SPINE and net not in block.through and len(block.fields_of(net)) > 1]
         taken = [(spine_x[net], LINE, *heights[net]) for net in SPINE]
 
-        # Pairs first, side by side, with two free lines on either side
-        for first, second in (("X1", "X2"), ("BLBG", "BLG")):
+        # Pairs first, with two free lines on either side. The amplifier inputs
+        # keep one free line between them, as each loads its bitline.
+        for first, second, pitch in (("X1", "X2", LINE), ("BLBG", "BLG", 2 * LINE)):
             if first in own and second in own:
                 xs = sorted(x for net in (first, second) for field in block.fields_of(net) for x in block.reach[field, net])
                 ys = [block.tracks[field, net] for net in (first, second) for field in block.fields_of(net)]
-                x = xs[len(xs) // 2] // 5 * 5 - LINE // 2
-                while not all(free(x + shift, min(ys), max(ys), taken, 3 * LINE) for shift in (0, LINE)):
+                x = xs[len(xs) // 2] // 5 * 5 - pitch // 2
+                while not all(free(x + shift, min(ys), max(ys), taken, 3 * LINE) for shift in (0, pitch)):
                     x += 5
                 for shift, net in enumerate((first, second)):
-                    taken.append((x + shift * LINE, 3 * LINE, min(ys), max(ys)))
-                    local.append((block, net, x + shift * LINE))
+                    taken.append((x + shift * pitch, 3 * LINE, min(ys), max(ys)))
+                    local.append((block, net, x + shift * pitch))
                     own.remove(net)
 
         for wanted, net in sorted((middle(block, net), net) for net in own):
