@@ -700,8 +700,9 @@ folders under /tmp/runs/column2.
    of equal length with a free track on either side. BLG and BLBG run between X1 and X2 in the
    order X1, BLG, BLBG, X2 in the NMOS field and its mirror image in the PMOS field, with a free
    track between each two, so that each input sees its own side's X node at the same distance.
-   The Metal4 lines of each pair stand side by side over the middle of their terminals. The
-   output lines serve both the amplifier and the latch. The isolation devices sit in their own
+   The Metal4 lines of X1 and X2 stand side by side, and those of BLG and BLBG one free line
+   apart, each pair over the middle of its terminals. The output lines serve both the amplifier
+   and the latch. The isolation devices sit in their own
    wells on BL and BLB at the left end of the PMOS row.
 
 8.3 Latch-up ties
@@ -720,9 +721,9 @@ folders under /tmp/runs/column2.
    ===============================  =========  ==========  =====
 
 8.4 Sign-off results
-   The sign-off run final (``signoff run signoff/passim_column.toml``, two cores) passed DRC
+   The sign-off run final3 (``signoff run signoff/passim_column.toml``, two cores) passed DRC
    with the kit's KLayout decks on one thread each, matched 282 devices, 160 nets and 75 ports
-   in LVS, extracted 678 fF of wiring (844 fF in the first drawing) and caught the planted
+   in LVS, extracted 677 fF of wiring (844 fF in the first drawing) and caught the planted
    fault in LVS. The configuration's own row is the larger bitline capacitance in the
    precharged read state with SE low (bench column_bitline), held to the 28.7 fF that the read
    timing was set for, which is the schematic device load of 16.7 fF plus the 12 fF wire
@@ -731,20 +732,20 @@ folders under /tmp/runs/column2.
    ======  =======  ========  ======
    Corner  BL (fF)  BLB (fF)  Status
    ======  =======  ========  ======
-   tt      40.83    42.81     missed
-   ss      41.27    43.25     missed
-   ff      39.76    41.69     missed
+   tt      39.71    41.67     missed
+   ss      40.15    42.11     missed
+   ff      38.63    40.55     missed
    ======  =======  ========  ======
 
    The load on BLB at tt splits into three parts. The devices alone give 17.7 fF (the bench
    with every wiring capacitor taken out, folder nocap, on the first compact drawing). The
    wiring of BLB itself adds 16.4 fF (34.1 fF with only the capacitors that touch BL or BLB,
-   folder onlybl_span3). The wiring of BLBG, which the open isolation device joins to BLB,
-   adds the last 8.7 fF. About 8.8 fF of the wiring on BLB is in the 16 cells, at 0.55 fF a
+   folder onlybl_pitch2). The wiring of BLBG, which the open isolation device joins to BLB,
+   adds the last 7.6 fF. About 8.8 fF of the wiring on BLB is in the 16 cells, at 0.55 fF a
    cell (a three-cell extraction, folder unit). The other 7.6 fF is in the line through the
    periphery and in the periphery blocks, chiefly to VSS, SEISO, WR, PRE_N and VDD. The
    estimate of 28.7 fF leaves 12 fF for all the wiring, and the amplifier input alone takes
-   8.7 fF of it.
+   7.6 fF of it.
 
    Each step of the compact drawing was a sign-off run with DRC clean and LVS matched. The
    offset is the systematic offset of a hand run of the offset deck at tt on the extracted
@@ -763,19 +764,22 @@ folders under /tmp/runs/column2.
    Source and read lines below the read row                    cell6    44.07  44.52  42.96  -0.07
    Free track between BLB and PRE_N in the precharge           pre1     43.83  44.27  42.71  -0.07
    Block lines clear only of spine lines at their height       span3    42.81  43.25  41.69  1.54
+   Input lines one free line apart                             pitch2   41.67  42.11  40.55  -0.22
    ==========================================================  =======  =====  =====  =====  ===========
 
-   Four further attempts were run and not kept, because each moved the offset. BLG and BLBG on
+   Five further attempts were run and not kept, because each moved the offset. BLG and BLBG on
    the tracks nearest the rows gave 40.31 fF at tt and -3.7 mV (folder sa1). The mirrored input
    tracks nearest the rows gave 41.53 fF and -10.6 mV, and raised OUTBL from 34 fF to 44 fF of
-   wiring (folder sa4). The input lines one free line apart gave 43.58 fF and -3.0 mV (folder
-   sa3). With the lines clear of spine lines only at their height and BLG left of BLBG, the
-   figure was 42.75 fF and the offset 2.4 mV (folder span2).
+   wiring (folder sa4). The input lines one free line apart, while every block line still kept
+   clear of every spine line, gave 43.58 fF and -3.0 mV (folder sa3). With the lines clear of
+   spine lines only at their height and BLG left of BLBG, the figure was 42.75 fF and the
+   offset 2.4 mV (folder span2). Two free tracks between each X node and its input in both
+   fields gave 42.24 fF and 2.4 mV (folder wide1).
 
 8.5 Sense amplifier on the extracted column
    Hand runs at tt compare the extracted column with the column netlist. Times are from SE at
    half swing to the node at half swing, with the offset deck's input at 20 mV for the compact
-   drawing (folder sepath_span3) and the deck's own search for the first two columns. A run of
+   drawing (folder sepath_pitch2) and the deck's own search for the first two columns. A run of
    the same kind on the first drawing gave 221, 538 and 732 ps (folder sepath_base). The
    following table gives the result.
 
@@ -785,7 +789,7 @@ folders under /tmp/runs/column2.
    SE to SEISO (ps)                    73         221            225
    SE to SEDLY (ps)                    242        538            540
    SE to OUTBL falling (ps)            422        732            776
-   Systematic offset, 2 ns (mV)        -0.22      -0.22          1.54
+   Systematic offset, 2 ns (mV)        -0.22      -0.22          -0.22
    ==================================  =========  =============  ===========
 
    The first two columns come from folders sa_schematic and sa_extracted under /tmp/runs/column,
@@ -794,8 +798,9 @@ folders under /tmp/runs/column2.
    search range. The starved pull-down that sets the tail delay and the small isolation
    inverters drive 2.8 to 7.7 fF of wiring, which the schematic lacks, beside device loads of
    about 1 fF. The compact drawing leaves the SE path as it was. Its output falls 44 ps later,
-   because the mirrored input tracks moved X1 and X2 apart. The tail delay and the offset
-   deck's window need their own look with the extracted column.
+   because the mirrored input tracks moved X1 and X2 apart. The offset of the compact drawing
+   is that of run pitch2 in section 8.4. The tail delay and the offset deck's window need their
+   own look with the extracted column.
 
 8.6 Design failures
    The following failures were met while drawing the column.
