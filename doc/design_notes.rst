@@ -767,14 +767,19 @@ folders under /tmp/runs/column2.
    Input lines one free line apart                             pitch2   41.67  42.11  40.55  -0.22
    ==========================================================  =======  =====  =====  =====  ===========
 
-   Five further attempts were run and not kept, because each moved the offset. BLG and BLBG on
+   Six further attempts were run and not kept, because each moved the offset. BLG and BLBG on
    the tracks nearest the rows gave 40.31 fF at tt and -3.7 mV (folder sa1). The mirrored input
    tracks nearest the rows gave 41.53 fF and -10.6 mV, and raised OUTBL from 34 fF to 44 fF of
    wiring (folder sa4). The input lines one free line apart, while every block line still kept
    clear of every spine line, gave 43.58 fF and -3.0 mV (folder sa3). With the lines clear of
    spine lines only at their height and BLG left of BLBG, the figure was 42.75 fF and the
    offset 2.4 mV (folder span2). Two free tracks between each X node and its input in both
-   fields gave 42.24 fF and 2.4 mV (folder wide1).
+   fields gave 42.24 fF and 2.4 mV (folder wide1). BL and BLB on the amplifier's PMOS field
+   tracks nearest the row gave 42.75 fF and 5.8 mV (folder sabl1).
+
+   Two changes to the cell were tried on the three-cell extraction alone and not kept. A Metal4
+   bitline line with no Metal4 pad gave 0.554 fF a cell against 0.548 fF on Metal5, and the
+   bitline pads midway between the read and supply lines 0.541 fF against 0.548 fF.
 
 8.5 Sense amplifier on the extracted column
    Hand runs at tt compare the extracted column with the column netlist. Times are from SE at
