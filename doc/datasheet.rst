@@ -164,10 +164,10 @@ The plots are written by scripts/plot_datasheet.py from the sign-off run named i
 7. Drawn column
 ===============
 
-One full column is drawn (section 8 of the design notes). It is 36.98 um wide and 189.54 um tall,
-passes the kit's KLayout DRC decks with no error and matches its schematic in LVS (207 devices and
-75 ports), in the column's sign-off run of 25 December 2026 (folder /tmp/runs/column/final2). Its
-extracted bitline carries 61.9 to 63.7 fF, against the 28.7 fF that the read timing was set for,
-so the macro's figures above do not yet hold for the drawn column.
+One full column is drawn (section 8 of the design notes). It is 36.98 um wide and 97.79 um tall
+(3616 um2), passes the kit's KLayout DRC decks with no error and matches its schematic in LVS (282
+devices and 75 ports), in the column's sign-off run of 25 December 2026 (folder
+/tmp/runs/main/col1). Its extracted bitline carries 40.6 to 42.1 fF, against the 28.7 fF that the
+read timing was set for, so the macro's figures above do not yet hold for the drawn column.
 
 .. image:: column_layout.png

@@ -55,8 +55,8 @@ macro is idle.
 
 The figures below come from the sign-off run of 25 December 2026 (`signoff run
 signoff/passim.toml -j 5`, folder /tmp/runs/main/full2) on the schematic with estimated wire
-loads, and from the column's own sign-off run on the drawn and extracted column (folder
-/tmp/runs/column/final2). Each row names its bench and the corner of its worst figure. No figure
+loads, and from the column's own sign-off run on the drawn and extracted column
+(`signoff run signoff/passim_column.toml -j 2`, folder /tmp/runs/main/col1). Each row names its bench and the corner of its worst figure. No figure
 comes from the model yet.
 
 | Row | Limit | Figure | Run | Source | Status |
@@ -85,8 +85,8 @@ comes from the model yet.
 | Sleep switch off current (project row) | 60 nA | 28.8 nA | sleep, ff | schematic | met |
 | Input-referred latch noise (estimate from .noise) | none | 3.21 mV rms | sa_noise, tt | schematic | printed |
 | Column DRC, kit KLayout decks | 0 | 0 | column | drawn | met |
-| Column LVS | match | 207 devices, 75 ports | column | drawn | met |
-| Bitline capacitance (column project row) | 30 fF | 63.7 fF | column_bitline, ss | extracted | not met |
+| Column LVS | match | 282 devices, 75 ports | column | drawn | met |
+| Bitline capacitance (column project row) | 30 fF | 42.1 fF | column_bitline, ss | extracted | not met |
 
 Runs outside CI, recorded in the design notes: the wake-up from a forced write state (make
 wake-forced, no error at ss and ff), the offset at ff, 1.32 V and 105 C (4.63 mV), the data
@@ -101,8 +101,8 @@ figure and reason, and the design notes (doc/design_notes.rst) give the cause.
 - Read energy: 4.74 pJ at tt against 4 pJ, after four recorded attempts with the energy by
   supply branch. Smaller amplifier devices would cut it, but leave too little of the split behind
   the input isolation for the test-mode proof.
-- Bitline capacitance of the drawn column: about 63 fF against the 28.7 fF that the read timing
-  was set for, because the drawn cell pitch is 8.7 um.
+- Bitline capacitance of the drawn column: 42.1 fF against the 28.7 fF that the read timing was
+  set for. The devices and the amplifier input wiring alone take 25.3 fF.
 - The drawn column is not yet simulated in the macro, split, offset and tm_proof benches, and the
   replica has not been given its extracted load.
 - Not built yet: the real-number model and its agreement row, the sequencer's self-checking bench,
