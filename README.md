@@ -108,8 +108,9 @@ figure and reason, and the design notes (doc/design_notes.rst) give the cause.
 - Not built yet: the real-number model and its agreement row, the sequencer's self-checking bench,
   reset test and OpenROAD flow, and two of the four planted faults (the replica enable slip and
   the precharge logic slip).
-- CI time: the sign-off reads about 3.9 hours of CPU, so CI takes more than 30 minutes on 8
-  cores, and the whole-macro benches take up to 19 minutes of CPU a corner against 15.
+- CI time: a clean-clone CI run took 46 minutes on 8 cores, with 4.9 hours of CPU in the
+  sign-off's bench logs, and the whole-macro benches take up to 23 minutes of CPU a corner
+  against 15.
 
 ## 5. Build and test
 
