@@ -19,7 +19,7 @@ XMPD2  QB  Q   VSSC  VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 * ------------------------------------------------------------
 *  Write access
 * ------------------------------------------------------------
-XMAX1  BL   WL  Q    VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+XMAX1  BL   WL  Q    VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1   $ as wide as the pull-down, beats the 1 um pull-up in a write
 XMAX2  BLB  WL  QB   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 
 * ------------------------------------------------------------

@@ -12,7 +12,7 @@
 * ------------------------------------------------------------
 *  Address complements
 * ------------------------------------------------------------
-XINV0  A0_N  A0  VDDP VSS  sg13g2_inv_1
+XINV0  A0_N  A0  VDDP VSS  sg13g2_inv_1   $ minimum, four predecode inputs
 XINV1  A1_N  A1  VDDP VSS  sg13g2_inv_1
 XINV2  A2_N  A2  VDDP VSS  sg13g2_inv_1
 XINV3  A3_N  A3  VDDP VSS  sg13g2_inv_1
@@ -21,12 +21,12 @@ XINV3  A3_N  A3  VDDP VSS  sg13g2_inv_1
 *  Low predecode, gated by RD and WR
 * ------------------------------------------------------------
 * RD and WR take the A pin, next to the output, because they arrive last.
-XPRER0  PRE_R0  RD  A1_N  A0_N  VDDP VSS  sg13g2_and3_2
+XPRER0  PRE_R0  RD  A1_N  A0_N  VDDP VSS  sg13g2_and3_2   $ drive 2, RD edge sets the access time
 XPRER1  PRE_R1  RD  A1_N  A0    VDDP VSS  sg13g2_and3_2
 XPRER2  PRE_R2  RD  A1    A0_N  VDDP VSS  sg13g2_and3_2
 XPRER3  PRE_R3  RD  A1    A0    VDDP VSS  sg13g2_and3_2
 
-XPREW0  PRE_W0  WR  A1_N  A0_N  VDDP VSS  sg13g2_and3_2
+XPREW0  PRE_W0  WR  A1_N  A0_N  VDDP VSS  sg13g2_and3_2   $ drive 2, as the read predecode
 XPREW1  PRE_W1  WR  A1_N  A0    VDDP VSS  sg13g2_and3_2
 XPREW2  PRE_W2  WR  A1    A0_N  VDDP VSS  sg13g2_and3_2
 XPREW3  PRE_W3  WR  A1    A0    VDDP VSS  sg13g2_and3_2
@@ -34,7 +34,7 @@ XPREW3  PRE_W3  WR  A1    A0    VDDP VSS  sg13g2_and3_2
 * ------------------------------------------------------------
 *  High predecode
 * ------------------------------------------------------------
-XPREH0  PRE_H0  A3_N  A2_N  VDDP VSS  sg13g2_and2_1
+XPREH0  PRE_H0  A3_N  A2_N  VDDP VSS  sg13g2_and2_1   $ load of 8 row-gate inputs and the line
 XPREH1  PRE_H1  A3_N  A2    VDDP VSS  sg13g2_and2_1
 XPREH2  PRE_H2  A3    A2_N  VDDP VSS  sg13g2_and2_1
 XPREH3  PRE_H3  A3    A2    VDDP VSS  sg13g2_and2_1
@@ -56,7 +56,7 @@ CPREH3  PRE_H3  VSS  5f
 * ------------------------------------------------------------
 *  Row gates, row r on PRE_x[r%4] and PRE_H[r/4]
 * ------------------------------------------------------------
-XRSEL0   RSEL_N0   PRE_R0  PRE_H0  VDDP VSS  sg13g2_nand2_2
+XRSEL0   RSEL_N0   PRE_R0  PRE_H0  VDDP VSS  sg13g2_nand2_2   $ drives the inv_4 read-line driver
 XRSEL1   RSEL_N1   PRE_R1  PRE_H0  VDDP VSS  sg13g2_nand2_2
 XRSEL2   RSEL_N2   PRE_R2  PRE_H0  VDDP VSS  sg13g2_nand2_2
 XRSEL3   RSEL_N3   PRE_R3  PRE_H0  VDDP VSS  sg13g2_nand2_2
@@ -73,7 +73,7 @@ XRSEL13  RSEL_N13  PRE_R1  PRE_H3  VDDP VSS  sg13g2_nand2_2
 XRSEL14  RSEL_N14  PRE_R2  PRE_H3  VDDP VSS  sg13g2_nand2_2
 XRSEL15  RSEL_N15  PRE_R3  PRE_H3  VDDP VSS  sg13g2_nand2_2
 
-XWSEL0   WSEL_N0   PRE_W0  PRE_H0  VDDP VSS  sg13g2_nand2_2
+XWSEL0   WSEL_N0   PRE_W0  PRE_H0  VDDP VSS  sg13g2_nand2_2   $ drives the inv_4 word-line driver
 XWSEL1   WSEL_N1   PRE_W1  PRE_H0  VDDP VSS  sg13g2_nand2_2
 XWSEL2   WSEL_N2   PRE_W2  PRE_H0  VDDP VSS  sg13g2_nand2_2
 XWSEL3   WSEL_N3   PRE_W3  PRE_H0  VDDP VSS  sg13g2_nand2_2

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------
 *  Predecode copy
 * ------------------------------------------------------------
-XPRED    PRED  RD    VDDP  VDDP  VDDP VSS  sg13g2_and3_2
+XPRED    PRED  RD    VDDP  VDDP  VDDP VSS  sg13g2_and3_2   $ copy of a read predecode gate, address inputs tied high
 
 * Three more row-gate inputs and the wire load of a predecode line
 XPLOAD1  PL1   PRED  VSS   VDDP VSS  sg13g2_nand2_2
@@ -18,8 +18,8 @@ CPRED    PRED  VSS   5f                             $ Estimated wire load
 * ------------------------------------------------------------
 *  Row gate and read-line driver copies
 * ------------------------------------------------------------
-XRSELD   RSELD_N  PRED  VDDP  VDDP VSS  sg13g2_nand2_2
-XRLDRV   RLD   RSELD_N  VDDP VSS  sg13g2_inv_4
+XRSELD   RSELD_N  PRED  VDDP  VDDP VSS  sg13g2_nand2_2   $ copy of a row gate
+XRLDRV   RLD   RSELD_N  VDDP VSS  sg13g2_inv_4   $ copy of the read-line driver
 
 * ------------------------------------------------------------
 *  Read-line load of one row

@@ -11,13 +11,13 @@
 * amplifier sees equal loads. A gate input straight on OUTBL/OUTBLB
 * carries a state-dependent Miller load and gave a 26 mV data-dependent
 * offset.
-XINVS   SET    OUTBL  VDDP   VSS       sg13g2_inv_1
+XINVS   SET    OUTBL  VDDP   VSS       sg13g2_inv_1   $ smallest kit gate, least load on OUTBL
 XINVR   RESET  OUTBLB VDDP   VSS       sg13g2_inv_1
 
 * ------------------------------------------------------------
 *  NOR set-reset latch
 * ------------------------------------------------------------
-XSET    QSET   RESET  QRESET VDDP VSS  sg13g2_nor2_1
+XSET    QSET   RESET  QRESET VDDP VSS  sg13g2_nor2_1   $ minimum, loads one buffer
 XRESET  QRESET SET    QSET   VDDP VSS  sg13g2_nor2_1
 
 * ------------------------------------------------------------

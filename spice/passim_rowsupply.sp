@@ -16,10 +16,10 @@ XMHDR   VDDC  HG    VDD   VDD   sg13_lv_pmos  w=0.60u  l=0.13u  ng=1   $ restore
 * ff 1.32 V 105 C with HOLD high (0.57 nA a bit over 16 rows). In retention
 * XMDPH and the HG pull-down are off, the one held by a long l, the other
 * by a stack.
-XMDNH   DN    HOLD    VSS   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-XMDNW   DN    WL      DNX   VSS   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
+XMDNH   DN    HOLD    VSS   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1   $ minimum, static logic node
+XMDNW   DN    WL      DNX   VSS   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1   $ small load on WL and ASSIST
 XMDNA   DNX   ASSIST  VSS   VSS   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
-XMDPW   DPX   WL      VDD   VDD   sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
+XMDPW   DPX   WL      VDD   VDD   sg13_lv_pmos  w=0.50u  l=0.13u  ng=1   $ small load on WL and ASSIST
 XMDPA   DPX   ASSIST  VDD   VDD   sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
 XMDPH   DN    HOLD    DPX   VDD   sg13_lv_pmos  w=0.30u  l=0.30u  ng=1   $ off in retention, long l
 

@@ -11,9 +11,9 @@
 * 105 C. PMOS that are off in retention take long l. NMOS that are off
 * in retention keep minimum l, because a long-l lv NMOS leaks more at ff
 * 105 C (0.15u/0.13u 1.1 nA, 0.15u/0.5u 10 nA at 1.32 V).
-XMRETNP RETN   RET    VDD    VDD  sg13_lv_pmos  w=0.30u l=0.50u  ng=1
-XMRETNN RETN   RET    VSS    VSS  sg13_lv_nmos  w=0.30u l=0.13u  ng=1
-XMRETBP RETB   RETN   VDD    VDD  sg13_lv_pmos  w=1.00u l=0.13u  ng=1
+XMRETNP RETN   RET    VDD    VDD  sg13_lv_pmos  w=0.30u l=0.50u  ng=1   $ off in retention, long l
+XMRETNN RETN   RET    VSS    VSS  sg13_lv_nmos  w=0.30u l=0.13u  ng=1   $ on in retention, minimum l
+XMRETBP RETB   RETN   VDD    VDD  sg13_lv_pmos  w=1.00u l=0.13u  ng=1   $ holds the switch gate at VDD in retention
 XMRETBN RETB   RETN   VSS    VSS  sg13_lv_nmos  w=0.30u l=0.13u  ng=1   $ sets the switch turn-on, VDDP ramp about 8 ns
 
 * Long l has the best on/off ratio of the lv PMOS (ss on at 50 mV over ff
@@ -36,7 +36,7 @@ XMDETP  VLOW   VDDP   VDD    VDD  sg13_lv_pmos  w=1.00u l=0.13u  ng=1
 XMDETN1 VLOW   VDDP   DET1   VSS  sg13_lv_nmos  w=0.15u l=0.13u  ng=1
 XMDETN2 DET1   VDDP   VSS    VSS  sg13_lv_nmos  w=0.15u l=0.13u  ng=1
 
-XGOOD   GRAW   RETB   VLOW        VDD  VSS   sg13g2_nor2_1
+XGOOD   GRAW   RETB   VLOW        VDD  VSS   sg13g2_nor2_1   $ minimum, drives one delay stage
 
 * Starved delay for the rest of the VDDP ramp. The stacked pull-down
 * sets the fall of GDLYN, the pull-up sets it again at once when VDDP is
@@ -49,7 +49,7 @@ XMDLYN4 DLY3   GRAW   VSS    VSS  sg13_lv_nmos  w=0.15u l=0.13u  ng=1
 XMDLYC  VDD    GDLYN  VDD    VDD  sg13_lv_pmos  w=6.00u l=2.00u  ng=1   $ no oxide bias in retention
 
 * RETB clears VGOOD directly, so the clamps engage before VDDP starts to fall
-XVGOOD  VGOOD  RETB   GDLYN       VDD  VSS   sg13g2_nor2_1
+XVGOOD  VGOOD  RETB   GDLYN       VDD  VSS   sg13g2_nor2_1   $ static in operation, so a minimum gate serves
 XHOLD   HOLD   VGOOD              VDD  VSS   sg13g2_inv_1     $ 16 row supplies
 
 * ------------------------------------------------------------

@@ -33,9 +33,9 @@ CDWL    DWL    VSS    10f
 * ------------------------------------------------------------
 * Every tap is an and2 with WR, so TA and TW fall with WR and a short
 * write never leaves a stale tap high for the next one.
-XTAD1   TAD1   WR                 VDDP VSS   sg13g2_dlygate4sd3_1
+XTAD1   TAD1   WR                 VDDP VSS   sg13g2_dlygate4sd3_1   $ long delay gate sets the assist length
 XTA     TA     WR     TAD1        VDDP VSS   sg13g2_and2_1    $ WL rise plus worst flip at ss
-XTWD    TWD    TA                 VDDP VSS   sg13g2_dlygate4sd1_1
+XTWD    TWD    TA                 VDDP VSS   sg13g2_dlygate4sd1_1   $ TW follows TA by one short delay
 XTW     TW     WR     TWD         VDDP VSS   sg13g2_and2_1    $ about twice the worst flip after WL
 
 * ------------------------------------------------------------
@@ -48,7 +48,7 @@ XTW     TW     WR     TWD         VDDP VSS   sg13g2_and2_1    $ about twice the 
 * A read restores a partial swing and ends at PRDONE, a write restores a
 * full swing and ends at PDONE.
 XPD1    PD1    PRE                VDDP VSS   sg13g2_dlygate4sd1_1
-XPA1    PA1    PRE    PD1         VDDP VSS   sg13g2_and2_1
+XPA1    PA1    PRE    PD1         VDDP VSS   sg13g2_and2_1   $ gating only, minimum
 XPD2    PD2    PA1                VDDP VSS   sg13g2_dlygate4sd1_1
 XPA2    PA2    PRE    PD2         VDDP VSS   sg13g2_and2_1
 XPRDONE PRDONE PA2                VDDP VSS   sg13g2_buf_1     $ read restore, partial swing
