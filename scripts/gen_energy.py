@@ -97,23 +97,15 @@ def energy_bench():
     stop = edges[-1] + PERIOD
     start = edges[-1] - 0.2e-9
     end = start + PERIOD
-    lines = gen_benches.header("* Passim read energy of a 16-bit read by supply branch")
-    lines = [line.replace("scripts/gen_benches.py", "scripts/gen_energy.py") for line in lines]
+    lines = gen_benches.header("* Passim read energy of a 16-bit read by supply branch", "scripts/gen_energy.py")
     lines += ["", bench_copies()]
-    lines += gen_benches.drivers(pins)
-    lines += ["", "XMACRO CLK A0 A1 A2 A3 " + " ".join(f"D{bit}" for bit in range(BITS)) + " RE WE TM RET "
-              + " ".join(f"Q{bit}" for bit in range(BITS)) + " RDY VDD VSS passim_macro_branches", ""]
-    lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
-    lines += [stimulus.source(pin) for pin in pins]
+    lines += gen_benches.drivers(pins) + gen_benches.macro_instance("passim_macro_branches")
+    lines += gen_benches.stimulus_sources(stimulus, pins)
 
     lines += ["", "* " + "-" * 60, "*  Stored words", "* " + "-" * 60,
               "* The words start as initial conditions while the supply ramps with RET high, which",
               "* saves the two writes of a full run."]
-    for row, word in STORED.items():
-        for bit in range(BITS):
-            cell = f"xmacro.xarray.xcol{bit}.xcell{row}"
-            level = bus(word, bit)
-            lines.append(f".ic v({cell}.q)='{level * STORED_LEVEL:g}*vdd' v({cell}.qb)='{(1 - level) * STORED_LEVEL:g}*vdd'")
+    lines += gen_benches.stored_cells("xmacro.xarray", f"{STORED_LEVEL:g}*vdd", "0*vdd", STORED)[0]
 
     column_currents = [f"i(v.xmacro.xarray.xcol{bit}.vbr{tag})" for tag, _, _ in COLUMN_BRANCHES for bit in range(BITS)]
     replica_currents = [f"i(v.xmacro.xreplica.vbr{tag})" for tag, _, _ in REPLICA_BRANCHES]
