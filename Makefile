@@ -90,9 +90,9 @@ drv: netlists
 	$(PYTHON) scripts/gen_footer_benches.py
 	$(PYTHON) scripts/drv.py --out $(BUILD)/drv
 
-# Wake-up with every sequencer flop forced into a write, tt and ss, outside CI (about 40 minutes)
+# Wake-up with every sequencer flop forced into a write, ss and ff, outside CI (about an hour)
 wake-forced: sequencer benches
-	$(PYTHON) scripts/wake_forced.py --corner tt,ss --out $(BUILD)/wake_forced
+	$(PYTHON) scripts/wake_forced.py --corner ss,ff --out $(BUILD)/wake_forced
 
 # Sense amplifier offset at ff, 1.32 V, 105 C, 30 samples, outside CI
 offset-ff:

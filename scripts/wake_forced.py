@@ -13,26 +13,13 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "wake_forced.sp"
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
-# Corners of the sign-off (process, VDD in volts, temperature in C)
-CORNERS = {
-    "tt": ("tt", 1.20, 25),
-    "ss": ("ss", 1.08, -40),
-    "ff": ("ff", 1.32, 105),
-    "sf": ("sf", 1.08, 105),
-    "fs": ("fs", 1.08, -40),
-}
+# Corners of the retention voltage runs, one thread and the kit's models as for the energy deck
+from drv import CORNERS  # noqa: E402
+from gen_energy import spiceinit  # noqa: E402
 
 FIGURES = ["wl_wake_max_v", "rl_wake_max_v", "wr_wake_max_v", "wrd_wake_max_v", "assist_wake_max_v",
            "wr_clear_ns", "vddp_at_wr_clear_v", "vddp_90_ns", "vgood_ns", "reset_release_ns", "lost", "errors"]
-
-
-def spiceinit():
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {KIT / 'libs.tech' / 'ngspice' / 'osdi' / model}" for model in OSDI_MODELS]
-    return "\n".join(lines) + "\n"
 
 
 def corner_deck(corner):
@@ -54,7 +41,7 @@ def figures(log):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt,ss", help="corners, with commas between them")
+    parser.add_argument("--corner", default="ss,ff", help="corners, with commas between them")
     parser.add_argument("--out", default=str(ROOT / "build" / "wake_forced"))
     arguments = parser.parse_args()
     status = 0

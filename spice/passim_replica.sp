@@ -77,7 +77,7 @@ CWRBL   RBL    VSS    12f
 
 * Extra load, sets the replica part of the split. Off NMOS drains, so that
 * it follows the junctions of the real bitline over corners.
-XMCX0   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX0   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1   $ nine set the split for 137 mV at sf
 XMCX1   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMCX2   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMCX3   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
