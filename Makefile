@@ -6,9 +6,9 @@ PYTHON ?= python3
 YOSYS  ?= yosys
 BUILD  := build
 
-.PHONY: all tables sequencer netlists benches layout energy sequencer-smoke test signoff check crossings drv wake-forced offset-ff clean
+.PHONY: all tables sequencer netlists benches layout extract energy sequencer-smoke test signoff check crossings drv wake-forced offset-ff clean
 
-all: tables sequencer netlists benches layout
+all: tables sequencer netlists benches layout extract
 
 # ----------------------------------------------------------------------------
 #  Sizing tables
@@ -47,16 +47,19 @@ benches: netlists
 	$(PYTHON) scripts/gen_benches.py
 
 # ----------------------------------------------------------------------------
-#  Column layout, and the netlist that its LVS compares without wire loads
+#  Column layout
 # ----------------------------------------------------------------------------
 
-layout: $(BUILD)/gds/passim_column.gds $(BUILD)/column/passim_column.sp
+layout: $(BUILD)/gds/passim_column.gds
+
+# The extracted column (capacitance only) that the sign-off simulates, for hand runs of the decks
+extract: $(BUILD)/extracted/passim_column.spice
+
+$(BUILD)/extracted/passim_column.spice: $(BUILD)/gds/passim_column.gds spice/passim_column.sp
+	signoff extract signoff/passim.toml passim_column
 
 $(BUILD)/gds/passim_column.gds: scripts/draw_column.py
 	$(PYTHON) scripts/draw_column.py --output $@
-
-$(BUILD)/column/passim_column.sp: scripts/gen_column.py
-	$(PYTHON) scripts/gen_column.py --drawn $@
 
 # ----------------------------------------------------------------------------
 #  Read energy by supply branch, at typical
@@ -91,7 +94,7 @@ drv: netlists
 	$(PYTHON) scripts/drv.py --out $(BUILD)/drv
 
 # Wake-up with every sequencer flop forced into a write, ss and ff, outside CI (about an hour)
-wake-forced: sequencer benches
+wake-forced: sequencer benches extract
 	$(PYTHON) scripts/wake_forced.py --corner ss,ff --out $(BUILD)/wake_forced
 
 # Sense amplifier offset at ff, 1.32 V, 105 C, 30 samples, outside CI

@@ -8,7 +8,7 @@
 .include ../spice/passim_writedriver.sp
 .include ../spice/passim_senseamp.sp
 .include ../spice/passim_outlatch.sp
-.include ../spice/passim_column.sp
+.include ../build/extracted/passim_column.spice
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------

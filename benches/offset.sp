@@ -8,7 +8,7 @@
 .include ../spice/passim_writedriver.sp
 .include ../spice/passim_senseamp.sp
 .include ../spice/passim_outlatch.sp
-.include ../spice/passim_column.sp
+.include ../build/extracted/passim_column.spice
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------
@@ -33,13 +33,14 @@ RBLB    BLBS BLB  1k
 *  Controls, through kit gates
 * ------------------------------------------------------------
 VSE     SE_IN  0 pwl(0 0  0.3n 0  0.35n {vdd})
-XBSE    SE     SE_IN  VDDP 0  sg13g2_buf_4
+XBSE    SE     SE_IN  VDDP 0  sg13g2_buf_8
 XBPRE   PRE_N  0      VDD  0  sg13g2_inv_1
 XBWR    WR     0      VDDP 0  sg13g2_buf_1
 XBD     D      0      VDDP 0  sg13g2_buf_1
 
-* SE load of the other 15 sense amplifiers and its wire, estimated
-CSE     SE 0 60f
+* SE load of the other 15 drawn columns (22.8 fF of extracted wiring and
+* about 5.5 fF of gates each) and the 150 fF line between the columns
+CSE     SE 0 575f
 
 * ------------------------------------------------------------
 *  Column, all rows idle
@@ -59,7 +60,8 @@ XFLOP   QF QFN 0 Q VDDP VDDP 0 sg13g2_dfrbp_1
 *  Bisection from plus and minus 3 sigma (27 mV), 8 steps
 * ------------------------------------------------------------
 * The input is changed with alter, so every step keeps the same
-* mismatch draw.
+* mismatch draw. Each step runs 2 ns: the extracted amplifier's output
+* falls about 0.8 ns after SE, which a 1 ns window cut short.
 .control
 let lo = -0.027
 let hi = 0.027
@@ -68,7 +70,7 @@ let flips = 0
 while step < 8
   let mid = (lo + hi) / 2
   alter vdiff dc = mid
-  tran 5p 1n
+  tran 5p 2n
   let last = length(v(xcol.outbl)) - 1
   let resolved = v(xcol.outblb)[last] - v(xcol.outbl)[last]
   if resolved > 0

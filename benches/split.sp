@@ -12,7 +12,7 @@
 .include ../spice/passim_writedriver.sp
 .include ../spice/passim_senseamp.sp
 .include ../spice/passim_outlatch.sp
-.include ../spice/passim_column.sp
+.include ../build/extracted/passim_column.spice
 .include ../spice/passim_rowsupply.sp
 .include ../spice/passim_rowdriver.sp
 .include ../spice/passim_decoder.sp
@@ -96,7 +96,7 @@ XLOAD0  LQ0  LQN0  VSS Q0  VDDB VDDB VSS sg13g2_dfrbp_1
 * ------------------------------------------------------------
 * The cell powers up from these charges; the split is taken as a magnitude
 * so that either stored value gives the same figure.
-.ic v(xarray.xcol0.xcell5.q)={vdd} v(xarray.xcol0.xcell5.qb)=0
+.ic v(xarray.xcol0.xcell5_q)={vdd} v(xarray.xcol0.xcell5_qb)=0
 
 * ------------------------------------------------------------
 *  Analysis

@@ -122,7 +122,12 @@ def header(title, generator="scripts/gen_benches.py", blocks=None, note="; the s
              ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
     if blocks is None:
         lines.append(".include ../build/rtl/passim_sequencer.sp")
-    lines += [f".include ../spice/{block}.sp" for block in blocks or BLOCKS]
+    for block in blocks or BLOCKS:
+        if block == "passim_column" and blocks is None:
+            # The drawn column as the sign-off simulates it, written by make extract
+            lines.append(".include ../build/extracted/passim_column.spice")
+        else:
+            lines.append(f".include ../spice/{block}.sp")
     lines += ["", ".param vdd=1.2", ".csparam vdd={vdd}", ""]
     return lines
 
@@ -469,18 +474,24 @@ def retention_macro(footer_gate=RETENTION_FOOTER_GATE):
     return text
 
 
-def stored_cells(array, high, low, words=None):
+def stored_cells(array, high, low, words=None, flat=True):
     """Initial conditions of the stored words (every row's own by default), and the cells as
-    (row, bit, instance, stored bit)."""
+    (row, bit, node prefix, stored bit); a cell's nodes are the prefix followed by q or qb.
+
+    The sign-off simulates the drawn column from its extraction, one flat subcircuit in which
+    the schematic's xcell5.q is named xcell5_q (flat). The tool renames such probes only where
+    the column is instanced at the top of a probe's path, not under the array, so the decks
+    name the extracted nodes themselves. Bench copies of the column schematic take flat=False.
+    """
     words = words or {row: stored_word(row) for row in range(ROWS)}
     lines, cells = [], []
     for row, word in words.items():
         for bit in range(BITS):
             level = bus(word, bit)
-            cell = f"{array}.xcol{bit}.xcell{row}"
+            cell = f"{array}.xcol{bit}.xcell{row}" + ("_" if flat else ".")
             cells.append((row, bit, cell, level))
             q, qb = (high, low) if level else (low, high)
-            lines.append(f".ic v({cell}.q)='{q}' v({cell}.qb)='{qb}'")
+            lines.append(f".ic v({cell}q)='{q}' v({cell}qb)='{qb}'")
     return lines, cells
 
 
@@ -508,8 +519,8 @@ def lost_cells(cells, time):
     lines, lost = [], []
     for row, bit, cell, level in cells:
         name = f"c{row}x{bit}"
-        lines.append(f".meas tran {name}q find v({cell}.q) at={seconds(time)}")
-        lines.append(f".meas tran {name}b find v({cell}.qb) at={seconds(time)}")
+        lines.append(f".meas tran {name}q find v({cell}q) at={seconds(time)}")
+        lines.append(f".meas tran {name}b find v({cell}qb) at={seconds(time)}")
         lost.append(f"({name}q {'<' if level else '>'} {name}b ? 1 : 0)")
     lines.append(f".meas tran lost param='{' + '.join(lost)}'")
     return lines
@@ -543,7 +554,7 @@ def retention_bench(footer_gate=RETENTION_FOOTER_GATE):
               + " ".join(f"v(xmacro.xarray.vddc{row})" for row in range(ROWS)) + " "
               + " ".join(f"v(xmacro.wl{row})" for row in range(ROWS)) + " "
               + " ".join(f"i(v.xmacro.vbr_{tag})" for tag in ("row", "slrow", "dummy", "array", "replica", "sleepp", "sleep", "footer")) + " "
-              + " ".join(f"v({cell}.q) v({cell}.qb)" for _, _, cell, _ in cells), ""]
+              + " ".join(f"v({cell}q) v({cell}qb)" for _, _, cell, _ in cells), ""]
     lines += ["* " + "-" * 60, "*  Leakage in retention, whole macro and by domain", "* " + "-" * 60,
               f".meas tran leak avg i(vvdd) from={seconds(window)} to={seconds(RETENTION_SETTLE)}",
               f".meas tran leak_per_bit_na param='-leak / {ROWS * BITS} * 1e9'"]
@@ -670,7 +681,7 @@ def wake_forced_bench():
               ".save v(clk) v(rdy) v(xmacro.vddp) v(xmacro.vssc) " + " ".join(probes) + " "
               + " ".join(f"v(q{bit})" for bit in range(BITS)) + " "
               + " ".join(f"v(xmacro.wl{row}) v(xmacro.rl{row})" for row in range(ROWS)) + " "
-              + " ".join(f"v({cell}.q) v({cell}.qb)" for _, _, cell, _ in cells), ""]
+              + " ".join(f"v({cell}q) v({cell}qb)" for _, _, cell, _ in cells), ""]
 
     start = edges[0]
     lines += ["* " + "-" * 60, "*  Word lines, read lines and write enable before the first access", "* " + "-" * 60]

@@ -105,7 +105,7 @@ def energy_bench():
     lines += ["", "* " + "-" * 60, "*  Stored words", "* " + "-" * 60,
               "* The words start as initial conditions while the supply ramps with RET high, which",
               "* saves the two writes of a full run."]
-    lines += gen_benches.stored_cells("xmacro.xarray", f"{STORED_LEVEL:g}*vdd", "0*vdd", STORED)[0]
+    lines += gen_benches.stored_cells("xmacro.xarray", f"{STORED_LEVEL:g}*vdd", "0*vdd", STORED, flat=False)[0]
 
     column_currents = [f"i(v.xmacro.xarray.xcol{bit}.vbr{tag})" for tag, _, _ in COLUMN_BRANCHES for bit in range(BITS)]
     replica_currents = [f"i(v.xmacro.xreplica.vbr{tag})" for tag, _, _ in REPLICA_BRANCHES]

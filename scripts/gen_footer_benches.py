@@ -79,7 +79,7 @@ def array_retention():
               "XFOOTER VSSC  VSS   VSSF  passim_footer",
               "", "* " + "-" * 60, "*  Start state", "* " + "-" * 60]
     high, low = f"{ARRAY_VDDC:g}*vdd", f"{ARRAY_VSSC:g}"
-    state, cells = stored_cells("xarray", high, low)
+    state, cells = stored_cells("xarray", high, low, flat=False)
     lines += state
     lines.append(".ic " + " ".join(f"v(xarray.vddc{row})='{high}'" for row in range(ROWS)) + f" v(vssc)={low}")
     lines.append(".ic " + " ".join(f"v(xarray.sl{row})='vdd'" for row in range(ROWS)) + " v(foot)=0")
@@ -95,7 +95,7 @@ def array_retention():
               f".tran 1n {seconds(ARRAY_SETTLE)} 0 {seconds(ARRAY_STEP)} uic",
               ".save v(vssc) v(foot) v(xarray.bl0) v(xarray.blb0) i(vvdd) i(vfoot) i(vrow) i(vslft) "
               + " ".join(sinks) + " " + " ".join(f"v(xarray.vddc{row})" for row in range(ROWS)) + " "
-              + " ".join(f"v({cell}.q) v({cell}.qb)" for _, _, cell, _ in cells), ""]
+              + " ".join(f"v({cell}q) v({cell}qb)" for _, _, cell, _ in cells), ""]
 
     lines += ["* " + "-" * 60, "*  Leakage by path", "* " + "-" * 60,
               f".meas tran leak avg i(vvdd) {span}",
@@ -131,8 +131,8 @@ def array_retention():
     lines += ["", "* " + "-" * 60, "*  Cells that lost their data", "* " + "-" * 60]
     lost = []
     for row, bit, cell, level in cells:
-        lines.append(f".meas tran c{row}x{bit}q find v({cell}.q) at={seconds(ARRAY_SETTLE)}")
-        lines.append(f".meas tran c{row}x{bit}b find v({cell}.qb) at={seconds(ARRAY_SETTLE)}")
+        lines.append(f".meas tran c{row}x{bit}q find v({cell}q) at={seconds(ARRAY_SETTLE)}")
+        lines.append(f".meas tran c{row}x{bit}b find v({cell}qb) at={seconds(ARRAY_SETTLE)}")
         lost.append(f"(c{row}x{bit}q {'<' if level else '>'} c{row}x{bit}b ? 1 : 0)")
     lines.append(f".meas tran lost param='{' + '.join(lost)}'")
     lines += ["", ".end", ""]

@@ -11,9 +11,12 @@ ROWS = 16
 BITS = 16
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Estimated wire load of a source line across 16 columns (about 40 um of Metal2 at 0.2 fF/um).
-# The row driver carries the word and read line wires.
-ROW_WIRE_FF = 8
+# The row lines (WL, RL, SL, VDDCn) run through the drawn columns and their wiring is in the
+# extracted column netlist. The lines that enter each column from the array's edge (SE, PRE_N
+# and WR) are not drawn: their wire is estimated over 15 column pitches of 36.98 um at the
+# 0.27 fF/um that the extracted read line of the column gives (9.92 fF over 36.98 um).
+EDGE_LINES = ("SE", "PRE_N", "WR")
+EDGE_WIRE_FF = 150
 
 
 def indexed(name, count=ROWS):
@@ -41,9 +44,9 @@ def array(branches=False):
     for bit in range(BITS):
         lines.append(f"XCOL{bit:<3d} BL{bit} BLB{bit} {indexed('WL')} {indexed('RL')} {indexed('SL')} {indexed('VDDC')} "
                      f"PRE_N D{bit} WR SE Q{bit} VSSC VDD VDDP VSS passim_column")
-    lines += ["", "* " + "-" * 60, "*  Estimated wire loads, removed once drawn", "* " + "-" * 60]
-    for row in range(ROWS):
-        lines.append(f"CWSL{row:<3d} SL{row} VSS {ROW_WIRE_FF}f")
+    lines += ["", "* " + "-" * 60, "*  Estimated wire of the lines between the drawn columns", "* " + "-" * 60]
+    for net in EDGE_LINES:
+        lines.append(f"CW{net.replace('_', ''):<7s} {net} VSS {EDGE_WIRE_FF}f")
     lines += ["", f".ends {name}", ""]
     return "\n".join(lines)
 

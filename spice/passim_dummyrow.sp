@@ -43,13 +43,13 @@ XMRLL13  VSS  RLD  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 XMRLL14  VSS  RLD  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 XMRLL15  VSS  RLD  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 XMRLC    RLD  VSS  VSS  VSS  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1   $ clamp copy, held off
-CRLWIRE  RLD  VSS  10f                                               $ Estimated wire load
+CRLWIRE  RLD  VSS  100f                                              $ RL wiring of a row, 16 drawn columns at 9.92 fF
 
 * ------------------------------------------------------------
 *  Dummy source line
 * ------------------------------------------------------------
 XMSLP    SLD  RLD  VDD   VDD  sg13_lv_pmos  w=1.00u  l=0.13u  ng=1   $ pull-up copy
 XMSLD    SLD  RLD  FOOT  VSS  sg13_lv_nmos  w=6.00u  l=0.13u  ng=6   $ pull-down copy
-CSLD     SLD  VSS  8f                                                $ Estimated wire load
+CSLD     SLD  VSS  258f                                              $ SL wiring of a row, 16 drawn columns at 16.1 fF
 
 .ends passim_dummyrow

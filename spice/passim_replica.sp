@@ -72,8 +72,11 @@ XMEQD   RBL    VDD    VDD    VDD   sg13_lv_pmos w=0.3u  l=0.13u ng=1
 XMWRD   RBL    VSS    WRN    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
 XMWDD   WRN    VSS    VSS    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
 
-* Estimated wire load, removed once drawn (same as one bitline)
-CWRBL   RBL    VSS    12f
+* Wiring of one bitline in the drawn column: BLB 16.5 fF and, behind the
+* open isolation device, BLBG 8.0 fF (extracted netlist of the column
+* sign-off run col2). The dummy amplifier below is a schematic copy
+* with no wiring of its own, so the whole 24.5 fF stands here.
+CWRBL   RBL    VSS    24.5f
 
 * Extra load, sets the replica part of the split. Off NMOS drains, so that
 * it follows the junctions of the real bitline over corners.
@@ -97,8 +100,7 @@ XMTRP   SEN1   RBL    VDDP   VDDP  sg13_lv_pmos w=1u    l=0.13u ng=1
 XSEB1   SEN2   SEN1   VDDP   VSS   sg13g2_inv_2
 XSEB2   SE     SEN2   VDDP   VSS   sg13g2_inv_8
 
-* Estimated wire load, SE across 16 columns at about 5 um pitch
-CWSE    SE     VSS    20f
+* SE runs on through the 16 columns; its wire between them is in the array.
 
 * ------------------------------------------------------------
 *  Dummy sense amplifier and DONE

@@ -10,8 +10,7 @@
 XWLDRV  WL  WSEL_N  VDDP VSS  sg13g2_inv_4   $ 32 access gates, assist gate, clamp
 XRLDRV  RL  RSEL_N  VDDP VSS  sg13g2_inv_4   $ 32 read gates, SL pull-down, clamp
 
-* Estimated wire load, removed once drawn
-CWLWIRE  WL  VSS  10f
-CRLWIRE  RL  VSS  10f
+* The word and read lines run through the drawn columns, so their wiring
+* is in the extracted column netlist (about 258 fF and 159 fF a row).
 
 .ends passim_rowdriver

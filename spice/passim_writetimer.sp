@@ -25,8 +25,8 @@ XMWLAN  VSS    DWL    VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 XMWLAP  VDDP   DWL    VDDP   VDDP sg13_lv_pmos  w=0.15u  l=0.50u  ng=1
 XMWLCL  VSS    DWL    VSS    VSS  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
 
-* Estimated wire load, removed once drawn
-CDWL    DWL    VSS    10f
+* WL wiring of a row, 16 drawn columns at 16.1 fF each (extracted column)
+CDWL    DWL    VSS    258f
 
 * ------------------------------------------------------------
 *  Assist and write taps
