@@ -25,7 +25,10 @@ XRLDRV   RLD   RSELD_N  VDDP VSS  sg13g2_inv_4   $ copy of the read-line driver
 *  Read-line load of one row
 * ------------------------------------------------------------
 * The replica column holds 16 read gates on RLD. These 16 make up the
-* other half of a row's 32, with the clamp and the wire.
+* other half of a row's 32, with the clamp and the wire. A row's read line
+* has 159 fF of extracted wiring, half of it to its own SL, which falls as
+* RL rises in every column. Its capacitor here is set from the split bench
+* for equal RL and RLD edges, not from the wiring figure.
 XMRLL0   VSS  RLD  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 XMRLL1   VSS  RLD  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 XMRLL2   VSS  RLD  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
@@ -43,7 +46,7 @@ XMRLL13  VSS  RLD  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 XMRLL14  VSS  RLD  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 XMRLL15  VSS  RLD  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 XMRLC    RLD  VSS  VSS  VSS  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1   $ clamp copy, held off
-CRLWIRE  RLD  VSS  100f                                              $ RL wiring of a row, 16 drawn columns at 9.92 fF
+CRLWIRE  RLD  VSS  92f                                               $ sets RL skew near zero at tt on the extracted row
 
 * ------------------------------------------------------------
 *  Dummy source line

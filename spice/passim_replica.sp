@@ -80,7 +80,7 @@ CWRBL   RBL    VSS    24.5f
 
 * Extra load, sets the replica part of the split. Off NMOS drains, so that
 * it follows the junctions of the real bitline over corners.
-XMCX0   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1   $ nine set the split for 137 mV at sf
+XMCX0   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1   $ ten set the split near 115 mV at sf on the extracted column
 XMCX1   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMCX2   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMCX3   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
@@ -89,6 +89,7 @@ XMCX5   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMCX6   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMCX7   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMCX8   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMCX9   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 
 * ------------------------------------------------------------
 *  SE generation
