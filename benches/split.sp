@@ -86,7 +86,7 @@ XARRAY WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 XFOOTER VSSC VGOOD VSS passim_footer
 XTIEDLO DLO VDDB VSS sg13g2_tielo
 XDUMMY RD RLD SLD FOOT VDD VDDP VSS passim_dummyrow
-XREPLICA RLD SLD TMQ PRE_N SE DONE VDD VDDP VSS passim_replica
+XREPLICA RLD SLD TMQ PRE PRE_N SE DONE VDD VDDP VSS passim_replica
 
 * Each Q pin loaded by one flip-flop D input
 XLOAD0  LQ0  LQN0  VSS Q0  VDDB VDDB VSS sg13g2_dfrbp_1

@@ -67,7 +67,7 @@ def macro():
                  f"{indexed('Q', BITS)} VSSC VDD VDDP VSS passim_array")
     lines += ["", "* " + "-" * 60, "*  Replica timing", "* " + "-" * 60]
     lines.append("XDUMMY RD RLD SLD FOOT VDD VDDP VSS passim_dummyrow")
-    lines.append("XREPLICA RLD SLD TMQ PRE_N SE DONE VDD VDDP VSS passim_replica")
+    lines.append("XREPLICA RLD SLD TMQ PRE PRE_N SE DONE VDD VDDP VSS passim_replica")
     lines.append("XTIMER WR TA TW DWL PRE PRDONE PDONE VDDP VSS passim_writetimer")
     lines += ["", "* " + "-" * 60, "*  Sleep switch, cell ground footer and always-on control", "* " + "-" * 60]
     lines.append("XSLEEP RET PRE PRE_N VDDP VGOOD HOLD FOOT VDD VSS passim_sleep")

@@ -19,7 +19,7 @@ CPRED    PRED  VSS   5f                             $ Estimated wire load
 *  Row gate and read-line driver copies
 * ------------------------------------------------------------
 XRSELD   RSELD_N  PRED  VDDP  VDDP VSS  sg13g2_nand2_2   $ copy of a row gate
-XRLDRV   RLD   RSELD_N  VDDP VSS  sg13g2_inv_4   $ copy of the read-line driver
+XRLDRV   RLD   RSELD_N  VDDP VSS  sg13g2_inv_8   $ copy of the read-line driver
 
 * ------------------------------------------------------------
 *  Read-line load of one row

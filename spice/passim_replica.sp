@@ -2,7 +2,7 @@
 *  passim_replica.sp - replica bitline, SE generation and DONE
 * ============================================================
 
-.subckt passim_replica RLD SLD TMQ PRE_N SE DONE VDD VDDP VSS
+.subckt passim_replica RLD SLD TMQ PRE PRE_N SE DONE VDD VDDP VSS
 
 * ------------------------------------------------------------
 *  Replica read stacks
@@ -69,6 +69,12 @@ XMAX15  RBL    VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 * its 2 um leaked 11 nA at ff 105 C into the off load devices.
 XMPRE   RBL    PRE_N  VDDP   VDD   sg13_lv_pmos w=2u    l=0.13u ng=2   $ RBL falls near VSS, so its restore to the trip point ends the read cycle
 XMEQD   RBL    VDD    VDD    VDD   sg13_lv_pmos w=0.3u  l=0.13u ng=1
+
+* Local restore. PRE_N crosses all 16 drawn columns and turns slowly, so a
+* second device, gated from PRE on VDDP, lifts RBL back to the trip point
+* and lets DONE fall sooner. Both collapse with VDDP in retention.
+XPRER   PRER_N PRE    VDDP   VSS         sg13g2_inv_2
+XMPRER  RBL    PRER_N VDDP   VDD   sg13_lv_pmos w=2u    l=0.13u ng=2
 XMWRD   RBL    VSS    WRN    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
 XMWDD   WRN    VSS    VSS    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
 

@@ -12,7 +12,7 @@ XTIELO  LO     VDDP VSS                      sg13g2_tielo
 * ------------------------------------------------------------
 XDPRE   PREW   WR     HI     HI   VDDP VSS   sg13g2_and3_2    $ predecode copy, as in the decoder
 XDROW   WSELN  PREW   HI          VDDP VSS   sg13g2_nand2_2   $ row gate copy, as in the decoder
-XDWL    DWL    WSELN              VDDP VSS   sg13g2_inv_4     $ same inverter as the WL driver
+XDWL    DWL    WSELN              VDDP VSS   sg13g2_inv_8     $ same inverter as the WL driver
 
 * Three more row gates on the predecode output, as on a real PRE_W line
 XDLD1   NCL1   PREW   LO          VDDP VSS   sg13g2_nand2_2
