@@ -4,7 +4,8 @@
 """Shared plumbing of the command benches: header, netlist, work folder and ngspice runs.
 
 Under the sign-off tool the header and netlist come from SIGNOFF_HEADER and SIGNOFF_NETLIST;
-a hand run builds both from the kit and spice/.
+a hand run builds both from the kit, spice/ and the extracted column and synthesised sequencer
+in build/.
 """
 
 import os
@@ -17,6 +18,10 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CORNERS = {"tt": (1.20, 25), "ss": (1.08, -40), "ff": (1.32, 105), "sf": (1.08, 105), "fs": (1.08, -40)}
 FAILED = re.compile(r"(?im)^\s*error|timestep too small|aborted")
+
+# A hand run takes these blocks from the build, as the sign-off does
+BUILT = {"passim_column": ROOT / "build" / "extracted" / "passim_column.spice",
+         "passim_sequencer": ROOT / "build" / "rtl" / "passim_sequencer.sp"}
 
 
 def fail(bench, message):
@@ -37,8 +42,12 @@ def work_files(bench, cells, corner, vdd=None, temp=None, directory=None):
                           f".temp {degrees if temp is None else temp}\n"
                           f".param vdd={volts if vdd is None else vdd}\n")
     if not netlist:
+        files = [BUILT.get(name, ROOT / "spice" / f"{name}.sp") for name in cells]
+        for path in files:
+            if not path.exists():
+                fail(bench, f"{path} is missing; make builds it")
         netlist = folder / "cells.spice"
-        netlist.write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() for name in cells))
+        netlist.write_text("\n".join(path.read_text() for path in files))
     environment = dict(os.environ) if "SPICE_USERINIT_DIR" in os.environ else spiceinit(folder)
     return folder, Path(header), Path(netlist), environment
 

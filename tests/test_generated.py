@@ -21,5 +21,4 @@ def test_whole_macro_benches_are_current():
     assert (ROOT / "benches" / "macro.sp").read_text() == gen_benches.macro_bench()
     assert (ROOT / "benches" / "handshake.sp").read_text() == gen_benches.handshake_bench()
     assert (ROOT / "benches" / "retention.sp").read_text() == gen_benches.retention_bench()
-    assert (ROOT / "benches" / "tm_proof.sp").read_text() == gen_benches.tm_proof_bench(
-        gen_benches.TM_DEVICE, gen_benches.TM_SHIFT_SHARE)
+    assert (ROOT / "benches" / "tm_proof.sp").read_text() == gen_benches.tm_proof_bench(gen_benches.TM_SHIFT_SHARE)

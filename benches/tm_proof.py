@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+# ============================================================
+#  tm_proof.py - test-mode proof on the extracted column
+# ============================================================
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from gen_benches import TM_CELLS  # noqa: E402
+from passim.bench import CORNERS, PDK, fail as stop, run, work_files  # noqa: E402
+from passim.tm_proof import INPUT_DEVICE, SHIFTED_COLUMN, fingers, shifted_column, subcircuit  # noqa: E402
+
+BENCH = "tm_proof"
+DECK = ROOT / "benches" / "tm_proof.sp"
+AMPLIFIER = ROOT / "spice" / "passim_senseamp.sp"
+KIT_GATES = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+FIGURES = ("split_mv", "shift_mv", "normal_errors", "tm_errors")
+
+# The blocks under passim_macro, as signoff/passim.toml lists them for this bench
+BLOCKS = ["passim_column", "passim_sequencer", "passim_decoder", "passim_rowdriver", "passim_rowsupply",
+          "passim_dummyrow", "passim_replica", "passim_senseamp", "passim_writetimer", "passim_sleep", "passim_footer"]
+
+# Lines of a log that void the figures, beyond those that passim.bench checks
+VOID = re.compile(r"(?im)failed!|no such vector|undefined parameter|too (few|many) parameters|unable to open")
+
+
+def fail(message):
+    stop(BENCH, message)
+
+
+# ------------------------------------------------------------
+#  Kit gates and the shifted column
+# ------------------------------------------------------------
+
+def kit_gates(folder, netlist, deck):
+    """Kit gates that the deck or the netlist instantiates and the netlist does not define."""
+    text = netlist.read_text()
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    used = []
+    for line in re.sub(r"\n[ \t]*\+", " ", text + "\n" + deck).split("\n"):
+        words = re.sub(r"\s(\$|;).*", "", line).split()
+        if len(words) > 1 and words[0][0] in "xX" and words[-1].lower().startswith("sg13g2_"):
+            used.append(words[-1])
+    kit = KIT_GATES.read_text()
+    blocks = []
+    for name in dict.fromkeys(name.lower() for name in used):
+        if name in defined:
+            continue
+        try:
+            blocks.append(subcircuit(kit, name))
+        except ValueError:
+            fail(f"kit gate {name} not found in {KIT_GATES}")
+    gates = folder / "bench_gates.spice"
+    gates.write_text("\n".join(blocks) + "\n")
+    return gates
+
+
+def shifted(folder, netlist):
+    try:
+        text = shifted_column(netlist.read_text(), fingers(AMPLIFIER.read_text(), INPUT_DEVICE))
+    except ValueError as error:
+        fail(str(error))
+    path = folder / f"{SHIFTED_COLUMN}.spice"
+    path.write_text(text)
+    return path
+
+
+# ------------------------------------------------------------
+#  Run
+# ------------------------------------------------------------
+
+def figures(log):
+    values = {}
+    for name in FIGURES:
+        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
+        try:
+            values[name] = float(found[-1])
+        except (IndexError, ValueError):
+            fail(f"no figure {name} in the log")
+        if not math.isfinite(values[name]):
+            fail(f"{name} is {found[-1]}")
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Test-mode proof of the macro with a shifted extracted column 0")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--dir", help="work folder for a hand run")
+    arguments = parser.parse_args()
+
+    folder, header, netlist, environment = work_files(BENCH, BLOCKS, arguments.corner, directory=arguments.dir)
+    folder = folder.resolve()
+    deck = DECK.read_text()
+    if deck.count(TM_CELLS) != 1:
+        fail(f"{DECK.name} holds {deck.count(TM_CELLS)} {TM_CELLS} lines, not one; make benches writes it")
+
+    includes = [header.resolve(), netlist.resolve(), kit_gates(folder, netlist, deck), shifted(folder, netlist)]
+    deck = deck.replace(TM_CELLS, "\n".join(f'.include "{path}"' for path in includes))
+    log = run(BENCH, folder, BENCH, deck, environment)
+    if void := VOID.search(log):
+        fail(f"ngspice: '{void.group(0)}' in {folder / BENCH}.log")
+
+    for name, value in figures(log).items():
+        print(f"{name} = {value:g}")
+
+
+if __name__ == "__main__":
+    main()
