@@ -639,6 +639,44 @@ window is the one the macro bench uses for read_energy_pj. Every figure below co
    the first-phase gain. The noise estimate rose from 2.79 to 3.21 mV rms (sa_noise at tt, folder
    sa_noise_tt), with the isolation devices on at its bias point.
 
+   The proof now runs on the extracted column. The bench script benches/tm_proof.py copies
+   passim_column out of the netlist that it is given as passim_column_shifted and places it in
+   column 0 of the bench copy of the array, and the other fifteen columns are the extracted
+   column itself. The layout draws XMIN1 as two halves, and the gates of both move onto a node
+   that VSHIFT holds below BLG. The script stops when the count of such devices differs from
+   the fingers of XMIN1 in the schematic. The rest of the deck is still written by
+   scripts/gen_benches.py. The run at tt (signoff sim signoff/passim.toml tm_proof --corner tt,
+   folder /tmp/runs/tmproof/tt_extracted) gave the following figures.
+
+   ==============  ======  ============================
+   Figure          Value   Row
+   ==============  ======  ============================
+   split_mv        154.61  none
+   shift_mv        131.42  none
+   normal_errors   0       tm_proof_normal, met
+   tm_errors       0       tm_proof_tm, not met (min 1)
+   ==============  ======  ============================
+
+   The shifted column read every word right in test mode as well. A hand copy of the run's deck
+   with more measures (folder /tmp/runs/tmproof/diag) shows that SEISO crosses half supply
+   0.34 ns after SE, and until then the cells keep separating the input gates. The table gives the
+   reads in which BL is the high side, where the shift works against the read, in mV.
+
+   ===  ======  ============  ======================  ===========
+   Row  Mode    Split at SE   Gate split at SEISO     After shift
+   ===  ======  ============  ======================  ===========
+   0    normal  153.4         201.0                   69.6
+   2    normal  138.1         190.2                   58.8
+   0    TM      101.5         163.3                   31.9
+   2    TM      89.4          155.3                   23.9
+   ===  ======  ============  ======================  ===========
+
+   In test mode the 131.4 mV shift exceeds the split at SE, but the gate split grows by 62 and
+   66 mV before the isolation turns off, so the amplifier still sees the right sign. On the
+   schematic SEISO rose 73 ps after SE (section 8.5) and the proof held. The isolation of the
+   drawn amplifier turns off too late for the proof, and the wiring of the SE path in section
+   8.5 is the likely place where that time is lost.
+
 7.6 Smaller amplifier devices raised the offset
    Before the isolation, input pairs of 1 um2 with latch NMOS of 0.5 um2 gave 12.5 mV sigma, and
    four of 30 samples fell outside the offset bench's 27 mV search range. Latch NMOS of 1 um2 with

@@ -68,6 +68,6 @@ def shifted_column(netlist, halves):
     if moved == 0:
         raise ValueError(f"no device of {COLUMN} has its gate on {GATE} and a diffusion on {DRAIN}")
     if moved != halves:
-        raise ValueError(f"{moved} devices of {COLUMN} have their gate on {GATE} and a diffusion on {DRAIN}, "
-                         f"against the {halves} halves of {INPUT_DEVICE}")
+        raise ValueError(f"{COLUMN} holds a count of {moved} devices with the gate on {GATE} and a diffusion "
+                         f"on {DRAIN}, against the {halves} halves of {INPUT_DEVICE}")
     return "\n".join(lines) + "\n"

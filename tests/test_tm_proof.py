@@ -72,7 +72,7 @@ def test_first_definition_is_copied():
 
 
 def test_wrong_count_fails():
-    with pytest.raises(ValueError, match="2 devices .* against the 4 halves"):
+    with pytest.raises(ValueError, match="count of 2 devices .* against the 4 halves"):
         shifted_column(COLUMN, 4)
 
 
