@@ -11,19 +11,18 @@
 * amplifier sees equal loads. A gate input straight on OUTBL/OUTBLB
 * carries a state-dependent Miller load and gave a 26 mV data-dependent
 * offset.
-XINVS   SET    OUTBL  VDDP   VSS       sg13g2_inv_1   $ smallest kit gate, least load on OUTBL
-XINVR   RESET  OUTBLB VDDP   VSS       sg13g2_inv_1
+XINVS   SET    OUTBL  VDDP   VSS       sg13g2_inv_2   $ drives 9 fF of drawn SET wiring and a nor2_2
+XINVR   RESET  OUTBLB VDDP   VSS       sg13g2_inv_2
 
 * ------------------------------------------------------------
 *  NOR set-reset latch
 * ------------------------------------------------------------
-XSET    QSET   RESET  QRESET VDDP VSS  sg13g2_nor2_1   $ minimum, loads one buffer
-XRESET  QRESET SET    QSET   VDDP VSS  sg13g2_nor2_1
+XSET    QSET   RESET  QRESET VDDP VSS  sg13g2_nor2_2   $ series pull-up into 16 fF of drawn QSET wiring
+XRESET  QRESET SET    QSET   VDDP VSS  sg13g2_nor2_2
 
 * ------------------------------------------------------------
 *  Q driver
 * ------------------------------------------------------------
-* One flip-flop D input and the pin wire need no more than a buf_1
-XQBUF   Q      QSET   VDDP   VSS       sg13g2_buf_1
+XQBUF   Q      QSET   VDDP   VSS       sg13g2_buf_2   $ one flip-flop D input and the pin wire
 
 .ends passim_outlatch

@@ -16,10 +16,10 @@
 * bitline, because the bitlines stay at VDD while VDDP is off in retention.
 XMISO1  BLG    SEISO  BL     BL    sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ most split kept of 0.3 to 2 um
 XMISO2  BLBG   SEISO  BLB    BLB   sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMISP1  SEISN  SE     VDDP   VDDP  sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ minimum inverters, a short delay from SE to SEISO
-XMISN1  SEISN  SE     VSS    VSS   sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMISP2  SEISO  SEISN  VDDP   VDDP  sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XMISN2  SEISO  SEISN  VSS    VSS   sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMISP1  SEISN  SE     VDDP   VDDP  sg13_lv_pmos w=0.6u  l=0.13u ng=1   $ SEISO turns the isolation off 0.34 ns after SE with minimum devices on the drawn wiring
+XMISN1  SEISN  SE     VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMISP2  SEISO  SEISN  VDDP   VDDP  sg13_lv_pmos w=1.0u  l=0.13u ng=1   $ 8 fF of SEISO wiring
+XMISN2  SEISO  SEISN  VSS    VSS   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * ------------------------------------------------------------
 *  Input pair
