@@ -211,9 +211,10 @@ run that showed it is named where one exists.
    reltol 1e-3 (ngspice default)   507       4.487           9.360            133.8
    ==============================  ========  ==============  ===============  ==========
 
-   The whole-macro decks (macro and handshake) now run at reltol 1e-3. It halves their CPU time
-   and moves the access time by 2 % and the read energy by 1 %. The retention, split and offset
-   decks keep 1e-4, which the sign-off sets for every run.
+   The default reltol halves the CPU time and moves the access time by 2 % and the read energy by
+   1 %, but the macro deck at tt then stopped on a timestep too small at 102.2 ns (folder
+   /tmp/runs/s7/macro_tt_e), where reltol 1e-4 runs through. The whole-macro decks keep reltol
+   1e-4, so that no corner of the sign-off is lost to the solver.
 
 4.4 A stray-edge write lost at a 15 ns bench clock
    macro bench at ss with its 10 ns clock: every read that followed a read was ignored, giving

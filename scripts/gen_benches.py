@@ -316,10 +316,8 @@ def cycle_measures(read_cycles, write_cycles):
 
 def analysis(stop, saves):
     return ["", "* " + "-" * 60, "*  Analysis", "* " + "-" * 60,
-            "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints,",
-            "* and the default reltol half the run time; against reltol 1e-4 access time and read",
-            "* energy move by about 2 %",
-            ".option method=gear reltol=1e-3 trtol=20",
+            "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints",
+            ".option method=gear reltol=1e-4 trtol=20",
             f".tran 100p {seconds(stop)} uic",
             ".save " + " ".join(saves), ""]
 
