@@ -33,13 +33,14 @@ RBLB    BLBS BLB  1k
 *  Controls, through kit gates
 * ------------------------------------------------------------
 VSE     SE_IN  0 pwl(0 0  0.3n 0  0.35n {vdd})
-XBSE    SE     SE_IN  VDDP 0  sg13g2_buf_8
+XBSE    SE     SE_IN  VDDP 0  sg13g2_buf_16
 XBPRE   PRE_N  0      VDD  0  sg13g2_inv_1
 XBWR    WR     0      VDDP 0  sg13g2_buf_1
 XBD     D      0      VDDP 0  sg13g2_buf_1
 
 * SE load of the other 15 drawn columns (22.8 fF of extracted wiring and
-* about 5.5 fF of gates each) and the 150 fF line between the columns
+* about 6 fF of gates each) and the 150 fF line between the columns, from
+* a driver as strong as the replica's inv_16
 CSE     SE 0 575f
 
 * ------------------------------------------------------------

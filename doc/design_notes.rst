@@ -883,8 +883,9 @@ folders under /tmp/runs/column2.
    inverters drive 2.8 to 7.7 fF of wiring, which the schematic lacks, beside device loads of
    about 1 fF. The compact drawing leaves the SE path as it was. Its output falls 44 ps later,
    because the mirrored input tracks moved X1 and X2 apart. The offset of the compact drawing
-   is that of run pitch2 in section 8.4. The tail delay and the offset deck's window need their
-   own look with the extracted column.
+   is that of run pitch2 in section 8.4. The offset deck now runs 2 ns a step, and drives SE
+   through a buf_8 into 575 fF, the load of the other fifteen drawn columns and the line
+   between them.
 
 8.6 Design failures
    The following failures were met while drawing the column.
@@ -941,3 +942,88 @@ folders under /tmp/runs/column2.
    BLBG were pushed to 11.1 um, far right of their terminals at 2.9 to 8.5 um, and their tracks
    ran over the whole input pair. Keeping clear only of the spine lines at a line's own height
    put them at 5.8 um and cut 1.0 fF (run span3).
+
+8.7 The drawn column in the macro
+   The column now has its layout key in signoff/passim.toml, so every bench that holds it
+   (macro, handshake, split, offset, retention and tm_proof) simulates its extraction,
+   capacitance only, and ``make extract`` writes the same netlist for hand runs. The extracted
+   netlist is flat, and a cell's node xcell5.q is named xcell5_q in it. The sign-off renames such
+   probes only for a column instanced at the top of a probe's path, so the generated decks name
+   the flat nodes themselves. The estimated wire loads of the column, the row drivers and the
+   array went out with the layout key. The following table compares them with the extraction
+   (column sign-off run col2).
+
+   ======================  ==============  ==========================================
+   Line                    Estimate (fF)   Extracted (fF)
+   ======================  ==============  ==========================================
+   Bitline (BLB)           12              16.5, and 8.0 on BLBG behind the isolation
+   Word line of a row      10              258 (16 columns at 16.1)
+   Read line of a row      10              159 (16 columns at 9.9, 7.8 of it to SL)
+   Source line of a row    8               258 (16 columns at 16.1)
+   SE                      20              365 in the columns
+   ======================  ==============  ==========================================
+
+   The amplifier sets the column's width of 36.98 um, against the cell's 6.47 um, and every row
+   line and SE cross that width in each column. SE, PRE_N and WR also run between the columns,
+   which are not drawn, so each takes an estimated 150 fF (15 pitches at the 0.27 fF/um of the
+   extracted read line).
+
+   The replica and the dummy row take their loads from the extraction. The replica bitline's
+   wire is 24.5 fF (BLB and BLBG), and the dummy source line and dummy word line take 258 fF
+   each. The dummy read line first took its 159 fF of wiring, which left RLD 48.0 ps behind
+   RL at tt and 57.3 ps at sf (folders split_tt and split_sf under /tmp/runs/s7), because half
+   of RL's wiring is to its own SL, which falls as RL rises. 100 fF gave -5.4 and -8.9 ps, and
+   92 fF gives 0.5 and -2.5 ps (folders split_tt_b and split_sf_b). One more 2 um load device on
+   the replica bitline set the split at sf to 113.1 mV.
+
+   The first runs on the extracted column (hand runs of the macro deck at tt, folders e0 and e3
+   under /tmp/runs/s7/exp, and the handshake bench at ss, folder hs_ss) showed where it lost
+   time. The following table gives the read at tt against the clean-clone CI run on the schematic.
+
+   ====================================  =========  =========
+   Read at tt                            Schematic  Extracted
+   ====================================  =========  =========
+   CLK to RD (ns)                        0.56       0.61
+   RD to SE (ns)                         1.09       1.80
+   SE to OUTBL falling (ns)              not run    0.90
+   OUTBL to Q (ns)                       not run    1.06
+   Access time (ns)                      2.35       4.40
+   Read energy (pJ)                      4.74       9.27
+   Read cycle at ss (ns)                 6.38       8.39
+   Write cycle at ss (ns)                6.08       7.19
+   ====================================  =========  =========
+
+   The replica now discharges its larger load, as the bitline does, and the split is kept, so
+   RD to SE grows with the bitline capacitance of section 8.4. The energy follows the wiring
+   that every read swings: SE, the amplifier's own nodes (X1 and X2 about 15 fF each, OUTBL and
+   OUTBLB about 35 fF each, in every column), PRE_N, RL and SL.
+
+   The following changes were made in turn, each run at one corner. The handshake and macro runs
+   named in this list ran at reltol 1e-3 (section 4.3), which moves their times by about 2 %.
+
+   - Word-line and read-line drivers at inv_8, with the dummy row's and the write timer's copies,
+     and a second replica precharge device gated from PRE on VDDP, since PRE_N turns slowly
+     across the columns. The split rose to 127.0 mV at sf (folder split_sf_c), and the cycles at
+     ss did not improve (8.47 and 7.27 ns, folder hs_ss_c).
+   - Kit gates of the output latch at inv_2, nor2_2 and buf_2, and the isolation inverters of
+     the amplifier at 0.6/0.3 and 1.0/0.5 um, drawn and matched in LVS (run col3). SEISO now
+     rises 0.27 ns after SE against 0.34 ns (folder tmdiag). The offset sigma is 5.67 mV with a
+     mean of -7.6 mV (folder offset_tt_d), against 5.55 mV and -1.1 mV before the change
+     (folder offset_tt).
+   - PRE_N driven by own devices with a stacked pull-down, 2.7 times the kit inv_2. The
+     retention leakage stayed at 0.970 nA a bit at ff, 1.32 V and 105 C (folder ret_ff_pren),
+     but the read cycle at ss stayed at 8.68 ns (folder hs_ss_e) and the read energy at tt rose
+     to 10.17 pJ with the changes above (folder macro_tt_f), so the kit inv_2 is back.
+   - The SE buffer at inv_4 and inv_16 for the 0.6 pF of SE. The test-mode proof had failed
+     with the drawn amplifier (section 7.5): with the inverters above it still read every word
+     right (split 180.8 mV, shift 153.7 mV, tm_errors 0, folder tm_tt_d), because the gate split
+     grew by 55 mV between SE and SEISO (folder tmdiag). With the faster SE it gives
+     normal_errors 0 and tm_errors 1 at a 172.1 mV split and 146.3 mV shift (folder tm_tt_g),
+     and the split at sf is 124.8 mV with a TM ratio of 61.2 % (folder split_sf_g).
+
+   Handshake errors at ss, run hs_ss_c. The reads clocked at the rise of RDY after a write never
+   started, so Q kept the word before. The tap's window closed 8.2 ns after the write edge,
+   RDY rose 7.27 ns after it, and the tap gates left no edge in between. The 10 ns bench clock
+   left 18 % over the slowest cycle (8.47 ns), under the 20 % that the bench needs. The
+   whole-macro bench clock is now 11 ns, and the handshake bench at ss has no error (folder
+   hs_ss_d).

@@ -104,10 +104,10 @@ XMCX9   RBL    VSS    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 * which adds the fixed part of the split.
 XMTRN   SEN1   RBL    VSS    VSS   sg13_lv_nmos w=1u    l=0.13u ng=1   $ equal widths put the trip near 0.5 VDD
 XMTRP   SEN1   RBL    VDDP   VDDP  sg13_lv_pmos w=1u    l=0.13u ng=1
-XSEB1   SEN2   SEN1   VDDP   VSS   sg13g2_inv_2
-XSEB2   SE     SEN2   VDDP   VSS   sg13g2_inv_8
+XSEB1   SEN2   SEN1   VDDP   VSS   sg13g2_inv_4
+XSEB2   SE     SEN2   VDDP   VSS   sg13g2_inv_16  $ 16 drawn columns and the line between them, about 0.6 pF
 
-* SE runs on through the 16 columns; its wire between them is in the array.
+* The wire of SE between the columns is in the array
 
 * ------------------------------------------------------------
 *  Dummy sense amplifier and DONE

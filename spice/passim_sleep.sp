@@ -61,13 +61,7 @@ XMFOOT  FOOT   VGOOD  VSS    VSS  sg13_lv_nmos  w=12u   l=0.13u  ng=4   $ 16 cel
 *  Precharge driver
 * ------------------------------------------------------------
 * PRE comes from VDDP and sags to zero in retention, so PRE_N goes high
-* and the bitlines float. PRE_N crosses the 16 drawn columns (about
-* 280 fF), which a kit inv_2 turned in 0.7 ns at ss. Own devices drive it,
-* with the pull-down stacked, because a single wide NMOS on VDD leaks
-* several nA at ff 105 C.
-XPREB   PREB   PRE                VDDP VSS   sg13g2_buf_4     $ low in retention with VDDP
-XMPRNP  PRE_N  PREB   VDD    VDD  sg13_lv_pmos  w=6.00u l=0.13u  ng=6   $ on in retention
-XMPRNN1 PRE_N  PREB   PRNS   VSS  sg13_lv_nmos  w=8.00u l=0.13u  ng=4   $ the stack pulls like one 4 um device
-XMPRNN2 PRNS   PREB   VSS    VSS  sg13_lv_nmos  w=8.00u l=0.13u  ng=4
+* and the bitlines float.
+XPREN   PRE_N  PRE                VDD  VSS   sg13g2_inv_2     $ 51 precharge gates, inv_4 leaks 11 nA
 
 .ends passim_sleep
