@@ -65,7 +65,7 @@ $(BUILD)/gds/passim_column.gds: scripts/draw_column.py
 #  Read energy by supply branch, at typical
 # ----------------------------------------------------------------------------
 
-energy: netlists
+energy: netlists extract
 	$(PYTHON) scripts/gen_energy.py
 	@mkdir -p $(BUILD)/energy
 	$(PYTHON) scripts/gen_energy.py --spiceinit > $(BUILD)/energy/.spiceinit

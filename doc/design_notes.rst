@@ -576,7 +576,9 @@ The read energy is measured by supply branch with make energy. It runs a bench c
 top, with a zero-volt source in each block's supply branch, through two reads at tt and
 integrates each branch over the window of the second read, in which every Q bit toggles. The
 window is the one the macro bench uses for read_energy_pj. Every figure below comes from a run on
-25 December 2026, in a run folder under /tmp/runs/energy unless build/energy is named.
+25 December 2026, in a run folder under /tmp/runs/energy unless build/energy is named. The
+bench copy splits the column schematic into branches, so its table leaves out the wiring of the
+drawn column, which the macro bench's figure holds (section 8.7).
 
 7.1 Energy by branch
    The table gives the energy of one read by branch before and after the changes of 7.2 to 7.5.
