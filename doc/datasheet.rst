@@ -18,8 +18,8 @@ BLB to the row's source line SL. One PMOS header per row feeds VDDC, and the pul
 every cell share the cell ground VSSC. In hold and write SL stays at VDD, so the read port carries
 no current and read stability equals hold stability.
 
-The figures in this datasheet come from the schematic with estimated wire loads, except those of
-section 7, which come from the drawn and extracted column.
+The figures in this datasheet come from the drawn column's extraction (capacitance only) in every
+bench that holds the column, and from the schematic elsewhere, as section 5 says row by row.
 
 2. Pins
 =======
@@ -102,46 +102,50 @@ normal mode and then with TM high, and rejects a macro that reads any bit wrong 
 
 The read and write cycles, from the rise of CLK to the rise of RDY, are the minimum cycle of each
 access. They are given in the following table from the handshake bench, with the read access
-from the macro bench (sign-off run of 25 December 2026, folder /tmp/runs/main/full2).
+from the macro bench, both on the extracted column (sign-off run of 25 December 2026, folder
+/tmp/runs/main/full3).
 
 ======  ============  =============  ==============
 Corner  Access (ns)   Read cycle     Write cycle
                       (ns)           (ns)
 ======  ============  =============  ==============
-tt      2.35          3.95           3.83
-ss      3.71          6.38           6.08
-ff      1.94          2.97           2.77
-fs      2.87          4.99           4.89
-sf      3.18          5.14           4.88
+tt      4.18          4.98           4.21
+ss      7.17          8.21           6.84
+ff      3.23          3.66           3.02
+fs      5.15          6.29           5.39
+sf      5.89          6.56           5.44
 ======  ============  =============  ==============
+
+The access time at ss, sf and fs and the read cycle at ss exceed the specification's 5 ns and the
+7 ns target (section 8).
 
 5. Characteristics
 ==================
 
-The characteristics below are taken on the schematic with estimated wire loads in the sign-off
-run of 25 December 2026 (folder /tmp/runs/main/full2), unless another run is named. Each names its
-bench and corner.
+The characteristics below are taken in the sign-off run of 25 December 2026 (folder
+/tmp/runs/main/full3), unless another run is named. Each names its bench and corner, and says
+whether the bench holds the extracted column or the schematic alone.
 
 ==========================================  ===============  ==========================================
-Characteristic                              Value            Bench, corner
+Characteristic                              Value            Bench, corner, netlist
 ==========================================  ===============  ==========================================
-Read access, CLK to Q                       2.35 ns          macro, tt
-Read access, worst measured                 3.71 ns          macro, ss
-Read energy, 16-bit read                    4.74 pJ          macro, tt
-Split at SE, normal mode                    170.8 mV         split, tt
-Split at SE, worst corner                   135.5 mV         split, sf
-Test-mode split ratio                       62.7 to 65.8 %   split, all corners
-Sense amplifier offset sigma                4.40 mV          offset, tt, 30 samples
-Sense amplifier offset sigma, hot           4.63 mV          offset, ff, 1.32 V, 105 C, 30 samples
-Read SNM at 1.08 V, worst corner            341.7 mV         snm, ff
-Write margin with assist                    542.6 mV         write_margin, ss, -40 C
-Write pulse over the worst flip             3.89             write_margin, ss
-Retention leakage per bit                   0.965 nA         retention, ff, 1.32 V, 105 C
-Sleep switch off current                    28.8 nA          sleep, ff
+Read access, CLK to Q                       4.18 ns          macro, tt, extracted column
+Read access, worst measured                 7.17 ns          macro, ss, extracted column
+Read energy, 16-bit read                    10.05 pJ         macro, tt, extracted column
+Split at SE, normal mode                    161.8 mV         split, tt, extracted column
+Split at SE, worst corner                   122.8 mV         split, sf, extracted column
+Test-mode split ratio                       60.4 to 64.5 %   split, all corners, extracted column
+Sense amplifier offset sigma                5.75 mV          offset, tt, 30 samples, extracted column
+Sense amplifier offset sigma, hot           4.63 mV          offset, ff, 1.32 V, 105 C, schematic
+Read SNM at 1.08 V, worst corner            341.7 mV         snm, ff, schematic
+Write margin with assist                    542.6 mV         write_margin, ss, -40 C, schematic
+Write pulse over the worst flip             2.49             write_margin, ss, schematic
+Retention leakage per bit                   0.961 nA         retention, ff, 1.32 V, 105 C, extracted
+Sleep switch off current                    28.8 nA          sleep, ff, schematic
 ==========================================  ===============  ==========================================
 
-The read energy is above the specification's 4 pJ, and is listed in the pending list of the
-sign-off with its attempts.
+The hot offset figure comes from a run on the schematic column before the column was simulated
+extracted (design notes 2.7).
 
 6. Curves
 =========
@@ -164,10 +168,26 @@ The plots are written by scripts/plot_datasheet.py from the sign-off run named i
 7. Drawn column
 ===============
 
-One full column is drawn (section 8 of the design notes). It is 36.98 um wide and 97.79 um tall
-(3616 um2), passes the kit's KLayout DRC decks with no error and matches its schematic in LVS (282
-devices and 75 ports), in the column's sign-off run of 25 December 2026 (folder
-/tmp/runs/main/col1). Its extracted bitline carries 40.6 to 42.1 fF, against the 28.7 fF that the
-read timing was set for, so the macro's figures above do not yet hold for the drawn column.
+One full column is drawn (section 8 of the design notes). It is 36.98 um wide and 98.29 um tall
+(3635 um2), passes the kit's KLayout DRC decks with no error and matches its schematic in LVS (207
+devices once parallel fingers are merged, and 75 ports), in the column's sign-off run of 25
+December 2026 (folder /tmp/runs/main/col3). Every macro bench that holds the column simulates
+this extraction. Its bitline carries 40.6 to 42.2 fF, against the 28.7 fF that the read timing
+was set for.
 
 .. image:: column_layout.png
+
+8. Not met
+==========
+
+The following rows are not met on the extracted column, and stand in the sign-off's pending list
+with their attempts (design notes 7.7 and 8.7).
+
+==========================  ==========  ==========  ==================================================
+Row                         Limit       Figure      Cause
+==========================  ==========  ==========  ==================================================
+Read access, ss             5 ns        7.17 ns     wiring of a 36.98 um column pitch, 42 fF bitline
+Read cycle, ss              7 ns        8.21 ns     the same
+Read energy, tt             4 pJ        10.05 pJ    SE, amplifier and row-line wiring swung each read
+Bitline capacitance         30 fF       42.2 fF     bitline and amplifier input wiring
+==========================  ==========  ==========  ==================================================

@@ -1029,3 +1029,22 @@ folders under /tmp/runs/column2.
    left 18 % over the slowest cycle (8.47 ns), under the 20 % that the bench needs. The
    whole-macro bench clock is now 11 ns, and the handshake bench at ss has no error (folder
    hs_ss_d).
+
+   The wider latch devices make the column 98.29 um tall (3635 um2), and LVS matches 207 devices
+   once parallel fingers are merged, with 75 ports (run col3). The sign-off run of 25 December
+   2026 on the extracted column (folder /tmp/runs/main/full3) gives the following figures.
+
+   ======================  ======  ======  ======  ======  ======
+   Figure                  tt      ss      ff      sf      fs
+   ======================  ======  ======  ======  ======  ======
+   Access time (ns)        4.18    7.17    3.23    5.89    5.15
+   Read cycle (ns)         4.98    8.21    3.66    6.56    6.29
+   Write cycle (ns)        4.21    6.84    3.02    5.44    5.39
+   Split at SE (mV)        161.8   163.3   161.5   122.8   175.6
+   TM ratio (%)            62.1    61.2    60.4    61.2    64.5
+   ======================  ======  ======  ======  ======  ======
+
+   Function, handshake, retention, decoder and test-mode proof rows are met at their corners,
+   the offset sigma is 5.75 mV at tt and the read energy 10.05 pJ. The access time at ss, sf and
+   fs and the read cycle at ss stay missed. The next step is a column drawn at a pitch near the
+   cell's, with the amplifier folded, which shortens every row line and SE by the same factor.

@@ -126,7 +126,8 @@ These cases were found by reading the plan and were each run on the first cut.
        bitline.
      - medium
      - When the column is extracted, the replica bitline takes the extracted bitline load.
-     - pending: the column is drawn and extracted, but not yet simulated in the macro benches
+     - split bench at every corner on the extracted column, with the replica bitline's wire set
+       from the extraction (split_normal, split_tm_ratio, replica_skew; design notes 8.7)
 
 3. Review of the first cut
 ==========================

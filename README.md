@@ -9,9 +9,11 @@ sense amplifiers. A margin test mode (TM) doubles the replica current, so SE fir
 split and a column with a weak cell or a poorly matched amplifier fails on the tester.
 
 Every block exists on transistors and the whole macro writes and reads back at all five corners.
-One full column is drawn, passes the kit's DRC and matches its schematic in LVS, but the macro's
-benches still run on the schematic with estimated wire loads. Figures that are not met, and parts
-not built yet, are listed in section 4 and in `signoff/pending`.
+One full column is drawn, passes the kit's DRC and matches its schematic in LVS, and every bench
+that holds the column simulates its extraction. The drawn column is 36.98 um wide, set by its
+sense amplifier, and its wiring slows the read and raises its energy, so the access time at ss,
+the read energy and the cycle targets are not met on it. Figures that are not met, and parts not
+built yet, are listed in section 4 and in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -54,73 +56,80 @@ macro is idle.
 ## 3. Results
 
 The figures below come from the sign-off run of 25 December 2026 (`signoff run
-signoff/passim.toml -j 5`, folder /tmp/runs/main/full2) on the schematic with estimated wire
-loads, and from the column's own sign-off run on the drawn and extracted column
-(`signoff run signoff/passim_column.toml -j 2`, folder /tmp/runs/main/col1). Each row names its bench and the corner of its worst figure. No figure
-comes from the model yet.
+signoff/passim.toml -j 8`, folder /tmp/runs/main/full3), in which every bench that holds the
+column simulates its extraction (capacitance only), and from the column's own sign-off run
+(`signoff run signoff/passim_column.toml -j 2`, folder /tmp/runs/main/col3). The sign-off tool
+labels a row "on the schematic" whenever any block of the bench has no layout, so the Source
+column below says which benches hold the extracted column. Each row names its bench and the
+corner of its worst figure. No figure comes from the model yet.
 
 | Row | Limit | Figure | Run | Source | Status |
 |---|---|---|---|---|---|
-| Write and read-back errors, every corner | 0 | 0 at all five corners | macro | schematic | met |
-| Read access, clock to data | 5.0 ns | 3.71 ns (1.94 at ff, 2.35 at tt) | macro, ss | schematic | met |
-| Read access, stretch | 3.5 ns | 3.71 ns | macro, ss | schematic | printed |
-| Sense amplifier offset sigma | 12 mV | 4.40 mV, 30 samples | offset, tt | schematic | met |
-| Split at SE, normal mode | 90 mV min | 135.5 mV | split, sf | schematic | met |
-| Test-mode split ratio | 50 to 75 % | 62.7 to 65.8 % | split, all corners | schematic | met |
-| Read SNM at 1.08 V | 250 mV min | 341.7 mV | snm, ff | schematic | met |
-| Write margin with assist | 300 mV min | 542.6 mV | write_margin, ss, -40 C | schematic | met |
-| Retention leakage per bit | 1 nA | 0.965 nA | retention, ff, 1.32 V, 105 C | schematic | met |
-| Retention data kept and read back | 0 | 0 at every corner | retention | schematic | met |
-| Read energy of a 16-bit read | 4 pJ | 4.74 pJ | macro, tt | schematic | not met |
-| Test-mode proof, normal mode | 0 | 0 | tm_proof, tt | schematic | met |
-| Test-mode proof, test mode | 1 min | 2 | tm_proof, tt | schematic | met |
-| Handshake errors (project row) | 0 | 0 at every corner | handshake, every corner | schematic | met |
-| Stray edge during a write (project row) | 0 | 0 at every corner | handshake, every corner | schematic | met |
-| Word line against precharge (project row) | 0 ns | -0.39 ns | handshake, ff | schematic | met |
-| Read cycle, CLK to RDY (project row) | 7 ns | 6.38 ns | handshake, ss | schematic | met |
-| Write cycle, CLK to RDY (project row) | 7 ns | 6.08 ns | handshake, ss | schematic | met |
-| Write pulse over the worst flip (project row) | 2 min | 3.89 | write_margin, ss | schematic | met |
+| Write and read-back errors, every corner | 0 | 0 at all five corners | macro | extracted column | met |
+| Read access, clock to data | 5.0 ns | 7.17 ns (4.18 at tt, 3.23 at ff) | macro, ss | extracted column | not met |
+| Read access, stretch | 3.5 ns | 7.17 ns | macro, ss | extracted column | printed |
+| Sense amplifier offset sigma | 12 mV | 5.75 mV, 30 samples | offset, tt | extracted column | met |
+| Split at SE, normal mode | 90 mV min | 122.8 mV | split, sf | extracted column | met |
+| Test-mode split ratio | 50 to 75 % | 60.4 to 64.5 % | split, all corners | extracted column | met |
+| Read SNM at 1.08 V | 250 mV min | 341.7 mV | snm, ff | schematic cell | met |
+| Write margin with assist | 300 mV min | 542.6 mV | write_margin, ss, -40 C | schematic cell | met |
+| Retention leakage per bit | 1 nA | 0.961 nA | retention, ff, 1.32 V, 105 C | extracted column | met |
+| Retention data kept and read back | 0 | 0 at every corner | retention | extracted column | met |
+| Read energy of a 16-bit read | 4 pJ | 10.05 pJ | macro, tt | extracted column | not met |
+| Test-mode proof, normal mode | 0 | 0 | tm_proof, tt | extracted column | met |
+| Test-mode proof, test mode | 1 min | 1 | tm_proof, tt | extracted column | met |
+| Handshake errors (project row) | 0 | 0 at every corner | handshake, every corner | extracted column | met |
+| Stray edge during a write (project row) | 0 | 0 at every corner | handshake, every corner | extracted column | met |
+| Word line against precharge (project row) | 0 ns | -0.70 ns | handshake, ff | extracted column | met |
+| Read cycle, CLK to RDY (project row) | 7 ns | 8.21 ns | handshake, ss | extracted column | not met |
+| Write cycle, CLK to RDY (project row) | 7 ns | 6.84 ns | handshake, ss | extracted column | met |
+| Write pulse over the worst flip (project row) | 2 min | 2.49 | write_margin, ss | schematic | met |
 | Decoder over all 16 addresses (project row) | 0 | 0 | decoder, every corner | schematic | met |
-| Replica RL skew (project row) | 20 ps | 1.5 ps | split, sf | schematic | met |
+| Replica RL skew (project row) | 20 ps | -2.1 ps | split, sf | extracted column | met |
 | Sleep switch off current (project row) | 60 nA | 28.8 nA | sleep, ff | schematic | met |
 | Input-referred latch noise (estimate from .noise) | none | 3.21 mV rms | sa_noise, tt | schematic | printed |
 | Column DRC, kit KLayout decks | 0 | 0 | column | drawn | met |
-| Column LVS | match | 282 devices, 75 ports | column | drawn | met |
-| Bitline capacitance (column project row) | 30 fF | 42.1 fF | column_bitline, ss | extracted | not met |
+| Column LVS | match | 207 devices (parallel fingers merged), 75 ports | column | drawn | met |
+| Bitline capacitance (column project row) | 30 fF | 42.2 fF | column_bitline, ss | extracted column | not met |
 
 Runs outside CI, recorded in the design notes: the wake-up from a forced write state (make
-wake-forced, no error at ss and ff), the offset at ff, 1.32 V and 105 C (4.63 mV), the data
-retention voltage (make drv), the crossings of the ranges (make crossings) and the read energy by
-supply branch (make energy).
+wake-forced, no error at ss and ff, on the schematic column), the offset at ff, 1.32 V and 105 C
+(4.63 mV on the schematic column), the data retention voltage (make drv), the crossings of the
+ranges (make crossings) and the read energy by supply branch (make energy, on the column
+schematic).
 
 ## 4. Not met or not built
 
 The rows below are not met or have no value yet. Each stands in `signoff/pending` with its
 figure and reason, and the design notes (doc/design_notes.rst) give the cause.
 
-- Read energy: 4.74 pJ at tt against 4 pJ, after four recorded attempts with the energy by
-  supply branch. Smaller amplifier devices would cut it, but leave too little of the split behind
-  the input isolation for the test-mode proof.
-- Bitline capacitance of the drawn column: 42.1 fF against the 28.7 fF that the read timing was
+- Read access at ss, sf and fs, and the read cycle at ss, on the extracted column. The column
+  is 36.98 um wide, set by its sense amplifier, so every row line and SE carry the wiring of that
+  width, and the replica, which keeps the split, discharges as slowly as the 42 fF bitline.
+  Four recorded attempts are in design notes 8.7.
+- Read energy: 10.05 pJ at tt on the extracted column against 4 pJ (4.74 pJ on the schematic
+  after four recorded attempts). The drawn column's wiring on SE, the amplifier's nodes and the
+  row lines is swung by every read.
+- Bitline capacitance of the drawn column: 42.2 fF against the 28.7 fF that the read timing was
   set for. The devices and the amplifier input wiring alone take 25.3 fF.
-- The drawn column is not yet simulated in the macro, split, offset and tm_proof benches, and the
-  replica has not been given its extracted load.
 - Not built yet: the real-number model and its agreement row, the sequencer's self-checking bench,
   reset test and OpenROAD flow, and two of the four planted faults (the replica enable slip and
   the precharge logic slip).
-- CI time: a clean-clone CI run took 46 minutes on 8 cores, with 4.9 hours of CPU in the
-  sign-off's bench logs, and the whole-macro benches take up to 23 minutes of CPU a corner
-  against 15.
+- CI time: a clean-clone CI run took 46 minutes on 8 cores before the column was simulated
+  extracted, and the whole-macro benches now take up to 26 minutes of CPU a corner against 15.
 
 ## 5. Build and test
 
 The project needs these tools of the machine image: ngspice, Yosys (with read_slang built in),
-Icarus Verilog and `signoff`, the project's sign-off command (`signoff help` describes it). The IHP
+Icarus Verilog, KLayout, Magic, Netgen and `signoff`, the project's sign-off command (`signoff
+help` describes it), which runs KLayout, Magic and Netgen for the column's DRC, LVS and extraction. The IHP
 SG13G2 kit is read from `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
 
 `make all` builds the sizing tables (`build/sizing/`), the synthesised sequencer netlist
-(`build/rtl/passim_sequencer.sp`), the generated netlists and benches, and the column layout
-(`build/gds/passim_column.gds`, drawn by `scripts/draw_column.py`). The test command is
+(`build/rtl/passim_sequencer.sp`), the generated netlists and benches, the column layout
+(`build/gds/passim_column.gds`, drawn by `scripts/draw_column.py`) and its extraction
+(`build/extracted/passim_column.spice`, written by `signoff extract`), which hand runs of the
+decks include. The test command is
 
 ```
 make check
