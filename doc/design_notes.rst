@@ -1000,8 +1000,9 @@ folders under /tmp/runs/column2.
    that every read swings: SE, the amplifier's own nodes (X1 and X2 about 15 fF each, OUTBL and
    OUTBLB about 35 fF each, in every column), PRE_N, RL and SL.
 
-   The following changes were made in turn, each run at one corner. The handshake and macro runs
-   named in this list ran at reltol 1e-3 (section 4.3), which moves their times by about 2 %.
+   The following changes were made in turn, each run at one corner. The handshake runs and the
+   tmdiag run named in this list ran at reltol 1e-3 (section 4.3), which moves
+   their times by about 2 %.
 
    - Word-line and read-line drivers at inv_8, with the dummy row's and the write timer's copies,
      and a second replica precharge device gated from PRE on VDDP, since PRE_N turns slowly
