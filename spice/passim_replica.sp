@@ -73,8 +73,8 @@ XMEQD   RBL    VDD    VDD    VDD   sg13_lv_pmos w=0.3u  l=0.13u ng=1
 * Local restore. PRE_N crosses all 16 drawn columns and turns slowly, so a
 * second device, gated from PRE on VDDP, lifts RBL back to the trip point
 * and lets DONE fall sooner. Both collapse with VDDP in retention.
-XPRER   PRER_N PRE    VDDP   VSS         sg13g2_inv_2
-XMPRER  RBL    PRER_N VDDP   VDD   sg13_lv_pmos w=2u    l=0.13u ng=2
+XPRER   PRER_N PRE    VDDP   VSS         sg13g2_inv_2   $ one 2 um gate, local
+XMPRER  RBL    PRER_N VDDP   VDD   sg13_lv_pmos w=2u    l=0.13u ng=2   $ same as XMPRE, so RBL restores twice as fast
 XMWRD   RBL    VSS    WRN    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
 XMWDD   WRN    VSS    VSS    VSS   sg13_lv_nmos w=5u    l=0.13u ng=4
 
