@@ -1,0 +1,73 @@
+// ============================================================================
+//  passim_model.sv - real-number model of the Passim read path
+// ============================================================================
+
+// Units are fF, uA, V and ns, so that C V / I comes out in ns and
+// I t / C in V. Every quantity is evaluated once per access from its
+// parameters, so the model runs in any event-driven simulator.
+
+module passim_read_model #(
+  // Supply and SE inverter
+  parameter real VDD        = 1.20,   // V
+  parameter real V_TRIP     = 0.60,   // V, RBL level at which the SE inverter turns
+
+  // Currents, averaged over the swing that each line makes
+  parameter real I_CELL     = 12.0,   // uA, one cell's read stack into its bitline
+  parameter real I_REPLICA  = 12.0,   // uA, one replica stack into RBL
+
+  // Capacitances
+  parameter real C_BL       = 42.0,   // fF, bitline with the amplifier input behind it
+  parameter real C_RBL      = 110.0,  // fF, replica bitline with its extra load
+
+  // Replica stacks enabled
+  parameter real N_NORMAL   = 8.0,
+  parameter real N_TM       = 16.0,
+
+  // Fixed delays
+  parameter real T_FIX      = 0.30,   // ns, RBL at the trip point to SE at VDD/2
+  parameter real T_SKEW     = 0.00,   // ns, replica RL ahead of the selected RL
+  parameter real T_INPUT    = 0.40,   // ns, CLK to RD through the clock gate and registers
+  parameter real T_DECODE   = 0.40,   // ns, RD to the selected RL at VDD/2
+  parameter real T_SENSE    = 0.20,   // ns, SE to the amplifier's decision
+  parameter real T_OUTPUT   = 0.40    // ns, decision to Q through the latch and Q driver
+) (
+  input  logic tm,
+  output real  t_replica,   // ns, RL to RBL at the trip point
+  output real  split,       // V, bitline split when SE fires
+  output real  t_se,        // ns, CLK to SE
+  output real  access       // ns, CLK to Q
+);
+
+  // --------------------------------------------------------------------------
+  //  Replica discharge
+  // --------------------------------------------------------------------------
+
+  real stacks;
+
+  always @* begin
+    stacks    = tm ? N_TM : N_NORMAL;
+    t_replica = C_RBL * (VDD - V_TRIP) / (stacks * I_REPLICA);
+  end
+
+  // --------------------------------------------------------------------------
+  //  Split at SE
+  // --------------------------------------------------------------------------
+
+  // The selected bitline discharges from its own RL edge until SE fires.
+  // Its RL trails the replica's by T_SKEW, so
+  //   split = I_CELL (t_replica + T_FIX - T_SKEW) / C_BL
+  //         = (C_RBL / C_BL) (VDD - V_TRIP) (I_CELL / I_REPLICA) / N
+  //           + I_CELL (T_FIX - T_SKEW) / C_BL
+  always @*
+    split = I_CELL * (t_replica + T_FIX - T_SKEW) / C_BL;
+
+  // --------------------------------------------------------------------------
+  //  Access time, stage by stage
+  // --------------------------------------------------------------------------
+
+  always @* begin
+    t_se   = T_INPUT + T_DECODE - T_SKEW + t_replica + T_FIX;
+    access = t_se + T_SENSE + T_OUTPUT;
+  end
+
+endmodule
