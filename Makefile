@@ -6,7 +6,7 @@ PYTHON ?= python3
 YOSYS  ?= yosys
 BUILD  := build
 
-.PHONY: all tables sequencer netlists benches layout extract energy sequencer-smoke test signoff check crossings drv wake-forced offset-ff clean
+.PHONY: all tables sequencer flow netlists benches layout extract energy sequencer-smoke test signoff check crossings drv wake-forced offset-ff clean
 
 all: tables sequencer netlists benches layout extract
 
@@ -34,6 +34,10 @@ $(BUILD)/rtl/passim_sequencer_syn.v: rtl/passim_sequencer.sv scripts/synth_seque
 
 $(BUILD)/rtl/passim_sequencer.sp: $(BUILD)/rtl/passim_sequencer_syn.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py --netlist $< --output $@
+
+# Stock OpenROAD flow and STA at slow and fast, in build/flow/sequencer (about a minute)
+flow:
+	$(PYTHON) scripts/flow_sequencer.py --work $(BUILD)/flow/sequencer
 
 # ----------------------------------------------------------------------------
 #  Generated netlists and benches
