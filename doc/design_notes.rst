@@ -1049,3 +1049,138 @@ folders under /tmp/runs/column2.
    the offset sigma is 5.75 mV at tt and the read energy 10.05 pJ. The access time at ss, sf and
    fs and the read cycle at ss stay missed. The next step is a column drawn at a pitch near the
    cell's, with the amplifier folded, which shortens every row line and SE by the same factor.
+
+9. Sequencer through the stock flow
+===================================
+
+The sequencer in rtl/passim_sequencer.sv is placed and routed by the kit's stock
+OpenROAD-flow-scripts Makefile for ihp-sg13g2, driven only by the variables in
+flow/sequencer/config.mk. scripts/flow_sequencer.py runs the flow to the finished layout in
+build/flow/sequencer, then times the routed design in OpenSTA at the slow and fast corners, one
+corner loaded at a time, with a 5 % derate (early 0.95, late 1.05 on cells and nets). It prints
+violations, setup_slack_ns and hold_slack_ns, which the sequencer_flow bench holds to the
+specification's rows. `make flow` runs it by hand. The transistor benches keep their own Yosys
+netlist from scripts/synth_sequencer.tcl.
+
+9.1 Flow settings
+   The variables that differ from the platform's defaults are given in the following table.
+
+   ========================  ===============================  =======================================
+   Variable                  Value                            Reason
+   ========================  ===============================  =======================================
+   SYNTH_HDL_FRONTEND        slang                            The RTL is SystemVerilog
+   CORNERS                   slow fast                        Repair sees both corners in one session
+   SLOW_LIB_FILES            platform, 1.08 V, 125 C          Platform default
+   FAST_LIB_FILES            platform, 1.32 V, -40 C          Platform default
+   HOLD_SLACK_MARGIN         0.1 ns                           Covers the 5 % derate of the STA
+   SETUP_SLACK_MARGIN        0.1 ns                           Covers the 5 % derate of the STA
+   CTS_CLUSTER_SIZE          8                                Liberty's fanout limit binds clocks too
+   CTS_BUF_DISTANCE          100 um                           Root buffering under the same limit
+   SKIP_CTS_REPAIR_TIMING    1                                Repair runs in POST_CTS_TCL instead
+   POST_CTS_TCL              flow/sequencer/post_cts.tcl      SDC read again on the built tree
+   MAKE_TRACKS               flow/sequencer/make_tracks.tcl   Metal1 to Metal5 at 0.48 by 0.42 um
+   FASTROUTE_TCL             flow/sequencer/fastroute.tcl     Layer adjustment 0.3
+   CORE_UTILIZATION          30 %                             Small block, short routes
+   PLACE_DENSITY             0.60
+   FILL_CELLS                sg13g2_fill_1, sg13g2_fill_2     No decap cells
+   ========================  ===============================  =======================================
+
+   The STA extracts the routed wires with the platform's OpenRCX rules and scales their R and C
+   by 1.11 at slow and 0.89 at fast, so that the wires sit at the same end as the cells.
+
+9.2 Constraints
+   CLK is the only external clock, at 10 ns. A read or write cycle takes 5 to 8 ns from CLK to
+   RDY at ss, and no edge is taken before RDY, so 10 ns bounds the cycle with margin and is the
+   period of the whole-macro benches. The other constraints of flow/sequencer/constraint.sdc are
+   listed in the following table.
+
+   ======================================  ==========================================================
+   Constraint                              Reason
+   ======================================  ==========================================================
+   Clocks done and dwl on DONE and DWL     They clock the end flags, once per access, from the core
+   Virtual clock core                      Input reference of TA, TW, PRDONE, PDONE and VGOOD
+   RESET_B to Q disabled on end flags      Cuts the self-reset loop of busy and the end flags
+   Inputs 0.1 to 2.0 ns from CLK           A0 to A3, D0 to D15, RE, WE and TM, set up by the host
+   2.5 ns from CLK to every output         CLK to RD is 0.93 ns at ss on transistors (3.8)
+   2 ns between clk and done, dwl, core    Crossings that the handshake orders, kept bounded
+   No hold or removal on those crossings   Each event follows the one it depends on by nanoseconds
+   10 ns on the fall of the synchroniser   Reset assertion, with RD and WR gated by VGOOD directly
+   ======================================  ==========================================================
+
+   The loop is cut at the end flags because clearing a flag only releases busy's reset and PRE,
+   and RDY, which gates the next access edge, waits for that release. No path is declared false
+   outright. The RTL holds one busy flop, which drives five pins in the routed netlist, so no kept
+   or duplicated copy of it is needed, and the flow added no buffer on it.
+
+   OpenSTA leaves preset and clear arcs out by default, which would leave the fall of RD on DONE,
+   of WR on TW, of ASSIST on TA and the clear of busy to PRE untimed. The STA therefore runs two
+   passes at each corner, without and with those arcs, and reports the worse slack. In the second
+   pass the timer also breaks the loop at the gate in front of busy's reset (net busy_reset_n),
+   whatever arc the SDC disables, so the end flag's path into busy's reset is timed in the first
+   pass only. The script fails if the timer cuts a loop anywhere else or if check_setup reports
+   anything.
+
+9.3 Results
+   The flow and STA were run by `signoff sim signoff/passim.toml sequencer_flow --corner tt
+   --out /tmp/runs/flow/a` (flow in build/flow/sequencer). Routing ended with no DRC violation and
+   no antenna violation. The figures are given in the following table.
+
+   ==============================  ==============  ==============
+   Figure                          slow            fast
+   ==============================  ==============  ==============
+   Setup slack (ns)                0.700           1.603
+   Hold slack (ns)                 0.135           0.109
+   ==============================  ==============  ==============
+
+   The worst setup path is CLK through the access clock gate, write_q and the RDY logic to RDY,
+   against the 2.5 ns output bound. The bench prints violations = 0, setup_slack_ns = 0.6998 and
+   hold_slack_ns = 0.1091. The routed block holds 175 cells with 3170 um2 of cell area (58 % of
+   the 5481 um2 core) on a die of 111.8 by 111.8 um, most of whose edge is the platform's power
+   ring margin. The cells are listed in the following table. The flow and both STA corners took
+   60 s of CPU on two threads.
+
+   ================================================  =====
+   Cells of the routed sequencer                     Count
+   ================================================  =====
+   Flops (sg13g2_dfrbpq_1)                           31
+   Clock gate (sg13g2_lgcp_1)                        1
+   Logic gates                                       15
+   Inverters                                         5
+   Tie cells                                         3
+   Clock tree buffers (sg13g2_buf_4)                 19
+   Port buffers (sg13g2_buf_1)                       54
+   Buffers on long nets (sg13g2_buf_1)               3
+   Hold delay cells (sg13g2_dlygate4sd3_1)           44
+   Total                                             175
+   ================================================  =====
+
+   The hold delay cells sit on the synchronous inputs. The registers are clocked through the
+   clock gate and two tree levels, about 0.7 ns after CLK at slow, while the host may change an
+   input 0.1 ns after CLK.
+
+   The flow removes the sg13g2_buf_8 after the clock gate and the sg13g2_buf_2 on RDY that the RTL
+   instances. The clock tree replaces the first, and the flow's output buffer the second.
+
+10. Failures met in the sequencer flow
+======================================
+
+10.1 Input ports not constrained
+   The first SDC named the inputs as A[0-3] and D[0-9]*. OpenSTA read the brackets as bus
+   indices and matched no port (STA-0366), so the flow repaired no input hold, and the STA found
+   -0.49 ns of hold slack at slow from A0 to its register. The ports are now listed by name.
+
+10.2 A tie cell matched a flop pattern
+   A cut written on busy* matched the tiehi cell busy$_DFF_PN0__1 as well, and read_sdc stopped
+   (STA-0431). Flop patterns in the SDC are filtered on the sg13g2_dfrbp cells.
+
+10.3 Reset assertion against the 2 ns crossing bound
+   With clear arcs timed, the fall of VGOOD reached RDY through two resets in series (the
+   synchroniser, then write_q) in 2.17 ns at slow, against the 2 ns crossing bound, and a fall of
+   the synchroniser's output launched from CLK missed the 2.5 ns output bound by 0.03 ns. That
+   output never falls on a CLK edge, and the assertion has until VGOOD rises again. The fall
+   through the synchroniser is now bound by one period.
+
+10.4 Tool notes
+   The stock flow sets every clock propagated, so the virtual clock core gives the warning
+   STA-0450 in its logs. signoff validate rejects no_corners = true: it takes the reason as a
+   string.
