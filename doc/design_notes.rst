@@ -1134,7 +1134,7 @@ netlist from scripts/synth_sequencer.tcl.
 
    The worst setup path is CLK through the access clock gate, write_q and the RDY logic to RDY,
    against the 2.5 ns output bound. The bench prints violations = 0, setup_slack_ns = 0.6998 and
-   hold_slack_ns = 0.1091. The routed block holds 175 cells with 3170 um2 of cell area (58 % of
+   hold_slack_ns = 0.1091. The STA logs list no slew, capacitance or fanout violation. The routed block holds 175 cells with 3170 um2 of cell area (58 % of
    the 5481 um2 core) on a die of 111.8 by 111.8 um, most of whose edge is the platform's power
    ring margin. The cells are listed in the following table. The flow and both STA corners took
    60 s of CPU on two threads.
