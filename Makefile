@@ -6,7 +6,7 @@ PYTHON ?= python3
 YOSYS  ?= yosys
 BUILD  := build
 
-.PHONY: all tables sequencer netlists benches layout extract energy sequencer-smoke test signoff check crossings drv wake-forced offset-ff clean
+.PHONY: all tables sequencer netlists benches layout extract energy sequencer-smoke sequencer-bench sequencer-reset test signoff check crossings drv wake-forced offset-ff clean
 
 all: tables sequencer netlists benches layout extract
 
@@ -103,6 +103,13 @@ offset-ff:
 
 sequencer-smoke:
 	tests/sequencer/run_smoke.sh
+
+# Logic benches in Icarus, as the sign-off runs them
+sequencer-bench: sequencer
+	$(PYTHON) benches/sequencer_bench.py
+
+sequencer-reset: sequencer
+	$(PYTHON) benches/sequencer_reset.py
 
 # Run once outside CI, before the corners count as closed
 crossings:

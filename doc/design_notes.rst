@@ -1049,3 +1049,165 @@ folders under /tmp/runs/column2.
    the offset sigma is 5.75 mV at tt and the read energy 10.05 pJ. The access time at ss, sf and
    fs and the read cycle at ss stay missed. The next step is a column drawn at a pitch near the
    cell's, with the amplifier folded, which shortens every row line and SE by the same factor.
+
+9. Sequencer bench and reset test
+=================================
+
+9.1 Core model
+   The sequencer is checked in Icarus against a behavioural model of the analog core at its
+   ports (model/passim_core_model.sv). The model holds the 16 words, decodes RL and WL from RD
+   and WR a fixed delay later, discharges the replica once its precharge is off, fires SE after
+   the replica time that the read path model (passim_read_model) gives for the registered TM,
+   raises DONE from SE and drops it once PRE is back and the replica RL has fallen. The write
+   timer, the two precharge timers and the sleep block's VGOOD are delays on their inputs,
+   gated as in the circuit so that each tap falls at once with its source. Everything is
+   event-driven, so the model runs in any Verilog simulator.
+
+   A read returns the stored word only when the split from the read path model exceeds the
+   amplifier offset and no hazard occurred. A read returns unknown data when the column
+   precharge is still on as RL rises or comes back on before SE, when WR is high during the
+   read, when the address or TMQ moves under an open RL, or when the bitlines were not restored
+   for the previous access (a full swing after a write, a partial one after a read). A write
+   stores unknown data when precharge is on while WL is high, when RD is high, when the address
+   or data moves under WL, when ASSIST is still high as WL falls, or when WL is shorter than the
+   flip time. Q goes unknown in retention, because the output latch sits on VDDP. The model's
+   figures are set near the tt figures of the transistor benches, as listed in the following
+   table. The split and replica time come from the read path model's default block figures
+   (282 mV in normal mode, 184 mV in test mode).
+
+   ====================  ========  ===================================================
+   Parameter             Value     Meaning
+   ====================  ========  ===================================================
+   T_DECODE              0.40 ns   RD or WR to the selected RL or WL, and to DWL
+   T_RELEASE_BL          0.15 ns   PRE falling to the column precharge off
+   T_RELEASE_RBL         0.05 ns   PRE falling to the replica precharge off
+   T_FIX                 0.30 ns   RBL at the trip point to SE
+   T_DONE                0.25 ns   SE to DONE
+   T_RBL_RESTORE         0.45 ns   PRE high and replica RL low to DONE falling
+   OFFSET                35 mV     Six sigma of the measured amplifier offset
+   T_RESTORE_READ        0.35 ns   Restore needed after a read
+   T_RESTORE_WRITE       0.90 ns   Restore needed after a write
+   T_PRDONE, T_PDONE     0.6, 1.2  PRE high to PRDONE and PDONE (ns)
+   T_TA, T_TW            0.8, 1.2  WR to TA and TW (ns)
+   T_FLIP                0.30 ns   Least WL pulse that writes a cell
+   T_WAKE                20 ns     RET falling to VGOOD
+   ====================  ========  ===================================================
+
+9.2 Self-checking bench
+   The bench (benches/sequencer_bench.sv, run by benches/sequencer_bench.py) drives CLK and
+   the inputs as a controller would and judges every CLK edge from the ports alone. An edge
+   that starts an access must load AQ, DQ and TMQ at once, raise the right strobe with ASSIST
+   for a write, release precharge and drop RDY. An edge that starts nothing must leave every
+   register as it was. An edge while RDY is settled low must be ignored, and one while RDY is
+   settled high with a request must be taken. An edge that lands on the rise of RDY may go
+   either way, as long as it is all or none, and the controller then holds its request for the
+   next edge. Every read's Q is compared at the following rise of RDY with a reference copy of
+   the memory. RD and WR never overlap, RDY rises only with RD, WR and DONE low and PRE high,
+   never in retention and never before the second CLK edge after VGOOD, and no output is
+   unknown once the sequencer is out of reset.
+
+   The directed part writes every word, reads it in both modes, writes with RE and WE both
+   high, runs back-to-back accesses clocked at and just after the rise of RDY, and enters and
+   leaves retention. The random part (seed 1, 10000 accesses) mixes writes, reads and TM reads
+   over random addresses and data, CLK high and low times of 0.2 to 5 ns, up to three stray
+   edges with random inputs during each access, idle edges and retention entries of 10 to
+   80 ns with CLK and requests running, each followed by a read-back of all 16 words. RET falls
+   at a random phase of CLK. The bench runs twice, around the RTL and around the synthesised
+   netlist on the kit's cell models, and the row's figure is the sum of both runs' failures.
+   The following table gives the counts of the RTL run (folder /tmp/runs/seqbench/sim_bench2).
+   The netlist run gives the same counts.
+
+   ====================================  ========
+   Count                                 Value
+   ====================================  ========
+   Reads in normal mode                  6655
+   Reads in test mode                    2011
+   Writes                                3781
+   Reads checked against the reference   8666
+   CLK edges                             17424
+   Edges while busy, ignored             2220
+   Edges in reset or retention           2429
+   Edges at the rise of RDY (all taken)  239
+   Idle edges without a request          328
+   Retention entries                     178
+   Words read back after retention       2848
+   Failures, RTL and netlist             0 and 0
+   ====================================  ========
+
+   The RTL has no delays and the kit's cell models carry none in Icarus, so the bench cannot
+   see a race that rests on gate delay. The flop that closes the clock gate ahead of the clock
+   buffer (taken) is one: with it removed, the bench still finds no failure. The VGOOD term in
+   the RD and WR gates is another, because every strobe flop is reset while VGOOD is low. The
+   handshake and retention benches and the forced-state wake-up run cover both on transistors.
+   The following table gives the failures that the bench found in hand-made copies of the RTL
+   with one slip each (seed 1, 10000 accesses, folder /tmp/runs/seqbench/mutants). None of them
+   is a planted fault of the sign-off.
+
+   ==========================================================  ========
+   Slip in the RTL                                             Failures
+   ==========================================================  ========
+   RDY waits for the short restore timer after a write too     132
+   RDY does not wait for DONE to fall                          37460
+   TMQ registered on a write                                   1875
+   Read wins over write when RE and WE are both high           254
+   Reset synchroniser of one flop                              357
+   Precharge returns at TW, before the dummy word line falls   8666
+   Clock gate closed only by busy (taken removed)              0
+   RD not gated by VGOOD                                       0
+   ==========================================================  ========
+
+9.3 Planted logic fault
+   The fault precharge_after_rd (tests/faults/precharge_after_rd.patch) releases precharge from
+   a flop on the fall of the access clock instead of from busy on the access edge, so
+   precharge is released after RD or WR rises. Column precharge is then on as RL or WL rises,
+   and the model returns unknown data for the read or stores it for the write. When an access
+   ends while CLK is still high, the flop is released by the fall of CLK after busy has
+   cleared, precharge turns off with the sequencer idle, and RDY never rises again, because it
+   waits for the restore timer. On a copy of the project with the patch applied and the netlist
+   rebuilt (make sequencer), the bench gives 55480 failures on the RTL and 55480 on the
+   netlist, against none on a clean copy (folder /tmp/runs/seqbench/fault_hand). The failures
+   are precharge still on after the access edge, reads that return unknown or stale data, and
+   RDY that does not return. An earlier sign-off fault run, with the bench on the RTL alone,
+   reported the row failed at 55309.
+
+9.4 Reset test
+   The reset test (benches/sequencer_reset.sv, run by benches/sequencer_reset.py) simulates the
+   synthesised netlist (build/rtl/passim_sequencer_syn.v) on the kit's cell models with the core
+   model around it. The script finds every flop and latch in the netlist, as the instances of
+   kit cells built on the kit's flop and latch primitives, 31 flops and the clock gate latch.
+   While RET is high and CLK runs, every one of them is made unknown four times, at both CLK
+   levels, by toggling its timing-check notifier, which sets the state unknown unless the
+   cell's reset holds it at that moment. RET is then released with CLK running, and after VGOOD
+   and four more CLK edges every one of the 26 outputs is checked. The test gives
+   unknown_outputs = 0 (folder /tmp/runs/seqbench/sim_reset2). On a small netlist whose TMQ
+   flop has its reset tied off (tests/cases/sequencer_no_reset.v) it gives exactly one unknown
+   output, TMQ, which a pytest test requires.
+
+9.5 Runs
+   The following runs were made for this section. The full sign-off (signoff run, whole) was
+   not run. A sign-off run of the faults group was stopped while it ran the clean copy of every
+   row at -j 1, after it had reported the planted fault's row failed.
+
+   ============================================================  ======================  ========================
+   Command                                                       Result                  Folder
+   ============================================================  ======================  ========================
+   signoff sim signoff/passim.toml sequencer_bench --corner tt   failures = 0            sim_bench2
+   signoff sim signoff/passim.toml sequencer_reset --corner tt   unknown_outputs = 0     sim_reset2
+   Bench on a clean copy after make sequencer                    failures = 0            fault_hand/clean
+   Bench on a patched copy after make sequencer                  failures = 110960       fault_hand/patched
+   python3 benches/sequencer_reset.py, no-reset case netlist     unknown_outputs = 1     reset_case
+   python -m pytest -q tests                                     all passed              none
+   ============================================================  ======================  ========================
+
+   Folders are under /tmp/runs/seqbench.
+
+9.6 Design failures
+   Wake-up on a CLK edge. The bench first failed 376 times on the netlist and never on the RTL,
+   each time with RDY still low two CLK edges after a wake from retention. The bench released
+   RET in step with CLK, so VGOOD rose exactly on a CLK edge, 20 ns later. The RTL took that
+   edge into the synchroniser and the kit's flop model did not, which is a recovery race and not
+   a fault of either. RET now falls at a random phase of CLK, and both views pass.
+
+   Escaped instance names. The first reset test passed a hierarchical path with an escaped
+   instance name through a macro, whose expansion dropped the space that ends the escaped name,
+   so the path did not elaborate. The script now writes each line in full.
