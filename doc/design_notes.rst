@@ -1136,9 +1136,12 @@ folders under /tmp/runs/column2.
 
    The RTL has no delays and the kit's cell models carry none in Icarus, so the bench cannot
    see a race that rests on gate delay. The flop that closes the clock gate ahead of the clock
-   buffer (taken) is one: with it removed, the bench still finds no failure. The VGOOD term in
-   the RD and WR gates is another, because every strobe flop is reset while VGOOD is low. The
-   handshake and retention benches and the forced-state wake-up run cover both on transistors.
+   buffer (taken) is one: with it removed, the bench still finds no failure. Nor can the bench
+   show the VGOOD term in the RD and WR gates, which matters only for a flop that powers up set,
+   because every strobe flop is already reset while VGOOD is low. On transistors, the handshake
+   bench's stray edge 0.6 ns after a write edge exercises the first, and the forced-state
+   wake-up run the second.
+
    The following table gives the failures that the bench found in hand-made copies of the RTL
    with one slip each (seed 1, 10000 accesses, folder /tmp/runs/seqbench/mutants). None of them
    is a planted fault of the sign-off.
