@@ -46,8 +46,9 @@ module reset_bench;
   //  Every flop and latch unknown
   // --------------------------------------------------------------------------
 
-  // The state of a kit flop or latch goes unknown on any change of its
-  // timing-check notifier, unless its reset holds it at that moment.
+  // A kit flop goes unknown on any change of its timing-check notifier
+  // unless its reset holds it. A kit latch keeps its state, open or closed,
+  // and is unknown only from the start of the run.
   task automatic unknown_state;
 `include "unknown_state.svh"
   endtask
@@ -68,10 +69,10 @@ module reset_bench;
               "DQ8", "DQ9", "DQ10", "DQ11", "DQ12", "DQ13", "DQ14", "DQ15"};
 
     // Retention with CLK running, state scrambled at both CLK levels
-    #3.7  unknown_state();
-    #10.0 unknown_state();
-    #11.2 unknown_state();
-    #10.0 unknown_state();
+    #3.7 unknown_state();
+    #2.5 unknown_state();
+    #7.5 unknown_state();
+    #2.5 unknown_state();
 
     // Wake, then the two synchroniser edges and margin
     RET = 1'b0;

@@ -1178,10 +1178,11 @@ folders under /tmp/runs/column2.
    synthesised netlist (build/rtl/passim_sequencer_syn.v) on the kit's cell models with the core
    model around it. The script finds every flop and latch in the netlist, as the instances of
    kit cells built on the kit's flop and latch primitives, 31 flops and the clock gate latch.
-   While RET is high and CLK runs, every one of them is made unknown four times, at both CLK
-   levels, by toggling its timing-check notifier, which sets the state unknown unless the
-   cell's reset holds it at that moment. RET is then released with CLK running, and after VGOOD
-   and four more CLK edges every one of the 26 outputs is checked. The test gives
+   Every one of them starts the run unknown, with RET high. While RET stays high and CLK runs,
+   the timing-check notifier of each is toggled four times, at both CLK levels. The kit's flop
+   primitive then goes unknown again unless its reset holds it, while its latch primitive keeps
+   its state, so the latch is unknown only from the start. RET is then released with CLK
+   running, and after VGOOD and four more CLK edges every one of the 26 outputs is checked. The test gives
    unknown_outputs = 0 (folder /tmp/runs/seqbench/sim_reset2). On a small netlist whose TMQ
    flop has its reset tied off (tests/cases/sequencer_no_reset.v) it gives exactly one unknown
    output, TMQ, which a pytest test requires.

@@ -101,6 +101,14 @@ def test_reset_test_counts_the_flop_without_reset(tmp_path):
     assert "unknown output TMQ = x" in text
 
 
+def test_notifier_toggle_makes_a_loaded_flop_unknown(tmp_path):
+    image = tmp_path / "notifier.vvp"
+    compile_bench([CASES / "notifier_flop.v"] + kit_verilog(), "notifier_flop", image,
+                  tmp_path / "compile.log")
+    text = run_bench(image, {}, tmp_path / "run.log")
+    assert "loaded = 1" in text and "scrambled = x" in text
+
+
 def test_reset_test_without_netlist_fails(tmp_path):
     with pytest.raises(BenchError):
         sequencer_reset.reset_test(tmp_path / "none.v", tmp_path)
