@@ -1183,7 +1183,7 @@ folders under /tmp/runs/column2.
    primitive then goes unknown again unless its reset holds it, while its latch primitive keeps
    its state, so the latch is unknown only from the start. RET is then released with CLK
    running, and after VGOOD and four more CLK edges every one of the 26 outputs is checked. The test gives
-   unknown_outputs = 0 (folder /tmp/runs/seqbench/sim_reset2). On a small netlist whose TMQ
+   unknown_outputs = 0 (folder /tmp/runs/seqbench/sim_reset3). On a small netlist whose TMQ
    flop has its reset tied off (tests/cases/sequencer_no_reset.v) it gives exactly one unknown
    output, TMQ, which a pytest test requires.
 
@@ -1196,7 +1196,7 @@ folders under /tmp/runs/column2.
    Command                                                       Result                  Folder
    ============================================================  ======================  ========================
    signoff sim signoff/passim.toml sequencer_bench --corner tt   failures = 0            sim_bench2
-   signoff sim signoff/passim.toml sequencer_reset --corner tt   unknown_outputs = 0     sim_reset2
+   signoff sim signoff/passim.toml sequencer_reset --corner tt   unknown_outputs = 0     sim_reset3
    Bench on a clean copy after make sequencer                    failures = 0            fault_hand/clean
    Bench on a patched copy after make sequencer                  failures = 110960       fault_hand/patched
    python3 benches/sequencer_reset.py, no-reset case netlist     unknown_outputs = 1     reset_case
