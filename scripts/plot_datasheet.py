@@ -2,8 +2,16 @@
 # ==============================================================================
 #  plot_datasheet.py - the datasheet's curves from bench runs
 # ==============================================================================
-"""Writes doc/plots/butterfly_tt.png from a run of the snm bench, and
-doc/plots/offset_tt.png and doc/plots/split_corners.png from a sign-off run's logs."""
+"""The datasheet's plots in doc/plots.
+
+The butterfly comes from a run of the snm bench made here. The offset histogram, the split and
+access time against corner and the write margin sweep come from a sign-off run's folder (first
+argument). The timing diagram and the retention settling come from hand runs of the macro and
+retention decks that wrote an ASCII raw file (wave.raw) of a few nodes (second and third
+arguments).
+
+    plot_datasheet.py SIGNOFF_RUN MACRO_RUN RETENTION_RUN
+"""
 
 import csv
 import pathlib
@@ -20,6 +28,35 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PLOTS = ROOT / "doc" / "plots"
 SIGNOFF = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "passim"
+MACRO = pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else None
+RETENTION = pathlib.Path(sys.argv[3]) if len(sys.argv) > 3 else None
+ORDER = ["tt", "ss", "ff", "sf", "fs"]
+
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file, by lower-case name."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise SystemExit(f"plot_datasheet: {path} is not an ASCII raw file")
+    names = [lines[start + index].split()[1].lower() for index in range(count)]
+    numbers = [float(line.split()[-1]) for line in lines[values:] if line.strip()]
+    if not numbers or len(numbers) % count:
+        raise SystemExit(f"plot_datasheet: {path} holds {len(numbers)} values for {count} vectors")
+    table = np.array(numbers).reshape(-1, count)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def figures(row):
+    """{corner: value} of one row of the sign-off run, at the plain corners."""
+    rows = list(csv.DictReader(open(SIGNOFF / "spec" / "values.csv")))
+    found = {item["where"]: float(item["value"]) for item in rows if item["row"] == row}
+    if not found:
+        raise SystemExit(f"plot_datasheet: no {row} values in {SIGNOFF}")
+    return {corner: found[corner] for corner in ORDER if corner in found}
 
 
 def butterfly():
@@ -80,11 +117,87 @@ def splits():
     figure.savefig(PLOTS / "split_corners.png")
 
 
+def write_sweep():
+    data = SIGNOFF / "spec" / "write_margin" / "ss_temp_-40_vdd_1.08" / "write_dc.dat"
+    if not data.exists():
+        raise SystemExit(f"plot_datasheet: {data} is missing")
+    sweep = np.loadtxt(data)
+    word_line, q, qb, vddc = sweep[:, 0], sweep[:, 1], sweep[:, 3], sweep[:, 5]
+    figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
+    axes.plot(word_line, q, label="Q")
+    axes.plot(word_line, qb, label="QB")
+    axes.plot(word_line, vddc, label="VDDC", linestyle="--")
+    axes.set_xlabel("Word line (V)")
+    axes.set_ylabel("Node (V)")
+    axes.set_title("Write with assist, WL swept, write_margin bench, ss, 1.08 V, -40 C", fontsize=8)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "write_sweep_ss.png")
+
+
+def access_times():
+    access = figures("read_access")
+    figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
+    place = np.arange(len(access))
+    axes.bar(place, list(access.values()), 0.5)
+    axes.axhline(5.0, color="black", linewidth=0.8, linestyle="--")
+    axes.axhline(3.5, color="grey", linewidth=0.8, linestyle=":")
+    axes.set_xticks(place, list(access))
+    axes.set_ylabel("CLK to Q (ns)")
+    axes.set_title("Read access, macro bench, extracted column", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "access_corners.png")
+
+
+def timing():
+    wave = read_raw(MACRO / "wave.raw")
+    time = wave["time"] * 1e9
+    signals = [("CLK", "v(clk)"), ("WE", "v(we)"), ("RE", "v(re)"), ("RDY", "v(rdy)"),
+               ("WR", "v(xmacro.wr)"), ("RD", "v(xmacro.rd)"),
+               ("RL0", "v(xmacro.rl0)"), ("SE", "v(xmacro.se)"), ("PRE", "v(xmacro.pre)"), ("Q1", "v(q1)")]
+    window = (time >= 87.0) & (time <= 110.5)
+    figure, axes = plt.subplots(len(signals), 1, figsize=(7, 6), dpi=100, sharex=True)
+    for axis, (label, name) in zip(axes, signals):
+        if name not in wave:
+            raise SystemExit(f"plot_datasheet: {name} is not in {MACRO / 'wave.raw'}")
+        axis.plot(time[window], wave[name][window], linewidth=0.9)
+        axis.set_ylabel(label, rotation=0, ha="right", va="center", fontsize=8)
+        axis.set_yticks([])
+        axis.set_ylim(-0.15, 1.35)
+    axes[-1].set_xlabel("Time (ns)")
+    axes[0].set_title("Write of row 8 at 88 ns, read of row 0 at 99 ns, macro bench, tt (hand run)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "timing_tt.png")
+
+
+def retention():
+    wave = read_raw(RETENTION / "wave.raw")
+    time = wave["time"] * 1e6
+    figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
+    for label, name in [("VDDP", "v(xmacro.vddp)"), ("VDDC row 0", "v(xmacro.xarray.vddc0)"),
+                        ("VSSC", "v(xmacro.vssc)")]:
+        if name not in wave:
+            raise SystemExit(f"plot_datasheet: {name} is not in {RETENTION / 'wave.raw'}")
+        axes.plot(time, wave[name], label=label)
+    axes.set_xlabel("Time (us)")
+    axes.set_ylabel("Supply (V)")
+    axes.set_title("Retention at ff, 1.32 V, 105 C, retention bench (hand run)", fontsize=8)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "retention_ff.png")
+
+
 def main():
     PLOTS.mkdir(parents=True, exist_ok=True)
     butterfly()
     offsets()
     splits()
+    write_sweep()
+    access_times()
+    if MACRO is None or RETENTION is None:
+        raise SystemExit("plot_datasheet: name the macro and retention hand runs")
+    timing()
+    retention()
 
 
 if __name__ == "__main__":
