@@ -6,7 +6,7 @@ PYTHON ?= python3
 YOSYS  ?= yosys
 BUILD  := build
 
-.PHONY: all tables sequencer flow netlists benches layout extract energy sequencer-smoke sequencer-bench sequencer-reset test signoff check crossings drv wake-forced offset-ff clean
+.PHONY: all tables sequencer flow netlists benches layout extract energy sequencer-smoke sequencer-bench sequencer-reset screening test signoff check crossings drv wake-forced offset-ff clean
 
 all: tables sequencer netlists benches layout extract
 
@@ -104,6 +104,13 @@ wake-forced: sequencer benches extract
 # Sense amplifier offset at ff, 1.32 V, 105 C, 30 samples, outside CI
 offset-ff:
 	signoff sim signoff/passim.toml offset --corner ff --at vdd=1.32 --at temp=105 -j 1 --out $(BUILD)/offset_ff
+
+# Test-mode screening over mismatch draws, from the model and offset runs of a
+# sign-off run (RUN), outside CI
+RUN ?= $(BUILD)/signoff/passim
+screening:
+	$(PYTHON) scripts/screening.py --model "$(RUN)/spec/model/{corner}" --offsets $(RUN)/spec/offset \
+	    --out $(BUILD)/screening
 
 sequencer-smoke:
 	tests/sequencer/run_smoke.sh
