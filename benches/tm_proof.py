@@ -14,13 +14,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from gen_benches import TM_CELLS  # noqa: E402
-from passim.bench import CORNERS, PDK, fail as stop, run, work_files  # noqa: E402
-from passim.tm_proof import INPUT_DEVICE, SHIFTED_COLUMN, fingers, shifted_column, subcircuit  # noqa: E402
+from passim.bench import CORNERS, fail as stop, kit_gates, run, work_files  # noqa: E402
+from passim.tm_proof import INPUT_DEVICE, SHIFTED_COLUMN, fingers, shifted_column  # noqa: E402
 
 BENCH = "tm_proof"
 DECK = ROOT / "benches" / "tm_proof.sp"
 AMPLIFIER = ROOT / "spice" / "passim_senseamp.sp"
-KIT_GATES = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 FIGURES = ("split_mv", "shift_mv", "normal_errors", "tm_errors")
 
 # The blocks under passim_macro, as signoff/passim.toml lists them for this bench
@@ -36,31 +35,8 @@ def fail(message):
 
 
 # ------------------------------------------------------------
-#  Kit gates and the shifted column
+#  Shifted column
 # ------------------------------------------------------------
-
-def kit_gates(folder, netlist, deck):
-    """Kit gates that the deck or the netlist instantiates and the netlist does not define."""
-    text = netlist.read_text()
-    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-    used = []
-    for line in re.sub(r"\n[ \t]*\+", " ", text + "\n" + deck).split("\n"):
-        words = re.sub(r"\s(\$|;).*", "", line).split()
-        if len(words) > 1 and words[0][0] in "xX" and words[-1].lower().startswith("sg13g2_"):
-            used.append(words[-1])
-    kit = KIT_GATES.read_text()
-    blocks = []
-    for name in dict.fromkeys(name.lower() for name in used):
-        if name in defined:
-            continue
-        try:
-            blocks.append(subcircuit(kit, name))
-        except ValueError:
-            fail(f"kit gate {name} not found in {KIT_GATES}")
-    gates = folder / "bench_gates.spice"
-    gates.write_text("\n".join(blocks) + "\n")
-    return gates
-
 
 def shifted(folder, netlist):
     try:
@@ -101,7 +77,7 @@ def main():
     if deck.count(TM_CELLS) != 1:
         fail(f"{DECK.name} holds {deck.count(TM_CELLS)} {TM_CELLS} lines, not one; make benches writes it")
 
-    includes = [header.resolve(), netlist.resolve(), kit_gates(folder, netlist, deck), shifted(folder, netlist)]
+    includes = [header.resolve(), netlist.resolve(), kit_gates(BENCH, folder, netlist, deck), shifted(folder, netlist)]
     deck = deck.replace(TM_CELLS, "\n".join(f'.include "{path}"' for path in includes))
     log = run(BENCH, folder, BENCH, deck, environment)
     if void := VOID.search(log):

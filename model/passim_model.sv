@@ -25,14 +25,16 @@ module passim_read_model #(
 
   // Fixed delays
   parameter real T_FIX      = 0.30,   // ns, RBL at the trip point to SE at VDD/2
-  parameter real T_SKEW     = 0.00,   // ns, replica RL ahead of the selected RL
+  parameter real T_FIX_TM   = T_FIX,  // ns, the same on the steeper RBL edge of TM
+  parameter real T_SKEW     = 0.00,   // ns, replica stacks conducting ahead of the selected cell
+  parameter real T_TURN_ON  = 0.00,   // ns, source line at VDD/2 to the stacks' full current
   parameter real T_INPUT    = 0.40,   // ns, CLK to RD through the clock gate and registers
-  parameter real T_DECODE   = 0.40,   // ns, RD to the selected RL at VDD/2
+  parameter real T_DECODE   = 0.40,   // ns, RD to the selected row's SL at VDD/2
   parameter real T_SENSE    = 0.20,   // ns, SE to the amplifier's decision
   parameter real T_OUTPUT   = 0.40    // ns, decision to Q through the latch and Q driver
 ) (
   input  logic tm,
-  output real  t_replica,   // ns, RL to RBL at the trip point
+  output real  t_replica,   // ns, RBL from its precharge level to the trip point
   output real  split,       // V, bitline split when SE fires
   output real  t_se,        // ns, CLK to SE
   output real  access       // ns, CLK to Q
@@ -42,10 +44,11 @@ module passim_read_model #(
   //  Replica discharge
   // --------------------------------------------------------------------------
 
-  real stacks;
+  real stacks, t_fix;
 
   always @* begin
     stacks    = tm ? N_TM : N_NORMAL;
+    t_fix     = tm ? T_FIX_TM : T_FIX;
     t_replica = C_RBL * (VDD - V_TRIP) / (stacks * I_REPLICA);
   end
 
@@ -53,20 +56,21 @@ module passim_read_model #(
   //  Split at SE
   // --------------------------------------------------------------------------
 
-  // The selected bitline discharges from its own RL edge until SE fires.
-  // Its RL trails the replica's by T_SKEW, so
+  // The selected bitline discharges from the fall of its own SL until SE
+  // fires. That fall trails the replica's by T_SKEW, and both stacks take
+  // the same T_TURN_ON to reach their current, so
   //   split = I_CELL (t_replica + T_FIX - T_SKEW) / C_BL
   //         = (C_RBL / C_BL) (VDD - V_TRIP) (I_CELL / I_REPLICA) / N
   //           + I_CELL (T_FIX - T_SKEW) / C_BL
   always @*
-    split = I_CELL * (t_replica + T_FIX - T_SKEW) / C_BL;
+    split = I_CELL * (t_replica + t_fix - T_SKEW) / C_BL;
 
   // --------------------------------------------------------------------------
   //  Access time, stage by stage
   // --------------------------------------------------------------------------
 
   always @* begin
-    t_se   = T_INPUT + T_DECODE - T_SKEW + t_replica + T_FIX;
+    t_se   = T_INPUT + T_DECODE - T_SKEW + T_TURN_ON + t_replica + t_fix;
     access = t_se + T_SENSE + T_OUTPUT;
   end
 

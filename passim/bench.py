@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CORNERS = {"tt": (1.20, 25), "ss": (1.08, -40), "ff": (1.32, 105), "sf": (1.08, 105), "fs": (1.08, -40)}
 FAILED = re.compile(r"(?im)^\s*error|timestep too small|aborted")
+KIT_GATES = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 # A hand run takes these blocks from the build, as the sign-off does
 BUILT = {"passim_column": ROOT / "build" / "extracted" / "passim_column.spice",
@@ -83,3 +84,27 @@ def run(bench, folder, name, deck, environment):
     if done.returncode != 0 or FAILED.search(text):
         fail(bench, f"ngspice failed on {name}.sp, see {log}")
     return text
+
+
+def kit_gates(bench, folder, netlist, deck):
+    """Write the kit gates that the deck or the netlist instantiates and the netlist does not
+    define to bench_gates.spice in the folder; returns its path."""
+    text = netlist.read_text()
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    used = []
+    for line in re.sub(r"\n[ \t]*\+", " ", text + "\n" + deck).split("\n"):
+        words = re.sub(r"\s(\$|;).*", "", line).split()
+        if len(words) > 1 and words[0][0] in "xX" and words[-1].lower().startswith("sg13g2_"):
+            used.append(words[-1])
+    kit = re.sub(r"\n[ \t]*\+", " ", KIT_GATES.read_text())
+    blocks = []
+    for name in dict.fromkeys(name.lower() for name in used):
+        if name in defined:
+            continue
+        found = re.search(rf"(?ims)^\.subckt[ \t]+{re.escape(name)}[ \t].*?^\.ends\b[^\n]*", kit)
+        if not found:
+            fail(bench, f"kit gate {name} not found in {KIT_GATES}")
+        blocks.append(found.group(0))
+    gates = Path(folder) / "bench_gates.spice"
+    gates.write_text("\n".join(blocks) + "\n")
+    return gates

@@ -1,0 +1,132 @@
+* Passim read path model: read path with one drawn column
+
+* ============================================================
+*  model_path.sp - read path delays with one drawn column
+* ============================================================
+
+* benches/model.py runs this deck. It puts the corner's models, the block
+* netlist, the kit gates that the netlist lacks and the loads of the other
+* 15 columns (rest_rl, rest_se, rest_pren) in place of the next line.
+@MODEL_CELLS@
+
+.param tread1=16n
+.param tread2=26n
+.param width=3n
+.param edge=50p
+
+* ------------------------------------------------------------
+*  Supplies
+* ------------------------------------------------------------
+* The run powers up from zero (uic), as the split bench does
+VVDD  VDD  VSS PWL(0 0 1n {vdd})
+VVDDB VDDB VSS PWL(0 0 1n {vdd})
+VVSS  VSS  0   0
+
+* ------------------------------------------------------------
+*  Bench drivers: row 5 addressed, RD and PRE pulsed, TM on the second read
+* ------------------------------------------------------------
+VSRD   SRD  VSS PWL(0 0 {tread1} 0 {tread1+edge} {vdd} {tread1+width} {vdd} {tread1+width+edge} 0
++                   {tread2} 0 {tread2+edge} {vdd} {tread2+width} {vdd} {tread2+width+edge} 0)
+VSPRE  SPRE VSS PWL(0 {vdd} {tread1} {vdd} {tread1+edge} 0 {tread1+width} 0 {tread1+width+edge} {vdd}
++                   {tread2} {vdd} {tread2+edge} 0 {tread2+width} 0 {tread2+width+edge} {vdd})
+VSTM   STM  VSS PWL(0 0 {tread2-4n} 0 {tread2-4n+edge} {vdd})
+XDRVRD  RD   SRD  VDDB VSS sg13g2_buf_2
+XDRVPRE PRE  SPRE VDDB VSS sg13g2_buf_2
+XDRVTM  TMQ  STM  VDDB VSS sg13g2_buf_2
+XTIEHI  AHI  VDDB VSS sg13g2_tiehi
+XTIELO  ALO  VDDB VSS sg13g2_tielo
+XTIELOW WRLO VDDB VSS sg13g2_tielo
+XRETLO  RETLO VDDB VSS sg13g2_tielo
+
+* ------------------------------------------------------------
+*  Read path: decoder, row drivers, row supplies, dummy row, replica
+* ------------------------------------------------------------
+XSLEEP RETLO PRE PRE_N VDDP VGOOD HOLD FOOT VDD VSS passim_sleep
+XFOOTER VSSC VGOOD VSS passim_footer
+XDEC AHI ALO AHI ALO RD WRLO
++    RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3 RSEL_N4 RSEL_N5 RSEL_N6 RSEL_N7
++    RSEL_N8 RSEL_N9 RSEL_N10 RSEL_N11 RSEL_N12 RSEL_N13 RSEL_N14 RSEL_N15
++    WSEL_N0 WSEL_N1 WSEL_N2 WSEL_N3 WSEL_N4 WSEL_N5 WSEL_N6 WSEL_N7
++    WSEL_N8 WSEL_N9 WSEL_N10 WSEL_N11 WSEL_N12 WSEL_N13 WSEL_N14 WSEL_N15 VDDP VSS passim_decoder
+XRD0  WL0  RL0  WSEL_N0  RSEL_N0  VDDP VSS passim_rowdriver
+XRD1  WL1  RL1  WSEL_N1  RSEL_N1  VDDP VSS passim_rowdriver
+XRD2  WL2  RL2  WSEL_N2  RSEL_N2  VDDP VSS passim_rowdriver
+XRD3  WL3  RL3  WSEL_N3  RSEL_N3  VDDP VSS passim_rowdriver
+XRD4  WL4  RL4  WSEL_N4  RSEL_N4  VDDP VSS passim_rowdriver
+XRD5  WL5  RL5  WSEL_N5  RSEL_N5  VDDP VSS passim_rowdriver
+XRD6  WL6  RL6  WSEL_N6  RSEL_N6  VDDP VSS passim_rowdriver
+XRD7  WL7  RL7  WSEL_N7  RSEL_N7  VDDP VSS passim_rowdriver
+XRD8  WL8  RL8  WSEL_N8  RSEL_N8  VDDP VSS passim_rowdriver
+XRD9  WL9  RL9  WSEL_N9  RSEL_N9  VDDP VSS passim_rowdriver
+XRD10 WL10 RL10 WSEL_N10 RSEL_N10 VDDP VSS passim_rowdriver
+XRD11 WL11 RL11 WSEL_N11 RSEL_N11 VDDP VSS passim_rowdriver
+XRD12 WL12 RL12 WSEL_N12 RSEL_N12 VDDP VSS passim_rowdriver
+XRD13 WL13 RL13 WSEL_N13 RSEL_N13 VDDP VSS passim_rowdriver
+XRD14 WL14 RL14 WSEL_N14 RSEL_N14 VDDP VSS passim_rowdriver
+XRD15 WL15 RL15 WSEL_N15 RSEL_N15 VDDP VSS passim_rowdriver
+XROW0  VDDC0  WL0  RL0  SL0  FOOT WRLO HOLD VDD VSS passim_rowsupply
+XROW1  VDDC1  WL1  RL1  SL1  FOOT WRLO HOLD VDD VSS passim_rowsupply
+XROW2  VDDC2  WL2  RL2  SL2  FOOT WRLO HOLD VDD VSS passim_rowsupply
+XROW3  VDDC3  WL3  RL3  SL3  FOOT WRLO HOLD VDD VSS passim_rowsupply
+XROW4  VDDC4  WL4  RL4  SL4  FOOT WRLO HOLD VDD VSS passim_rowsupply
+XROW5  VDDC5  WL5  RL5  SL5  FOOT WRLO HOLD VDD VSS passim_rowsupply
+XROW6  VDDC6  WL6  RL6  SL6  FOOT WRLO HOLD VDD VSS passim_rowsupply
+XROW7  VDDC7  WL7  RL7  SL7  FOOT WRLO HOLD VDD VSS passim_rowsupply
+XROW8  VDDC8  WL8  RL8  SL8  FOOT WRLO HOLD VDD VSS passim_rowsupply
+XROW9  VDDC9  WL9  RL9  SL9  FOOT WRLO HOLD VDD VSS passim_rowsupply
+XROW10 VDDC10 WL10 RL10 SL10 FOOT WRLO HOLD VDD VSS passim_rowsupply
+XROW11 VDDC11 WL11 RL11 SL11 FOOT WRLO HOLD VDD VSS passim_rowsupply
+XROW12 VDDC12 WL12 RL12 SL12 FOOT WRLO HOLD VDD VSS passim_rowsupply
+XROW13 VDDC13 WL13 RL13 SL13 FOOT WRLO HOLD VDD VSS passim_rowsupply
+XROW14 VDDC14 WL14 RL14 SL14 FOOT WRLO HOLD VDD VSS passim_rowsupply
+XROW15 VDDC15 WL15 RL15 SL15 FOOT WRLO HOLD VDD VSS passim_rowsupply
+XDUMMY RD RLD SLD FOOT VDD VDDP VSS passim_dummyrow
+XREPLICA RLD SLD TMQ PRE PRE_N SE DONE VDD VDDP VSS passim_replica
+
+* ------------------------------------------------------------
+*  Column 0 drawn, the other 15 as loads
+* ------------------------------------------------------------
+* The other columns load RL5, SE and PRE_N with the charge that one drawn
+* column takes in the block run, and the lines between the columns carry
+* their estimated wire as in the array. FSLREST draws 15 times the column's
+* SL5 current through the row supply.
+XCOL0 BL0 BLB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++     RL0 RL1 RL2 RL3 RL4 RL5 RL6 RL7 RL8 RL9 RL10 RL11 RL12 RL13 RL14 RL15
++     SL0 SL1 SL2 SL3 SL4 SL5C SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
++     VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7 VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
++     PRE_N WRLO WRLO SE Q0 VSSC VDD VDDP VSS passim_column
+VISL    SL5C SL5 0
+FSLREST VDD  SL5 VISL 15
+CRLREST  RL5   VSS {rest_rl}
+CSEREST  SE    VSS {rest_se}
+CPNREST  PRE_N VSS {rest_pren}
+CWSE     SE    VSS 150f
+CWPREN   PRE_N VSS 150f
+
+* Each Q pin loaded by one flip-flop D input
+XLOAD0  LQ0  LQN0  VSS Q0  VDDB VDDB VSS sg13g2_dfrbp_1
+
+* ------------------------------------------------------------
+*  Stored data: row 5 starts with 1 in column 0, so BLB falls
+* ------------------------------------------------------------
+* The output latch starts at 0, so that Q0 moves on the normal read
+.ic v(xcol0.xcell5_q)={vdd} v(xcol0.xcell5_qb)=0
+.ic v(xcol0.xlatch_qset)=0 v(xcol0.xlatch_qreset)={vdd}
+
+* ------------------------------------------------------------
+*  Analysis
+* ------------------------------------------------------------
+* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints
+.option method=gear reltol=1e-4 trtol=20
+.tran 100p 32n uic
+.save v(vddp) v(rd) v(rl5) v(rld) v(sl5) v(sld) v(xreplica.rbl) v(se) v(xcol0.outbl) v(xcol0.outblb) v(q0) v(bl0) v(blb0)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata path.txt v(vddp) v(rd) v(rl5) v(rld) v(sl5) v(sld) v(xreplica.rbl) v(se) v(xcol0.outbl) v(xcol0.outblb) v(q0) v(bl0) v(blb0)
+.endc
+
+.end

@@ -1,0 +1,403 @@
+# ==============================================================================
+#  model.py - block measurements and runs of the read path model
+# ==============================================================================
+
+import math
+import re
+
+STACK = "model_stack"
+
+# A swing may pass the outer levels by this much, in volts, and take the end level's current
+REACH = 2e-3
+REPLICA = "passim_replica"
+
+
+# ------------------------------------------------------------------------------
+#  Tables written by wrdata
+# ------------------------------------------------------------------------------
+
+def read_table(text):
+    """Columns of a wrdata table with one scale and vector names, by name in lower case."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise ValueError("the table holds no data")
+    names = [name.lower() for name in lines[0]]
+    if len(set(names)) != len(names):
+        raise ValueError("the table repeats a column name")
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise ValueError(f"line {number} of the table holds {len(words)} values, not {len(names)}")
+        for name, word in zip(names, words):
+            value = float(word)
+            if not math.isfinite(value):
+                raise ValueError(f"line {number} of the table holds {word}")
+            columns[name].append(value)
+    times = columns[names[0]]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("the time column of the table runs backwards")
+    return columns
+
+
+def column(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise ValueError(f"the table has no column {name}") from None
+
+
+# ------------------------------------------------------------------------------
+#  Waveform measures
+# ------------------------------------------------------------------------------
+
+def value_at(times, values, time):
+    """Value at a time, interpolated linearly."""
+    if not times or time < times[0] or time > times[-1]:
+        raise ValueError(f"time {time:g} s lies outside the waveform")
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            span = times[index] - times[index - 1]
+            if span <= 0:
+                return values[index]
+            share = (time - times[index - 1]) / span
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def crossing(times, values, level, rising, after=0.0):
+    """First time after a given time that a waveform crosses a level in one direction."""
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        before, now = values[index - 1], values[index]
+        if (rising and before < level <= now) or (not rising and before > level >= now):
+            share = (level - before) / (now - before)
+            time = times[index - 1] + share * (times[index] - times[index - 1])
+            if time >= after:
+                return time
+    edge = "rises through" if rising else "falls through"
+    raise ValueError(f"the waveform never {edge} {level:g} after {after:g} s")
+
+
+def charge(times, current, start, stop):
+    """Integral of a current from start to stop (trapezoids), in coulombs."""
+    if stop <= start:
+        raise ValueError("the charge window is empty")
+    points = [(start, value_at(times, current, start))]
+    points += [(time, value) for time, value in zip(times, current) if start < time < stop]
+    points.append((stop, value_at(times, current, stop)))
+    return sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:]))
+
+
+def harmonic_mean(levels, currents, low, high):
+    """Current that moves a fixed capacitance from high to low in the same time as the
+    measured current, linear between the levels: (high - low) / integral of dV / I."""
+    if high <= low:
+        raise ValueError("the swing is empty")
+    pairs = sorted(zip(levels, currents))
+    if low < pairs[0][0] - REACH or high > pairs[-1][0] + REACH:
+        raise ValueError(f"the swing {low:g} to {high:g} V leaves the levels {pairs[0][0]:g} to {pairs[-1][0]:g} V")
+    if any(current <= 0 for _, current in pairs):
+        raise ValueError("a level carries no current")
+
+    def current_at(volts):
+        return value_at([level for level, _ in pairs], [current for _, current in pairs],
+                        min(max(volts, pairs[0][0]), pairs[-1][0]))
+
+    edges = [low] + [level for level, _ in pairs if low < level < high] + [high]
+    total = 0.0
+    for v0, v1 in zip(edges, edges[1:]):
+        i0, i1 = current_at(v0), current_at(v1)
+        # Exact for a current linear in V between levels
+        total += (v1 - v0) / i0 if abs(i1 - i0) < 1e-12 * abs(i0) else (v1 - v0) * math.log(i1 / i0) / (i1 - i0)
+    return (high - low) / total
+
+
+# ------------------------------------------------------------------------------
+#  Netlist copy of one replica stack
+# ------------------------------------------------------------------------------
+
+def devices(text, name):
+    """Device lines (words) of one subcircuit, continuation lines joined."""
+    joined = re.sub(r"\n[ \t]*\+", " ", text)
+    found = re.search(rf"(?ims)^\.subckt[ \t]+{re.escape(name)}[ \t].*?^\.ends\b", joined)
+    if not found:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    lines = []
+    for line in found.group(0).split("\n")[1:-1]:
+        words = re.sub(r"\s(\$|;).*", "", line).split()
+        if words and words[0][0] in "xXmM":
+            lines.append(words)
+    return lines
+
+
+def stack_copy(netlist):
+    """Subcircuit model_stack (RBL RLD SLD VDD VSS): the first replica stack whose read device
+    has its drain on RBL and gate on RLD and whose driver device has its gate on VDD."""
+    parts = devices(netlist, REPLICA)
+    for read in parts:
+        if len(read) < 6 or [word.lower() for word in read[1:3]] != ["rbl", "rld"]:
+            continue
+        middle = read[3].lower()
+        for driver in parts:
+            if len(driver) >= 6 and driver[1].lower() == middle and driver[2].lower() == "vdd" \
+                    and driver[3].lower() == "sld":
+                lines = [f".subckt {STACK} RBL RLD SLD VDD VSS", " ".join(read), " ".join(driver), f".ends {STACK}"]
+                return "\n".join(lines) + "\n"
+    raise ValueError(f"{REPLICA} holds no stack from RBL through RLD and a VDD-gated device to SLD")
+
+
+# ------------------------------------------------------------------------------
+#  Block run: column and replica with forced lines
+# ------------------------------------------------------------------------------
+
+# Times of model_blocks.sp after PRE falls at TPRE, in seconds
+TPRE = 16e-9
+SETTLE = 20e-12
+BITLINE_RAMP = (5.2e-9, 6.2e-9)
+REPLICA_RAMP = (5.7e-9, 6.7e-9)
+TRIP_RAMP = (11.7e-9, 15.7e-9)
+CELL_LEVELS = [1.5e-9 + 0.5e-9 * k for k in range(7)]
+NORMAL_LEVELS = [1.5e-9 + 0.5e-9 * k for k in range(8)]
+TM_LEVELS = [8.0e-9 + 0.5e-9 * k for k in range(8)]
+PRE_N_EDGE = (0.0, 0.45e-9)
+RL_EDGE = (0.5e-9, 1.5e-9)
+SE_EDGE = (7.0e-9, 8.0e-9)
+
+
+def line_charge(times, current, volts, start, stop):
+    """Capacitance that a line shows to its driver over one edge, from the charge
+    through its zero-volt source, in farads."""
+    swing = abs(value_at(times, volts, stop) - value_at(times, volts, start))
+    if swing < 1e-3:
+        raise ValueError(f"the line moves only {swing * 1e3:.3g} mV over its edge")
+    return abs(charge(times, current, start, stop)) / swing
+
+
+def ramp_charge(times, current, volts, start, stop, held=None):
+    """(drop, charge) pairs of a line pulled down by its source over a ramp; the charge
+    that leaves the line counts positive. held, (level, current) pairs, is the current
+    that the line's own devices draw at a level, which is taken out."""
+
+    def capacitive(time):
+        now = value_at(times, current, time)
+        if held is None:
+            return now
+        level = value_at(times, volts, time)
+        reach = [v for v, _ in held]
+        level = min(max(level, min(reach)), max(reach))
+        return now - interpolate(held, level)
+
+    origin = value_at(times, volts, start)
+    points = [time for time in times if start < time < stop] + [stop]
+    pairs, total, previous = [(0.0, 0.0)], 0.0, (start, capacitive(start))
+    for time in points:
+        now = capacitive(time)
+        total -= (time - previous[0]) * (previous[1] + now) / 2
+        previous = (time, now)
+        pairs.append((origin - value_at(times, volts, time), total))
+    return pairs
+
+
+def levels(times, current, volts, ends):
+    """(line voltage, current) at the end of each held level."""
+    return [(value_at(times, volts, end - SETTLE), value_at(times, current, end - SETTLE)) for end in ends]
+
+
+def interpolate(pairs, x):
+    xs = [a for a, _ in pairs]
+    ys = [b for _, b in pairs]
+    if x < min(xs) or x > max(xs):
+        raise ValueError(f"{x:g} lies outside the measured range {min(xs):g} to {max(xs):g}")
+    order = sorted(range(len(xs)), key=xs.__getitem__)
+    return value_at([xs[i] for i in order], [ys[i] for i in order], x)
+
+
+def trip_point(times, input_volts, output_volts, start, stop):
+    """Input level of an inverter where its output equals its input, on a slow input ramp."""
+    difference = [out - inp for inp, out in zip(input_volts, output_volts)]
+    inside = [i for i, time in enumerate(times) if start <= time <= stop]
+    if not inside:
+        raise ValueError("the trip ramp holds no points")
+    sub_times = [times[i] for i in inside]
+    sub_difference = [difference[i] for i in inside]
+    rising = sub_difference[0] < sub_difference[-1]
+    time = crossing(sub_times, sub_difference, 0.0, rising)
+    return value_at(times, input_volts, time)
+
+
+class Blocks:
+    """Parameters of the column and the replica from the forced-line run."""
+
+    def __init__(self, table, tpre=TPRE):
+        times = column(table, "time")
+
+        def at(offset):
+            return tpre + offset
+
+        # Bitline charge against the split it makes, BLT floating beside it
+        blb, blt, iblb = column(table, "v(blb)"), column(table, "v(blt)"), column(table, "i(viblb)")
+        self.cell = levels(times, iblb, blb, [at(end) for end in CELL_LEVELS])
+        start, stop = at(BITLINE_RAMP[0]), at(BITLINE_RAMP[1])
+        drop = ramp_charge(times, iblb, blb, start, stop, self.cell)
+        floating = value_at(times, blt, start)
+        moments = [start] + [time for time in times if start < time < stop] + [stop]
+        splits = [d - (floating - value_at(times, blt, time)) for (d, _), time in zip(drop, moments)]
+        self.bitline = [(split, q) for split, (_, q) in zip(splits, drop)]
+        self.bitline_drop = [(split, d) for split, (d, _) in zip(splits, drop)]
+        self.precharge = value_at(times, blb, start)
+
+        # Column loads on the lines that every column shares
+        self.c_rl = line_charge(times, column(table, "i(virl)"), column(table, "v(rl5)"), at(RL_EDGE[0]), at(RL_EDGE[1]))
+        self.c_se = line_charge(times, column(table, "i(vise)"), column(table, "v(sec)"), at(SE_EDGE[0]), at(SE_EDGE[1]))
+        self.c_pre_n = line_charge(times, column(table, "i(vipre)"), column(table, "v(prenc)"),
+                                   at(PRE_N_EDGE[0]), at(PRE_N_EDGE[1]))
+
+        # Replica: charge, stack currents and the SE inverter's trip point
+        rbl, irbl, istack = column(table, "v(xreplica.rbl)"), column(table, "i(virbl)"), column(table, "i(visrbl)")
+        start, stop = at(REPLICA_RAMP[0]), at(REPLICA_RAMP[1])
+        self.replica_precharge = value_at(times, column(table, "v(vddp)"), tpre)
+        self.normal = levels(times, irbl, rbl, [at(end) for end in NORMAL_LEVELS])
+        self.replica_origin = value_at(times, rbl, start)
+        self.replica_charge = ramp_charge(times, irbl, rbl, start, stop, self.normal)
+        self.tm = levels(times, irbl, rbl, [at(end) for end in TM_LEVELS])
+        self.stack = levels(times, istack, rbl, [at(end) for end in NORMAL_LEVELS])
+        self.stack_tm = levels(times, istack, rbl, [at(end) for end in TM_LEVELS])
+        self.v_trip = trip_point(times, rbl, column(table, "v(xreplica.sen1)"), at(TRIP_RAMP[0]), at(TRIP_RAMP[1]))
+        if not 0 < self.v_trip < self.replica_precharge:
+            raise ValueError(f"the SE inverter trips at {self.v_trip:g} V, outside the RBL swing")
+
+    def bitline_at(self, split):
+        """(C_BL in F, mean cell current in A) over the swing that makes a given split."""
+        charge_at = interpolate(self.bitline, split)
+        drop = interpolate(self.bitline_drop, split)
+        current = harmonic_mean([v for v, _ in self.cell], [i for _, i in self.cell],
+                                self.precharge - drop, self.precharge)
+        return charge_at / split, current
+
+    def replica(self):
+        """C_RBL in F, one stack's mean current in A and the stacks in normal mode and in TM."""
+        swing = self.replica_precharge - self.v_trip
+        top = self.replica_origin - self.replica_precharge
+        c_rbl = (interpolate(self.replica_charge, top + swing) - interpolate(self.replica_charge, max(top, 0.0))) / swing
+
+        def mean(pairs):
+            return harmonic_mean([v for v, _ in pairs], [i for _, i in pairs], self.v_trip, self.replica_precharge)
+
+        stack, stack_tm = mean(self.stack), mean(self.stack_tm)
+        return c_rbl, stack, mean(self.normal) / stack, mean(self.tm) / stack_tm
+
+
+# ------------------------------------------------------------------------------
+#  Path and sequencer runs: stage delays
+# ------------------------------------------------------------------------------
+
+TREAD = (16e-9, 26e-9)
+
+
+def edge(times, volts, level, rising, after, name):
+    try:
+        return crossing(times, volts, level, rising, after)
+    except ValueError:
+        raise ValueError(f"{name} never {'rises' if rising else 'falls'} through {level:g} V "
+                         f"after {after * 1e9:g} ns") from None
+
+
+def path_delays(table, vdd, v_trip, reads=TREAD):
+    """Stage delays of the path run in seconds, for the normal read and T_FIX of the TM read.
+
+    The read stacks conduct once their source line falls, so the skew and the decode delay
+    are taken at the falls of SL5 and SLD, not at the RL edges."""
+    times = column(table, "time")
+    half = vdd / 2
+    delays = {}
+    for mode, start in zip(("normal", "tm"), reads):
+        rd = edge(times, column(table, "v(rd)"), half, True, start, "RD")
+        rl = edge(times, column(table, "v(rl5)"), half, True, rd, "RL5")
+        rld = edge(times, column(table, "v(rld)"), half, True, rd, "RLD")
+        sl = edge(times, column(table, "v(sl5)"), half, False, rl, "SL5")
+        sld = edge(times, column(table, "v(sld)"), half, False, rld, "SLD")
+        rbl = edge(times, column(table, "v(xreplica.rbl)"), v_trip, False, sld, "RBL")
+        se = edge(times, column(table, "v(se)"), half, True, rd, "SE")
+        delays[f"t_fix_{mode}"] = se - rbl
+        delays[f"t_arrival_{mode}"] = rbl - sld
+        if mode == "normal":
+            outputs = []
+            for name in ("v(xcol0.outbl)", "v(xcol0.outblb)"):
+                try:
+                    outputs.append(crossing(times, column(table, name), half, False, se))
+                except ValueError:
+                    pass
+            if not outputs:
+                raise ValueError("neither amplifier output falls after SE")
+            decision = min(outputs)
+            q = column(table, "v(q0)")
+            rising = value_at(times, q, decision) < half
+            output = edge(times, q, half, rising, decision, "Q0")
+            delays.update(t_decode=sl - rd, t_skew=sl - sld, t_rl_skew=rl - rld, t_sense=decision - se,
+                          t_output=output - decision)
+    return delays
+
+
+def input_delay(table, vdd, clock_edge):
+    """CLK to RD of the sequencer for the read edge at clock_edge, in seconds."""
+    times = column(table, "time")
+    clock = edge(times, column(table, "v(clk)"), vdd / 2, True, clock_edge - 0.2e-9, "CLK")
+    return edge(times, column(table, "v(rd)"), vdd / 2, True, clock, "RD") - clock
+
+
+# ------------------------------------------------------------------------------
+#  Real-number model in Icarus
+# ------------------------------------------------------------------------------
+
+MODEL_FIGURES = ("split_normal", "split_tm", "access_normal", "access_tm", "t_replica_normal", "t_replica_tm")
+
+
+def model_bench(parameters):
+    """Testbench text: the model once in normal mode and once in TM, with the parameters
+    (model units) passed in, printing its results."""
+    overrides = ", ".join(f".{name}({value:.9g})" for name, value in sorted(parameters.items()))
+    lines = ["module model_bench;", "  real t_replica[2], split[2], t_se[2], access[2];", ""]
+    for index, mode in enumerate(("normal", "tm")):
+        lines.append(f"  passim_read_model #({overrides}) {mode} (.tm(1'b{index}), .t_replica(t_replica[{index}]),"
+                     f" .split(split[{index}]), .t_se(t_se[{index}]), .access(access[{index}]));")
+    lines += ["", "  initial begin", "    #1;"]
+    for index, mode in enumerate(("normal", "tm")):
+        for name in ("split", "access", "t_replica"):
+            lines.append(f'    $display("{name}_{mode} = %.9e", {name}[{index}]);')
+    lines += ["    $finish;", "  end", "", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def model_results(output):
+    """Results that the model bench printed, by name; each must be there once and finite."""
+    values = {}
+    for name in MODEL_FIGURES:
+        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", output)
+        if len(found) != 1:
+            raise ValueError(f"the model printed {name} {len(found)} times")
+        value = float(found[0])
+        if not math.isfinite(value):
+            raise ValueError(f"the model printed {name} = {found[0]}")
+        values[name] = value
+    return values
+
+
+def split_figures(log):
+    """split_mv and split_tm_mv of a run of the split deck."""
+    values = {}
+    for name in ("split_mv", "split_tm_mv"):
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
+        if not found:
+            raise ValueError(f"no {name} in the split run")
+        value = float(found[-1])
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"the split run gives {name} = {found[-1]}")
+        values[name] = value
+    return values
+
+
+def error_pct(model_value, transistor_value):
+    if transistor_value <= 0:
+        raise ValueError("the transistor figure is not positive")
+    return abs(model_value - transistor_value) / transistor_value * 100
