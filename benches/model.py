@@ -25,11 +25,6 @@ SEQUENCER_DECK = ROOT / "benches" / "model_sequencer.sp"
 MODEL = ROOT / "model" / "passim_model.sv"
 READ_EDGE = 5.2e-9
 
-# The bitline terms are averaged over the model's own split, reached by repeated runs
-FIRST_SWING = 0.10
-SWING_STEPS = 8
-SWING_TOLERANCE = 1e-4
-
 # The blocks that the three runs hold, as signoff/passim.toml lists them for this bench
 BLOCKS = ["passim_column", "passim_sequencer", "passim_decoder", "passim_rowdriver", "passim_rowsupply",
           "passim_dummyrow", "passim_replica", "passim_senseamp", "passim_sleep", "passim_footer"]
@@ -59,14 +54,6 @@ def cells(deck, includes, lines=()):
     if deck.count(CELLS) != 1:
         fail(f"a deck holds {deck.count(CELLS)} {CELLS} lines, not one")
     return deck.replace(CELLS, "\n".join([f'.include "{path}"' for path in includes] + list(lines)))
-
-
-def split_deck(includes):
-    """The split bench's own text with its hand-run models and blocks swapped for the corner's."""
-    lines = SPLIT_DECK.read_text().split("\n")
-    kept = [line for line in lines[1:] if not re.match(r"(?i)^\s*\.(lib|include)\b", line)]
-    head = [lines[0]] + [f'.include "{path}"' for path in includes]
-    return "\n".join(head + kept)
 
 
 def start(folder, name, deck, environment):
@@ -135,7 +122,7 @@ def main():
              (("blocks", BLOCKS_DECK), ("path", PATH_DECK), ("sequencer", SEQUENCER_DECK), ("split", SPLIT_DECK))}
     gates = kit_gates(BENCH, folder, netlist, "\n".join(decks.values()))
     includes = [header.resolve(), netlist.resolve(), gates]
-    split_job = start(folder, "split", split_deck(includes + [ARRAY]), environment)
+    split_job = start(folder, "split", model.split_text(SPLIT_DECK.read_text(), includes + [ARRAY]), environment)
     blocks_job = start(folder, "blocks", cells(decks["blocks"], includes + [folder / "model_stack.spice"]),
                        environment)
     finish(folder, "blocks", blocks_job)
@@ -146,32 +133,25 @@ def main():
             f" rest_pren={15 * blocks.c_pre_n:.6g}"]
     path_job = start(folder, "path", cells(decks["path"], includes, rest), environment)
     finish(folder, "path", path_job)
-    delays = measure(model.path_delays, table(folder, "path.txt"), vdd, blocks.v_trip)
+    path = table(folder, "path.txt")
+    delays = measure(model.path_delays, path, vdd, blocks.v_trip)
 
     sequencer_job = start(folder, "sequencer", cells(decks["sequencer"], includes), environment)
     finish(folder, "sequencer", sequencer_job)
     t_input = measure(model.input_delay, table(folder, "sequencer.txt"), vdd, READ_EDGE)
 
-    # Model, with the bitline terms taken over the split that it gives
-    c_rbl, i_stack, n_normal, n_tm = measure(blocks.replica)
-    discharge = c_rbl * (blocks.replica_precharge - blocks.v_trip) / (n_normal * i_stack)
-    parameters = {"VDD": blocks.replica_precharge, "V_TRIP": blocks.v_trip, "I_REPLICA": i_stack * 1e6,
-                  "C_RBL": c_rbl * 1e15, "N_NORMAL": n_normal, "N_TM": n_tm,
+    # Model, once in each mode
+    lines = measure(model.discharges, path, vdd, blocks.v_trip)
+    n_normal, n_tm = measure(blocks.stacks)
+    discharge = lines["c_rbl"] * (lines["precharge"] - blocks.v_trip) / lines["i_replica"]
+    parameters = {"VDD": lines["precharge"], "V_TRIP": blocks.v_trip, "I_CELL": lines["i_cell"] * 1e6,
+                  "C_BL": lines["c_bl"] * 1e15, "I_REPLICA": lines["i_replica"] / n_normal * 1e6,
+                  "C_RBL": lines["c_rbl"] * 1e15, "N_NORMAL": n_normal, "N_TM": n_tm,
                   "T_FIX": delays["t_fix_normal"] * 1e9, "T_FIX_TM": delays["t_fix_tm"] * 1e9,
                   "T_SKEW": delays["t_skew"] * 1e9, "T_TURN_ON": (delays["t_arrival_normal"] - discharge) * 1e9,
                   "T_INPUT": t_input * 1e9, "T_DECODE": delays["t_decode"] * 1e9,
                   "T_SENSE": delays["t_sense"] * 1e9, "T_OUTPUT": delays["t_output"] * 1e9}
-    split = FIRST_SWING
-    for _ in range(SWING_STEPS):
-        c_bl, i_cell = measure(blocks.bitline_at, split)
-        parameters.update(C_BL=c_bl * 1e15, I_CELL=i_cell * 1e6)
-        results = run_model(folder, parameters)
-        settled = abs(results["split_normal"] - split) < SWING_TOLERANCE
-        split = results["split_normal"]
-        if settled:
-            break
-    else:
-        fail(f"the model's split did not settle within {SWING_STEPS} runs")
+    results = run_model(folder, parameters)
 
     transistor = measure(model.split_figures, finish(folder, "split", split_job))
     (folder / "parameters.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in parameters.items()))

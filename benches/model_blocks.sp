@@ -30,13 +30,15 @@ XTIEHI HI    VDDB VSS sg13g2_tiehi
 * ------------------------------------------------------------
 *  Bench drivers
 * ------------------------------------------------------------
-* PRE falls at tpre. RL5 of the column and RLD of the replica rise 0.5 ns
-* later and stay high, SE rises at 7 ns and TMQ at 7.2 ns.
+* RL5 of the column and RLD of the replica rise 1 ns before PRE falls at
+* tpre and stay high, SE rises 5.2 ns after it and TMQ 5.4 ns after it.
+* The first held level ends 2.5 ns after RLD, when its source line has
+* fallen at ss.
 VSPRE  SPRE  VSS PWL(0 {vdd} {tpre} {vdd} {tpre+edge} 0)
-VSRSEL SRSEL VSS PWL(0 0 {tpre+0.5n} 0 {tpre+0.5n+edge} {vdd})
-VSRD   SRD   VSS PWL(0 0 {tpre+0.5n} 0 {tpre+0.5n+edge} {vdd})
-VSSE   SSE   VSS PWL(0 0 {tpre+7n} 0 {tpre+7n+edge} {vdd})
-VSTM   STM   VSS PWL(0 0 {tpre+7.2n} 0 {tpre+7.2n+edge} {vdd})
+VSRSEL SRSEL VSS PWL(0 0 {tpre-1n} 0 {tpre-1n+edge} {vdd})
+VSRD   SRD   VSS PWL(0 0 {tpre-1n} 0 {tpre-1n+edge} {vdd})
+VSSE   SSE   VSS PWL(0 0 {tpre+5.2n} 0 {tpre+5.2n+edge} {vdd})
+VSTM   STM   VSS PWL(0 0 {tpre+5.4n} 0 {tpre+5.4n+edge} {vdd})
 XDRVPRE PRE    SPRE  VDDB VSS sg13g2_buf_2
 XDRVRS  RSEL5N SRSEL VDDB VSS sg13g2_inv_2
 XDRVSE  SED    SSE   VDDB VSS sg13g2_buf_2
@@ -44,11 +46,11 @@ XDRVRD  RD     SRD   VDDB VSS sg13g2_buf_2
 XDRVTM  TMQ    STM   VDDB VSS sg13g2_buf_2
 
 * ------------------------------------------------------------
-*  Column, row 5 read with BLB forced
+*  Column, row 5 read
 * ------------------------------------------------------------
 * Other rows stand idle with their lines tied. Zero-volt sources pass RL5,
-* SE, PRE_N and SL5 to the column, so that its charge and current are
-* seen. FSLREST draws 15 times the column's SL5 current through the row
+* SE, PRE_N and SL5 to the column, so that the charge that it takes on
+* each line is seen. FSLREST draws 15 times the column's SL5 current through the row
 * supply, as the other 15 columns of a row do.
 XRD5   WL5 RL5 HI RSEL5N VDDP VSS passim_rowdriver
 XROW5  VDDC5 WL5 RL5 SL5 FOOT LO HOLD VDD VSS passim_rowsupply
@@ -66,24 +68,14 @@ XCOL BLT BLB
 +    PRENC LO LO SEC Q VSSC VDD VDDP VSS passim_column
 XLOAD  LQ LQN VSS Q VDDB VDDB VSS sg13g2_dfrbp_1
 
-* BLB follows VDD less DIPB, with RL5 high: held steps for the cell
-* current, then a 1 ns ramp whose charge, less the held current at the
-* same level, is the bitline's. BLT floats beside it.
-VDIPB  DIPB VSS PWL(0 0 {tpre+1.5n} 0    {tpre+1.55n} 0.05 {tpre+2.0n} 0.05 {tpre+2.05n} 0.10
-+                   {tpre+2.5n} 0.10 {tpre+2.55n} 0.15 {tpre+3.0n} 0.15 {tpre+3.05n} 0.20
-+                   {tpre+3.5n} 0.20 {tpre+3.55n} 0.25 {tpre+4.0n} 0.25 {tpre+4.05n} 0.30
-+                   {tpre+4.5n} 0.30 {tpre+4.7n} 0 {tpre+5.2n} 0 {tpre+6.2n} 0.30)
-BBLB   BLBF VSS V = v(VDD) - v(DIPB)
-VIBLB  BLBF BLB 0
-
 * ------------------------------------------------------------
 *  Replica with RBL forced, and one of its stacks
 * ------------------------------------------------------------
 * RBL follows VDD times one less FRAC, with RLD high: held steps in normal
-* mode, a 1 ns ramp for its charge as on the bitline, held steps again
-* with TMQ high, then a 4 ns ramp for the SE inverter's trip point. The
-* stack copy shares RLD and SLD. The first step stands 1 % over VDD, so
-* that the steps span RBL's own precharge level on VDDP.
+* mode, held steps again with TMQ high, then a 4 ns ramp for the SE
+* inverter's trip point. The stack copy shares RLD and SLD. The first step
+* stands 1 % over VDD, so that the steps span RBL's own precharge level on
+* VDDP.
 XDUMMY RD RLD SLD FOOT VDD VDDP VSS passim_dummyrow
 XREPLICA RLD SLD TMQ PRE PRE_N SE DONE VDD VDDP VSS passim_replica
 XSTACK SRBL RLD SLD VDD VSS model_stack
@@ -92,12 +84,11 @@ VFRAC  FRAC VSS PWL(0 -0.01 {tpre+1.5n} -0.01 {tpre+1.55n} 0.1 {tpre+2.0n} 0.1 {
 +                   {tpre+2.5n} 0.2 {tpre+2.55n} 0.3 {tpre+3.0n} 0.3 {tpre+3.05n} 0.4
 +                   {tpre+3.5n} 0.4 {tpre+3.55n} 0.5 {tpre+4.0n} 0.5 {tpre+4.05n} 0.6
 +                   {tpre+4.5n} 0.6 {tpre+4.55n} 0.7 {tpre+5.0n} 0.7 {tpre+5.2n} -0.01
-+                   {tpre+5.7n} -0.01 {tpre+6.7n} 0.7 {tpre+7.0n} 0.7 {tpre+7.2n} -0.01
-+                   {tpre+8.0n} -0.01 {tpre+8.05n} 0.1 {tpre+8.5n} 0.1 {tpre+8.55n} 0.2
-+                   {tpre+9.0n} 0.2 {tpre+9.05n} 0.3 {tpre+9.5n} 0.3 {tpre+9.55n} 0.4
-+                   {tpre+10.0n} 0.4 {tpre+10.05n} 0.5 {tpre+10.5n} 0.5 {tpre+10.55n} 0.6
-+                   {tpre+11.0n} 0.6 {tpre+11.05n} 0.7 {tpre+11.5n} 0.7 {tpre+11.7n} 0.3
-+                   {tpre+15.7n} 0.7)
++                   {tpre+6.0n} -0.01 {tpre+6.05n} 0.1 {tpre+6.5n} 0.1 {tpre+6.55n} 0.2
++                   {tpre+7.0n} 0.2 {tpre+7.05n} 0.3 {tpre+7.5n} 0.3 {tpre+7.55n} 0.4
++                   {tpre+8.0n} 0.4 {tpre+8.05n} 0.5 {tpre+8.5n} 0.5 {tpre+8.55n} 0.6
++                   {tpre+9.0n} 0.6 {tpre+9.05n} 0.7 {tpre+9.5n} 0.7 {tpre+9.7n} 0.3
++                   {tpre+13.7n} 0.7)
 BRBL   RBLF  VSS V = v(VDD) * (1 - v(FRAC))
 VIRBL  RBLF  XREPLICA.RBL 0
 BSRBL  SRBLF VSS V = v(VDD) * (1 - v(FRAC))
@@ -112,8 +103,8 @@ VISRBL SRBLF SRBL 0
 *  Analysis
 * ------------------------------------------------------------
 .option method=gear reltol=1e-4
-.tran 50p {tpre+15.8n} uic
-.save v(vdd) v(vddp) v(blt) v(blb) v(dipb) i(viblb) i(virl) i(vise) i(vipre) v(rl5) v(sec) v(prenc)
+.tran 50p {tpre+13.8n} uic
+.save v(vdd) v(vddp) i(virl) i(vise) i(vipre) v(rl5) v(sec) v(prenc)
 +     v(xreplica.rbl) v(xreplica.sen1) i(virbl) i(visrbl) v(rld) v(tmq) v(frac)
 
 .control
@@ -121,7 +112,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata blocks.txt v(vdd) v(vddp) v(blt) v(blb) v(dipb) i(viblb) i(virl) i(vise) i(vipre) v(rl5) v(sec) v(prenc) v(xreplica.rbl) v(xreplica.sen1) i(virbl) i(visrbl) v(rld) v(tmq) v(frac)
+wrdata blocks.txt v(vdd) v(vddp) i(virl) i(vise) i(vipre) v(rl5) v(sec) v(prenc) v(xreplica.rbl) v(xreplica.sen1) i(virbl) i(visrbl) v(rld) v(tmq) v(frac)
 rusage totalcputime
 .endc
 

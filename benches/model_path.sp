@@ -10,8 +10,8 @@
 @MODEL_CELLS@
 
 .param tread1=16n
-.param tread2=26n
-.param width=3n
+.param tread2=27n
+.param width=6n
 .param edge=50p
 
 * ------------------------------------------------------------
@@ -25,6 +25,7 @@ VVSS  VSS  0   0
 * ------------------------------------------------------------
 *  Bench drivers: row 5 addressed, RD and PRE pulsed, TM on the second read
 * ------------------------------------------------------------
+* RD stays high for 6 ns, so that Q settles before PRE returns at ss
 VSRD   SRD  VSS PWL(0 0 {tread1} 0 {tread1+edge} {vdd} {tread1+width} {vdd} {tread1+width+edge} 0
 +                   {tread2} 0 {tread2+edge} {vdd} {tread2+width} {vdd} {tread2+width+edge} 0)
 VSPRE  SPRE VSS PWL(0 {vdd} {tread1} {vdd} {tread1+edge} 0 {tread1+width} 0 {tread1+width+edge} {vdd}
@@ -80,8 +81,12 @@ XROW12 VDDC12 WL12 RL12 SL12 FOOT WRLO HOLD VDD VSS passim_rowsupply
 XROW13 VDDC13 WL13 RL13 SL13 FOOT WRLO HOLD VDD VSS passim_rowsupply
 XROW14 VDDC14 WL14 RL14 SL14 FOOT WRLO HOLD VDD VSS passim_rowsupply
 XROW15 VDDC15 WL15 RL15 SL15 FOOT WRLO HOLD VDD VSS passim_rowsupply
-XDUMMY RD RLD SLD FOOT VDD VDDP VSS passim_dummyrow
+XDUMMY RD RLD SLDD FOOT VDD VDDP VSS passim_dummyrow
 XREPLICA RLD SLD TMQ PRE PRE_N SE DONE VDD VDDP VSS passim_replica
+
+* Zero-volt sources pass the source line currents of the replica and of
+* the drawn column, which are their stacks' read currents
+VISLD    SLD SLDD 0
 
 * ------------------------------------------------------------
 *  Column 0 drawn, the other 15 as loads
@@ -89,7 +94,7 @@ XREPLICA RLD SLD TMQ PRE PRE_N SE DONE VDD VDDP VSS passim_replica
 * The other columns load RL5, SE and PRE_N with the charge that one drawn
 * column takes in the block run, and the lines between the columns carry
 * their estimated wire as in the array. FSLREST draws 15 times the column's
-* SL5 current through the row supply.
+* SL5 current through the row supply, as the other 15 columns of a row do.
 XCOL0 BL0 BLB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 +     RL0 RL1 RL2 RL3 RL4 RL5 RL6 RL7 RL8 RL9 RL10 RL11 RL12 RL13 RL14 RL15
 +     SL0 SL1 SL2 SL3 SL4 SL5C SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
@@ -118,15 +123,15 @@ XLOAD0  LQ0  LQN0  VSS Q0  VDDB VDDB VSS sg13g2_dfrbp_1
 * ------------------------------------------------------------
 * A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints
 .option method=gear reltol=1e-4 trtol=20
-.tran 100p 32n uic
-.save v(vddp) v(rd) v(rl5) v(rld) v(sl5) v(sld) v(xreplica.rbl) v(se) v(xcol0.outbl) v(xcol0.outblb) v(q0) v(bl0) v(blb0)
+.tran 100p 35n uic
+.save i(visl) i(visld) v(vddp) v(rd) v(rl5) v(rld) v(sl5) v(sld) v(xreplica.rbl) v(se) v(xcol0.outbl) v(xcol0.outblb) v(q0) v(bl0) v(blb0)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata path.txt v(vddp) v(rd) v(rl5) v(rld) v(sl5) v(sld) v(xreplica.rbl) v(se) v(xcol0.outbl) v(xcol0.outblb) v(q0) v(bl0) v(blb0)
+wrdata path.txt i(visl) i(visld) v(vddp) v(rd) v(rl5) v(rld) v(sl5) v(sld) v(xreplica.rbl) v(se) v(xcol0.outbl) v(xcol0.outblb) v(q0) v(bl0) v(blb0)
 .endc
 
 .end

@@ -154,15 +154,12 @@ def stack_copy(netlist):
 # Times of model_blocks.sp after PRE falls at TPRE, in seconds
 TPRE = 16e-9
 SETTLE = 20e-12
-BITLINE_RAMP = (5.2e-9, 6.2e-9)
-REPLICA_RAMP = (5.7e-9, 6.7e-9)
-TRIP_RAMP = (11.7e-9, 15.7e-9)
-CELL_LEVELS = [1.5e-9 + 0.5e-9 * k for k in range(7)]
+TRIP_RAMP = (9.7e-9, 13.7e-9)
 NORMAL_LEVELS = [1.5e-9 + 0.5e-9 * k for k in range(8)]
-TM_LEVELS = [8.0e-9 + 0.5e-9 * k for k in range(8)]
+TM_LEVELS = [6.0e-9 + 0.5e-9 * k for k in range(8)]
 PRE_N_EDGE = (0.0, 0.45e-9)
-RL_EDGE = (0.5e-9, 1.5e-9)
-SE_EDGE = (7.0e-9, 8.0e-9)
+RL_EDGE = (-1.0e-9, 0.0)
+SE_EDGE = (5.2e-9, 6.2e-9)
 
 
 def line_charge(times, current, volts, start, stop):
@@ -172,31 +169,6 @@ def line_charge(times, current, volts, start, stop):
     if swing < 1e-3:
         raise ValueError(f"the line moves only {swing * 1e3:.3g} mV over its edge")
     return abs(charge(times, current, start, stop)) / swing
-
-
-def ramp_charge(times, current, volts, start, stop, held=None):
-    """(drop, charge) pairs of a line pulled down by its source over a ramp; the charge
-    that leaves the line counts positive. held, (level, current) pairs, is the current
-    that the line's own devices draw at a level, which is taken out."""
-
-    def capacitive(time):
-        now = value_at(times, current, time)
-        if held is None:
-            return now
-        level = value_at(times, volts, time)
-        reach = [v for v, _ in held]
-        level = min(max(level, min(reach)), max(reach))
-        return now - interpolate(held, level)
-
-    origin = value_at(times, volts, start)
-    points = [time for time in times if start < time < stop] + [stop]
-    pairs, total, previous = [(0.0, 0.0)], 0.0, (start, capacitive(start))
-    for time in points:
-        now = capacitive(time)
-        total -= (time - previous[0]) * (previous[1] + now) / 2
-        previous = (time, now)
-        pairs.append((origin - value_at(times, volts, time), total))
-    return pairs
 
 
 def levels(times, current, volts, ends):
@@ -227,7 +199,8 @@ def trip_point(times, input_volts, output_volts, start, stop):
 
 
 class Blocks:
-    """Parameters of the column and the replica from the forced-line run."""
+    """Column line loads, replica stack counts and the SE inverter's trip point from the
+    forced-line run."""
 
     def __init__(self, table, tpre=TPRE):
         times = column(table, "time")
@@ -235,64 +208,41 @@ class Blocks:
         def at(offset):
             return tpre + offset
 
-        # Bitline charge against the split it makes, BLT floating beside it
-        blb, blt, iblb = column(table, "v(blb)"), column(table, "v(blt)"), column(table, "i(viblb)")
-        self.cell = levels(times, iblb, blb, [at(end) for end in CELL_LEVELS])
-        start, stop = at(BITLINE_RAMP[0]), at(BITLINE_RAMP[1])
-        drop = ramp_charge(times, iblb, blb, start, stop, self.cell)
-        floating = value_at(times, blt, start)
-        moments = [start] + [time for time in times if start < time < stop] + [stop]
-        splits = [d - (floating - value_at(times, blt, time)) for (d, _), time in zip(drop, moments)]
-        self.bitline = [(split, q) for split, (_, q) in zip(splits, drop)]
-        self.bitline_drop = [(split, d) for split, (d, _) in zip(splits, drop)]
-        self.precharge = value_at(times, blb, start)
-
         # Column loads on the lines that every column shares
         self.c_rl = line_charge(times, column(table, "i(virl)"), column(table, "v(rl5)"), at(RL_EDGE[0]), at(RL_EDGE[1]))
         self.c_se = line_charge(times, column(table, "i(vise)"), column(table, "v(sec)"), at(SE_EDGE[0]), at(SE_EDGE[1]))
         self.c_pre_n = line_charge(times, column(table, "i(vipre)"), column(table, "v(prenc)"),
                                    at(PRE_N_EDGE[0]), at(PRE_N_EDGE[1]))
 
-        # Replica: charge, stack currents and the SE inverter's trip point
+        # Replica and one of its stacks at held RBL levels, and the SE inverter's trip point
         rbl, irbl, istack = column(table, "v(xreplica.rbl)"), column(table, "i(virbl)"), column(table, "i(visrbl)")
-        start, stop = at(REPLICA_RAMP[0]), at(REPLICA_RAMP[1])
-        self.replica_precharge = value_at(times, column(table, "v(vddp)"), tpre)
+        self.precharge = value_at(times, column(table, "v(vddp)"), tpre)
         self.normal = levels(times, irbl, rbl, [at(end) for end in NORMAL_LEVELS])
-        self.replica_origin = value_at(times, rbl, start)
-        self.replica_charge = ramp_charge(times, irbl, rbl, start, stop, self.normal)
         self.tm = levels(times, irbl, rbl, [at(end) for end in TM_LEVELS])
         self.stack = levels(times, istack, rbl, [at(end) for end in NORMAL_LEVELS])
         self.stack_tm = levels(times, istack, rbl, [at(end) for end in TM_LEVELS])
         self.v_trip = trip_point(times, rbl, column(table, "v(xreplica.sen1)"), at(TRIP_RAMP[0]), at(TRIP_RAMP[1]))
-        if not 0 < self.v_trip < self.replica_precharge:
+        if not 0 < self.v_trip < self.precharge:
             raise ValueError(f"the SE inverter trips at {self.v_trip:g} V, outside the RBL swing")
 
-    def bitline_at(self, split):
-        """(C_BL in F, mean cell current in A) over the swing that makes a given split."""
-        charge_at = interpolate(self.bitline, split)
-        drop = interpolate(self.bitline_drop, split)
-        current = harmonic_mean([v for v, _ in self.cell], [i for _, i in self.cell],
-                                self.precharge - drop, self.precharge)
-        return charge_at / split, current
-
-    def replica(self):
-        """C_RBL in F, one stack's mean current in A and the stacks in normal mode and in TM."""
-        swing = self.replica_precharge - self.v_trip
-        top = self.replica_origin - self.replica_precharge
-        c_rbl = (interpolate(self.replica_charge, top + swing) - interpolate(self.replica_charge, max(top, 0.0))) / swing
+    def stacks(self):
+        """Replica current over one stack's, both averaged over RBL's swing to the trip point,
+        in normal mode and in TM."""
 
         def mean(pairs):
-            return harmonic_mean([v for v, _ in pairs], [i for _, i in pairs], self.v_trip, self.replica_precharge)
+            return harmonic_mean([v for v, _ in pairs], [i for _, i in pairs], self.v_trip, self.precharge)
 
-        stack, stack_tm = mean(self.stack), mean(self.stack_tm)
-        return c_rbl, stack, mean(self.normal) / stack, mean(self.tm) / stack_tm
+        return mean(self.normal) / mean(self.stack), mean(self.tm) / mean(self.stack_tm)
 
 
 # ------------------------------------------------------------------------------
 #  Path and sequencer runs: stage delays
 # ------------------------------------------------------------------------------
 
-TREAD = (16e-9, 26e-9)
+TREAD = (16e-9, 27e-9)
+
+# Q must follow the amplifier's decision within this time
+OUTPUT_WINDOW = 3e-9
 
 
 def edge(times, volts, level, rising, after, name):
@@ -334,9 +284,49 @@ def path_delays(table, vdd, v_trip, reads=TREAD):
             q = column(table, "v(q0)")
             rising = value_at(times, q, decision) < half
             output = edge(times, q, half, rising, decision, "Q0")
+            if output - decision > OUTPUT_WINDOW:
+                raise ValueError(f"Q0 moves {(output - decision) * 1e9:.3g} ns after the amplifier's decision")
             delays.update(t_decode=sl - rd, t_skew=sl - sld, t_rl_skew=rl - rld, t_sense=decision - se,
                           t_output=output - decision)
     return delays
+
+
+def discharges(table, vdd, v_trip, read=TREAD[0], start_share=0.1):
+    """Read currents and line capacitances of the normal read, from the charge that the
+    stacks draw through their source lines while the lines fall.
+
+    The bitline window runs from the split's first start_share of its value at SE to SE,
+    and the replica's from the first start_share of its swing to the trip point, which
+    leaves out the source lines' own fall. Returns I_CELL and C_BL, and the replica's
+    total current and C_RBL, in A and F."""
+    times = column(table, "time")
+    half = vdd / 2
+    rd = edge(times, column(table, "v(rd)"), half, True, read, "RD")
+    sl = edge(times, column(table, "v(sl5)"), half, False, rd, "SL5")
+    sld = edge(times, column(table, "v(sld)"), half, False, rd, "SLD")
+    se = edge(times, column(table, "v(se)"), half, True, rd, "SE")
+
+    bl, blb = column(table, "v(bl0)"), column(table, "v(blb0)")
+    split = [abs(a - b) for a, b in zip(bl, blb)]
+    origin, final = value_at(times, split, sl), value_at(times, split, se)
+    if final - origin <= 0:
+        raise ValueError("the bitlines make no split before SE")
+    start = edge(times, split, origin + start_share * (final - origin), True, sl, "the split")
+    cell = charge(times, column(table, "i(visl)"), start, se)
+    i_cell = cell / (se - start)
+    c_bl = cell / (final - value_at(times, split, start))
+
+    rbl = column(table, "v(xreplica.rbl)")
+    top = value_at(times, rbl, rd)
+    begin = edge(times, rbl, top - start_share * (top - v_trip), False, sld, "RBL")
+    trip = edge(times, rbl, v_trip, False, begin, "RBL")
+    replica = charge(times, column(table, "i(visld)"), begin, trip)
+    i_replica = replica / (trip - begin)
+    c_rbl = replica / (value_at(times, rbl, begin) - v_trip)
+    for name, value in (("I_CELL", i_cell), ("C_BL", c_bl), ("the replica current", i_replica), ("C_RBL", c_rbl)):
+        if value <= 0:
+            raise ValueError(f"{name} comes out at {value:g}")
+    return {"i_cell": i_cell, "c_bl": c_bl, "i_replica": i_replica, "c_rbl": c_rbl, "precharge": top}
 
 
 def input_delay(table, vdd, clock_edge):
@@ -381,6 +371,16 @@ def model_results(output):
             raise ValueError(f"the model printed {name} = {found[0]}")
         values[name] = value
     return values
+
+
+def split_text(deck, includes):
+    """A deck's text with its own .lib and .include lines and its .param vdd dropped and the
+    given files included after its title line. The sign-off header sets vdd, and a later
+    .param vdd in the deck would win over it."""
+    lines = deck.split("\n")
+    kept = [line for line in lines[1:]
+            if not re.match(r"(?i)^\s*\.(lib|include)\b|^\s*\.param\s+vdd\s*=", line)]
+    return "\n".join([lines[0]] + [f'.include "{path}"' for path in includes] + kept)
 
 
 def split_figures(log):

@@ -113,21 +113,6 @@ def test_harmonic_mean_fails_off_its_levels_or_on_no_current():
         model.harmonic_mean([0.6, 1.2], [1e-6, 2e-6], 1.2, 0.6)
 
 
-def test_ramp_charge_takes_out_the_held_current():
-    # A 40 fF line pulled from 1.2 V to 0.9 V in 1 ns while its devices draw 10 uA
-    times, volts = ramp(0, 1e-9, VDD, 0.9)
-    capacitive = -40e-15 * 0.3 / 1e-9
-    current = [10e-6 + capacitive] * len(times)
-    held = [(0.9, 10e-6), (1.2, 10e-6)]
-    pairs = model.ramp_charge(times, current, volts, 0, 1e-9, held)
-    drop, charge = pairs[-1]
-    assert drop == pytest.approx(0.3)
-    assert charge / drop == pytest.approx(40e-15, rel=1e-6)
-    # Without the held current the same line reads 7 fF
-    drop, charge = model.ramp_charge(times, current, volts, 0, 1e-9)[-1]
-    assert charge / drop == pytest.approx(40e-15 - 10e-6 * 1e-9 / 0.3, rel=1e-6)
-
-
 def test_trip_point_of_an_inverter():
     times, volts = ramp(0, 4e-9, 0.84, 0.36, steps=400)
     output = [VDD / (1 + math.exp((v - 0.55) / 0.02)) for v in volts]
@@ -191,7 +176,7 @@ def path_table(outbl_first=True):
              "v(xcol0.outbl)", "v(xcol0.outblb)", "v(q0)"]
     columns = {name: [0.0] * len(times) for name in names}
     columns["time"] = times
-    for read, offset in ((16e-9, 0.0), (26e-9, 0.0)):
+    for read in model.TREAD:
         def add(name, at, low, high, columns=columns):
             shape = step(times, at, low, high)
             columns[name] = [a if t < read - 1e-9 or t > read + 9e-9 else b
@@ -221,6 +206,59 @@ def test_path_delays_of_known_edges(outbl_first):
     assert delays["t_arrival_normal"] == pytest.approx(0.7e-9, abs=2 * half)
     assert delays["t_sense"] == pytest.approx(0.3e-9, abs=1e-12)
     assert delays["t_output"] == pytest.approx(0.6e-9, abs=1e-12)
+
+
+def discharge_table(i_cell=10e-6, c_bl=45e-15, i_replica=80e-6, c_rbl=70e-15):
+    """A read with row 5's SL falling at 16.8 ns and SLD at 16.6 ns, the bitline and RBL then
+    discharging at constant current, SE at 17.8 ns."""
+    times = [k * 5e-12 for k in range(int(20e-9 / 5e-12) + 1)]
+    rd = step(times, 16.1e-9, 0, VDD)
+    sl = step(times, 16.8e-9, VDD, 0)
+    sld = step(times, 16.6e-9, VDD, 0)
+    se = step(times, 17.8e-9, 0, VDD)
+    blb = [VDD - i_cell * max(0.0, t - 16.9e-9) / c_bl for t in times]
+    rbl = [max(0.0, VDD - i_replica * max(0.0, t - 16.7e-9) / c_rbl) for t in times]
+    visl = [i_cell if t > 16.9e-9 else 0.0 for t in times]
+    visld = [i_replica if 16.7e-9 < t and r > 0 else 0.0 for t, r in zip(times, rbl)]
+    return {"time": times, "v(rd)": rd, "v(sl5)": sl, "v(sld)": sld, "v(se)": se, "v(bl0)": [VDD] * len(times),
+            "v(blb0)": blb, "v(xreplica.rbl)": rbl, "i(visl)": visl, "i(visld)": visld}
+
+
+def test_discharges_give_currents_and_capacitances():
+    lines = model.discharges(discharge_table(), VDD, 0.5)
+    assert lines["i_cell"] == pytest.approx(10e-6, rel=1e-3)
+    assert lines["c_bl"] == pytest.approx(45e-15, rel=1e-3)
+    assert lines["i_replica"] == pytest.approx(80e-6, rel=1e-3)
+    assert lines["c_rbl"] == pytest.approx(70e-15, rel=1e-3)
+    assert lines["precharge"] == pytest.approx(VDD)
+    # Twice the cell current on the same bitline reads as twice the current, not as half the capacitance
+    lines = model.discharges(discharge_table(i_cell=20e-6), VDD, 0.5)
+    assert lines["i_cell"] == pytest.approx(20e-6, rel=1e-3)
+    assert lines["c_bl"] == pytest.approx(45e-15, rel=1e-3)
+
+
+def test_discharges_take_the_split_as_a_magnitude():
+    table = discharge_table()
+    table["v(bl0)"], table["v(blb0)"] = table["v(blb0)"], table["v(bl0)"]
+    assert model.discharges(table, VDD, 0.5)["c_bl"] == pytest.approx(45e-15, rel=1e-3)
+
+
+def test_discharges_fail_without_a_split_or_current():
+    table = discharge_table()
+    table["v(blb0)"] = [VDD] * len(table["time"])
+    with pytest.raises(ValueError, match="no split"):
+        model.discharges(table, VDD, 0.5)
+    table = discharge_table()
+    table["i(visld)"] = [-value for value in table["i(visld)"]]
+    with pytest.raises(ValueError):
+        model.discharges(table, VDD, 0.5)
+
+
+def test_path_delays_fail_on_a_late_output():
+    table = path_table()
+    table["v(q0)"] = [VDD if t > model.TREAD[0] + 6e-9 else 0.0 for t in table["time"]]
+    with pytest.raises(ValueError, match="Q0 moves"):
+        model.path_delays(table, VDD, 0.5)
 
 
 def test_path_delays_fail_without_a_decision():
@@ -269,6 +307,15 @@ def test_garbled_model_results_fail(output):
         model.model_results(output)
 
 
+def test_split_text_takes_the_corner_supply():
+    deck = ("* title\n.lib /kit/models.lib mos_tt\n.include ../spice/a.sp\n.param vdd=1.2\n"
+            ".param tread1=16n\nVVDD VDD VSS {vdd}\n.end\n")
+    lines = model.split_text(deck, ["/run/header.spice", "/run/cells.spice"]).split("\n")
+    assert lines[:3] == ["* title", '.include "/run/header.spice"', '.include "/run/cells.spice"']
+    assert ".param tread1=16n" in lines and "VVDD VDD VSS {vdd}" in lines
+    assert not any(line.startswith((".lib", ".param vdd", ".include ../")) for line in lines)
+
+
 def test_split_figures_of_a_log():
     log = "split_mv            =  1.61819e+02\nsplit_tm_mv         =  1.00423e+02\n"
     assert model.split_figures(log) == {"split_mv": pytest.approx(161.819), "split_tm_mv": pytest.approx(100.423)}
@@ -304,3 +351,18 @@ def test_model_in_icarus_gives_its_equations(tmp_path):
     assert results["split_normal"] == pytest.approx(10.0 * (0.48 + 0.4 - 0.1) / 40.0)
     assert results["split_tm"] == pytest.approx(10.0 * (0.24 + 0.3 - 0.1) / 40.0)
     assert results["access_normal"] == pytest.approx(0.5 + 0.7 - 0.1 + 0.2 + 0.48 + 0.4 + 0.8 + 0.6)
+
+
+def test_stack_counts_from_the_held_levels():
+    blocks = object.__new__(model.Blocks)
+    blocks.precharge, blocks.v_trip = 1.2, 0.5
+    rbl = [1.212, 1.08, 0.96, 0.84, 0.72, 0.6, 0.48, 0.36]
+    stack = [10e-6 - 2e-6 * (1.2 - v) for v in rbl]
+    blocks.stack = list(zip(rbl, stack))
+    blocks.stack_tm = list(zip(rbl, [0.98 * i for i in stack]))
+    blocks.normal = list(zip(rbl, [8 * i for i in stack]))
+    blocks.tm = list(zip(rbl, [16 * 0.98 * i for i in stack]))
+    assert blocks.stacks() == (pytest.approx(8.0), pytest.approx(16.0))
+    # A decode slip that enables every stack in normal mode
+    blocks.normal = list(zip(rbl, [16 * i for i in stack]))
+    assert blocks.stacks()[0] == pytest.approx(16.0)
