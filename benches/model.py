@@ -19,13 +19,15 @@ BENCH = "model"
 CELLS = "@MODEL_CELLS@"
 BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
 PATH_DECK = ROOT / "benches" / "model_path.sp"
+SEQUENCER_DECK = ROOT / "benches" / "model_sequencer.sp"
 SPLIT_DECK = ROOT / "benches" / "split.sp"
 ARRAY = ROOT / "spice" / "passim_array.sp"
-SEQUENCER_DECK = ROOT / "benches" / "model_sequencer.sp"
 MODEL = ROOT / "model" / "passim_model.sv"
+
+# Rising CLK edge of the sequencer run that starts the read
 READ_EDGE = 5.2e-9
 
-# The blocks that the three runs hold, as signoff/passim.toml lists them for this bench
+# The blocks that the runs hold, as signoff/passim.toml lists them for this bench
 BLOCKS = ["passim_column", "passim_sequencer", "passim_decoder", "passim_rowdriver", "passim_rowsupply",
           "passim_dummyrow", "passim_replica", "passim_senseamp", "passim_sleep", "passim_footer"]
 
@@ -59,8 +61,11 @@ def cells(deck, includes, lines=()):
 def start(folder, name, deck, environment):
     (folder / f"{name}.sp").write_text(deck)
     handle = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                               stdout=handle, stderr=subprocess.STDOUT)
+    try:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+    except OSError as error:
+        fail(f"ngspice does not start: {error}")
     RUNNING.append(process)
     return process, handle
 
@@ -95,11 +100,14 @@ def measure(action, *arguments):
 def run_model(folder, parameters):
     """Results of the real-number model in Icarus for one set of parameters."""
     (folder / "model_bench.sv").write_text(model.model_bench(parameters))
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "model_bench.vvp"), str(MODEL),
-                               str(folder / "model_bench.sv")], capture_output=True, text=True)
-    if compiled.returncode != 0:
-        fail(f"iverilog: {compiled.stderr.strip() or compiled.stdout.strip()}")
-    simulated = subprocess.run(["vvp", "-n", str(folder / "model_bench.vvp")], capture_output=True, text=True)
+    try:
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "model_bench.vvp"), str(MODEL),
+                                   str(folder / "model_bench.sv")], capture_output=True, text=True)
+        if compiled.returncode != 0:
+            fail(f"iverilog: {compiled.stderr.strip() or compiled.stdout.strip()}")
+        simulated = subprocess.run(["vvp", "-n", str(folder / "model_bench.vvp")], capture_output=True, text=True)
+    except OSError as error:
+        fail(f"Icarus does not start: {error}")
     if simulated.returncode != 0:
         fail(f"vvp: {simulated.stderr.strip() or simulated.stdout.strip()}")
     return measure(model.model_results, simulated.stdout)
@@ -157,8 +165,8 @@ def main():
     (folder / "parameters.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in parameters.items()))
 
     figures = {
-        "split_error_pct": model.error_pct(results["split_normal"] * 1e3, transistor["split_mv"]),
-        "tm_error_pct": model.error_pct(results["split_tm"] * 1e3, transistor["split_tm_mv"]),
+        "split_error_pct": measure(model.error_pct, results["split_normal"] * 1e3, transistor["split_mv"]),
+        "tm_error_pct": measure(model.error_pct, results["split_tm"] * 1e3, transistor["split_tm_mv"]),
         "model_split_mv": results["split_normal"] * 1e3,
         "model_split_tm_mv": results["split_tm"] * 1e3,
         "model_access_ns": results["access_normal"],

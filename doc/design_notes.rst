@@ -1049,3 +1049,160 @@ folders under /tmp/runs/column2.
    the offset sigma is 5.75 mV at tt and the read energy 10.05 pJ. The access time at ss, sf and
    fs and the read cycle at ss stay missed. The next step is a column drawn at a pitch near the
    cell's, with the amplifier folded, which shortens every row line and SE by the same factor.
+
+9. Read path model
+==================
+
+The real-number model (module passim_read_model in model/passim_model.sv) gives the split at SE
+in normal mode and in TM and the access time from block parameters. It holds no continuous
+time. Each quantity is evaluated once per access in the units fF, uA, V and ns:
+
+- t_replica = C_RBL (VDD - V_TRIP) / (N I_REPLICA), with N = N_NORMAL or N_TM;
+- split = I_CELL (t_replica + T_FIX - T_SKEW) / C_BL, with T_FIX_TM in place of T_FIX in TM;
+- access = T_INPUT + T_DECODE - T_SKEW + T_TURN_ON + t_replica + T_FIX + T_SENSE + T_OUTPUT.
+
+A read stack conducts only once its source line has fallen. The selected row's SL carries the
+wiring of 16 columns and is lifted by its own RL edge through the row's wiring (to 1.47 V at tt
+in the path run below), so it falls later after its RL than the dummy row's SLD after RLD, by
+0.12 ns at ff to 0.28 ns at ss. T_SKEW and T_DECODE are therefore taken at the falls of SL and SLD at VDD/2, and both stacks are taken to
+need the same T_TURN_ON after that fall to reach their current. T_TURN_ON cancels in the split
+and enters only the access time. The RL skew that the split bench holds within 20 ps is printed
+beside T_SKEW for comparison.
+
+9.1 Model bench
+   The command bench ``model`` (benches/model.py, measurements in passim/model.py) takes the
+   corner's header and block netlist, with the extracted column, and runs three block decks
+   and the split deck's own text at that corner. The split deck and the block decks run side
+   by side, one ngspice each. The model then runs in Icarus (iverilog -g2012) from a testbench
+   that the script writes into the run folder with every parameter passed in. The bench prints
+   split_error_pct, the model's normal-mode split against the transistors' in percent, with the
+   TM error, the model's splits and access time, the transistor splits and every parameter.
+   The runs are listed below.
+
+   =========================  ==============================================================
+   Run                        Blocks and what is taken from it
+   =========================  ==============================================================
+   benches/model_blocks.sp    Extracted column on row 5 with its row driver and row supply,
+                              replica with its dummy row and a copy of one of its stacks,
+                              sleep block and footer. RBL and the stack's drain are forced to
+                              held levels with RLD high, in normal mode and in TM, and then
+                              ramped slowly. Gives N_NORMAL and N_TM as the replica's current
+                              over one stack's, each averaged over RBL's swing to the trip
+                              point, V_TRIP where the SE inverter's output equals its input,
+                              and the charge that the column takes on RL5, SE and PRE_N.
+   benches/model_path.sp      Decoder, 16 row drivers and row supplies, dummy row, replica,
+                              sleep block, footer and one extracted column, with the other 15
+                              columns as the charge that one column takes on RL5, SE and
+                              PRE_N and a mirror of 15 times its SL5 current. Normal read,
+                              then a TM read. Gives I_CELL and C_BL from the charge through
+                              the column's SL5 over the split's last 90 % before SE, the
+                              replica's current and C_RBL from the charge through SLD over
+                              RBL's swing to the trip point, T_FIX, T_FIX_TM, T_SKEW,
+                              T_TURN_ON, T_DECODE, T_SENSE and T_OUTPUT.
+   benches/model_sequencer.sp Sequencer with the decoder and a dummy row on RD. Gives T_INPUT,
+                              CLK to RD at VDD/2.
+   benches/split.sp           The transistor split, its own text with the corner's models,
+                              blocks and supply.
+   =========================  ==============================================================
+
+   I_REPLICA is the path run's replica current over N_NORMAL, so a slip in the replica enable
+   moves N_NORMAL in the forced run and leaves I_REPLICA and C_RBL within 7 % of their values. One corner
+   takes about 175 s of CPU, of which the split deck takes 109 to 127 s (hand run at tt in
+   /tmp/runs/model/hand_tt4).
+
+9.2 Parameters by corner
+   The sign-off runs of 26 December 2026 give these parameters (folders /tmp/runs/model/tt_c,
+   ss_c, ff_c, sf_c and fs_c). VDD is RBL's precharge level at the start of the read.
+
+   ===============  ======  ======  ======  ======  ======
+   Parameter        tt      ss      ff      sf      fs
+   ===============  ======  ======  ======  ======  ======
+   VDD (V)          1.198   1.077   1.317   1.073   1.077
+   V_TRIP (V)       0.533   0.425   0.591   0.506   0.435
+   I_CELL (uA)      9.73    6.92    11.24   5.35    9.90
+   C_BL (fF)        47.87   47.30   49.01   48.31   47.30
+   I_REPLICA (uA)   9.95    6.80    11.72   5.57    9.72
+   C_RBL (fF)       68.24   65.79   71.31   68.55   67.41
+   N_NORMAL         7.98    7.97    8.00    7.97    7.98
+   N_TM             15.96   15.96   16.00   15.96   15.97
+   T_FIX (ns)       0.456   0.696   0.318   0.549   0.583
+   T_FIX_TM (ns)    0.411   0.614   0.290   0.492   0.526
+   T_SKEW (ns)      0.234   0.376   0.169   0.300   0.297
+   T_TURN_ON (ns)   0.162   0.269   0.133   0.271   0.171
+   T_INPUT (ns)     0.531   0.909   0.376   0.655   0.696
+   T_DECODE (ns)    0.723   1.162   0.537   0.954   0.915
+   T_SENSE (ns)     0.847   1.311   0.657   1.226   0.945
+   T_OUTPUT (ns)    0.788   1.448   0.585   1.017   1.084
+   ===============  ======  ======  ======  ======  ======
+
+9.3 Agreement with the transistors
+   The row model_split holds split_error_pct to 15 % at every corner. The same runs give the
+   following splits, in mV.
+
+   ======  =====  ==========  =========  ========  ==========  ========  ===========
+   Corner  Model  Transistor  Error (%)  TM model  TM transis  TM error  Access (ns)
+   ======  =====  ==========  =========  ========  ==========  ========  ===========
+   tt      161.1  161.8       0.46       93.9      100.4       6.50      3.84
+   ss      162.6  163.3       0.40       92.7      99.9        7.21      6.21
+   ff      160.7  161.5       0.54       91.1      97.5        6.55      2.99
+   sf      124.5  122.8       1.37       69.6      75.2        7.48      5.25
+   fs      176.6  175.6       0.54       106.2     113.3       6.25      4.65
+   ======  =====  ==========  =========  ========  ==========  ========  ===========
+
+   The normal split agrees to 1.4 % because I_CELL and C_BL come from a free discharge of the
+   drawn column in the path run, and the one-column path with its loaded lines reproduces the
+   16-column split closely. The model's TM split is 6 to 7.5 % low. The model's access time is
+   7 to 13 % under the macro bench's figures of section 8.7, because T_INPUT is taken from the
+   sequencer alone, from the bench's CLK buffer to RD, and no access row is judged on the model.
+
+9.4 Replica enable fault
+   The planted fault replica_enable_all puts the gates of the eight TM stacks' driver devices on
+   VDD in place of TMQ, so normal mode enables all 16 stacks. Its sign-off entry reruns the
+   split bench, whose split_normal row must fail. The model bench was run once on a patched copy
+   at sf (folder /tmp/runs/model/fault_sf) against the unpatched run sf_c.
+
+   =====================  =========  =======
+   Figure at sf           Unpatched  Patched
+   =====================  =========  =======
+   N_NORMAL               7.97       15.98
+   I_REPLICA (uA)         5.57       5.17
+   C_RBL (fF)             68.55      71.77
+   T_FIX (ns)             0.549      0.491
+   Model split (mV)       124.5      70.9
+   Transistor split (mV)  122.8      72.4
+   split_error_pct        1.37       2.09
+   =====================  =========  =======
+
+   The model's split falls with the transistors' because N_NORMAL doubles, and the transistor
+   split of 72.4 mV misses the 90 mV of split_normal. The sign-off's own fault check, which
+   reruns the split bench at every corner, was not run here.
+
+9.5 Design failures and attempts
+   Transistor split at the wrong supply, run ss_a. The split deck's own ``.param vdd=1.2``
+   followed the corner header and won, so the transistor split at ss ran at 1.2 V and gave
+   174.3 mV against 163.3 mV. The bench now drops that line from the deck's text.
+
+   Q held its value at ss, run ss_a. The path run copied the split bench's 3 ns RD pulse, and at
+   ss PRE returned before the amplifier had decided, so Q0 moved only on the next read and
+   T_OUTPUT read 11.1 ns. RD now stays high for 6 ns, and a Q0 edge later than 3 ns after the
+   decision fails the bench.
+
+   Currents and capacitances from forced lines, runs tt_b to fs_b. The first bench forced BLB
+   and RBL to held levels and ramps with RL and RLD high and took the currents at the held
+   levels and the capacitances from the ramp charge less the held current. The model's split
+   came out high at every corner: 10.4 % at tt, 15.1 % at ss (a miss), 13.3 % at ff, and after
+   the fix below 13.9 % at sf and 8.7 % at fs. Two causes were found. The first held level ended
+   1 ns after RD, before SLD had fallen at ss, so the top level carried 0.3 uA in place of about
+   60 uA and dragged the replica's mean current down. RL and RLD now rise 2.5 ns before the
+   first level ends. The second is the bitline's current over its capacitance, which the forced
+   column put 18 % above the path run at tt (10.34 uA and 42.8 fF against 9.73 uA and 47.9 fF).
+   VDDP, and the row lines with it, sags to 1.16 V under a read in the path run but not in the
+   forced run. A free fall of BLB in the forced run gave 45.5 fF (folder exp_free) where the ramp
+   gave 42.8 fF, so the ramp's charge less the held current also reads low. The currents and
+   capacitances of the cell and the replica are now taken from the path run, and the forced run
+   keeps the stack counts and the trip point, which are ratios and a level.
+
+   Replica capacitance with RLD low. C_RBL from a ramp with the stacks' access devices off read
+   63.2 fF at tt, against 65.5 fF with RLD high and 68.2 fF from the free discharge, because
+   the open access devices add the stack nodes of all 16 stacks to RBL. The old default of
+   110 fF in the model was a guess and is not used.

@@ -6,10 +6,10 @@ import math
 import re
 
 STACK = "model_stack"
+REPLICA = "passim_replica"
 
 # A swing may pass the outer levels by this much, in volts, and take the end level's current
 REACH = 2e-3
-REPLICA = "passim_replica"
 
 
 # ------------------------------------------------------------------------------
@@ -174,15 +174,6 @@ def line_charge(times, current, volts, start, stop):
 def levels(times, current, volts, ends):
     """(line voltage, current) at the end of each held level."""
     return [(value_at(times, volts, end - SETTLE), value_at(times, current, end - SETTLE)) for end in ends]
-
-
-def interpolate(pairs, x):
-    xs = [a for a, _ in pairs]
-    ys = [b for _, b in pairs]
-    if x < min(xs) or x > max(xs):
-        raise ValueError(f"{x:g} lies outside the measured range {min(xs):g} to {max(xs):g}")
-    order = sorted(range(len(xs)), key=xs.__getitem__)
-    return value_at([xs[i] for i in order], [ys[i] for i in order], x)
 
 
 def trip_point(times, input_volts, output_volts, start, stop):
