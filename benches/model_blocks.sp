@@ -15,8 +15,8 @@
 * ------------------------------------------------------------
 *  Supplies and sleep block
 * ------------------------------------------------------------
-* The run powers up from zero (uic), as the split bench does; VGOOD rises
-* about 11 ns after the ramp at ss, so every block starts at tpre.
+* The run powers up from zero (uic), as the split bench does. VGOOD rises
+* about 11 ns after the ramp at ss, and no bench input moves before 15 ns.
 VVDD  VDD  VSS PWL(0 0 1n {vdd})
 VVDDB VDDB VSS PWL(0 0 1n {vdd})
 VVSS  VSS  0   0
@@ -48,10 +48,11 @@ XDRVTM  TMQ    STM   VDDB VSS sg13g2_buf_2
 * ------------------------------------------------------------
 *  Column, row 5 read
 * ------------------------------------------------------------
-* Other rows stand idle with their lines tied. Zero-volt sources pass RL5,
-* SE, PRE_N and SL5 to the column, so that the charge that it takes on
-* each line is seen. FSLREST draws 15 times the column's SL5 current through the row
-* supply, as the other 15 columns of a row do.
+* Other rows stand idle with their lines tied, and the bitlines float once
+* PRE falls. Zero-volt sources pass RL5, SE, PRE_N and SL5 to the column,
+* so that the charge that it takes on each line is seen. FSLREST draws 15
+* times the column's SL5 current through the row supply, as the other 15
+* columns of a row do.
 XRD5   WL5 RL5 HI RSEL5N VDDP VSS passim_rowdriver
 XROW5  VDDC5 WL5 RL5 SL5 FOOT LO HOLD VDD VSS passim_rowsupply
 VIRL   RL5   RL5C  0

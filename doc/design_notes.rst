@@ -1057,9 +1057,9 @@ The real-number model (module passim_read_model in model/passim_model.sv) gives 
 in normal mode and in TM and the access time from block parameters. It holds no continuous
 time. Each quantity is evaluated once per access in the units fF, uA, V and ns:
 
-- t_replica = C_RBL (VDD - V_TRIP) / (N I_REPLICA), with N = N_NORMAL or N_TM;
-- split = I_CELL (t_replica + T_FIX - T_SKEW) / C_BL, with T_FIX_TM in place of T_FIX in TM;
-- access = T_INPUT + T_DECODE - T_SKEW + T_TURN_ON + t_replica + T_FIX + T_SENSE + T_OUTPUT.
+- t_replica = C_RBL (VDD - V_TRIP) / (N I_REPLICA), with N = N_NORMAL or N_TM
+- split = I_CELL (t_replica + T_FIX - T_SKEW) / C_BL, with T_FIX_TM in place of T_FIX in TM
+- access = T_INPUT + T_DECODE - T_SKEW + T_TURN_ON + t_replica + T_FIX + T_SENSE + T_OUTPUT
 
 A read stack conducts only once its source line has fallen. The selected row's SL carries the
 wiring of 16 columns and is lifted by its own RL edge through the row's wiring (to 1.47 V at tt
@@ -1079,31 +1079,31 @@ beside T_SKEW for comparison.
    TM error, the model's splits and access time, the transistor splits and every parameter.
    The runs are listed below.
 
-   =========================  ==============================================================
-   Run                        Blocks and what is taken from it
-   =========================  ==============================================================
-   benches/model_blocks.sp    Extracted column on row 5 with its row driver and row supply,
-                              replica with its dummy row and a copy of one of its stacks,
-                              sleep block and footer. RBL and the stack's drain are forced to
-                              held levels with RLD high, in normal mode and in TM, and then
-                              ramped slowly. Gives N_NORMAL and N_TM as the replica's current
-                              over one stack's, each averaged over RBL's swing to the trip
-                              point, V_TRIP where the SE inverter's output equals its input,
-                              and the charge that the column takes on RL5, SE and PRE_N.
-   benches/model_path.sp      Decoder, 16 row drivers and row supplies, dummy row, replica,
-                              sleep block, footer and one extracted column, with the other 15
-                              columns as the charge that one column takes on RL5, SE and
-                              PRE_N and a mirror of 15 times its SL5 current. Normal read,
-                              then a TM read. Gives I_CELL and C_BL from the charge through
-                              the column's SL5 over the split's last 90 % before SE, the
-                              replica's current and C_RBL from the charge through SLD over
-                              RBL's swing to the trip point, T_FIX, T_FIX_TM, T_SKEW,
-                              T_TURN_ON, T_DECODE, T_SENSE and T_OUTPUT.
-   benches/model_sequencer.sp Sequencer with the decoder and a dummy row on RD. Gives T_INPUT,
-                              CLK to RD at VDD/2.
-   benches/split.sp           The transistor split, its own text with the corner's models,
-                              blocks and supply.
-   =========================  ==============================================================
+   ==========================  ==============================================================
+   Run                         Blocks and what is taken from it
+   ==========================  ==============================================================
+   benches/model_blocks.sp     Extracted column on row 5 with its row driver and row supply,
+                               replica with its dummy row and a copy of one of its stacks,
+                               sleep block and footer. RBL and the stack's drain are forced to
+                               held levels with RLD high, in normal mode and in TM, and then
+                               ramped slowly. Gives N_NORMAL and N_TM as the replica's current
+                               over one stack's, each averaged over RBL's swing to the trip
+                               point, V_TRIP where the SE inverter's output equals its input,
+                               and the charge that the column takes on RL5, SE and PRE_N.
+   benches/model_path.sp       Decoder, 16 row drivers and row supplies, dummy row, replica,
+                               sleep block, footer and one extracted column, with the other 15
+                               columns as the charge that one column takes on RL5, SE and
+                               PRE_N and a mirror of 15 times its SL5 current. Normal read,
+                               then a TM read. Gives I_CELL and C_BL from the charge through
+                               the column's SL5 over the split's last 90 % before SE, the
+                               replica's current and C_RBL from the charge through SLD over
+                               RBL's swing to the trip point, T_FIX, T_FIX_TM, T_SKEW,
+                               T_TURN_ON, T_DECODE, T_SENSE and T_OUTPUT.
+   benches/model_sequencer.sp  Sequencer with the decoder and a dummy row on RD. Gives T_INPUT,
+                               CLK to RD at VDD/2.
+   benches/split.sp            The transistor split, its own text with the corner's models,
+                               blocks and supply.
+   ==========================  ==============================================================
 
    I_REPLICA is the path run's replica current over N_NORMAL, so a slip in the replica enable
    moves N_NORMAL in the forced run and leaves I_REPLICA and C_RBL within 7 % of their values. One corner
@@ -1137,23 +1137,24 @@ beside T_SKEW for comparison.
 
 9.3 Agreement with the transistors
    The row model_split holds split_error_pct to 15 % at every corner. The same runs give the
-   following splits, in mV.
+   following splits in mV, their errors and the model's access time.
 
-   ======  =====  ==========  =========  ========  ==========  ========  ===========
-   Corner  Model  Transistor  Error (%)  TM model  TM transis  TM error  Access (ns)
-   ======  =====  ==========  =========  ========  ==========  ========  ===========
-   tt      161.1  161.8       0.46       93.9      100.4       6.50      3.84
-   ss      162.6  163.3       0.40       92.7      99.9        7.21      6.21
-   ff      160.7  161.5       0.54       91.1      97.5        6.55      2.99
-   sf      124.5  122.8       1.37       69.6      75.2        7.48      5.25
-   fs      176.6  175.6       0.54       106.2     113.3       6.25      4.65
-   ======  =====  ==========  =========  ========  ==========  ========  ===========
+   ======  =====  ==========  =========  ========  =============  ============  ===========
+   Corner  Model  Transistor  Error (%)  TM model  TM transistor  TM error (%)  Access (ns)
+   ======  =====  ==========  =========  ========  =============  ============  ===========
+   tt      161.1  161.8       0.46       93.9      100.4          6.50          3.84
+   ss      162.6  163.3       0.40       92.7      99.9           7.21          6.21
+   ff      160.7  161.5       0.54       91.1      97.5           6.55          2.99
+   sf      124.5  122.8       1.37       69.6      75.2           7.48          5.25
+   fs      176.6  175.6       0.54       106.2     113.3          6.25          4.65
+   ======  =====  ==========  =========  ========  =============  ============  ===========
 
    The normal split agrees to 1.4 % because I_CELL and C_BL come from a free discharge of the
    drawn column in the path run, and the one-column path with its loaded lines reproduces the
-   16-column split closely. The model's TM split is 6 to 7.5 % low. The model's access time is
-   7 to 13 % under the macro bench's figures of section 8.7, because T_INPUT is taken from the
-   sequencer alone, from the bench's CLK buffer to RD, and no access row is judged on the model.
+   16-column split closely. The model's TM split is 6 to 7.5 % low, and its access time 7 to
+   13 % under the macro bench's figures of section 8.7. T_INPUT is taken from the sequencer
+   alone, from the bench's CLK buffer to RD. Neither gap was traced further, and no row judges
+   the TM split or the access time of the model.
 
 9.4 Replica enable fault
    The planted fault replica_enable_all puts the gates of the eight TM stacks' driver devices on
