@@ -1174,9 +1174,24 @@ beside T_SKEW for comparison.
    split_error_pct        1.37       2.09
    =====================  =========  =======
 
-   The model's split falls with the transistors' because N_NORMAL doubles, and the transistor
-   split of 72.4 mV misses the 90 mV of split_normal. The sign-off's own fault check, which
-   reruns the split bench at every corner, was not run here.
+   The model's split falls with the transistors' because N_NORMAL doubles. The sign-off's fault
+   check (``signoff run signoff/passim.toml --only faults -j 2``, folder
+   /tmp/runs/model/faults_a) ran the split bench on its patched copy at every corner, with the
+   following normal splits in mV against the 90 mV of split_normal.
+
+   ======  =========  =======
+   Corner  Unpatched  Patched
+   ======  =========  =======
+   tt      161.8      99.0
+   ss      163.3      99.8
+   ff      161.5      96.9
+   sf      122.8      72.4
+   fs      175.6      110.9
+   ======  =========  =======
+
+   The row fails at sf under the patch. The same check also starts a clean run of the whole
+   specification, with the macro bench first, which was stopped after a few seconds to keep
+   within two cores, so the check itself ended in an error and gave no verdict.
 
 9.5 Design failures and attempts
    Transistor split at the wrong supply, run ss_a. The split deck's own ``.param vdd=1.2``
