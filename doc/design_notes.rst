@@ -1220,5 +1220,5 @@ beside T_SKEW for comparison.
 
    Replica capacitance with RLD low. C_RBL from a ramp with the stacks' access devices off read
    63.2 fF at tt, against 65.5 fF with RLD high and 68.2 fF from the free discharge, because
-   the open access devices add the stack nodes of all 16 stacks to RBL. The old default of
-   110 fF in the model was a guess and is not used.
+   the open access devices add the stack nodes of all 16 stacks to RBL. The model's first
+   default of 110 fF was an estimate. Its defaults are now the tt figures of section 9.2.

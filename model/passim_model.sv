@@ -7,31 +7,33 @@
 // parameters, so the model runs in any event-driven simulator.
 
 module passim_read_model #(
+  // The defaults are the tt figures of the model bench
+
   // Supply and SE inverter
-  parameter real VDD        = 1.20,   // V
-  parameter real V_TRIP     = 0.60,   // V, RBL level at which the SE inverter turns
+  parameter real VDD        = 1.198,  // V, RBL precharge level
+  parameter real V_TRIP     = 0.533,  // V, RBL level at which the SE inverter turns
 
   // Currents, averaged over the swing that each line makes
-  parameter real I_CELL     = 12.0,   // uA, one cell's read stack into its bitline
-  parameter real I_REPLICA  = 12.0,   // uA, one replica stack into RBL
+  parameter real I_CELL     = 9.73,   // uA, one cell's read stack into its bitline
+  parameter real I_REPLICA  = 9.95,   // uA, one replica stack into RBL
 
-  // Capacitances
-  parameter real C_BL       = 42.0,   // fF, bitline with the amplifier input behind it
-  parameter real C_RBL      = 110.0,  // fF, replica bitline with its extra load
+  // Capacitances, as charge over the swing
+  parameter real C_BL       = 47.87,  // fF, bitline against the split it makes
+  parameter real C_RBL      = 68.24,  // fF, replica bitline with its extra load
 
   // Replica stacks enabled
   parameter real N_NORMAL   = 8.0,
   parameter real N_TM       = 16.0,
 
   // Fixed delays
-  parameter real T_FIX      = 0.30,   // ns, RBL at the trip point to SE at VDD/2
-  parameter real T_FIX_TM   = T_FIX,  // ns, the same on the steeper RBL edge of TM
-  parameter real T_SKEW     = 0.00,   // ns, replica stacks conducting ahead of the selected cell
-  parameter real T_TURN_ON  = 0.00,   // ns, source line at VDD/2 to the stacks' full current
-  parameter real T_INPUT    = 0.40,   // ns, CLK to RD through the clock gate and registers
-  parameter real T_DECODE   = 0.40,   // ns, RD to the selected row's SL at VDD/2
-  parameter real T_SENSE    = 0.20,   // ns, SE to the amplifier's decision
-  parameter real T_OUTPUT   = 0.40    // ns, decision to Q through the latch and Q driver
+  parameter real T_FIX      = 0.456,  // ns, RBL at the trip point to SE at VDD/2
+  parameter real T_FIX_TM   = 0.411,  // ns, the same on the steeper RBL edge of TM
+  parameter real T_SKEW     = 0.234,  // ns, replica's SL falling ahead of the selected row's
+  parameter real T_TURN_ON  = 0.162,  // ns, source line at VDD/2 to the stacks' full current
+  parameter real T_INPUT    = 0.531,  // ns, CLK to RD through the clock gate and registers
+  parameter real T_DECODE   = 0.723,  // ns, RD to the selected row's SL at VDD/2
+  parameter real T_SENSE    = 0.847,  // ns, SE to the amplifier's decision
+  parameter real T_OUTPUT   = 0.788   // ns, decision to Q through the latch and Q driver
 ) (
   input  logic tm,
   output real  t_replica,   // ns, RBL from its precharge level to the trip point
