@@ -366,3 +366,12 @@ def test_stack_counts_from_the_held_levels():
     # A decode slip that enables every stack in normal mode
     blocks.normal = list(zip(rbl, [16 * i for i in stack]))
     assert blocks.stacks()[0] == pytest.approx(16.0)
+
+
+def test_levels_read_just_before_each_step():
+    times = [k * 1e-11 for k in range(301)]
+    volts = [1.2 - 0.1 * int(t / 1e-9 + 1e-9) for t in times]
+    current = [10e-6 + 1e-6 * int(t / 1e-9 + 1e-9) for t in times]
+    pairs = model.levels(times, current, volts, [1e-9, 2e-9, 3e-9])
+    assert [v for v, _ in pairs] == pytest.approx([1.2, 1.1, 1.0])
+    assert [i for _, i in pairs] == pytest.approx([10e-6, 11e-6, 12e-6])
