@@ -1156,6 +1156,11 @@ beside T_SKEW for comparison.
    alone, from the bench's CLK buffer to RD. Neither gap was traced further, and no row judges
    the TM split or the access time of the model.
 
+   In the path run RL5 trails RLD by 49 to 101 ps (rl_skew_ps), where the split bench with 16
+   drawn columns holds its RL skew within 3 ps. The capacitor that stands for the other 15
+   columns on RL5 is therefore slower than the drawn row, and T_SKEW and T_DECODE carry that
+   error. It is left open.
+
 9.4 Replica enable fault
    The planted fault replica_enable_all puts the gates of the eight TM stacks' driver devices on
    VDD in place of TMQ, so normal mode enables all 16 stacks. Its sign-off entry reruns the
