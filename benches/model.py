@@ -131,16 +131,13 @@ def main():
     gates = kit_gates(BENCH, folder, netlist, "\n".join(decks.values()))
     includes = [header.resolve(), netlist.resolve(), gates]
     split_job = start(folder, "split", model.split_text(SPLIT_DECK.read_text(), includes + [ARRAY]), environment)
+    path_job = start(folder, "path", cells(decks["path"], includes), environment)
+    finish(folder, "path", path_job)
+
     blocks_job = start(folder, "blocks", cells(decks["blocks"], includes + [folder / "model_stack.spice"]),
                        environment)
     finish(folder, "blocks", blocks_job)
     blocks = measure(model.Blocks, table(folder, "blocks.txt"))
-
-    # Path with one drawn column, the other 15 as the loads that one column takes
-    rest = [f".param rest_rl={15 * blocks.c_rl:.6g} rest_se={15 * blocks.c_se:.6g}"
-            f" rest_pren={15 * blocks.c_pre_n:.6g}"]
-    path_job = start(folder, "path", cells(decks["path"], includes, rest), environment)
-    finish(folder, "path", path_job)
     path = table(folder, "path.txt")
     delays = measure(model.path_delays, path, vdd, blocks.v_trip)
 
@@ -189,6 +186,9 @@ def main():
         "t_decode_ns": parameters["T_DECODE"],
         "t_sense_ns": parameters["T_SENSE"],
         "t_output_ns": parameters["T_OUTPUT"],
+        "column_rl_ff": blocks.c_rl * 1e15,
+        "column_se_ff": blocks.c_se * 1e15,
+        "column_pre_n_ff": blocks.c_pre_n * 1e15,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -207,11 +207,12 @@ run that showed it is named where one exists.
    Setting                         CPU (s)   access_ns       read_energy_pj   Split (mV)
    ==============================  ========  ==============  ===============  ==========
    reltol 1e-4 (as before)         1000      4.402           9.267            133.5
-   reltol 1e-4, KLU solver         stopped   timestep too small at 0.99 ns in the supply ramp
+   reltol 1e-4, KLU solver         stopped   none            none             none
    reltol 1e-3 (ngspice default)   507       4.487           9.360            133.8
    ==============================  ========  ==============  ===============  ==========
 
-   The default reltol halves the CPU time and moves the access time by 2 % and the read energy by
+   The KLU run stopped on a timestep too small at 0.99 ns, in the supply ramp. The default
+   reltol halves the CPU time and moves the access time by 2 % and the read energy by
    1 %, but the macro deck at tt then stopped on a timestep too small at 102.2 ns (folder
    /tmp/runs/s7/macro_tt_e), where reltol 1e-4 runs through. The whole-macro decks keep reltol
    1e-4, so that no corner of the sign-off is lost to the solver.
@@ -1207,8 +1208,8 @@ netlist from scripts/synth_sequencer.tcl.
    or data moves under WL, when ASSIST is still high as WL falls, or when WL is shorter than the
    flip time. Q goes unknown in retention, because the output latch sits on VDDP. The model's
    figures are set near the tt figures of the transistor benches, as listed in the following
-   table. The split and replica time come from the read path model's default block figures
-   (282 mV in normal mode, 184 mV in test mode).
+   table. The split, the replica time and the SE path delay come from the read path model's
+   default block figures, those of its tt run (169 mV in normal mode, 106 mV in test mode).
 
    ====================  ========  ===================================================
    Parameter             Value     Meaning
@@ -1216,7 +1217,6 @@ netlist from scripts/synth_sequencer.tcl.
    T_DECODE              0.40 ns   RD or WR to the selected RL or WL, and to DWL
    T_RELEASE_BL          0.15 ns   PRE falling to the column precharge off
    T_RELEASE_RBL         0.05 ns   PRE falling to the replica precharge off
-   T_FIX                 0.30 ns   RBL at the trip point to SE
    T_DONE                0.25 ns   SE to DONE
    T_RBL_RESTORE         0.45 ns   PRE high and replica RL low to DONE falling
    OFFSET                35 mV     Six sigma of the measured amplifier offset
@@ -1249,21 +1249,22 @@ netlist from scripts/synth_sequencer.tcl.
    80 ns with CLK and requests running, each followed by a read-back of all 16 words. RET falls
    at a random phase of CLK. The bench runs twice, around the RTL and around the synthesised
    netlist on the kit's cell models, and the row's figure is the sum of both runs' failures.
-   The following table gives the counts of the RTL run (folder /tmp/runs/seqbench/sim_bench2).
-   The netlist run gives the same counts.
+   The following table gives the counts of the RTL run (folder
+   /tmp/runs/main/m_sequencer_bench3, after the core model took the read path model's SE path
+   delay and default figures). The netlist run gives the same counts.
 
    ====================================  ========
    Count                                 Value
    ====================================  ========
-   Reads in normal mode                  6655
-   Reads in test mode                    2011
-   Writes                                3781
-   Reads checked against the reference   8666
-   CLK edges                             17424
-   Edges while busy, ignored             2220
-   Edges in reset or retention           2429
-   Edges at the rise of RDY (all taken)  239
-   Idle edges without a request          328
+   Reads in normal mode                  6647
+   Reads in test mode                    2030
+   Writes                                3769
+   Reads checked against the reference   8677
+   CLK edges                             17396
+   Edges while busy, ignored             2207
+   Edges in reset or retention           2414
+   Edges at the rise of RDY (all taken)  240
+   Idle edges without a request          329
    Retention entries                     178
    Words read back after retention       2848
    Failures, RTL and netlist             0 and 0
@@ -1338,7 +1339,12 @@ netlist from scripts/synth_sequencer.tcl.
    python -m pytest -q tests                                     all passed              none
    ============================================================  ======================  ========================
 
-   Folders are under /tmp/runs/seqbench.
+   Folders are under /tmp/runs/seqbench. After the core model took the read path model's own
+   SE path delay in place of a 0.30 ns figure of its own, the bench was run again (folder
+   /tmp/runs/main/m_sequencer_bench2, failures = 0) and on a patched copy (folder
+   /tmp/work/faultcopy, failures = 111316). With the read path model's defaults set to the model
+   bench's tt run of section 12, it was run once more (folder /tmp/runs/main/m_sequencer_bench3,
+   failures = 0).
 
 11.6 Design failures
    Wake-up on a CLK edge. The bench first failed 376 times on the netlist and never on the RTL,
@@ -1363,10 +1369,11 @@ time. Each quantity is evaluated once per access in the units fF, uA, V and ns:
 - access = T_INPUT + T_DECODE - T_SKEW + T_TURN_ON + t_replica + T_FIX + T_SENSE + T_OUTPUT
 
 A read stack conducts only once its source line has fallen. The selected row's SL carries the
-wiring of 16 columns and is lifted by its own RL edge through the row's wiring (to 1.47 V at tt
+wiring of 16 columns and is lifted by its own RL edge through the row's wiring (to 1.55 V at tt
 in the path run below), so it falls later after its RL than the dummy row's SLD after RLD, by
-0.12 ns at ff to 0.28 ns at ss. T_SKEW and T_DECODE are therefore taken at the falls of SL and SLD at VDD/2, and both stacks are taken to
-need the same T_TURN_ON after that fall to reach their current. T_TURN_ON cancels in the split
+0.11 ns at ff to 0.27 ns at ss. T_SKEW and T_DECODE are therefore taken at the falls of SL and
+SLD at VDD/2, and both stacks are taken to need the same T_TURN_ON after that fall to reach
+their current. T_TURN_ON cancels in the split
 and enters only the access time. The RL skew that the split bench holds within 20 ps is printed
 beside T_SKEW for comparison.
 
@@ -1390,16 +1397,16 @@ beside T_SKEW for comparison.
                                ramped slowly. Gives N_NORMAL and N_TM as the replica's current
                                over one stack's, each averaged over RBL's swing to the trip
                                point, V_TRIP where the SE inverter's output equals its input,
-                               and the charge that the column takes on RL5, SE and PRE_N.
+                               and the charge that one column takes on RL5, SE and PRE_N,
+                               which is printed.
    benches/model_path.sp       Decoder, 16 row drivers and row supplies, dummy row, replica,
-                               sleep block, footer and one extracted column, with the other 15
-                               columns as the charge that one column takes on RL5, SE and
-                               PRE_N and a mirror of 15 times its SL5 current. Normal read,
-                               then a TM read. Gives I_CELL and C_BL from the charge through
-                               the column's SL5 over the split's last 90 % before SE, the
-                               replica's current and C_RBL from the charge through SLD over
-                               RBL's swing to the trip point, T_FIX, T_FIX_TM, T_SKEW,
-                               T_TURN_ON, T_DECODE, T_SENSE and T_OUTPUT.
+                               sleep block, footer and the 16 extracted columns with the
+                               array's estimated wire between them. Column 0's SL5 passes a
+                               zero-volt source. Normal read, then a TM read. Gives I_CELL and
+                               C_BL from the charge through column 0's SL5 over the split's
+                               last 90 % before SE, the replica's current and C_RBL from the
+                               charge through SLD over RBL's swing to the trip point, T_FIX,
+                               T_FIX_TM, T_SKEW, T_TURN_ON, T_DECODE, T_SENSE and T_OUTPUT.
    benches/model_sequencer.sp  Sequencer with the decoder and a dummy row on RD. Gives T_INPUT,
                                CLK to RD at VDD/2.
    benches/split.sp            The transistor split, its own text with the corner's models,
@@ -1407,83 +1414,82 @@ beside T_SKEW for comparison.
    ==========================  ==============================================================
 
    I_REPLICA is the path run's replica current over N_NORMAL, so a slip in the replica enable
-   moves N_NORMAL in the forced run and leaves I_REPLICA and C_RBL within 7 % of their values. One corner
-   takes about 175 s of CPU, of which the split deck takes 109 to 127 s (hand run at tt in
-   /tmp/runs/model/hand_tt4).
+   moves N_NORMAL in the forced run and leaves I_REPLICA and C_RBL within 7 % of their values.
+   The split deck and the path run go side by side, then the block run and the sequencer run,
+   one ngspice each. One corner takes about 270 s of CPU and 150 s of wall time (run
+   /tmp/runs/main/model_tt_a).
 
 12.2 Parameters by corner
-   The sign-off runs of 26 December 2026 give these parameters (folders /tmp/runs/model/tt_c,
-   ss_c, ff_c, sf_c and fs_c). VDD is RBL's precharge level at the start of the read.
+   The runs of 26 December 2026 (``signoff sim signoff/passim.toml model --corner X``, folders
+   /tmp/runs/main/model_tt_a, model_ss_a, model_ff_a, model_sf_a and model_fs_a) give these
+   parameters. VDD is RBL's precharge level at the start of the read.
 
    ===============  ======  ======  ======  ======  ======
    Parameter        tt      ss      ff      sf      fs
    ===============  ======  ======  ======  ======  ======
-   VDD (V)          1.198   1.077   1.317   1.073   1.077
+   VDD (V)          1.193   1.064   1.311   1.055   1.071
    V_TRIP (V)       0.533   0.425   0.591   0.506   0.435
-   I_CELL (uA)      9.73    6.92    11.24   5.35    9.90
-   C_BL (fF)        47.87   47.30   49.01   48.31   47.30
-   I_REPLICA (uA)   9.95    6.80    11.72   5.57    9.72
-   C_RBL (fF)       68.24   65.79   71.31   68.55   67.41
+   I_CELL (uA)      10.10   7.21    11.84   5.34    10.23
+   C_BL (fF)        49.60   49.59   51.46   49.61   49.24
+   I_REPLICA (uA)   10.11   6.96    11.81   5.54    9.98
+   C_RBL (fF)       67.94   65.57   70.59   68.05   67.23
    N_NORMAL         7.98    7.97    8.00    7.97    7.98
    N_TM             15.96   15.96   16.00   15.96   15.97
-   T_FIX (ns)       0.456   0.696   0.318   0.549   0.583
-   T_FIX_TM (ns)    0.411   0.614   0.290   0.492   0.526
-   T_SKEW (ns)      0.234   0.376   0.169   0.300   0.297
-   T_TURN_ON (ns)   0.162   0.269   0.133   0.271   0.171
+   T_FIX (ns)       0.437   0.679   0.306   0.547   0.559
+   T_FIX_TM (ns)    0.403   0.624   0.286   0.507   0.520
+   T_SKEW (ns)      0.162   0.272   0.113   0.217   0.206
+   T_TURN_ON (ns)   0.161   0.269   0.136   0.274   0.172
    T_INPUT (ns)     0.531   0.909   0.376   0.655   0.696
-   T_DECODE (ns)    0.723   1.162   0.537   0.954   0.915
-   T_SENSE (ns)     0.847   1.311   0.657   1.226   0.945
-   T_OUTPUT (ns)    0.788   1.448   0.585   1.017   1.084
+   T_DECODE (ns)    0.666   1.097   0.493   0.906   0.846
+   T_SENSE (ns)     0.844   1.336   0.653   1.222   0.946
+   T_OUTPUT (ns)    0.942   1.733   0.673   1.260   1.342
    ===============  ======  ======  ======  ======  ======
 
 12.3 Agreement with the transistors
    The row model_split holds split_error_pct to 15 % at every corner. The same runs give the
-   following splits in mV, their errors and the model's access time.
+   following splits in mV, their errors, the model's access time and the RL skew of the path
+   run.
 
-   ======  =====  ==========  =========  ========  =============  ============  ===========
-   Corner  Model  Transistor  Error (%)  TM model  TM transistor  TM error (%)  Access (ns)
-   ======  =====  ==========  =========  ========  =============  ============  ===========
-   tt      161.1  161.8       0.46       93.9      100.4          6.50          3.84
-   ss      162.6  163.3       0.40       92.7      99.9           7.21          6.21
-   ff      160.7  161.5       0.54       91.1      97.5           6.55          2.99
-   sf      124.5  122.8       1.37       69.6      75.2           7.48          5.25
-   fs      176.6  175.6       0.54       106.2     113.3          6.25          4.65
-   ======  =====  ==========  =========  ========  =============  ============  ===========
+   ======  =====  ==========  =========  ========  =============  ============  ===========  ============
+   Corner  Model  Transistor  Error (%)  TM model  TM transistor  TM error (%)  Access (ns)  RL skew (ps)
+   ======  =====  ==========  =========  ========  =============  ============  ===========  ============
+   tt      169.1  161.8       4.51       105.7     100.4          5.21          3.98         -0.1
+   ss      169.0  163.3       3.49       106.0     99.9           6.16          6.51         -1.6
+   ff      168.1  161.5       4.03       101.6     97.5           4.25          3.06         0.4
+   sf      126.6  122.8       3.04       76.6      75.2           1.85          5.49         -2.1
+   fs      185.0  175.6       5.32       121.0     113.3          6.78          4.89         -0.3
+   ======  =====  ==========  =========  ========  =============  ============  ===========  ============
 
-   The normal split agrees to 1.4 % because I_CELL and C_BL come from a free discharge of the
-   drawn column in the path run, and the one-column path with its loaded lines reproduces the
-   16-column split closely. The model's TM split is 6 to 7.5 % low, and its access time 7 to
-   13 % under the macro bench's figures of section 8.7. T_INPUT is taken from the sequencer
-   alone, from the bench's CLK buffer to RD. Neither gap was traced further, and no row judges
-   the TM split or the access time of the model.
-
-   In the path run RL5 trails RLD by 49 to 101 ps (rl_skew_ps), where the split bench with 16
-   drawn columns holds its RL skew within 3 ps. The capacitor that stands for the other 15
-   columns on RL5 is therefore slower than the drawn row, and T_SKEW and T_DECODE carry that
-   error. It is left open.
+   The model is 3 to 5.3 % above the transistors in normal mode and 1.9 to 6.8 % above them in
+   TM. Its access time lies 4.8 % under the macro bench's at tt (4.18 ns) and 9.3 % under at ss
+   (7.17 ns). T_INPUT is taken from the sequencer alone, from the bench's CLK buffer to RD.
+   Neither gap was traced further, and no row judges the TM split or the access time of the
+   model.
 
 12.4 Replica enable fault
    The planted fault replica_enable_all puts the gates of the eight TM stacks' driver devices on
    VDD in place of TMQ, so normal mode enables all 16 stacks. Its sign-off entry reruns the
    split bench, whose split_normal row must fail. The model bench was run once on a patched copy
-   at sf (folder /tmp/runs/model/fault_sf) against the unpatched run sf_c.
+   at sf (folder /tmp/runs/main/model_sf_fault, copy in /tmp/work/replicacopy) against the
+   unpatched run model_sf_a.
 
    =====================  =========  =======
    Figure at sf           Unpatched  Patched
    =====================  =========  =======
    N_NORMAL               7.97       15.98
-   I_REPLICA (uA)         5.57       5.17
-   C_RBL (fF)             68.55      71.77
-   T_FIX (ns)             0.549      0.491
-   Model split (mV)       124.5      70.9
+   I_REPLICA (uA)         5.54       5.19
+   C_RBL (fF)             68.05      70.68
+   T_FIX (ns)             0.547      0.483
+   Model split (mV)       126.6      74.1
    Transistor split (mV)  122.8      72.4
-   split_error_pct        1.37       2.09
+   split_error_pct        3.04       2.37
    =====================  =========  =======
 
    The model's split falls with the transistors' because N_NORMAL doubles. The sign-off's fault
    check (``signoff run signoff/passim.toml --only faults -j 2``, folder
-   /tmp/runs/model/faults_a) ran the split bench on its patched copy at every corner, with the
-   following normal splits in mV against the 90 mV of split_normal.
+   /tmp/runs/model/faults_a, with the earlier bench of section 12.5) ran the split bench on its
+   patched copy at every corner, with the following normal splits in mV against the 90 mV of
+   split_normal. The split bench itself did not change since.
 
    ======  =========  =======
    Corner  Unpatched  Patched
@@ -1528,3 +1534,14 @@ beside T_SKEW for comparison.
    63.2 fF at tt, against 65.5 fF with RLD high and 68.2 fF from the free discharge, because
    the open access devices add the stack nodes of all 16 stacks to RBL. The model's first
    default of 110 fF was an estimate. Its defaults are now the tt figures of section 12.2.
+
+   Fifteen columns as stand-ins, runs tt_c to fs_c and tt_d. The first path run drew one column
+   and stood for the other fifteen with capacitors on RL5, SE and PRE_N, sized from the charge
+   that one column takes in the block run, and a current-controlled source that drew fifteen
+   times the column's SL5 current through the row supply. An ideal source standing for
+   blocks of the macro is not acceptable in a bench that the sign-off judges, and the
+   capacitor on RL5 was slower than the drawn row, so RL5 trailed RLD by 49 to 101 ps where the
+   split bench holds them within 3 ps. The errors were 0.40 to 1.37 % in normal mode and 6.25 to
+   7.48 % low in TM. The path run now holds all 16 extracted columns, which brings the RL skew
+   to the split bench's figures, costs about 110 s of CPU a corner more, and gives the errors
+   of section 12.3.

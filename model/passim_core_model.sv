@@ -11,7 +11,6 @@ module passim_core_model #(
   parameter real T_RELEASE_RBL     = 0.05,   // ns, PRE falling to the replica precharge off
 
   // Sense path
-  parameter real T_FIX             = 0.30,   // ns, RBL at the trip point to SE
   parameter real T_DONE            = 0.25,   // ns, SE to DONE through the dummy amplifier
   parameter real T_RBL_RESTORE     = 0.45,   // ns, PRE high and replica RL low to DONE falling
   parameter real OFFSET            = 0.035,  // V, six sigma of the measured amplifier offset
@@ -56,7 +55,7 @@ module passim_core_model #(
 
   real t_replica, split, t_se, access;
 
-  passim_read_model #(.T_FIX(T_FIX), .T_DECODE(T_DECODE)) read_path (
+  passim_read_model read_path (
     .tm(TMQ), .t_replica(t_replica), .split(split), .t_se(t_se), .access(access)
   );
 
@@ -149,7 +148,7 @@ module passim_core_model #(
     se_pending = 1'b1;
     wait (replica_free === 1'b1 || read_line !== 1'b1);
     if (read_line === 1'b1) begin
-      #(t_replica + T_FIX);
+      #(t_replica + read_path.t_fix);
       SE = 1'b1;
       sense();
       se_pending = 1'b0;

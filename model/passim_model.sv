@@ -10,30 +10,30 @@ module passim_read_model #(
   // The defaults are the tt figures of the model bench
 
   // Supply and SE inverter
-  parameter real VDD        = 1.198,  // V, RBL precharge level
+  parameter real VDD        = 1.193,  // V, RBL precharge level
   parameter real V_TRIP     = 0.533,  // V, RBL level at which the SE inverter turns
 
   // Currents, averaged over the swing that each line makes
-  parameter real I_CELL     = 9.73,   // uA, one cell's read stack into its bitline
-  parameter real I_REPLICA  = 9.95,   // uA, one replica stack into RBL
+  parameter real I_CELL     = 10.10,  // uA, one cell's read stack into its bitline
+  parameter real I_REPLICA  = 10.11,  // uA, one replica stack into RBL
 
   // Capacitances, as charge over the swing
-  parameter real C_BL       = 47.87,  // fF, bitline against the split it makes
-  parameter real C_RBL      = 68.24,  // fF, replica bitline with its extra load
+  parameter real C_BL       = 49.60,  // fF, bitline against the split it makes
+  parameter real C_RBL      = 67.94,  // fF, replica bitline with its extra load
 
   // Replica stacks enabled
   parameter real N_NORMAL   = 8.0,
   parameter real N_TM       = 16.0,
 
   // Fixed delays
-  parameter real T_FIX      = 0.456,  // ns, RBL at the trip point to SE at VDD/2
-  parameter real T_FIX_TM   = 0.411,  // ns, the same on the steeper RBL edge of TM
-  parameter real T_SKEW     = 0.234,  // ns, replica's SL falling ahead of the selected row's
-  parameter real T_TURN_ON  = 0.162,  // ns, source line at VDD/2 to the stacks' full current
+  parameter real T_FIX      = 0.437,  // ns, RBL at the trip point to SE at VDD/2
+  parameter real T_FIX_TM   = 0.403,  // ns, the same on the steeper RBL edge of TM
+  parameter real T_SKEW     = 0.162,  // ns, replica's SL falling ahead of the selected row's
+  parameter real T_TURN_ON  = 0.161,  // ns, source line at VDD/2 to the stacks' full current
   parameter real T_INPUT    = 0.531,  // ns, CLK to RD through the clock gate and registers
-  parameter real T_DECODE   = 0.723,  // ns, RD to the selected row's SL at VDD/2
-  parameter real T_SENSE    = 0.847,  // ns, SE to the amplifier's decision
-  parameter real T_OUTPUT   = 0.788   // ns, decision to Q through the latch and Q driver
+  parameter real T_DECODE   = 0.666,  // ns, RD to the selected row's SL at VDD/2
+  parameter real T_SENSE    = 0.844,  // ns, SE to the amplifier's decision
+  parameter real T_OUTPUT   = 0.942   // ns, decision to Q through the latch and Q driver
 ) (
   input  logic tm,
   output real  t_replica,   // ns, RBL from its precharge level to the trip point
