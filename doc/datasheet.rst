@@ -75,30 +75,16 @@ hold its request for the next edge. The handshake bench clocks reads from the ri
 from one and two delay gates after it, and from the restore timer just ahead of it, at every
 corner.
 
-3.4 Retention
--------------
-
-With RET high the sleep switch turns the periphery supply VDDP off, every header goes to diode
-mode, WL and RL are clamped low, the SL pull-ups hold every SL at VDD, and the shared SL footer is
-off. The cell ground footer's wide switch turns off, and VSSC rises on the cells' own leakage to
-the level that two diode-connected devices set, so the cells keep their data across VDDC minus
-VSSC. The bitlines float. When RET falls the sleep switch turns on, and the clamps, the diode mode
-and the sequencer reset are held until VDDP is detected good. VDDP-good also holds RD and WR low in
-their output gates, so a flop that powers up in a write cannot raise a word line. The reset is
-then released through two flops on CLK, and RDY rises. CLK must run after wake-up. RET may rise
-only while RDY is high and may fall at any time.
-
-3.5 Test mode
--------------
-
-TM is registered with a read and selects eight more replica stacks through their data gates, a
-static select that settles before RD rises. SE therefore fires on 62 to 66 % of the normal split,
-and a column whose cell current or amplifier offset leaves too little margin reads wrong in test
-mode while it still reads right in normal mode. A tester writes a checkerboard, reads it back in
-normal mode and then with TM high, and rejects a macro that reads any bit wrong in either.
-
 4. Timing
 =========
+
+The following diagram shows a write of row 8 clocked at 88 ns and a read of row 0 clocked at
+99 ns in the macro bench at tt (hand run of the sign-off deck with a few nodes written out,
+folder /tmp/runs/main/wave_macro_tt, the same deck and netlist as the sign-off run full3). RDY
+falls with the access edge and rises once the bitlines are restored. Q1 changes from 1 to 0 at
+the read.
+
+.. image:: plots/timing_tt.png
 
 The read and write cycles, from the rise of CLK to the rise of RDY, are the minimum cycle of each
 access. They are given in the following table from the handshake bench, with the read access
@@ -117,55 +103,184 @@ sf      5.89          6.56           5.44
 ======  ============  =============  ==============
 
 The access time at ss, sf and fs and the read cycle at ss exceed the specification's 5 ns and the
-7 ns target (section 8).
+7 ns target (section 10). The access time at each corner is plotted below, with the 5 ns limit
+dashed and the 3.5 ns stretch dotted.
 
-5. Characteristics
-==================
+.. image:: plots/access_corners.png
 
-The characteristics below are taken in the sign-off run of 25 December 2026 (folder
-/tmp/runs/main/full3), unless another run is named. Each names its bench and corner, and says
-whether the bench holds the extracted column or the schematic alone.
+5. Electrical characteristics
+=============================
 
-==========================================  ===============  ==========================================
-Characteristic                              Value            Bench, corner, netlist
-==========================================  ===============  ==========================================
-Read access, CLK to Q                       4.18 ns          macro, tt, extracted column
-Read access, worst measured                 7.17 ns          macro, ss, extracted column
-Read energy, 16-bit read                    10.05 pJ         macro, tt, extracted column
-Split at SE, normal mode                    161.8 mV         split, tt, extracted column
-Split at SE, worst corner                   122.8 mV         split, sf, extracted column
-Test-mode split ratio                       60.4 to 64.5 %   split, all corners, extracted column
-Sense amplifier offset sigma                5.75 mV          offset, tt, 30 samples, extracted column
-Sense amplifier offset sigma, hot           4.63 mV          offset, ff, 1.32 V, 105 C, schematic
-Read SNM at 1.08 V, worst corner            341.7 mV         snm, ff, schematic
-Write margin with assist                    542.6 mV         write_margin, ss, -40 C, schematic
-Write pulse over the worst flip             2.49             write_margin, ss, schematic
-Retention leakage per bit                   0.961 nA         retention, ff, 1.32 V, 105 C, extracted
-Sleep switch off current                    28.8 nA          sleep, ff, schematic
-==========================================  ===============  ==========================================
+Every row of the specification and every project row is given in the following table with its
+limit, its figure, the run that made it and the netlist it was taken on. The sign-off run is
+that of 25 December 2026 (folder /tmp/runs/main/full3) unless another is named. "Extracted"
+means that the bench simulates the drawn column's extraction (capacitance only) and the other
+blocks as schematics, "schematic" that it holds no drawn block, and "model" that the figure
+comes from the real-number model against the transistors.
 
-The hot offset figure comes from a run on the schematic column before the column was simulated
-extracted (design notes 2.7).
+=========================================  ==========  =====================  =============================  =========
+Row                                        Limit       Figure                 Run                            Netlist
+=========================================  ==========  =====================  =============================  =========
+Write and read-back errors, tt             0           0                      macro, tt                      extracted
+Write and read-back errors, every corner   0           0                      macro, all corners             extracted
+Read access, CLK to Q                      5.0 ns      7.17 ns (not met)      macro, ss                      extracted
+Read access, stretch                       3.5 ns      7.17 ns (printed)      macro, ss                      extracted
+Sense amplifier offset sigma               12 mV       5.75 mV                offset, tt, 30 samples         extracted
+Split at SE, normal mode                   90 mV min   122.8 mV               split, sf                      extracted
+Test-mode split ratio                      50 to 75 %  60.4 to 64.5 %         split, all corners             extracted
+Read SNM at 1.08 V                         250 mV min  341.7 mV               snm, ff                        schematic
+Write margin with assist                   300 mV min  542.6 mV               write_margin, ss, -40 C        schematic
+Retention leakage per bit                  1 nA        0.961 nA               retention, ff, 1.32 V, 105 C   extracted
+Retention leakage per bit, stretch         0.4 nA      0.961 nA (printed)     retention, ff, 1.32 V, 105 C   extracted
+Retention data kept and read back          0           0                      retention, all corners         extracted
+Read energy of a 16-bit read               4 pJ        10.05 pJ (not met)     macro, tt                      extracted
+Model split against the transistors        15 %        5.32 %                 model, fs (model_fs_a)         model
+Test-mode proof, normal mode               0           0                      tm_proof, tt                   extracted
+Test-mode proof, test mode                 1 min       1                      tm_proof, tt                   extracted
+Sequencer bench failures                   0           0                      sequencer_bench, no corner     logic
+Sequencer outputs unknown after reset      0           0                      sequencer_reset, no corner     logic
+Sequencer route violations                 0           0                      sequencer_flow, slow and fast  layout
+Sequencer setup slack, slow and fast, 5 %  0 ns min    0.700 ns               sequencer_flow, slow           layout
+Sequencer hold slack, slow and fast, 5 %   0 ns min    0.109 ns               sequencer_flow, fast           layout
+Handshake errors                           0           0                      handshake, all corners         extracted
+Stray edge during a write                  0           0                      handshake, all corners         extracted
+Word line against precharge                0 ns max    -0.70 ns               handshake, ff                  extracted
+Read cycle, CLK to RDY                     7 ns        8.21 ns (not met)      handshake, ss                  extracted
+Write cycle, CLK to RDY                    7 ns        6.84 ns                handshake, ss                  extracted
+Replica RL skew                            20 ps       -2.1 ps                split, sf                      extracted
+Write pulse over the worst flip            2 min       2.49                   write_margin, ss               schematic
+Complement write flip time                 none        110.6 ps (printed)     write_margin, ss               schematic
+Decoder over all 16 addresses              0           0                      decoder, all corners           schematic
+Sleep switch off current                   60 nA       28.8 nA                sleep, ff                      schematic
+Input-referred latch noise, estimate       none        3.21 mV rms (printed)  sa_noise, tt                   schematic
+Column DRC, kit KLayout decks              0           0                      column (col3)                  drawn
+Column LVS                                 match       match                  column (col3)                  drawn
+Bitline capacitance                        30 fF       42.2 fF (not met)      column_bitline, ss (col3)      extracted
+=========================================  ==========  =====================  =============================  =========
 
-6. Curves
-=========
+The sequencer figures come from the folders /tmp/runs/main/m_sequencer_bench, m_sequencer_reset
+and m_sequencer_flow of 26 December 2026, each a `signoff sim` of one bench. The noise figure is
+an estimate from .noise at one bias point, because ngspice has no periodic noise analysis. The
+offset sigma at ff, 1.32 V and 105 C was 4.63 mV in a run outside CI on the schematic column
+(design notes 2.7).
 
 The butterfly of the read configuration at tt and 1.08 V (snm bench) is shown below.
 
 .. image:: plots/butterfly_tt.png
 
-The offset of the 30 mismatch samples at tt (offset bench) is shown below.
+The write with the assist, the word line swept at ss, 1.08 V and -40 C (write_margin bench, run
+full3), is shown below. The cell flips at a word line of 0.537 V while VDDC sags to 0.68 V.
 
-.. image:: plots/offset_tt.png
+.. image:: plots/write_sweep_ss.png
 
-The split at SE in normal and test mode at each corner (split bench) is shown below, with the 90 mV
-limit dashed.
+The split at SE in normal and test mode at each corner (split bench, run full3) is shown below,
+with the 90 mV limit dashed.
 
 .. image:: plots/split_corners.png
 
-The plots are written by scripts/plot_datasheet.py from the sign-off run named in section 5.
+The offset of the 30 mismatch samples at tt (offset bench, run full3) is shown below.
 
-7. Drawn column
+.. image:: plots/offset_tt.png
+
+The plots are written by scripts/plot_datasheet.py from the runs named here.
+
+6. Retention
+============
+
+With RET high the sleep switch turns the periphery supply VDDP off, every header goes to diode
+mode, WL and RL are clamped low, the SL pull-ups hold every SL at VDD, and the shared SL footer is
+off. The cell ground footer's wide switch turns off, and VSSC rises on the cells' own leakage to
+the level that two diode-connected devices set, so the cells keep their data across VDDC minus
+VSSC. The bitlines float. When RET falls the sleep switch turns on, and the clamps, the diode mode
+and the sequencer reset are held until VDDP is detected good. VDDP-good also holds RD and WR low in
+their output gates, so a flop that powers up in a write cannot raise a word line. The reset is
+then released through two flops on CLK, and RDY rises. CLK must run after wake-up. RET may rise
+only while RDY is high and may fall at any time.
+
+The settling of VDDP, VDDC and VSSC in the retention bench at ff, 1.32 V and 105 C is shown below
+(hand run of the sign-off deck, folder /tmp/runs/main/wave_ret_ff). The bench starts from the
+solved retention state and wakes the macro at 40 us. VSSC settles near 0.43 V and VDDC near
+1.25 V.
+
+.. image:: plots/retention_ff.png
+
+The following table gives the settled levels, the data retention voltage of the worst of 30
+mismatch samples and the margin of the cell supply over it at each corner (make drv, run drv_3
+of 25 December 2026, design notes 6.1).
+
+======  ========  ========  =============  =======  ==========
+Corner  VSSC (V)  VDDC (V)  VDDC-VSSC (V)  DRV (V)  Margin (V)
+======  ========  ========  =============  =======  ==========
+ff      0.432     1.254     0.822          0.120    0.702
+tt      0.418     1.129     0.711          0.094    0.617
+ss      0.545     0.926     0.381          0.129    0.252
+sf      0.577     1.052     0.476          0.199    0.277
+fs      0.382     0.916     0.535          0.128    0.407
+======  ========  ========  =============  =======  ==========
+
+The whole macro draws 0.961 nA a bit in retention at ff, 1.32 V and 105 C (retention bench, run
+full3), against the 1 nA limit. In the run that split it by supply branch (ret_ff_3, 0.955 nA a
+bit, design notes 6.2), the cells with their row supplies and footer took 58 % of it, the
+precharge devices 14 % and the sleep switch 12 %.
+
+7. Margin test mode
+===================
+
+TM is registered with a read and selects eight more replica stacks, so SE fires after about
+half the replica discharge and the amplifiers see 60 to 65 % of the normal split. A column
+with a weak cell or a poorly matched amplifier then reads wrong in test mode while it still
+reads right in normal mode. TM changes only when SE fires, never what a healthy cell reads.
+
+A tester uses it as follows.
+
+1. Write a checkerboard to all 16 words.
+2. Read every word in normal mode and compare.
+3. Read every word with TM high and compare.
+4. Repeat with the inverse checkerboard.
+
+A macro that reads any bit wrong in either mode is rejected. The tm_proof bench shows the test
+at work on transistors at tt: a column whose latch input carries a threshold shift of 85 % of
+its own normal split (shift 144.9 mV on a split of 170.5 mV, run full3) reads the checkerboard
+without error in normal mode and with one error in test mode.
+
+The read path model carries the test over many columns (make screening, design notes 12.6).
+Over 1,000,000 columns drawn with the amplifier offset of the offset bench and the cell current
+spread of the kit's mismatch models, no column failed in either mode at any corner (record
+screening_a of 26 December 2026). The TM split at tt, 105.7 mV in the model, lies below the
+normal split at the worst corner, 126.6 mV at sf, so a column that passes the test mode on the
+tester at tt also reads right in normal mode at every corner, and no escape was found.
+
+8. Read path model
+==================
+
+A real-number SystemVerilog model (model/passim_model.sv) gives the split at SE and the access
+time from block parameters. The replica discharges from its precharge level VDD to the SE
+inverter's trip point V_TRIP in t_replica = C_RBL (VDD - V_TRIP) / (N I_REPLICA), with N of 8
+stacks in normal mode and 16 in TM. The split is I_CELL (t_replica + T_FIX - T_SKEW) / C_BL,
+where T_FIX is the SE path delay and T_SKEW the lead of the replica's source line over the
+selected row's. The access time is the sum of its stages: clock and input registers, decoder
+and row driver, replica discharge, SE path, sense amplifier, output latch and Q driver.
+
+The model bench takes every parameter at its own corner from block runs of the decoder, row
+drivers and supplies, dummy row, replica, the 16 extracted columns and the sequencer, runs the
+model in Icarus and compares it with the transistor split of the same corner. The following
+table gives the result (runs model_CORNER_a of 26 December 2026, folders under /tmp/runs/main,
+design notes 12).
+
+======  ============  ==================  =========  ========  =============  ===========
+Corner  Model (mV)    Transistors (mV)    Error (%)  TM model  TM transistor  Access (ns)
+======  ============  ==================  =========  ========  =============  ===========
+tt      169.1         161.8               4.51       105.7     100.4          3.98
+ss      169.0         163.3               3.49       106.0     99.9           6.51
+ff      168.1         161.5               4.03       101.6     97.5           3.06
+sf      126.6         122.8               3.04       76.6      75.2           5.49
+fs      185.0         175.6               5.32       121.0     113.3          4.89
+======  ============  ==================  =========  ========  =============  ===========
+
+The model's split lies within 15 % of the transistors' at every corner, as the specification
+requires. Its access time lies 5 to 9 % under the macro bench's, and no row judges it.
+
+9. Drawn column
 ===============
 
 One full column is drawn (section 8 of the design notes). It is 36.98 um wide and 98.29 um tall
@@ -177,11 +292,11 @@ was set for.
 
 .. image:: column_layout.png
 
-8. Not met
-==========
+10. Not met
+===========
 
 The following rows are not met on the extracted column, and stand in the sign-off's pending list
-with their attempts (design notes 7.7 and 8.7).
+with their attempts (design notes 7.7 and 8.7). Each is printed as unmet by the sign-off.
 
 ==========================  ==========  ==========  ==================================================
 Row                         Limit       Figure      Cause
@@ -191,3 +306,7 @@ Read cycle, ss              7 ns        8.21 ns     the same
 Read energy, tt             4 pJ        10.05 pJ    SE, amplifier and row-line wiring swung each read
 Bitline capacitance         30 fF       42.2 fF     bitline and amplifier input wiring
 ==========================  ==========  ==========  ==================================================
+
+The clean-clone CI run takes about 52 minutes on 8 cores against the 30 minutes aimed at, because
+the whole-macro benches take 1000 to 1500 s of CPU a corner on the extracted column (design
+notes 4.3).

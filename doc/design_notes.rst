@@ -1545,3 +1545,37 @@ beside T_SKEW for comparison.
    7.48 % low in TM. The path run now holds all 16 extracted columns, which brings the RL skew
    to the split bench's figures, costs about 110 s of CPU a corner more, and gives the errors
    of section 12.3.
+
+12.6 Test-mode screening
+   ``make screening`` (scripts/screening.py with benches/screening.sv) draws columns from the
+   read path model at every corner, each with one amplifier offset and 16 cell read currents,
+   and counts the columns that fail a checkerboard and its inverse in normal mode and in TM.
+   The offset is drawn from the 30 samples of the offset bench at tt, on the extracted column
+   (mean -8.85 mV, sigma 5.75 mV, sign-off run full3). The cell current is drawn from 200
+   mismatch copies of the bit cell at tt, whose read stacks carried 11.74 uA with a sigma of
+   3.64 % (BL 75 mV under VDD, SL at VSS). The split of the weakest of the 16 cells is the
+   corner's split scaled by its current, as the model's split is linear in I_CELL. The tester
+   reads at tt in both modes. An escape is a column that passes the tester and fails a normal
+   read at some corner, an overkill one that fails the tester and reads right at every corner.
+
+   The record of 26 December 2026 (1,000,000 columns, seed 1, folder
+   /tmp/runs/main/screening_a, model runs model_CORNER_a) found no failing column in either
+   mode at any corner, so no escape and no overkill. The following table gives the splits that
+   the draws used and the distance of the TM split from the offset's worse tail.
+
+   ======  ================  ============  =======================
+   Corner  Normal (mV)       TM (mV)       TM margin (sigma)
+   ======  ================  ============  =======================
+   tt      169.1             105.7         16.9
+   ss      169.0             106.0         16.9
+   ff      168.1             101.6         16.2
+   sf      126.6             76.6          11.8
+   fs      185.0             121.0         19.5
+   ======  ================  ============  =======================
+
+   The TM split at tt (105.7 mV) lies below the normal split at the worst corner (126.6 mV at
+   sf), so the tester's TM read is stricter than any normal read in the field, and a column
+   that passes it cannot fail in normal mode while its offset and cell currents stay as drawn.
+   No escape was found in 10^6 columns. The record leaves out the
+   offset's change with corner (4.63 mV sigma at ff, 1.32 V and 105 C, on the schematic column),
+   the replica's own mismatch, which moves the split of all 16 columns together, and noise.

@@ -12,8 +12,10 @@ Every block exists on transistors and the whole macro writes and reads back at a
 One full column is drawn, passes the kit's DRC and matches its schematic in LVS, and every bench
 that holds the column simulates its extraction. The drawn column is 36.98 um wide, set by its
 sense amplifier, and its wiring slows the read and raises its energy, so the access time at ss,
-the read energy and the cycle targets are not met on it. Figures that are not met, and parts not
-built yet, are listed in section 4 and in `signoff/pending`.
+the read energy and the cycle targets are not met on it. A real-number model of the read path
+agrees with the transistors' split within 5.4 % at every corner, and the sequencer passes its
+self-checking bench, its reset test and the kit's stock OpenROAD flow. Figures that are not met
+are listed in section 4 and in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -61,7 +63,10 @@ column simulates its extraction (capacitance only), and from the column's own si
 (`signoff run signoff/passim_column.toml -j 2`, folder /tmp/runs/main/col3). The sign-off tool
 labels a row "on the schematic" whenever any block of the bench has no layout, so the Source
 column below says which benches hold the extracted column. Each row names its bench and the
-corner of its worst figure. No figure comes from the model yet.
+corner of its worst figure. The model row compares the real-number model with the transistor
+split, in the model bench's runs of 26 December 2026 (folders /tmp/runs/main/model_CORNER_a), and
+the sequencer rows come from `signoff sim` runs of one bench each on the same day (folders
+/tmp/runs/main/m_sequencer_bench3, m_sequencer_reset and m_sequencer_flow).
 
 | Row | Limit | Figure | Run | Source | Status |
 |---|---|---|---|---|---|
@@ -76,6 +81,12 @@ corner of its worst figure. No figure comes from the model yet.
 | Retention leakage per bit | 1 nA | 0.961 nA | retention, ff, 1.32 V, 105 C | extracted column | met |
 | Retention data kept and read back | 0 | 0 at every corner | retention | extracted column | met |
 | Read energy of a 16-bit read | 4 pJ | 10.05 pJ | macro, tt | extracted column | not met |
+| Model split against the transistors | 15 % | 5.32 % (3.04 to 5.32 %) | model, fs | model against extracted column | met |
+| Sequencer bench failures | 0 | 0 | sequencer_bench, RTL and netlist | logic | met |
+| Sequencer outputs unknown after reset | 0 | 0 of 32 flops and latches | sequencer_reset | synthesised netlist | met |
+| Sequencer route violations | 0 | 0 | sequencer_flow | routed layout | met |
+| Sequencer setup slack, slow and fast, 5 % derate | 0 ns min | 0.700 ns | sequencer_flow, slow | routed layout | met |
+| Sequencer hold slack, slow and fast, 5 % derate | 0 ns min | 0.109 ns | sequencer_flow, fast | routed layout | met |
 | Test-mode proof, normal mode | 0 | 0 | tm_proof, tt | extracted column | met |
 | Test-mode proof, test mode | 1 min | 1 | tm_proof, tt | extracted column | met |
 | Handshake errors (project row) | 0 | 0 at every corner | handshake, every corner | extracted column | met |
@@ -95,17 +106,20 @@ corner of its worst figure. No figure comes from the model yet.
 Runs outside CI, recorded in the design notes: the wake-up from a forced write state (make
 wake-forced, no error at ss and ff, on the schematic column), the offset at ff, 1.32 V and 105 C
 (4.63 mV on the schematic column), the data retention voltage (make drv), the crossings of the
-ranges (make crossings) and the read energy by supply branch (make energy, on the column
-schematic).
+ranges (make crossings), the read energy by supply branch (make energy, on the column
+schematic) and the test mode's screening (make screening, from the model).
 
-The sequencer's self-checking bench and its reset test run in Icarus (design notes 11). Run
-alone with `signoff sim`, the bench finds no failure over its directed accesses and 10000
-random ones, on the RTL and on the synthesised netlist, and the reset test leaves no output
-unknown. Neither has been part of a whole sign-off run yet.
+The sequencer's self-checking bench and its reset test run in Icarus (design notes 11), and its
+stock OpenROAD flow is described in design notes 9. The test mode's screening over 1,000,000
+columns drawn from the model found no escape (make screening, design notes 12.6). Four planted
+faults are entries of the sign-off: a read port on the storage node (circuit, caught by
+read_snm), a replica enable slip (circuit, caught by split_normal and moving the model's split),
+a latch gate strapped to the wrong net in the column layout (caught by LVS) and a precharge
+released after RD in the sequencer (logic, caught by sequencer_bench).
 
-## 4. Not met or not built
+## 4. Not met
 
-The rows below are not met or have no value yet. Each stands in `signoff/pending` with its
+The rows below are not met. Each stands in `signoff/pending` with its
 figure and reason, and the design notes (doc/design_notes.rst) give the cause.
 
 - Read access at ss, sf and fs, and the read cycle at ss, on the extracted column. The column
@@ -117,17 +131,16 @@ figure and reason, and the design notes (doc/design_notes.rst) give the cause.
   row lines is swung by every read.
 - Bitline capacitance of the drawn column: 42.2 fF against the 28.7 fF that the read timing was
   set for. The devices and the amplifier input wiring alone take 25.3 fF.
-- Not built yet: the real-number model's agreement row and the replica enable slip among the four
-  planted faults.
-- CI time: a clean-clone CI run took 46 minutes on 8 cores before the column was simulated
-  extracted, and the whole-macro benches now take up to 26 minutes of CPU a corner against 15.
+- CI time: a clean-clone CI run took about 52 minutes on 8 cores on the extracted column, and
+  the whole-macro benches take up to 26 minutes of CPU a corner against 15.
 
 ## 5. Build and test
 
 The project needs these tools of the machine image: ngspice, Yosys (with read_slang built in),
-Icarus Verilog, KLayout, Magic, Netgen, OpenROAD-flow-scripts (at `$FLOW_HOME`) and `signoff`, the project's sign-off command (`signoff
-help` describes it), which runs KLayout, Magic and Netgen for the column's DRC, LVS and extraction. The IHP
-SG13G2 kit is read from `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
+Icarus Verilog, KLayout, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts (at `$FLOW_HOME`)
+and `signoff`, the project's sign-off command (`signoff help` describes it), which runs KLayout,
+Magic and Netgen for the column's DRC, LVS and extraction. The IHP SG13G2 kit is read from
+`$PDK_ROOT`. Python packages are listed in `requirements.txt`.
 
 `make all` builds the sizing tables (`build/sizing/`), the synthesised sequencer netlist
 (`build/rtl/passim_sequencer.sp`), the generated netlists and benches, the column layout
@@ -158,7 +171,7 @@ rules, so the project writes no second check of them.
 | `flow/sequencer/` | Stock OpenROAD flow settings, constraints and STA script of the sequencer (`make flow`) |
 | `model/` | The real-number read path model and the behavioural core model that the sequencer bench runs against |
 | `benches/` | ngspice decks and command benches of the sign-off; the whole-macro decks are generated by `scripts/gen_benches.py` |
-| `passim/` | Product Python code: butterfly SNM, word-line write margin and the Icarus runs of the logic benches |
+| `passim/` | Product Python code: butterfly SNM, word-line write margin, the model bench's measurements, the screening record's inputs and the Icarus runs of the logic benches |
 | `sizing/` | gm/ID and gate delay table scripts |
 | `scripts/` | Netlist and bench generators, the column drawing script and the make targets' run scripts |
 | `signoff/` | Sign-off configurations of the macro and of the drawn column, the locked limits and the pending list |
