@@ -201,6 +201,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata path.txt i(visl) i(visld) v(vddp) v(rd) v(rl5) v(rld) v(sl5) v(sld) v(xreplica.rbl) v(se) v(xcol0.outbl) v(xcol0.outblb) v(q0) v(bl0) v(blb0)
+rusage totalcputime
 .endc
 
 .end

@@ -61,6 +61,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata sequencer.txt v(clk) v(rd) v(vddp)
+rusage totalcputime
 .endc
 
 .end

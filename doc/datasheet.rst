@@ -307,6 +307,6 @@ Read energy, tt             4 pJ        10.05 pJ    SE, amplifier and row-line w
 Bitline capacitance         30 fF       42.2 fF     bitline and amplifier input wiring
 ==========================  ==========  ==========  ==================================================
 
-The clean-clone CI run takes about 52 minutes on 8 cores against the 30 minutes aimed at, because
-the whole-macro benches take 1000 to 1500 s of CPU a corner on the extracted column (design
-notes 4.3).
+The clean-clone CI run of 26 December 2026 took 57 minutes on 8 cores against the 30 minutes
+aimed at, because the whole-macro benches take 1000 to 1500 s of CPU a corner on the extracted
+column (design notes 4.3).

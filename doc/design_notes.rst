@@ -1546,6 +1546,12 @@ beside T_SKEW for comparison.
    to the split bench's figures, costs about 110 s of CPU a corner more, and gives the errors
    of section 12.3.
 
+   CPU time not read, clean-clone CI run of 26 December 2026. The CPU listing of the sign-off
+   could not read the model bench at any corner, because the path and sequencer runs printed no
+   time. Both now end with rusage, as the block run does, and the listing read 269 s for a
+   rerun at tt (folder /tmp/runs/main/model_tt_b, split_error_pct unchanged at 4.51 %). The
+   logic benches run no ngspice and stay listed as not read.
+
 12.6 Test-mode screening
    ``make screening`` (scripts/screening.py with benches/screening.sv) draws columns from the
    read path model at every corner, each with one amplifier offset and 16 cell read currents,

@@ -66,7 +66,9 @@ column below says which benches hold the extracted column. Each row names its be
 corner of its worst figure. The model row compares the real-number model with the transistor
 split, in the model bench's runs of 26 December 2026 (folders /tmp/runs/main/model_CORNER_a), and
 the sequencer rows come from `signoff sim` runs of one bench each on the same day (folders
-/tmp/runs/main/m_sequencer_bench3, m_sequencer_reset and m_sequencer_flow).
+/tmp/runs/main/m_sequencer_bench3, m_sequencer_reset and m_sequencer_flow). The clean-clone CI run
+of 26 December 2026 (folder /tmp/ci.pe7V/main/build/signoff) gave every one of these figures
+again, the same to the last digit printed, and its fault checks caught all four planted faults.
 
 | Row | Limit | Figure | Run | Source | Status |
 |---|---|---|---|---|---|
@@ -131,8 +133,8 @@ figure and reason, and the design notes (doc/design_notes.rst) give the cause.
   row lines is swung by every read.
 - Bitline capacitance of the drawn column: 42.2 fF against the 28.7 fF that the read timing was
   set for. The devices and the amplifier input wiring alone take 25.3 fF.
-- CI time: a clean-clone CI run took about 52 minutes on 8 cores on the extracted column, and
-  the whole-macro benches take up to 26 minutes of CPU a corner against 15.
+- CI time: the clean-clone CI run of 26 December 2026 took 57 minutes on 8 cores against the
+  30 aimed at, and the whole-macro benches take up to 26 minutes of CPU a corner against 15.
 
 ## 5. Build and test
 
