@@ -8,6 +8,8 @@ The stimulus, the read-back checks and the timing measures are regular, one line
 bit and access, so they are generated here rather than typed.
 """
 
+import collections
+import functools
 import pathlib
 import re
 import sys
@@ -16,32 +18,71 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BITS = 16
 ROWS = 16
 EDGE = 50e-12          # input edge before the kit buffers
-PERIOD = 11e-9         # clock period of the whole-macro benches, 30 % over the slowest cycle at ss
-WAKE = 44e-9           # first access edge, after RET falls and the reset synchroniser clears
 POWER_UP = 1e-9        # supply ramp from zero
 RET_FALL = 2e-9        # RET falls here; it is high from power-up
 SETUP = 0.5            # inputs change this share of a period ahead of their edge
 SAMPLE_AHEAD = 0.3e-9  # Q and RDY are sampled this long before the next edge
 
+# Wake-up: VDDP is up and VGOOD high 8.4 to 11.5 ns after RET falls (tt, ff, ss), and the reset
+# synchroniser then needs two CLK edges. A fast bench clock runs through it while RDY is low; the
+# first request is set up on its last fall and the first access edge follows.
+WAKE_CLOCK = 2e-9      # fast clock period, high for half of it
+WAKE_FIRST = 3e-9      # first fast edge
+WAKE_LAST = 19e-9      # last fast edge, two fast periods after VGOOD at the slowest corner
+WAKE = 21e-9           # first access edge
+
+Point = collections.namedtuple("Point", "process vdd temp")
+TYPICAL = Point("tt", 1.20, 25)
+
+# Bench clock at the sign-off corners, 20 % or more over the slowest read or write cycle that the
+# handshake and macro benches measured there (read cycles 4.98, 8.21, 3.66, 6.56 and 6.29 ns)
+BENCH_CLOCK = [
+    (Point("tt", 1.20, 25), 6.5e-9),
+    (Point("ss", 1.08, -40), 10.0e-9),
+    (Point("ff", 1.32, 105), 4.5e-9),
+    (Point("sf", 1.08, 105), 8.0e-9),
+    (Point("fs", 1.08, -40), 8.0e-9),
+]
+# Any other point, such as a crossing of the ranges, whose slowest measured read cycle is 8.91 ns
+# (ss, 1.08 V, 105 C)
+SLOW_CLOCK = 11e-9
+
 BLOCKS = ["passim_bitcell", "passim_precharge", "passim_writedriver", "passim_senseamp", "passim_outlatch",
           "passim_column", "passim_rowsupply", "passim_rowdriver", "passim_decoder", "passim_dummyrow",
           "passim_replica", "passim_writetimer", "passim_sleep", "passim_footer", "passim_array", "passim_macro"]
 
-MACRO_PROGRAM = [
-    # (kind, row, data); every write uses both polarities in every column across the set,
-    # and each row holds its own word so that an aliased row reads wrong
-    ("write", 0, 0x5555),
-    ("write", 1, 0xAAAA),
-    ("write", 2, 0x33CC),
-    ("write", 4, 0xCC33),
-    ("write", 8, 0x0FF0),
-    ("read", 0, None),
-    ("read", 1, None),            # every Q bit toggles: read energy taken here
-    ("read", 2, None),
-    ("read", 4, None),            # every Q bit toggles
-    ("read", 8, None),
-    ("read_tm", 4, None),         # TM read of a healthy word
-]
+# Whole-macro access programs of about six accesses, so that the decks run side by side. Each
+# deck writes what it reads back, and a row that another deck writes starts as a stored word
+# where a deck must see that an aliased write leaves it alone.
+MACRO_DECKS = {
+    "macro": {
+        "title": "write and read back rows 0 to 2, read energy",
+        "stored": {},
+        "program": [
+            # (kind, row, data); every write uses both polarities in every column across the set,
+            # and each row holds its own word so that an aliased row reads wrong
+            ("write", 0, 0x5555),
+            ("write", 1, 0xAAAA),
+            ("write", 2, 0x33CC),
+            ("read", 0, None),
+            ("read", 1, None),            # every Q bit toggles: read energy taken here
+            ("read", 2, None),
+        ],
+    },
+    "macro_tm": {
+        "title": "write and read back rows 4 and 8, split and test-mode read",
+        "stored": {0: 0x33CC},            # overwritten by a write to row 4 or 8 that aliases row 0
+        "program": [
+            ("write", 4, 0xCC33),
+            ("write", 8, 0x0FF0),
+            ("read", 0, None),
+            ("read", 4, None),            # every Q bit toggles; split of the normal read
+            ("read", 8, None),
+            ("read_tm", 4, None),         # TM read of a healthy word
+        ],
+    },
+}
+STORED_LEVEL = 0.85    # stored ones start at this share of VDD, zeros at 0 V
 
 # Edges of the handshake bench that come from the macro itself: each one clocks a read of the
 # word opposite to the one just written, at the rise of RDY after the write. The read edge is
@@ -55,6 +96,10 @@ READY_CLOCK_HIGH = 1.0e-9    # free clock high time in a slot whose read edge co
 # ignores leaves its tap high until the window closes, and the clock must be low for a full
 # phase before the retry edge: a close 0.6 ns ahead left CLK 63 ps low at 0.36 V at ss.
 READY_WINDOW_LEAD = 2.0e-9
+# The other taps' edges are always taken, and the fall of RDY closes their window; the window's
+# own end only bounds it, just before the free edge, so that a short bench clock still leaves the
+# tapped edge room after a slow write.
+TAP_CLOSE = 0.3e-9
 STRAY_ROW = 3
 STRAY_DATA = 0x5A5A
 
@@ -63,16 +108,34 @@ STRAY_DATA = 0x5A5A
 TM_SHIFT_SHARE = 0.85
 # benches/tm_proof.py puts the corner's models and cells and the shifted column in place of this line
 TM_CELLS = "@TM_CELLS@"
-HANDSHAKE_PROGRAM = [
-    ("write", 3, 0xF00F),
-    ("write_edge", 8, 0x0FF0),    # a second CLK edge 1 ns in, with A = 3 and new data, is ignored
-    ("read", 3, None),            # row 3 kept its word through the stray edge
-    ("write_ready_read", 5, 0xF00F, ("read_tm", 8, "ready")),
-    ("write_ready_read", 5, 0x0FF0, ("read_tm", 3, "ready_late")),
-    ("write_ready_read", 5, 0xF00F, ("read", 8, "ready_later")),
-    ("write_ready_read", 5, 0x0FF0, ("read_tm", 3, "race")),
-    ("read", 5, None),
-]
+HANDSHAKE_DECKS = {
+    "handshake": {
+        "title": "stray edge in a write, edge at the rise of RDY",
+        "stored": {},
+        "program": [
+            ("write", 3, 0xF00F),
+            ("write_edge", 8, 0x0FF0),    # a second CLK edge 1 ns in, with A = 3 and new data, is ignored
+            ("read", 3, None),            # row 3 kept its word through the stray edge
+            ("write_ready_read", 5, 0xF00F, ("read_tm", 8, "ready")),
+        ],
+    },
+    "handshake_late": {
+        "title": "edges from RDY through delay gates",
+        "stored": {3: 0xF00F, 8: 0x0FF0},
+        "program": [
+            ("write_ready_read", 5, 0x0FF0, ("read_tm", 3, "ready_late")),
+            ("write_ready_read", 5, 0xF00F, ("read", 8, "ready_later")),
+        ],
+    },
+    "handshake_race": {
+        "title": "edge from the restore timer that races RDY",
+        "stored": {3: 0xF00F},
+        "program": [
+            ("write_ready_read", 5, 0x0FF0, ("read_tm", 3, "race")),
+            ("read", 5, None),
+        ],
+    },
+}
 
 
 def seconds(value):
@@ -169,8 +232,17 @@ def slots(kind):
     return 2 if kind == "write_ready_read" else 1
 
 
-def program_stimulus(program, start, ret_fall=RET_FALL, clock_from=0.0):
-    """Stimulus of an access program whose first edge is at start.
+def bench_clock(point):
+    """Bench clock period at a point: the corner's own where the point is a sign-off corner."""
+    for known, period in BENCH_CLOCK:
+        if (known.process == point.process and abs(known.vdd - point.vdd) < 1e-6
+                and abs(known.temp - point.temp) < 1e-6):
+            return period
+    return SLOW_CLOCK
+
+
+def program_stimulus(program, period, ret_fall=RET_FALL):
+    """Stimulus of an access program after a wake-up from RET at ret_fall.
 
     Returns (stimulus, pins, edges): edges holds the free clock edge of each access. Every clock
     time is computed from its index, never summed, so that an edge lands exactly on its access.
@@ -182,16 +254,23 @@ def program_stimulus(program, start, ret_fall=RET_FALL, clock_from=0.0):
     stimulus.levels["RET"] = [(0.0, 1)]
     stimulus.set("RET", ret_fall, 0)
 
+    # Fast edges through the reset synchroniser, then the free clock from the first access
+    wake = ret_fall - RET_FALL
+    clock = []
+    for number in range(int(round((WAKE_LAST - WAKE_FIRST) / WAKE_CLOCK)) + 1):
+        edge = wake + WAKE_FIRST + number * WAKE_CLOCK
+        clock += [(edge, 1), (edge + WAKE_CLOCK / 2, 0)]
+    ready = wake + WAKE_LAST + WAKE_CLOCK / 2
+    start = wake + WAKE
+
     edges, index = [], 0
     for item in program:
-        edges.append(start + index * PERIOD)
+        edges.append(start + index * period)
         index += slots(item[0])
-    end = start + index * PERIOD
-    first = int((start - clock_from) / PERIOD + 1e-6)
-    clock = []
-    for number in range(-first, index + 1):
-        edge = start + number * PERIOD
-        clock += [(edge, 1), (edge + PERIOD / 2, 0)]
+    end = start + index * period
+    for number in range(index + 1):
+        edge = start + number * period
+        clock += [(edge, 1), (edge + period / 2, 0)]
 
     def request(time, kind, row, data):
         for bit in range(4):
@@ -205,7 +284,8 @@ def program_stimulus(program, start, ret_fall=RET_FALL, clock_from=0.0):
 
     for item, edge in zip(program, edges):
         kind, row, data = item[:3]
-        request(edge - SETUP * PERIOD, kind, row, data)
+        # The first request waits for the last fast edge, which would otherwise take it
+        request(max(edge - SETUP * period, ready), kind, row, data)
         if kind == "write_edge":
             # A second rising edge inside the write, with a new address and data
             changed = edge + 0.6e-9
@@ -213,8 +293,8 @@ def program_stimulus(program, start, ret_fall=RET_FALL, clock_from=0.0):
                 stimulus.set(f"A{bit}", changed, bus(STRAY_ROW, bit))
             for bit in range(BITS):
                 stimulus.set(f"D{bit}", changed, bus(STRAY_DATA, bit))
-            clock.remove((edge + PERIOD / 2, 0))
-            clock += [(edge + 0.6e-9, 0), (edge + 1.0e-9, 1), (edge + PERIOD / 2, 0)]
+            clock.remove((edge + period / 2, 0))
+            clock += [(edge + 0.6e-9, 0), (edge + 1.0e-9, 1), (edge + period / 2, 0)]
         if kind == "write_ready_read":
             read_kind, read_row, tap = item[3]
             # The read request is set up during the write and the window opens, so the edge
@@ -222,14 +302,14 @@ def program_stimulus(program, start, ret_fall=RET_FALL, clock_from=0.0):
             # the raced edge, which keeps its request for one retry
             # The free clock falls early in this slot, or a write that ends within the
             # clock's high phase would leave the tapped edge nothing to raise
-            clock.remove((edge + PERIOD / 2, 0))
+            clock.remove((edge + period / 2, 0))
             clock.append((edge + READY_CLOCK_HIGH, 0))
             request(edge + 1.5e-9, read_kind, read_row, None)
             stimulus.set(f"W_{tap}", edge + 1.5e-9, 1)
-            stimulus.set(f"W_{tap}", edge + PERIOD - READY_WINDOW_LEAD, 0)
+            stimulus.set(f"W_{tap}", edge + period - (READY_WINDOW_LEAD if tap == "race" else TAP_CLOSE), 0)
             if tap != "race":
-                request(edge + PERIOD - 0.6e-9, "idle", read_row, None)
-    request(end - SETUP * PERIOD, "idle", 0, None)
+                request(edge + period - 0.6e-9, "idle", read_row, None)
+    request(end - SETUP * period, "idle", 0, None)
     clock.sort()
     stimulus.levels["CLK"] = [(0.0, 0)] + [point for point in clock if point[0] > 0]
     return stimulus, pins, edges
@@ -258,7 +338,7 @@ def clock_taps():
     return lines
 
 
-def checks(program, edges, prefix="", stored=None):
+def checks(program, edges, period, prefix="", stored=None):
     """Read-back, RDY, cycle and access-time measures.
 
     Returns (lines, error terms, access names, read cycles, write cycles).
@@ -278,9 +358,9 @@ def checks(program, edges, prefix="", stored=None):
     for index, (item, edge) in enumerate(zip(program, edges)):
         kind, row, data = item[:3]
         name = f"{prefix}{index}"
-        end = edge + slots(kind) * PERIOD - SAMPLE_AHEAD
+        end = edge + slots(kind) * period - SAMPLE_AHEAD
         lines.append(f"* access {index}: {kind} row {row}" + (f" data 0x{data:04X}" if data is not None else ""))
-        lines.append(f".meas tran rdylow{name} min v(rdy) from={seconds(edge)} to={seconds(edge + PERIOD / 2)}")
+        lines.append(f".meas tran rdylow{name} min v(rdy) from={seconds(edge)} to={seconds(edge + period / 2)}")
         lines.append(f".meas tran rdyend{name} find v(rdy) at={seconds(end)}")
         terms.append(f"(rdylow{name} > vdd/2 ? 1 : 0) + (rdyend{name} < vdd/2 ? 1 : 0)")
         lines.append(f".meas tran tclk{name} when v(clk)='vdd/2' rise=1 td={seconds(edge - 0.2e-9)}")
@@ -345,24 +425,52 @@ def stage_measures(access, stages, edge):
     return lines
 
 
-def macro_bench():
-    program = MACRO_PROGRAM
-    stimulus, pins, edges = program_stimulus(program, WAKE)
-    stop = edges[-1] + PERIOD
-    lines = header("* Passim whole macro: write, read back, test-mode read")
+Deck = collections.namedtuple("Deck", "text figures period")
+
+
+def whole_macro_start(title, point, cells, stored, saves_note=""):
+    """Header, and the stored words as initial conditions, of a deck at a point."""
+    period = bench_clock(point)
+    if cells is None:
+        lines = header(title)
+    else:
+        lines = banner(title, "scripts/gen_benches.py") + [
+            "* benches/whole_macro.py writes this deck at the point it runs at, with the corner's",
+            "* models, the blocks, the kit gates and the array and macro top in place of a hand",
+            "* run's includes.", *cells, ".csparam vdd={vdd}", ""]
+    lines.insert(len(banner(title, "scripts/gen_benches.py")),
+                 f"* Bench clock {period * 1e9:g} ns, set for {point.process}, {point.vdd:g} V, {point.temp:g} C")
+    words = []
+    if stored:
+        words = ["", "* " + "-" * 60, "*  Stored words", "* " + "-" * 60,
+                 "* Rows that this deck reads without writing start as initial conditions while the",
+                 "* supply ramps with RET high."]
+        words += stored_cells("xmacro.xarray", f"{STORED_LEVEL:g}*vdd", "0*vdd", stored)[0]
+    return lines, words, period
+
+
+def macro_bench(name="macro", point=TYPICAL, cells=None):
+    deck = MACRO_DECKS[name]
+    program = deck["program"]
+    lines, words, period = whole_macro_start(f"* Passim whole macro: {deck['title']}", point, cells,
+                                             deck["stored"])
+    stimulus, pins, edges = program_stimulus(program, period)
+    stop = edges[-1] + period
     lines += drivers(pins) + macro_instance()
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
+    lines += words
     lines += analysis(stop, ["v(clk)", "v(rdy)", *(f"v(q{bit})" for bit in range(BITS)), "v(xmacro.vddp)",
                              "v(xmacro.vssc)", "v(xmacro.se)", "v(xmacro.xarray.bl0)", "v(xmacro.xarray.blb0)",
                              "i(vvdd)", *(f"v(xmacro.{node})" for node in STAGE_NODES)])
-    body, terms, access, read_cycles, write_cycles = checks(program, edges)
+    body, terms, access, read_cycles, write_cycles = checks(program, edges, period, stored=deck["stored"])
+    figures = ["errors", "access_ns", "read_cycle_ns", "write_cycle_ns", "vddp_min_v", "vssc_write_mv"]
     lines += ["* " + "-" * 60, "*  Read-back and RDY", "* " + "-" * 60] + body
     lines.append(f".meas tran errors param='{' + '.join(f'({term})' for term in terms)}'")
     lines += ["", "* " + "-" * 60, "*  Access time, CLK 50% to the last Q bit at 50%", "* " + "-" * 60]
     reads = {}
-    for name, clock in access:
-        reads.setdefault(clock, []).append(name)
+    for access_name, clock in access:
+        reads.setdefault(clock, []).append(access_name)
     worst = []
     for number, (clock, names) in enumerate(reads.items()):
         lines.append(f".meas tran access{number} param='{_max(names)} - {clock}'")
@@ -370,48 +478,63 @@ def macro_bench():
     lines.append(f".meas tran access_s param='{_max(worst)}'")
     lines.append(".meas tran access_ns param='access_s * 1e9'")
     lines += cycle_measures(read_cycles, write_cycles)
-    energy_index = [index for index, (kind, row, data) in enumerate(program) if kind == "read" and row == 1][0]
-    energy_edge = edges[energy_index]
-    lines += ["", "* " + "-" * 60, "*  Read energy of a word that toggles every Q bit", "* " + "-" * 60,
-              f".meas tran charge integ i(vvdd) from={seconds(energy_edge - 0.2e-9)} to={seconds(energy_edge + PERIOD - 0.2e-9)}",
-              ".meas tran read_energy_pj param='-charge * vdd * 1e12'"]
-    write_index = [index for index, (kind, row, data) in enumerate(program) if kind == "write" and row == 1][0]
-    lines += stage_measures("read", READ_STAGES, edges[energy_index])
-    lines += stage_measures("write", WRITE_STAGES, edges[write_index])
-    ready = f"when v(rdy)='vdd/2' rise=1 td={seconds(edges[write_index])}"
-    lines += [f".meas tran blready find v(xmacro.xarray.bl0) {ready}",
-              f".meas tran blbready find v(xmacro.xarray.blb0) {ready}",
-              ".meas tran bl_ready_v param='min(blready, blbready)'"]
-    first_read = edges[[kind for kind, _, _ in program].index("read")]
-    lines += ["", "* " + "-" * 60, "*  Periphery supply, cell ground, split at SE and test-mode ratio", "* " + "-" * 60,
+
+    kinds = [(kind, row) for kind, row, _ in program]
+    if ("read", 1) in kinds:
+        energy_edge = edges[kinds.index(("read", 1))]
+        write_edge = edges[kinds.index(("write", 1))]
+        lines += ["", "* " + "-" * 60, "*  Read energy of a word that toggles every Q bit", "* " + "-" * 60,
+                  f".meas tran charge integ i(vvdd) from={seconds(energy_edge - 0.2e-9)} to={seconds(energy_edge + period - 0.2e-9)}",
+                  ".meas tran read_energy_pj param='-charge * vdd * 1e12'"]
+        lines += stage_measures("read", READ_STAGES, energy_edge)
+        lines += stage_measures("write", WRITE_STAGES, write_edge)
+        ready = f"when v(rdy)='vdd/2' rise=1 td={seconds(write_edge)}"
+        lines += [f".meas tran blready find v(xmacro.xarray.bl0) {ready}",
+                  f".meas tran blbready find v(xmacro.xarray.blb0) {ready}",
+                  ".meas tran bl_ready_v param='min(blready, blbready)'"]
+        figures += ["read_energy_pj", "bl_ready_v"]
+        figures += [f"{access}_to_{node}_{direction}_ns" for access, stages in (("read", READ_STAGES), ("write", WRITE_STAGES))
+                    for node, direction in stages[1:]]
+
+    first_read = edges[[kind for kind, _ in kinds].index("read")]
+    lines += ["", "* " + "-" * 60, "*  Periphery supply and cell ground", "* " + "-" * 60,
               f".meas tran vddp_min_v min v(xmacro.vddp) from={seconds(first_read)} to={seconds(stop)}",
               f".meas tran vsscw max v(xmacro.vssc) from={seconds(edges[0])} to={seconds(first_read)}",
               ".meas tran vssc_write_mv param='vsscw * 1e3'"]
-    normal = edges[[(kind, row) for kind, row, _ in program].index(("read", 4))]
-    margin = edges[[kind for kind, _, _ in program].index("read_tm")]
-    lines += [f".meas tran splitn find par('v(xmacro.xarray.bl0)-v(xmacro.xarray.blb0)') when v(xmacro.se)='vdd/2' rise=1 td={seconds(normal)}",
-              f".meas tran splitt find par('v(xmacro.xarray.bl0)-v(xmacro.xarray.blb0)') when v(xmacro.se)='vdd/2' rise=1 td={seconds(margin)}",
-              ".meas tran se_split_mv param='abs(splitn) * 1e3'",
-              ".meas tran tm_ratio_pct param='abs(splitt) / abs(splitn) * 100'"]
+    if any(kind == "read_tm" for kind, _ in kinds):
+        margin_index = [kind for kind, _ in kinds].index("read_tm")
+        normal = edges[kinds.index(("read", kinds[margin_index][1]))]
+        margin = edges[margin_index]
+        lines += ["", "* " + "-" * 60, "*  Split at SE and test-mode ratio", "* " + "-" * 60,
+                  f".meas tran splitn find par('v(xmacro.xarray.bl0)-v(xmacro.xarray.blb0)') when v(xmacro.se)='vdd/2' rise=1 td={seconds(normal)}",
+                  f".meas tran splitt find par('v(xmacro.xarray.bl0)-v(xmacro.xarray.blb0)') when v(xmacro.se)='vdd/2' rise=1 td={seconds(margin)}",
+                  ".meas tran se_split_mv param='abs(splitn) * 1e3'",
+                  ".meas tran tm_ratio_pct param='abs(splitt) / abs(splitn) * 100'"]
+        figures += ["se_split_mv", "tm_ratio_pct"]
     lines += ["", ".end", ""]
-    return "\n".join(lines)
+    return Deck("\n".join(lines), figures, period)
 
 
-def handshake_bench():
-    program = HANDSHAKE_PROGRAM
-    stimulus, pins, edges = program_stimulus(program, WAKE)
-    stop = edges[-1] + PERIOD
-    lines = header("* Passim whole macro: stray edges, edges at the rise of RDY, write end and cycle")
+def handshake_bench(name="handshake", point=TYPICAL, cells=None):
+    deck = HANDSHAKE_DECKS[name]
+    program = deck["program"]
+    lines, words, period = whole_macro_start(f"* Passim whole macro: {deck['title']}", point, cells,
+                                             deck["stored"])
+    stimulus, pins, edges = program_stimulus(program, period)
+    stop = edges[-1] + period
     lines += drivers(pins, clock_source="SCLKT") + macro_instance() + clock_taps()
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
+    lines += words
     writes = [(index, item) for index, item in enumerate(program) if item[0].startswith("write")]
+    stray_rows = [STRAY_ROW] if any(item[0] == "write_edge" for item in program) else []
     lines += analysis(stop, ["v(clk)", "v(rdy)", *(f"v(q{bit})" for bit in range(BITS)), "v(xmacro.pre_n)",
-                             f"v(xmacro.wl{STRAY_ROW})", *sorted({f"v(xmacro.wl{item[1]})" for _, item in writes})])
-    body, terms, _, read_cycles, write_cycles = checks(program, edges)
+                             *sorted({f"v(xmacro.wl{row})" for row in stray_rows + [item[1] for _, item in writes]})])
+    body, terms, _, read_cycles, write_cycles = checks(program, edges, period, stored=deck["stored"])
     lines += ["* " + "-" * 60, "*  Read-back and RDY", "* " + "-" * 60] + body
     lines.append(f".meas tran errors param='{' + '.join(f'({term})' for term in terms)}'")
     lines += cycle_measures(read_cycles, write_cycles)
+    figures = ["errors", "read_cycle_ns", "write_cycle_ns", "wl_pre_overlap_ns"]
     lines += ["", "* " + "-" * 60, "*  Word line against precharge at the end of each write", "* " + "-" * 60]
     overlaps = []
     for index, (kind, row, *_rest) in writes:
@@ -421,12 +544,14 @@ def handshake_bench():
                   f".meas tran overlap{index} param='twlfall{index} - tpreon{index}'"]
         overlaps.append(f"overlap{index}")
     lines.append(f".meas tran wl_pre_overlap_ns param='{_max(overlaps)} * 1e9'")
-    stray = edges[[item[0] for item in program].index("write_edge")]
-    lines += ["", "* " + "-" * 60, "*  Word line of the stray edge's address", "* " + "-" * 60,
-              f".meas tran straywl max v(xmacro.wl{STRAY_ROW}) from={seconds(stray)} to={seconds(stray + PERIOD)}",
-              ".meas tran stray_wl param='straywl > vdd/2 ? 1 : 0'"]
+    if stray_rows:
+        stray = edges[[item[0] for item in program].index("write_edge")]
+        lines += ["", "* " + "-" * 60, "*  Word line of the stray edge's address", "* " + "-" * 60,
+                  f".meas tran straywl max v(xmacro.wl{STRAY_ROW}) from={seconds(stray)} to={seconds(stray + period)}",
+                  ".meas tran stray_wl param='straywl > vdd/2 ? 1 : 0'"]
+        figures.append("stray_wl")
     lines += ["", ".end", ""]
-    return "\n".join(lines)
+    return Deck("\n".join(lines), figures, period)
 
 
 # ------------------------------------------------------------------------------
@@ -531,13 +656,14 @@ def lost_cells(cells, time):
     return lines
 
 
-def retention_bench(footer_gate=RETENTION_FOOTER_GATE):
+def retention_bench(point=TYPICAL, cells=None, footer_gate=RETENTION_FOOTER_GATE):
     program = [("read", row, None) for row in RETENTION_READS]
-    start = RETENTION_WAKE + 4 * PERIOD
-    stimulus, pins, edges = program_stimulus(program, start, RETENTION_WAKE, RETENTION_WAKE - PERIOD)
-    stop = edges[-1] + PERIOD
+    lines, _, period = whole_macro_start("* Passim whole macro: retention leakage, data kept, wake-up and read-back",
+                                         point, cells, {})
+    stimulus, pins, edges = program_stimulus(program, period, RETENTION_WAKE)
+    start = edges[0]
+    stop = edges[-1] + period
     window = RETENTION_SETTLE - RETENTION_WINDOW
-    lines = header("* Passim whole macro: retention leakage, data kept, wake-up and read-back")
     lines += ["", "* " + "-" * 60, "*  Bench copy of the macro top with supply branches", "* " + "-" * 60,
               retention_macro(footer_gate)]
     lines += retention_top(stimulus, pins)
@@ -588,11 +714,14 @@ def retention_bench(footer_gate=RETENTION_FOOTER_GATE):
     lines += ["", "* " + "-" * 60, "*  Wake-up and read-back", "* " + "-" * 60,
               *(f".meas tran wlw{row} max v(xmacro.wl{row}) from={seconds(RETENTION_WAKE)} to={seconds(start)}" for row in range(ROWS)),
               f".meas tran wl_wake_max_v param='{_max([f'wlw{row}' for row in range(ROWS)])}'"]
-    body, terms, *_ = checks(program, edges, "w", {row: stored_word(row) for row in range(ROWS)})
+    body, terms, *_ = checks(program, edges, period, "w", {row: stored_word(row) for row in range(ROWS)})
     lines += body
     lines.append(f".meas tran errors param='lost + {' + '.join(f'({term})' for term in terms)}'")
     lines += ["", ".end", ""]
-    return "\n".join(lines)
+    figures = ["leak_per_bit_na", *(name for name, _, _ in RETENTION_DOMAINS), "rest_na", "footer_na",
+               "vddc_min_v", "vddc_drift_mv_per_us", "vssc_ret_v", "vssc_drift_mv_per_us", "vddp_ret_v",
+               "vddp_drift_mv_per_us", "cell_supply_min_v", "lost", "wl_wake_max_v", "errors"]
+    return Deck("\n".join(lines), figures, period)
 
 
 # ------------------------------------------------------------------------------
@@ -634,8 +763,9 @@ def sequencer_flops(netlist=SEQUENCER_NETLIST):
 
 def wake_forced_bench():
     program = [("read", row, None) for row in WAKE_FORCED_READS]
-    stimulus, pins, edges = program_stimulus(program, WAKE, WAKE_FORCED_RET_FALL)
-    stop = edges[-1] + PERIOD
+    period = SLOW_CLOCK
+    stimulus, pins, edges = program_stimulus(program, period, WAKE_FORCED_RET_FALL)
+    stop = edges[-1] + period
     stored = {row: stored_word(row) for row in range(ROWS)}
     macro = retention_macro()
     branches = re.findall(r"^VBR_\w+ VDDP (VDDP_\w+) 0$", macro, re.M)
@@ -714,7 +844,7 @@ def wake_forced_bench():
     lines += lost_cells(cells, start)
 
     lines += ["", "* " + "-" * 60, "*  Read-back", "* " + "-" * 60]
-    body, terms, *_ = checks(program, edges, "w", stored)
+    body, terms, *_ = checks(program, edges, period, "w", stored)
     lines += body
     lines.append(f".meas tran errors param='lost + {' + '.join(f'({term})' for term in terms)}'")
     lines += ["", ".end", ""]
@@ -729,7 +859,6 @@ TM_PROGRAM = [
     ("read", 0, None), ("read", 1, None), ("read", 2, None), ("read", 3, None),
     ("read_tm", 0, None), ("read_tm", 1, None), ("read_tm", 2, None), ("read_tm", 3, None),
 ]
-TM_STORED_LEVEL = 0.85
 
 
 def shifted_copies():
@@ -750,12 +879,14 @@ def strip(text):
     return "\n".join(line for line in text.split("\n") if line.strip() and not line.startswith("*")) + "\n"
 
 
-def tm_proof_bench(share):
+def tm_proof_bench(share, point=TYPICAL):
     program = TM_PROGRAM
-    stimulus, pins, edges = program_stimulus(program, WAKE)
-    stop = edges[-1] + PERIOD
+    period = bench_clock(point)
+    stimulus, pins, edges = program_stimulus(program, period)
+    stop = edges[-1] + period
     lines = banner("* Passim test-mode proof: a shifted sense amplifier passes normal reads and fails TM",
                    "scripts/gen_benches.py")
+    lines.append(f"* Bench clock {period * 1e9:g} ns, set for {point.process}, {point.vdd:g} V, {point.temp:g} C")
     lines += ["* benches/tm_proof.py runs this deck. It includes the corner's models, the netlist of the",
               "* blocks with the extracted column, any kit gates that the netlist lacks and its copy of",
               "* the extracted column as passim_column_shifted, whose BL input devices take their gate",
@@ -767,7 +898,7 @@ def tm_proof_bench(share):
     lines += ["", "* " + "-" * 60, "*  Stored checkerboard", "* " + "-" * 60,
               "* The words start as initial conditions while the supply ramps with RET high, which",
               "* saves four writes."]
-    lines += stored_cells("xmacro.xarray", f"{TM_STORED_LEVEL:g}*vdd", "0*vdd", TM_STORED)[0]
+    lines += stored_cells("xmacro.xarray", f"{STORED_LEVEL:g}*vdd", "0*vdd", TM_STORED)[0]
 
     # Read-back of the shifted column (bit 0), all but the unshifted first read
     control = []
@@ -775,11 +906,11 @@ def tm_proof_bench(share):
     for index, ((kind, row, _), edge) in enumerate(zip(program, edges)):
         if index == 0:
             continue
-        end = edge + PERIOD - SAMPLE_AHEAD
+        end = edge + period - SAMPLE_AHEAD
         control.append(f"meas tran col0r{index} find v(q0) at={seconds(end)}")
         term = f"(col0r{index} {'lt' if bus(TM_STORED[row], 0) else 'gt'} vdd/2)"
         (tm_terms if kind == "read_tm" else normal_terms).append(term)
-    pause = edges[0] + PERIOD / 2
+    pause = edges[0] + period / 2
     column = "xmacro.xarray"
     lines += ["", "* " + "-" * 60, "*  Analysis, split of the first read, then the shift", "* " + "-" * 60,
               "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints",
@@ -822,11 +953,17 @@ def _max(names):
     return f"max({names[0]}, {_max(names[1:])})"
 
 
+# Whole-macro decks that benches/whole_macro.py runs at the sign-off's point, by bench name
+WHOLE_MACRO = {**{name: functools.partial(macro_bench, name) for name in MACRO_DECKS},
+               **{name: functools.partial(handshake_bench, name) for name in HANDSHAKE_DECKS},
+               "retention": retention_bench}
+
+
 def main():
-    for name, text in (("macro.sp", macro_bench()), ("handshake.sp", handshake_bench()),
-                       ("retention.sp", retention_bench()),
-                       ("wake_forced.sp", wake_forced_bench()),
-                       ("tm_proof.sp", tm_proof_bench(TM_SHIFT_SHARE))):
+    decks = {f"{name}.sp": bench(TYPICAL).text for name, bench in WHOLE_MACRO.items()}
+    decks["wake_forced.sp"] = wake_forced_bench()
+    decks["tm_proof.sp"] = tm_proof_bench(TM_SHIFT_SHARE)
+    for name, text in decks.items():
         path = ROOT / "benches" / name
         path.write_text(text)
         print(f"wrote {path.relative_to(ROOT)}", file=sys.stderr)
