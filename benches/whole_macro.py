@@ -63,7 +63,8 @@ def main():
     folder = folder.resolve()
     point = point_of(arguments.corner)
     deck = gen_benches.WHOLE_MACRO[bench](point, cells=[])
-    includes = [header.resolve(), netlist.resolve(), kit_gates(bench, folder, netlist, deck.text), *LEVELS]
+    uses = "\n".join([deck.text, *(level.read_text() for level in LEVELS)])
+    includes = [header.resolve(), netlist.resolve(), kit_gates(bench, folder, netlist, uses), *LEVELS]
     text = gen_benches.WHOLE_MACRO[bench](point, cells=[f'.include "{path}"' for path in includes]).text
 
     log = run(bench, folder, bench, text, environment)
