@@ -5,6 +5,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -13,12 +14,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from gen_benches import TM_CELLS  # noqa: E402
-from passim.bench import CORNERS, fail as stop, kit_gates, run, work_files  # noqa: E402
+from gen_benches import TM_CELLS, TM_SHIFT_SHARE, Point, tm_proof_bench  # noqa: E402
+from passim.bench import CORNERS, fail as stop, kit_gates, run, run_point, work_files  # noqa: E402
 from passim.tm_proof import INPUT_DEVICE, SHIFTED_COLUMN, fingers, shifted_column  # noqa: E402
 
 BENCH = "tm_proof"
-DECK = ROOT / "benches" / "tm_proof.sp"
 AMPLIFIER = ROOT / "spice" / "passim_senseamp.sp"
 FIGURES = ("split_mv", "shift_mv", "normal_errors", "tm_errors")
 
@@ -67,15 +67,15 @@ def figures(log):
 
 def main():
     parser = argparse.ArgumentParser(description="Test-mode proof of the macro with a shifted extracted column 0")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(CORNERS))
     parser.add_argument("--dir", help="work folder for a hand run")
     arguments = parser.parse_args()
 
     folder, header, netlist, environment = work_files(BENCH, BLOCKS, arguments.corner, directory=arguments.dir)
     folder = folder.resolve()
-    deck = DECK.read_text()
+    deck = tm_proof_bench(TM_SHIFT_SHARE, Point(*run_point(arguments.corner)))
     if deck.count(TM_CELLS) != 1:
-        fail(f"{DECK.name} holds {deck.count(TM_CELLS)} {TM_CELLS} lines, not one; make benches writes it")
+        fail(f"the deck holds {deck.count(TM_CELLS)} {TM_CELLS} lines, not one")
 
     includes = [header.resolve(), netlist.resolve(), kit_gates(BENCH, folder, netlist, deck), shifted(folder, netlist)]
     deck = deck.replace(TM_CELLS, "\n".join(f'.include "{path}"' for path in includes))

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import gen_benches  # noqa: E402
-from passim.bench import CORNERS, fail as stop, kit_gates, run, work_files  # noqa: E402
+from passim.bench import CORNERS, fail as stop, kit_gates, run, run_point, work_files  # noqa: E402
 
 # The blocks under passim_macro, as signoff/passim.toml lists them for these benches
 BLOCKS = ["passim_column", "passim_sequencer", "passim_decoder", "passim_rowdriver", "passim_rowsupply",
@@ -26,15 +26,6 @@ LEVELS = [ROOT / "spice" / "passim_array.sp", ROOT / "spice" / "passim_macro.sp"
 # Lines of a log that void the figures, beyond those that passim.bench checks
 VOID = re.compile(r"(?im)failed!|no such vector|undefined parameter|too (few|many) parameters|unable to open"
                   r"|could not find|unknown subckt|measure.*out of interval")
-
-
-def point_of(corner):
-    """The process, supply and temperature of this run: the sign-off's, else the corner's."""
-    volts, degrees = CORNERS[corner]
-    process = os.environ.get("SIGNOFF_PROCESS", corner)
-    volts = float(os.environ.get("SIGNOFF_VDD", volts))
-    degrees = float(os.environ.get("SIGNOFF_TEMP", degrees))
-    return gen_benches.Point(process, volts, degrees)
 
 
 def figures(bench, log, names):
@@ -61,7 +52,7 @@ def main():
 
     folder, header, netlist, environment = work_files(bench, BLOCKS, arguments.corner, directory=arguments.dir)
     folder = folder.resolve()
-    point = point_of(arguments.corner)
+    point = gen_benches.Point(*run_point(arguments.corner))
     deck = gen_benches.WHOLE_MACRO[bench](point, cells=[])
     uses = "\n".join([deck.text, *(level.read_text() for level in LEVELS)])
     includes = [header.resolve(), netlist.resolve(), kit_gates(bench, folder, netlist, uses), *LEVELS]

@@ -25,6 +25,13 @@ BUILT = {"passim_column": ROOT / "build" / "extracted" / "passim_column.spice",
          "passim_sequencer": ROOT / "build" / "rtl" / "passim_sequencer.sp"}
 
 
+def run_point(corner):
+    """(process, vdd, temp) of this run: the sign-off's, else the corner's."""
+    volts, degrees = CORNERS[corner]
+    return (os.environ.get("SIGNOFF_PROCESS", corner), float(os.environ.get("SIGNOFF_VDD", volts)),
+            float(os.environ.get("SIGNOFF_TEMP", degrees)))
+
+
 def fail(bench, message):
     print(f"{bench}: {message}", file=sys.stderr)
     sys.exit(1)

@@ -14,6 +14,7 @@ import pathlib
 import re
 import sys
 
+CAP = 600.0    # seconds of CPU that one deck may take at its slowest corner
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 TOTAL = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
 
@@ -29,15 +30,23 @@ def log_seconds(text):
     return None, "no time in the log"
 
 
-def runs(folder):
-    """{(bench, point): (seconds or None, source)} from the ngspice logs of each run folder."""
-    found = {}
+def deck_logs(folder):
+    """(bench, point, deck, seconds or None, source) of every ngspice log under a sign-off folder."""
+    found = []
     for log in sorted(pathlib.Path(folder).glob("spec/*/*/*.log")):
         # A command bench's own console log; its ngspice runs keep logs of their own
         if log.name == "command.log" and len(list(log.parent.glob("*.log"))) > 1:
             continue
-        key = (log.parent.parent.name, log.parent.name)
         seconds, source = log_seconds(log.read_text(errors="replace"))
+        found.append((log.parent.parent.name, log.parent.name, log.stem, seconds, source))
+    return found
+
+
+def runs(folder):
+    """{(bench, point): (seconds or None, source)} from the ngspice logs of each run folder."""
+    found = {}
+    for bench, point, _, seconds, source in deck_logs(folder):
+        key = (bench, point)
         previous, _ = found.get(key, (0.0, ""))
         if seconds is None or previous is None:
             found[key] = (None, source if seconds is None else "a log without time")
@@ -62,6 +71,20 @@ def main():
             print(f"{bench:<14s} {point:<40s} {seconds:8.1f}  {source}")
     total = sum(seconds for seconds, _ in found.values() if seconds is not None)
     print(f"{'all read':<14s} {'':<40s} {total:8.1f}")
+
+    print(f"\n{'bench':<14s} {'run':<40s} {'deck':<16s} {'s':>8s}  against {CAP:.0f} s")
+    over = []
+    for bench, point, deck, seconds, _ in deck_logs(folder):
+        if seconds is None:
+            verdict = "not read"
+        elif seconds > CAP:
+            verdict = "over"
+            over.append(f"{bench}/{point}/{deck}")
+        else:
+            verdict = "within"
+        shown = "-" if seconds is None else f"{seconds:.1f}"
+        print(f"{bench:<14s} {point:<40s} {deck:<16s} {shown:>8s}  {verdict}")
+    print(f"cpu_times: {len(over)} decks over {CAP:.0f} s" + (f": {' '.join(over)}" if over else ""))
     if unread:
         print(f"cpu_times: {len(unread)} runs not read: {' '.join(unread)}")
     return 0

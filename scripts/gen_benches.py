@@ -394,6 +394,10 @@ def cycle_measures(read_cycles, write_cycles):
     return lines
 
 
+def cycle_figures(read_cycles, write_cycles):
+    return ["read_cycle_ns"] * bool(read_cycles) + ["write_cycle_ns"] * bool(write_cycles)
+
+
 def analysis(stop, saves):
     return ["", "* " + "-" * 60, "*  Analysis", "* " + "-" * 60,
             "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints",
@@ -455,7 +459,7 @@ def macro_bench(name="macro", point=TYPICAL, cells=None):
     lines, words, period = whole_macro_start(f"* Passim whole macro: {deck['title']}", point, cells,
                                              deck["stored"])
     stimulus, pins, edges = program_stimulus(program, period)
-    stop = edges[-1] + period
+    stop = edges[-1] + slots(program[-1][0]) * period
     lines += drivers(pins) + macro_instance()
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
@@ -464,7 +468,7 @@ def macro_bench(name="macro", point=TYPICAL, cells=None):
                              "v(xmacro.vssc)", "v(xmacro.se)", "v(xmacro.xarray.bl0)", "v(xmacro.xarray.blb0)",
                              "i(vvdd)", *(f"v(xmacro.{node})" for node in STAGE_NODES)])
     body, terms, access, read_cycles, write_cycles = checks(program, edges, period, stored=deck["stored"])
-    figures = ["errors", "access_ns", "read_cycle_ns", "write_cycle_ns", "vddp_min_v", "vssc_write_mv"]
+    figures = ["errors", "access_ns", *cycle_figures(read_cycles, write_cycles), "vddp_min_v", "vssc_write_mv"]
     lines += ["* " + "-" * 60, "*  Read-back and RDY", "* " + "-" * 60] + body
     lines.append(f".meas tran errors param='{' + '.join(f'({term})' for term in terms)}'")
     lines += ["", "* " + "-" * 60, "*  Access time, CLK 50% to the last Q bit at 50%", "* " + "-" * 60]
@@ -521,7 +525,7 @@ def handshake_bench(name="handshake", point=TYPICAL, cells=None):
     lines, words, period = whole_macro_start(f"* Passim whole macro: {deck['title']}", point, cells,
                                              deck["stored"])
     stimulus, pins, edges = program_stimulus(program, period)
-    stop = edges[-1] + period
+    stop = edges[-1] + slots(program[-1][0]) * period
     lines += drivers(pins, clock_source="SCLKT") + macro_instance() + clock_taps()
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
@@ -534,7 +538,7 @@ def handshake_bench(name="handshake", point=TYPICAL, cells=None):
     lines += ["* " + "-" * 60, "*  Read-back and RDY", "* " + "-" * 60] + body
     lines.append(f".meas tran errors param='{' + '.join(f'({term})' for term in terms)}'")
     lines += cycle_measures(read_cycles, write_cycles)
-    figures = ["errors", "read_cycle_ns", "write_cycle_ns", "wl_pre_overlap_ns"]
+    figures = ["errors", *cycle_figures(read_cycles, write_cycles), "wl_pre_overlap_ns"]
     lines += ["", "* " + "-" * 60, "*  Word line against precharge at the end of each write", "* " + "-" * 60]
     overlaps = []
     for index, (kind, row, *_rest) in writes:
@@ -662,7 +666,7 @@ def retention_bench(point=TYPICAL, cells=None, footer_gate=RETENTION_FOOTER_GATE
                                          point, cells, {})
     stimulus, pins, edges = program_stimulus(program, period, RETENTION_WAKE)
     start = edges[0]
-    stop = edges[-1] + period
+    stop = edges[-1] + slots(program[-1][0]) * period
     window = RETENTION_SETTLE - RETENTION_WINDOW
     lines += ["", "* " + "-" * 60, "*  Bench copy of the macro top with supply branches", "* " + "-" * 60,
               retention_macro(footer_gate)]
@@ -765,7 +769,7 @@ def wake_forced_bench():
     program = [("read", row, None) for row in WAKE_FORCED_READS]
     period = SLOW_CLOCK
     stimulus, pins, edges = program_stimulus(program, period, WAKE_FORCED_RET_FALL)
-    stop = edges[-1] + period
+    stop = edges[-1] + slots(program[-1][0]) * period
     stored = {row: stored_word(row) for row in range(ROWS)}
     macro = retention_macro()
     branches = re.findall(r"^VBR_\w+ VDDP (VDDP_\w+) 0$", macro, re.M)
@@ -883,7 +887,7 @@ def tm_proof_bench(share, point=TYPICAL):
     program = TM_PROGRAM
     period = bench_clock(point)
     stimulus, pins, edges = program_stimulus(program, period)
-    stop = edges[-1] + period
+    stop = edges[-1] + slots(program[-1][0]) * period
     lines = banner("* Passim test-mode proof: a shifted sense amplifier passes normal reads and fails TM",
                    "scripts/gen_benches.py")
     lines.append(f"* Bench clock {period * 1e9:g} ns, set for {point.process}, {point.vdd:g} V, {point.temp:g} C")

@@ -31,3 +31,14 @@ def test_run_without_time_is_not_read(tmp_path):
     found = cpu_times.runs(tmp_path)
     assert found[("model", "tt")][0] is None
     assert found[("write_margin", "ss")][0] is None
+
+
+def test_each_deck_is_listed_against_the_cap(tmp_path, capsys):
+    write(tmp_path / "spec" / "macro" / "ss", "macro.log", "Total analysis time (seconds) = 612.5\n")
+    write(tmp_path / "spec" / "macro" / "tt", "macro.log", "Total analysis time (seconds) = 410.0\n")
+    sys.argv = ["cpu_times.py", str(tmp_path)]
+    assert cpu_times.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.split()[:2] == ["macro", "ss"] and line.endswith("over") for line in lines)
+    assert any(line.split()[:2] == ["macro", "tt"] and line.endswith("within") for line in lines)
+    assert lines[-1] == "cpu_times: 1 decks over 600 s: macro/ss/macro"

@@ -18,7 +18,44 @@ def test_array_and_macro_are_current():
 
 
 def test_whole_macro_benches_are_current():
-    assert (ROOT / "benches" / "macro.sp").read_text() == gen_benches.macro_bench()
-    assert (ROOT / "benches" / "handshake.sp").read_text() == gen_benches.handshake_bench()
-    assert (ROOT / "benches" / "retention.sp").read_text() == gen_benches.retention_bench()
+    for name, bench in gen_benches.WHOLE_MACRO.items():
+        assert (ROOT / "benches" / f"{name}.sp").read_text() == bench(gen_benches.TYPICAL).text
     assert (ROOT / "benches" / "tm_proof.sp").read_text() == gen_benches.tm_proof_bench(gen_benches.TM_SHIFT_SHARE)
+
+
+def test_bench_clock_follows_the_corner():
+    slow = gen_benches.Point("ss", 1.08, -40)
+    assert gen_benches.bench_clock(slow) == 10e-9
+    assert gen_benches.macro_bench("macro", slow).period == 10e-9
+    assert gen_benches.bench_clock(gen_benches.Point("ss", 1.08, 105)) == gen_benches.SLOW_CLOCK
+
+
+def test_bench_clock_leaves_a_fifth_over_the_slowest_cycle():
+    slowest = {"tt": 4.98e-9, "ss": 8.21e-9, "ff": 3.66e-9, "sf": 6.56e-9, "fs": 6.29e-9}
+    for point, period in gen_benches.BENCH_CLOCK:
+        assert period >= 1.2 * slowest[point.process]
+    assert gen_benches.SLOW_CLOCK >= 1.2 * 8.91e-9
+
+
+def test_every_access_is_kept_across_the_decks():
+    programs = [deck["program"] for deck in {**gen_benches.MACRO_DECKS, **gen_benches.HANDSHAKE_DECKS}.values()]
+    accesses = [item for program in programs for item in program]
+    assert sum(1 for item in accesses if item[0] == "write_ready_read") == 4
+    assert {item[3][2] for item in accesses if item[0] == "write_ready_read"} == set(gen_benches.READY_TAPS)
+    # the first programs' 19 accesses and a read of a stored row that guards against aliases
+    assert len(accesses) == 20
+
+
+def test_figures_of_a_deck_are_measured_in_it():
+    for name, bench in gen_benches.WHOLE_MACRO.items():
+        deck = bench(gen_benches.TYPICAL)
+        for figure in deck.figures:
+            assert f".meas tran {figure} " in deck.text, (name, figure)
+
+
+def test_first_access_waits_for_the_fast_wake_clock():
+    stimulus, _, edges = gen_benches.program_stimulus([("read", 0, None)], 10e-9)
+    rises = [time for time, level in stimulus.levels["CLK"] if level == 1]
+    assert edges[0] == gen_benches.WAKE
+    assert max(time for time in rises if time < edges[0]) == gen_benches.WAKE_LAST
+    assert [time for time, level in stimulus.levels["RE"] if level == 1][0] >= gen_benches.WAKE_LAST + gen_benches.WAKE_CLOCK / 2
