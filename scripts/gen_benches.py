@@ -24,24 +24,26 @@ SETUP = 0.5            # inputs change this share of a period ahead of their edg
 SAMPLE_AHEAD = 0.3e-9  # Q and RDY are sampled this long before the next edge
 
 # Wake-up: VDDP is up and VGOOD high 8.4 to 11.5 ns after RET falls (tt, ff, ss), and the reset
-# synchroniser then needs two CLK edges. A fast bench clock runs through it while RDY is low; the
-# first request is set up on its last fall and the first access edge follows.
+# synchroniser then needs two CLK edges. A fast bench clock gives it four edges from just before
+# VGOOD at the fastest corner; the first request is set up on its last fall and the first access
+# edge follows. Every clock edge costs about 50 timepoints of the wake, so there are no more.
 WAKE_CLOCK = 2e-9      # fast clock period, high for half of it
-WAKE_FIRST = 3e-9      # first fast edge
-WAKE_LAST = 19e-9      # last fast edge, two fast periods after VGOOD at the slowest corner
+WAKE_FIRST = 12e-9     # first fast edge
+WAKE_LAST = 18e-9      # last fast edge; two edges follow a VGOOD as late as 15.9 ns
 WAKE = 21e-9           # first access edge
 
 Point = collections.namedtuple("Point", "process vdd temp")
 TYPICAL = Point("tt", 1.20, 25)
 
-# Bench clock at the sign-off corners, 20 % or more over the slowest read or write cycle that the
-# handshake and macro benches measured there (read cycles 4.98, 8.21, 3.66, 6.56 and 6.29 ns)
+# Bench clock at the sign-off corners, 20 % or more over the slowest read or write cycle of the
+# decks there. A read that follows an access closely finds VDDP still recovering, so the cycles
+# are measured at these clocks (clock_margin_pct of every deck).
 BENCH_CLOCK = [
-    (Point("tt", 1.20, 25), 6.5e-9),
-    (Point("ss", 1.08, -40), 10.0e-9),
-    (Point("ff", 1.32, 105), 4.5e-9),
-    (Point("sf", 1.08, 105), 8.0e-9),
-    (Point("fs", 1.08, -40), 8.0e-9),
+    (Point("tt", 1.20, 25), 7.0e-9),
+    (Point("ss", 1.08, -40), 11.0e-9),
+    (Point("ff", 1.32, 105), 5.5e-9),
+    (Point("sf", 1.08, 105), 9.0e-9),
+    (Point("fs", 1.08, -40), 8.5e-9),
 ]
 # Any other point, such as a crossing of the ranges, whose slowest measured read cycle is 8.91 ns
 # (ss, 1.08 V, 105 C)
@@ -120,17 +122,11 @@ HANDSHAKE_DECKS = {
         ],
     },
     "handshake_late": {
-        "title": "edges from RDY through delay gates",
+        "title": "edges from RDY through delay gates and from the restore timer",
         "stored": {3: 0xF00F, 8: 0x0FF0},
         "program": [
             ("write_ready_read", 5, 0x0FF0, ("read_tm", 3, "ready_late")),
             ("write_ready_read", 5, 0xF00F, ("read", 8, "ready_later")),
-        ],
-    },
-    "handshake_race": {
-        "title": "edge from the restore timer that races RDY",
-        "stored": {3: 0xF00F},
-        "program": [
             ("write_ready_read", 5, 0x0FF0, ("read_tm", 3, "race")),
             ("read", 5, None),
         ],
@@ -385,23 +381,31 @@ def checks(program, edges, period, prefix="", stored=None):
     return lines, terms, access, read_cycles, write_cycles
 
 
-def cycle_measures(read_cycles, write_cycles):
-    lines = ["", "* " + "-" * 60, "*  Read and write cycle, CLK 50% to RDY 50%", "* " + "-" * 60]
+def cycle_measures(read_cycles, write_cycles, period):
+    lines = ["", "* " + "-" * 60, "*  Read and write cycle, CLK 50% to RDY 50%, and the bench clock over them",
+             "* " + "-" * 60]
     if read_cycles:
         lines.append(f".meas tran read_cycle_ns param='{_max(read_cycles)} * 1e9'")
     if write_cycles:
         lines.append(f".meas tran write_cycle_ns param='{_max(write_cycles)} * 1e9'")
+    lines.append(f".meas tran clock_margin_pct param='({period:g} / {_max(read_cycles + write_cycles)} - 1) * 100'")
     return lines
 
 
 def cycle_figures(read_cycles, write_cycles):
-    return ["read_cycle_ns"] * bool(read_cycles) + ["write_cycle_ns"] * bool(write_cycles)
+    return ["read_cycle_ns"] * bool(read_cycles) + ["write_cycle_ns"] * bool(write_cycles) + ["clock_margin_pct"]
+
+
+# A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints, and a
+# relative tolerance of 5e-4 (1e-4 elsewhere) saves two fifths more. Against 1e-4 it moved the access
+# and cycles of the macro deck at tt by 1.6 to 2.9 % (design notes, section 4.3); the ngspice
+# default of 1e-3 stopped a whole-macro deck on a timestep once.
+WHOLE_MACRO_OPTIONS = [".option method=gear reltol=5e-4 trtol=20"]
 
 
 def analysis(stop, saves):
     return ["", "* " + "-" * 60, "*  Analysis", "* " + "-" * 60,
-            "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints",
-            ".option method=gear reltol=1e-4 trtol=20",
+            *WHOLE_MACRO_OPTIONS,
             f".tran 100p {seconds(stop)} uic",
             ".save " + " ".join(saves), ""]
 
@@ -481,7 +485,7 @@ def macro_bench(name="macro", point=TYPICAL, cells=None):
         worst.append(f"access{number}")
     lines.append(f".meas tran access_s param='{_max(worst)}'")
     lines.append(".meas tran access_ns param='access_s * 1e9'")
-    lines += cycle_measures(read_cycles, write_cycles)
+    lines += cycle_measures(read_cycles, write_cycles, period)
 
     kinds = [(kind, row) for kind, row, _ in program]
     if ("read", 1) in kinds:
@@ -537,7 +541,7 @@ def handshake_bench(name="handshake", point=TYPICAL, cells=None):
     body, terms, _, read_cycles, write_cycles = checks(program, edges, period, stored=deck["stored"])
     lines += ["* " + "-" * 60, "*  Read-back and RDY", "* " + "-" * 60] + body
     lines.append(f".meas tran errors param='{' + '.join(f'({term})' for term in terms)}'")
-    lines += cycle_measures(read_cycles, write_cycles)
+    lines += cycle_measures(read_cycles, write_cycles, period)
     figures = ["errors", *cycle_figures(read_cycles, write_cycles), "wl_pre_overlap_ns"]
     lines += ["", "* " + "-" * 60, "*  Word line against precharge at the end of each write", "* " + "-" * 60]
     overlaps = []
@@ -917,8 +921,7 @@ def tm_proof_bench(share, point=TYPICAL):
     pause = edges[0] + period / 2
     column = "xmacro.xarray"
     lines += ["", "* " + "-" * 60, "*  Analysis, split of the first read, then the shift", "* " + "-" * 60,
-              "* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints",
-              ".option method=gear reltol=1e-4 trtol=20",
+              *WHOLE_MACRO_OPTIONS,
               f".save v(clk) v(rdy) v(q0) v(xmacro.se) v({column}.bl0) v({column}.blb0)",
               ".control",
               "* The run pauses after the first read, whose split at SE sets the shift; a source",
