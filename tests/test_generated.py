@@ -3,9 +3,9 @@
 # ==============================================================================
 
 import pathlib
+import sys
 
 import pytest
-import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
