@@ -83,10 +83,14 @@ energy: netlists extract
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn column first, then the macro; either failing fails the target
+# The drawn column's sign-off runs on one core beside the macro's, which takes every core, and
+# its report is printed once the macro's is done; either failing fails the target
 signoff:
-	signoff run signoff/passim_column.toml; column=$$?; \
+	@mkdir -p $(BUILD)
+	signoff run signoff/passim_column.toml -j 1 > $(BUILD)/signoff_column.log 2>&1 & column_job=$$!; \
 	signoff run signoff/passim.toml; status=$$?; \
+	wait $$column_job; column=$$?; \
+	cat $(BUILD)/signoff_column.log; \
 	$(PYTHON) scripts/cpu_times.py build/signoff/passim; \
 	if [ $$column -ne 0 ]; then exit $$column; fi; exit $$status
 
