@@ -101,9 +101,11 @@ XLOAD0  LQ0  LQN0  VSS Q0  VDDB VDDB VSS sg13g2_dfrbp_1
 * ------------------------------------------------------------
 *  Analysis
 * ------------------------------------------------------------
-* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints
+* A looser truncation-error bound (trtol 20, default 7) saves a third of the
+* timepoints. The run ends as RD of the TM read falls, after SE at every
+* corner, so the restore that follows is not simulated.
 .option method=gear reltol=1e-4 trtol=20
-.tran 100p 32n uic
+.tran 100p {tread2+width} uic
 .save v(se) v(rd) v(rld) v(rl5) v(xarray.bl0) v(xarray.blb0) v(q0) v(done) v(vddp) v(vgood)
 
 .meas tran splitn find par('v(xarray.bl0)-v(xarray.blb0)') when v(se)='vdd/2' rise=1 td=tread1

@@ -217,6 +217,20 @@ run that showed it is named where one exists.
    /tmp/runs/s7/macro_tt_e), where reltol 1e-4 runs through. The whole-macro decks keep reltol
    1e-4, so that no corner of the sign-off is lost to the solver.
 
+   The split deck, which the split bench, its fault and the model bench all run, now ends as
+   RD of its TM read falls, at 29 ns in place of 32 ns. SE of the TM read comes 0.75 ns (ss) to
+   1.81 ns (ff) before that in the model bench's runs of the same deck, and nothing after SE is
+   measured. The following table gives the split bench before and after the change
+   (``signoff sim signoff/passim.toml split --corner X``, 26 December 2026), with the time
+   that each run's log prints. Every printed figure stayed the same to its last digit.
+
+   ======  ====================  ====================  ========  ============  ==========
+   Corner  CPU to 32 ns (s)      CPU to 29 ns (s)      split_mv  tm_ratio_pct  rl_skew_ps
+   ======  ====================  ====================  ========  ============  ==========
+   tt      140.8                 125.7                 161.82    62.059        -0.068
+   ss      134.7                 114.9                 163.26    61.18         -1.89
+   ======  ====================  ====================  ========  ============  ==========
+
 4.4 A stray-edge write lost at a 15 ns bench clock
    macro bench at ss with its 10 ns clock: every read that followed a read was ignored, giving
    34 errors, because the read cycle ran to about 9 ns (3.7 and 3.8). A trial at a 15 ns bench
