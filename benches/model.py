@@ -125,25 +125,29 @@ def main():
     stack = measure(model.stack_copy, netlist.read_text())
     (folder / "model_stack.spice").write_text(stack)
 
-    # Transistor split beside the block runs, one ngspice each
+    # Decks and the kit gates that they use
     decks = {name: deck.read_text() for name, deck in
              (("blocks", BLOCKS_DECK), ("path", PATH_DECK), ("sequencer", SEQUENCER_DECK), ("split", SPLIT_DECK))}
     gates = kit_gates(BENCH, folder, netlist, "\n".join(decks.values()))
     includes = [header.resolve(), netlist.resolve(), gates]
-    split_job = start(folder, "split", model.split_text(SPLIT_DECK.read_text(), includes + [ARRAY]), environment)
-    path_job = start(folder, "path", cells(decks["path"], includes), environment)
-    finish(folder, "path", path_job)
 
+    # Block and sequencer runs, then path and split runs side by side. The split run
+    # measures its TM read at the block run's V_TRIP.
     blocks_job = start(folder, "blocks", cells(decks["blocks"], includes + [folder / "model_stack.spice"]),
                        environment)
+    sequencer_job = start(folder, "sequencer", cells(decks["sequencer"], includes), environment)
     finish(folder, "blocks", blocks_job)
+    finish(folder, "sequencer", sequencer_job)
     blocks = measure(model.Blocks, table(folder, "blocks.txt"))
+    t_input = measure(model.input_delay, table(folder, "sequencer.txt"), vdd, READ_EDGE)
+
+    split_job = start(folder, "split", measure(model.split_text, SPLIT_DECK.read_text(), includes + [ARRAY],
+                                               blocks.v_trip), environment)
+    path_job = start(folder, "path", cells(decks["path"], includes), environment)
+    finish(folder, "path", path_job)
     path = table(folder, "path.txt")
     delays = measure(model.path_delays, path, vdd, blocks.v_trip)
-
-    sequencer_job = start(folder, "sequencer", cells(decks["sequencer"], includes), environment)
-    finish(folder, "sequencer", sequencer_job)
-    t_input = measure(model.input_delay, table(folder, "sequencer.txt"), vdd, READ_EDGE)
+    transistor = measure(model.split_figures, finish(folder, "split", split_job))
 
     # Model, once in each mode
     lines = measure(model.discharges, path, vdd, blocks.v_trip)
@@ -152,13 +156,11 @@ def main():
     parameters = {"VDD": lines["precharge"], "V_TRIP": blocks.v_trip, "I_CELL": lines["i_cell"] * 1e6,
                   "C_BL": lines["c_bl"] * 1e15, "I_REPLICA": lines["i_replica"] / n_normal * 1e6,
                   "C_RBL": lines["c_rbl"] * 1e15, "N_NORMAL": n_normal, "N_TM": n_tm,
-                  "T_FIX": delays["t_fix_normal"] * 1e9, "T_FIX_TM": delays["t_fix_tm"] * 1e9,
+                  "T_FIX": delays["t_fix_normal"] * 1e9, "T_FIX_TM": transistor["t_fix_tm_ns"],
                   "T_SKEW": delays["t_skew"] * 1e9, "T_TURN_ON": (delays["t_arrival_normal"] - discharge) * 1e9,
                   "T_INPUT": t_input * 1e9, "T_DECODE": delays["t_decode"] * 1e9,
                   "T_SENSE": delays["t_sense"] * 1e9, "T_OUTPUT": delays["t_output"] * 1e9}
     results = run_model(folder, parameters)
-
-    transistor = measure(model.split_figures, finish(folder, "split", split_job))
     (folder / "parameters.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in parameters.items()))
 
     figures = {

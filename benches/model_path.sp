@@ -1,16 +1,14 @@
-* Passim read path model: read path with one drawn column
+* Passim read path model: read path with 16 drawn columns
 
 * ============================================================
-*  model_path.sp - read path delays with one drawn column
+*  model_path.sp - read path delays with 16 drawn columns
 * ============================================================
 
 * benches/model.py runs this deck. It puts the corner's models, the block
 * netlist and the kit gates that the netlist lacks in place of the next line.
 @MODEL_CELLS@
 
-.param tread1=16n
-.param tread2=27n
-.param width=6n
+.param tread=16n
 .param edge=50p
 
 * ------------------------------------------------------------
@@ -22,14 +20,14 @@ VVDDB VDDB VSS PWL(0 0 1n {vdd})
 VVSS  VSS  0   0
 
 * ------------------------------------------------------------
-*  Bench drivers: row 5 addressed, RD and PRE pulsed, TM on the second read
+*  Bench drivers: row 5 addressed, one normal read
 * ------------------------------------------------------------
-* RD stays high for 6 ns, so that Q settles before PRE returns at ss
-VSRD   SRD  VSS PWL(0 0 {tread1} 0 {tread1+edge} {vdd} {tread1+width} {vdd} {tread1+width+edge} 0
-+                   {tread2} 0 {tread2+edge} {vdd} {tread2+width} {vdd} {tread2+width+edge} 0)
-VSPRE  SPRE VSS PWL(0 {vdd} {tread1} {vdd} {tread1+edge} 0 {tread1+width} 0 {tread1+width+edge} {vdd}
-+                   {tread2} {vdd} {tread2+edge} 0 {tread2+width} 0 {tread2+width+edge} {vdd})
-VSTM   STM  VSS PWL(0 0 {tread2-4n} 0 {tread2-4n+edge} {vdd})
+* RD rises at 16 ns, as in the split deck's first read, and stays high to
+* the end of the run. T_FIX_TM comes from the split run's TM read, so this
+* run holds no TM read.
+VSRD   SRD  VSS PWL(0 0 {tread} 0 {tread+edge} {vdd})
+VSPRE  SPRE VSS PWL(0 {vdd} {tread} {vdd} {tread+edge} 0)
+VSTM   STM  VSS 0
 XDRVRD  RD   SRD  VDDB VSS sg13g2_buf_2
 XDRVPRE PRE  SPRE VDDB VSS sg13g2_buf_2
 XDRVTM  TMQ  STM  VDDB VSS sg13g2_buf_2
@@ -190,9 +188,11 @@ XLOAD0  LQ0  LQN0  VSS Q0  VDDB VDDB VSS sg13g2_dfrbp_1
 * ------------------------------------------------------------
 *  Analysis
 * ------------------------------------------------------------
-* A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints
+* A looser truncation-error bound (trtol 20, default 7) saves a third of the
+* timepoints. The run ends 6.5 ns after RD rises, when Q0 has followed the
+* amplifier at ss with about 0.8 ns to spare.
 .option method=gear reltol=1e-4 trtol=20
-.tran 100p 35n uic
+.tran 100p {tread+6.5n} uic
 .save i(visl) i(visld) v(vddp) v(rd) v(rl5) v(rld) v(sl5) v(sld) v(xreplica.rbl) v(se) v(xcol0.outbl) v(xcol0.outblb) v(q0) v(bl0) v(blb0)
 
 .control

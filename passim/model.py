@@ -230,7 +230,8 @@ class Blocks:
 #  Path and sequencer runs: stage delays
 # ------------------------------------------------------------------------------
 
-TREAD = (16e-9, 27e-9)
+# Rising edge of SRD in model_path.sp
+TREAD = 16e-9
 
 # Q must follow the amplifier's decision within this time
 OUTPUT_WINDOW = 3e-9
@@ -244,45 +245,40 @@ def edge(times, volts, level, rising, after, name):
                          f"after {after * 1e9:g} ns") from None
 
 
-def path_delays(table, vdd, v_trip, reads=TREAD):
-    """Stage delays of the path run in seconds, for the normal read and T_FIX of the TM read.
+def path_delays(table, vdd, v_trip, read=TREAD):
+    """Stage delays of the normal read of the path run in seconds.
 
     The read stacks conduct once their source line falls, so the skew and the decode delay
     are taken at the falls of SL5 and SLD, not at the RL edges."""
     times = column(table, "time")
     half = vdd / 2
-    delays = {}
-    for mode, start in zip(("normal", "tm"), reads):
-        rd = edge(times, column(table, "v(rd)"), half, True, start, "RD")
-        rl = edge(times, column(table, "v(rl5)"), half, True, rd, "RL5")
-        rld = edge(times, column(table, "v(rld)"), half, True, rd, "RLD")
-        sl = edge(times, column(table, "v(sl5)"), half, False, rl, "SL5")
-        sld = edge(times, column(table, "v(sld)"), half, False, rld, "SLD")
-        rbl = edge(times, column(table, "v(xreplica.rbl)"), v_trip, False, sld, "RBL")
-        se = edge(times, column(table, "v(se)"), half, True, rd, "SE")
-        delays[f"t_fix_{mode}"] = se - rbl
-        delays[f"t_arrival_{mode}"] = rbl - sld
-        if mode == "normal":
-            outputs = []
-            for name in ("v(xcol0.outbl)", "v(xcol0.outblb)"):
-                try:
-                    outputs.append(crossing(times, column(table, name), half, False, se))
-                except ValueError:
-                    pass
-            if not outputs:
-                raise ValueError("neither amplifier output falls after SE")
-            decision = min(outputs)
-            q = column(table, "v(q0)")
-            rising = value_at(times, q, decision) < half
-            output = edge(times, q, half, rising, decision, "Q0")
-            if output - decision > OUTPUT_WINDOW:
-                raise ValueError(f"Q0 moves {(output - decision) * 1e9:.3g} ns after the amplifier's decision")
-            delays.update(t_decode=sl - rd, t_skew=sl - sld, t_rl_skew=rl - rld, t_sense=decision - se,
-                          t_output=output - decision)
-    return delays
+    rd = edge(times, column(table, "v(rd)"), half, True, read, "RD")
+    rl = edge(times, column(table, "v(rl5)"), half, True, rd, "RL5")
+    rld = edge(times, column(table, "v(rld)"), half, True, rd, "RLD")
+    sl = edge(times, column(table, "v(sl5)"), half, False, rl, "SL5")
+    sld = edge(times, column(table, "v(sld)"), half, False, rld, "SLD")
+    rbl = edge(times, column(table, "v(xreplica.rbl)"), v_trip, False, sld, "RBL")
+    se = edge(times, column(table, "v(se)"), half, True, rd, "SE")
+
+    outputs = []
+    for name in ("v(xcol0.outbl)", "v(xcol0.outblb)"):
+        try:
+            outputs.append(crossing(times, column(table, name), half, False, se))
+        except ValueError:
+            pass
+    if not outputs:
+        raise ValueError("neither amplifier output falls after SE")
+    decision = min(outputs)
+    q = column(table, "v(q0)")
+    rising = value_at(times, q, decision) < half
+    output = edge(times, q, half, rising, decision, "Q0")
+    if output - decision > OUTPUT_WINDOW:
+        raise ValueError(f"Q0 moves {(output - decision) * 1e9:.3g} ns after the amplifier's decision")
+    return {"t_fix_normal": se - rbl, "t_arrival_normal": rbl - sld, "t_decode": sl - rd, "t_skew": sl - sld,
+            "t_rl_skew": rl - rld, "t_sense": decision - se, "t_output": output - decision}
 
 
-def discharges(table, vdd, v_trip, read=TREAD[0], start_share=0.1):
+def discharges(table, vdd, v_trip, read=TREAD, start_share=0.1):
     """Read currents and line capacitances of the normal read, from the charge that the
     stacks draw through their source lines while the lines fall.
 
@@ -364,20 +360,29 @@ def model_results(output):
     return values
 
 
-def split_text(deck, includes):
-    """A deck's text with its own .lib and .include lines and its .param vdd dropped and the
-    given files included after its title line. The sign-off header sets vdd, and a later
-    .param vdd in the deck would win over it."""
+def split_text(deck, includes, v_trip):
+    """A deck's text with its own .lib and .include lines and its .param vdd dropped, the
+    given files included after its title line, and measures of T_FIX in its TM read at the
+    trip point v_trip before its .end. The sign-off header sets vdd, and a later .param vdd
+    in the deck would win over it."""
     lines = deck.split("\n")
     kept = [line for line in lines[1:]
             if not re.match(r"(?i)^\s*\.(lib|include)\b|^\s*\.param\s+vdd\s*=", line)]
+    ends = [index for index, line in enumerate(kept) if re.match(r"(?i)^\s*\.end\s*$", line)]
+    if not ends:
+        raise ValueError("the split deck has no .end line")
+    kept[ends[-1]:ends[-1]] = ["* T_FIX of the TM read, added by the model bench",
+                               ".save v(xreplica.rbl)",
+                               f".meas tran tm_rbl when v(xreplica.rbl)={v_trip:.9g} fall=1 td=tread2",
+                               ".meas tran tm_se when v(se)='vdd/2' rise=1 td=tread2",
+                               ".meas tran t_fix_tm_ns param='(tm_se - tm_rbl) * 1e9'"]
     return "\n".join([lines[0]] + [f'.include "{path}"' for path in includes] + kept)
 
 
 def split_figures(log):
-    """split_mv and split_tm_mv of a run of the split deck."""
+    """split_mv, split_tm_mv and t_fix_tm_ns of a run of the split deck."""
     values = {}
-    for name in ("split_mv", "split_tm_mv"):
+    for name in ("split_mv", "split_tm_mv", "t_fix_tm_ns"):
         found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
         if not found:
             raise ValueError(f"no {name} in the split run")

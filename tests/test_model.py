@@ -171,28 +171,20 @@ def step(times, at, low, high, width=50e-12):
 
 
 def path_table(outbl_first=True):
-    times = [k * 5e-12 for k in range(int(40e-9 / 5e-12) + 1)]
-    names = ["time", "v(rd)", "v(rl5)", "v(rld)", "v(sl5)", "v(sld)", "v(xreplica.rbl)", "v(se)",
-             "v(xcol0.outbl)", "v(xcol0.outblb)", "v(q0)"]
-    columns = {name: [0.0] * len(times) for name in names}
-    columns["time"] = times
-    for read in model.TREAD:
-        def add(name, at, low, high, columns=columns):
-            shape = step(times, at, low, high)
-            columns[name] = [a if t < read - 1e-9 or t > read + 9e-9 else b
-                             for t, a, b in zip(times, columns[name], shape)]
-        add("v(rd)", read + 0.1e-9, 0, VDD)
-        add("v(rl5)", read + 0.5e-9, 0, VDD)
-        add("v(rld)", read + 0.45e-9, 0, VDD)
-        add("v(sl5)", read + 0.8e-9, VDD, 0)
-        add("v(sld)", read + 0.6e-9, VDD, 0)
-        add("v(xreplica.rbl)", read + 1.3e-9, VDD, 0)
-        add("v(se)", read + 1.7e-9, 0, VDD)
-        fast, slow = ("v(xcol0.outbl)", "v(xcol0.outblb)") if outbl_first else ("v(xcol0.outblb)", "v(xcol0.outbl)")
-        add(fast, read + 2.0e-9, VDD, 0)
-        add(slow, read + 2.5e-9, VDD, 0.8)
-        add("v(q0)", read + 2.6e-9, 0, VDD)
-    return columns
+    times = [k * 5e-12 for k in range(int(25e-9 / 5e-12) + 1)]
+    read = model.TREAD
+    fast, slow = ("v(xcol0.outbl)", "v(xcol0.outblb)") if outbl_first else ("v(xcol0.outblb)", "v(xcol0.outbl)")
+    return {"time": times,
+            "v(rd)": step(times, read + 0.1e-9, 0, VDD),
+            "v(rl5)": step(times, read + 0.5e-9, 0, VDD),
+            "v(rld)": step(times, read + 0.45e-9, 0, VDD),
+            "v(sl5)": step(times, read + 0.8e-9, VDD, 0),
+            "v(sld)": step(times, read + 0.6e-9, VDD, 0),
+            "v(xreplica.rbl)": step(times, read + 1.3e-9, VDD, 0),
+            "v(se)": step(times, read + 1.7e-9, 0, VDD),
+            fast: step(times, read + 2.0e-9, VDD, 0),
+            slow: step(times, read + 2.5e-9, VDD, 0.8),
+            "v(q0)": step(times, read + 2.6e-9, 0, VDD)}
 
 
 @pytest.mark.parametrize("outbl_first", [True, False])
@@ -256,7 +248,7 @@ def test_discharges_fail_without_a_split_or_current():
 
 def test_path_delays_fail_on_a_late_output():
     table = path_table()
-    table["v(q0)"] = [VDD if t > model.TREAD[0] + 6e-9 else 0.0 for t in table["time"]]
+    table["v(q0)"] = [VDD if t > model.TREAD + 6e-9 else 0.0 for t in table["time"]]
     with pytest.raises(ValueError, match="Q0 moves"):
         model.path_delays(table, VDD, 0.5)
 
@@ -310,15 +302,25 @@ def test_garbled_model_results_fail(output):
 def test_split_text_takes_the_corner_supply():
     deck = ("* title\n.lib /kit/models.lib mos_tt\n.include ../spice/a.sp\n.param vdd=1.2\n"
             ".param tread1=16n\nVVDD VDD VSS {vdd}\n.end\n")
-    lines = model.split_text(deck, ["/run/header.spice", "/run/cells.spice"]).split("\n")
+    lines = model.split_text(deck, ["/run/header.spice", "/run/cells.spice"], 0.4321).split("\n")
     assert lines[:3] == ["* title", '.include "/run/header.spice"', '.include "/run/cells.spice"']
     assert ".param tread1=16n" in lines and "VVDD VDD VSS {vdd}" in lines
     assert not any(line.startswith((".lib", ".param vdd", ".include ../")) for line in lines)
 
 
+def test_split_text_measures_the_tm_delay_at_the_trip_point():
+    lines = model.split_text("* title\n.tran 1n 10n\n.end\n", [], 0.4321).split("\n")
+    assert ".meas tran tm_rbl when v(xreplica.rbl)=0.4321 fall=1 td=tread2" in lines
+    assert lines.index(".meas tran t_fix_tm_ns param='(tm_se - tm_rbl) * 1e9'") == len(lines) - 3
+    assert lines[-2:] == [".end", ""]
+    with pytest.raises(ValueError, match="no .end"):
+        model.split_text("* title\n.tran 1n 10n\n", [], 0.4321)
+
+
 def test_split_figures_of_a_log():
-    log = "split_mv            =  1.61819e+02\nsplit_tm_mv         =  1.00423e+02\n"
-    assert model.split_figures(log) == {"split_mv": pytest.approx(161.819), "split_tm_mv": pytest.approx(100.423)}
+    log = "split_mv            =  1.61819e+02\nsplit_tm_mv         =  1.00423e+02\nt_fix_tm_ns         =  4.1e-01\n"
+    assert model.split_figures(log) == {"split_mv": pytest.approx(161.819), "split_tm_mv": pytest.approx(100.423),
+                                        "t_fix_tm_ns": pytest.approx(0.41)}
     with pytest.raises(ValueError):
         model.split_figures("split_mv = 1.6e+02\n")
     with pytest.raises(ValueError):
