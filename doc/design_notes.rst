@@ -1394,9 +1394,9 @@ beside T_SKEW for comparison.
 12.1 Model bench
    The command bench ``model`` (benches/model.py, measurements in passim/model.py) takes the
    corner's header and block netlist, with the extracted column, and runs three block decks
-   and the split deck's own text at that corner. The split deck and the block decks run side
-   by side, one ngspice each. The model then runs in Icarus (iverilog -g2012) from a testbench
-   that the script writes into the run folder with every parameter passed in. The bench prints
+   and the split deck's own text at that corner, two ngspice runs at a time with one thread
+   each. The model then runs in Icarus (iverilog -g2012) from a testbench that the script
+   writes into the run folder with every parameter passed in. The bench prints
    split_error_pct, the model's normal-mode split against the transistors' in percent, with the
    TM error, the model's splits and access time, the transistor splits and every parameter.
    The runs are listed below.
@@ -1416,27 +1416,29 @@ beside T_SKEW for comparison.
    benches/model_path.sp       Decoder, 16 row drivers and row supplies, dummy row, replica,
                                sleep block, footer and the 16 extracted columns with the
                                array's estimated wire between them. Column 0's SL5 passes a
-                               zero-volt source. Normal read, then a TM read. Gives I_CELL and
-                               C_BL from the charge through column 0's SL5 over the split's
-                               last 90 % before SE, the replica's current and C_RBL from the
-                               charge through SLD over RBL's swing to the trip point, T_FIX,
-                               T_FIX_TM, T_SKEW, T_TURN_ON, T_DECODE, T_SENSE and T_OUTPUT.
+                               zero-volt source. One normal read at 16 ns, with RD held high
+                               until the run ends 6.5 ns later. Gives I_CELL and C_BL from the
+                               charge through column 0's SL5 over the split's last 90 %
+                               before SE, the replica's current and C_RBL from the charge
+                               through SLD over RBL's swing to the trip point, T_FIX, T_SKEW,
+                               T_TURN_ON, T_DECODE, T_SENSE and T_OUTPUT.
    benches/model_sequencer.sp  Sequencer with the decoder and a dummy row on RD. Gives T_INPUT,
                                CLK to RD at VDD/2.
    benches/split.sp            The transistor split, its own text with the corner's models,
-                               blocks and supply.
+                               blocks and supply. The bench adds measures of T_FIX_TM, SE at
+                               VDD/2 less RBL at V_TRIP in the deck's TM read.
    ==========================  ==============================================================
 
    I_REPLICA is the path run's replica current over N_NORMAL, so a slip in the replica enable
    moves N_NORMAL in the forced run and leaves I_REPLICA and C_RBL within 7 % of their values.
-   The split deck and the path run go side by side, then the block run and the sequencer run,
-   one ngspice each. One corner takes about 270 s of CPU and 150 s of wall time (run
-   /tmp/runs/main/model_tt_a).
+   The block run and the sequencer run go first, side by side, because the split run measures
+   T_FIX_TM at the block run's V_TRIP. The path run and the split run follow, side by side.
+   Section 12.7 gives the CPU time of each run.
 
 12.2 Parameters by corner
-   The runs of 26 December 2026 (``signoff sim signoff/passim.toml model --corner X``, folders
-   /tmp/runs/main/model_tt_a, model_ss_a, model_ff_a, model_sf_a and model_fs_a) give these
-   parameters. VDD is RBL's precharge level at the start of the read.
+   The model bench's runs of 26 December 2026 at each corner (``signoff sim
+   signoff/passim.toml model --corner X``, the runs after the change of section 12.7) give
+   these parameters. VDD is RBL's precharge level at the start of the read.
 
    ===============  ======  ======  ======  ======  ======
    Parameter        tt      ss      ff      sf      fs
@@ -1450,7 +1452,7 @@ beside T_SKEW for comparison.
    N_NORMAL         7.98    7.97    8.00    7.97    7.98
    N_TM             15.96   15.96   16.00   15.96   15.97
    T_FIX (ns)       0.437   0.679   0.306   0.547   0.559
-   T_FIX_TM (ns)    0.403   0.624   0.286   0.507   0.520
+   T_FIX_TM (ns)    0.398   0.598   0.282   0.481   0.513
    T_SKEW (ns)      0.162   0.272   0.113   0.217   0.206
    T_TURN_ON (ns)   0.161   0.269   0.136   0.274   0.172
    T_INPUT (ns)     0.531   0.909   0.376   0.655   0.696
@@ -1467,18 +1469,18 @@ beside T_SKEW for comparison.
    ======  =====  ==========  =========  ========  =============  ============  ===========  ============
    Corner  Model  Transistor  Error (%)  TM model  TM transistor  TM error (%)  Access (ns)  RL skew (ps)
    ======  =====  ==========  =========  ========  =============  ============  ===========  ============
-   tt      169.1  161.8       4.51       105.7     100.4          5.21          3.98         -0.1
-   ss      169.0  163.3       3.49       106.0     99.9           6.16          6.51         -1.6
-   ff      168.1  161.5       4.03       101.6     97.5           4.25          3.06         0.4
-   sf      126.6  122.8       3.04       76.6      75.2           1.85          5.49         -2.1
-   fs      185.0  175.6       5.32       121.0     113.3          6.78          4.89         -0.3
+   tt      169.1  161.8       4.51       104.6     100.4          4.16          3.98         -0.1
+   ss      169.0  163.3       3.49       102.2     99.9           2.34          6.51         -1.6
+   ff      168.1  161.5       4.03       100.6     97.5           3.22          3.06         0.4
+   sf      126.6  122.8       3.04       73.9      75.2           1.74          5.49         -2.1
+   fs      185.0  175.6       5.32       119.5     113.3          5.52          4.89         -0.3
    ======  =====  ==========  =========  ========  =============  ============  ===========  ============
 
-   The model is 3 to 5.3 % above the transistors in normal mode and 1.9 to 6.8 % above them in
-   TM. Its access time lies 4.8 % under the macro bench's at tt (4.18 ns) and 9.3 % under at ss
-   (7.17 ns). T_INPUT is taken from the sequencer alone, from the bench's CLK buffer to RD.
-   Neither gap was traced further, and no row judges the TM split or the access time of the
-   model.
+   The model is 3 to 5.3 % above the transistors in normal mode. In TM it lies 1.7 % under
+   them at sf and 2.3 to 5.5 % above them at the other corners. Its access time lies 4.8 %
+   under the macro bench's at tt (4.18 ns) and 9.3 % under at ss (7.17 ns). T_INPUT is taken
+   from the sequencer alone, from the bench's CLK buffer to RD. Neither gap was traced
+   further, and no row judges the TM split or the access time of the model.
 
 12.4 Replica enable fault
    The planted fault replica_enable_all puts the gates of the eight TM stacks' driver devices on
@@ -1599,3 +1601,65 @@ beside T_SKEW for comparison.
    No escape was found in 10^6 columns. The record leaves out the
    offset's change with corner (4.63 mV sigma at ff, 1.32 V and 105 C, on the schematic column),
    the replica's own mismatch, which moves the split of all 16 columns together, and noise.
+
+12.7 CPU time
+   The model bench took 414 to 482 s of CPU a corner in the clean-clone CI run of 26 December
+   2026. Hand runs of the path and split decks at ss on the same day, stopped every nanosecond
+   to print the analysis time, put about 30 % of each run in the 16 ns of power-up, a fifth in
+   the restore after the first read and a sixth to a fifth in the tail after the last measured
+   edge. The power-up is not idle at ss. A hand run of the path deck to 19 ns with row 5's
+   cells saved shows VGOOD rising at 13.3 ns and row 5's VDDC still 48 mV under VDD when RD
+   rises at 16 ns. The other 15 cells of row 5, which start from zero with no initial
+   condition, stand at 0.47 and 0.50 V until the read resolves them. VDDP is still rising by
+   about 25 mV/ns 5 ns after the first read ends. An earlier read or a shorter restore would
+   therefore read a different array, so both decks keep their power-up and the split deck
+   keeps its restore.
+
+   Three changes cut the simulated time instead. The split deck ends as RD of its TM read falls
+   (section 4.3). The path run holds only the normal read and ends 6.5 ns after RD rises, at
+   22.5 ns in place of 35 ns, because its TM read gave nothing but T_FIX_TM. T_FIX_TM is now
+   measured in the split run's own TM read, from measures that the bench adds to the deck's
+   text. The following table gives the time that each run's log prints, in seconds of one
+   thread, for ``signoff sim signoff/passim.toml model --corner X`` on 26 December 2026. Other
+   jobs shared the machine, and the same deck at the same corner took 124.5 s in one run and
+   134.7 s in another, so single figures carry about 10 % of spread.
+
+   ======  ======  ======  ======  =========  ======  =====
+   Corner  State   Path    Blocks  Sequencer  Split   Total
+   ======  ======  ======  ======  =========  ======  =====
+   tt      before  147.4   12.5    23.5       140.3   323.6
+   tt      after   71.4    9.6     20.0       115.7   216.8
+   ss      before  134.6   9.3     19.7       124.5   288.2
+   ss      after   72.3    10.2    22.2       105.0   209.7
+   ff      after   77.4    12.9    25.0       115.6   230.9
+   sf      after   71.2    12.5    21.3       100.6   205.6
+   fs      after   74.8    10.8    24.3       108.1   218.0
+   ======  ======  ======  ======  =========  ======  =====
+
+   The bench takes 27 % less at ss and 33 % less at tt, short of half. What remains is mostly
+   the power-up of the path and split runs, about 35 s each at ss, the split deck's restore
+   and the loading of the kit's models, about 8 s in each of those two runs. A hand run of the
+   sequencer deck at ss with a 1 ns clock in place of 1.6 ns did not start the read (RD stayed
+   low), so the sequencer run keeps its clock. No solver setting was changed.
+
+   Every figure that the bench prints is the same to its printed digits at every corner, except
+   the three that follow T_FIX_TM. The split deck's TM read follows a 3 ns first read and a 7 ns
+   restore, where the path run's TM read followed a 6 ns read and a 5 ns restore, and its
+   T_FIX_TM comes out 1 to 5 % shorter. The following table gives these figures before the
+   change, from the earlier model runs of 26 December 2026, and after it, from the runs above.
+
+   ======  ===============  ===============  ===================  ===================
+   Corner  T_FIX_TM (ns)    T_FIX_TM (ns)    TM model (mV)        TM error (%)
+           before           after            before, after        before, after
+   ======  ===============  ===============  ===================  ===================
+   tt      0.403            0.398            105.7, 104.6         5.21, 4.16
+   ss      0.624            0.598            106.0, 102.2         6.16, 2.34
+   ff      0.286            0.282            101.6, 100.6         4.25, 3.22
+   sf      0.507            0.481            76.6, 73.9           1.85, 1.74
+   fs      0.520            0.513            121.0, 119.5         6.78, 5.52
+   ======  ===============  ===============  ===================  ===================
+
+   At sf the model's TM split now lies under the transistors'. split_error_pct, the figure of
+   the row model_split, did not move at any corner. The model's default T_FIX_TM in
+   model/passim_model.sv is still the earlier tt figure of 0.403 ns, and the screening record of
+   section 12.6 used the earlier TM splits.
