@@ -27,7 +27,7 @@ module passim_read_model #(
 
   // Fixed delays
   parameter real T_FIX      = 0.437,  // ns, RBL at the trip point to SE at VDD/2
-  parameter real T_FIX_TM   = 0.403,  // ns, the same on the steeper RBL edge of TM
+  parameter real T_FIX_TM   = 0.398,  // ns, the same on the steeper RBL edge of TM
   parameter real T_SKEW     = 0.162,  // ns, replica's SL falling ahead of the selected row's
   parameter real T_TURN_ON  = 0.161,  // ns, source line at VDD/2 to the stacks' full current
   parameter real T_INPUT    = 0.531,  // ns, CLK to RD through the clock gate and registers
