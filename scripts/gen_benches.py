@@ -66,9 +66,9 @@ MACRO_DECKS = {
             ("write", 0, 0x5555),
             ("write", 1, 0xAAAA),
             ("write", 2, 0x33CC),
-            ("read", 0, None),
-            ("read", 1, None),            # every Q bit toggles: read energy taken here
             ("read", 2, None),
+            ("read", 0, None),
+            ("read", 1, None),            # every Q bit toggles: read energy taken here, last
         ],
     },
     "macro_tm": {
@@ -85,6 +85,9 @@ MACRO_DECKS = {
     },
 }
 STORED_LEVEL = 0.85    # stored ones start at this share of VDD, zeros at 0 V
+# The read energy is the supply charge over this long from the read's edge, so that VDDP's
+# recovery after the read counts at every corner whatever the bench clock
+ENERGY_WINDOW = 11e-9
 
 # Edges of the handshake bench that come from the macro itself: each one clocks a read of the
 # word opposite to the one just written, at the rise of RDY after the write. The read edge is
@@ -122,11 +125,17 @@ HANDSHAKE_DECKS = {
         ],
     },
     "handshake_late": {
-        "title": "edges from RDY through delay gates and from the restore timer",
+        "title": "edges from RDY through delay gates",
         "stored": {3: 0xF00F, 8: 0x0FF0},
         "program": [
             ("write_ready_read", 5, 0x0FF0, ("read_tm", 3, "ready_late")),
             ("write_ready_read", 5, 0xF00F, ("read", 8, "ready_later")),
+        ],
+    },
+    "handshake_race": {
+        "title": "edge from the restore timer that races RDY",
+        "stored": {3: 0xF00F},
+        "program": [
             ("write_ready_read", 5, 0x0FF0, ("read_tm", 3, "race")),
             ("read", 5, None),
         ],
@@ -397,10 +406,10 @@ def cycle_figures(read_cycles, write_cycles):
 
 
 # A looser truncation-error bound (trtol 20, default 7) saves a third of the timepoints, and a
-# relative tolerance of 5e-4 (1e-4 elsewhere) saves two fifths more. Against 1e-4 it moved the access
-# and cycles of the macro deck at tt by 1.6 to 2.9 % (design notes, section 4.3); the ngspice
-# default of 1e-3 stopped a whole-macro deck on a timestep once.
-WHOLE_MACRO_OPTIONS = [".option method=gear reltol=5e-4 trtol=20"]
+# relative tolerance of 2e-4 (1e-4 elsewhere) a quarter of the rest. It lengthens the access and
+# the cycles by about 1 % at tt and 2 % at ss (design notes, section 4.8); 5e-4 saved twice as much
+# but lengthened the write cycle at ss by 4 %, past its 7 ns.
+WHOLE_MACRO_OPTIONS = [".option method=gear reltol=2e-4 trtol=20"]
 
 
 def analysis(stop, saves):
@@ -464,6 +473,9 @@ def macro_bench(name="macro", point=TYPICAL, cells=None):
                                              deck["stored"])
     stimulus, pins, edges = program_stimulus(program, period)
     stop = edges[-1] + slots(program[-1][0]) * period
+    kinds = [(kind, row) for kind, row, _ in program]
+    if ("read", 1) in kinds:
+        stop = max(stop, edges[kinds.index(("read", 1))] + ENERGY_WINDOW)
     lines += drivers(pins) + macro_instance()
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
@@ -487,12 +499,11 @@ def macro_bench(name="macro", point=TYPICAL, cells=None):
     lines.append(".meas tran access_ns param='access_s * 1e9'")
     lines += cycle_measures(read_cycles, write_cycles, period)
 
-    kinds = [(kind, row) for kind, row, _ in program]
     if ("read", 1) in kinds:
         energy_edge = edges[kinds.index(("read", 1))]
         write_edge = edges[kinds.index(("write", 1))]
         lines += ["", "* " + "-" * 60, "*  Read energy of a word that toggles every Q bit", "* " + "-" * 60,
-                  f".meas tran charge integ i(vvdd) from={seconds(energy_edge - 0.2e-9)} to={seconds(energy_edge + period - 0.2e-9)}",
+                  f".meas tran charge integ i(vvdd) from={seconds(energy_edge - 0.2e-9)} to={seconds(energy_edge + ENERGY_WINDOW - 0.2e-9)}",
                   ".meas tran read_energy_pj param='-charge * vdd * 1e12'"]
         lines += stage_measures("read", READ_STAGES, energy_edge)
         lines += stage_measures("write", WRITE_STAGES, write_edge)
