@@ -268,6 +268,70 @@ run that showed it is named where one exists.
    cause was the bench: a tap's window now closes 2 ns before the next free edge, which leaves
    the retry a full clock low phase.
 
+4.8 CPU time of the sign-off
+   The clean-clone CI run of 26 December 2026 on the first drawn column took 62 minutes on 8
+   cores and read 22,600 s of CPU. The following table gives its CPU by bench, read from the
+   logs that the CPU listing prints.
+
+   ============================================  ===========  =======  ========
+   Bench                                         A run (s)    Runs     All (s)
+   ============================================  ===========  =======  ========
+   handshake                                     1241 to 1493 5        6,920
+   macro                                         1108 to 1268 5        5,990
+   retention                                     704 to 788   6        4,530
+   model                                         414 to 482   5        2,210
+   tm_proof                                      999          1        999
+   offset, split, decoder, write margin, others                        about 1,960
+   ============================================  ===========  =======  ========
+
+   Hand runs of the decks on this machine show where a whole-macro deck's time goes. Every
+   timepoint costs about 0.3 s, of which device evaluation takes 64 % and the sparse LU
+   factorisation 22 % (``rusage all`` after 15 ns of the macro deck at tt). KLU was slower
+   still. A read or a write costs about 280 timepoints whatever the bench clock, because the
+   access's own edges set the steps, while an idle nanosecond costs about 10. The wake-up from
+   power-up costs 335 timepoints in its first 21 ns with no clock edge, and every bench clock
+   edge while RDY is low adds about 50 more (21 ns at ff with 0, 3 and 9 fast edges: 335, 551
+   and 821 timepoints). A shorter bench clock and decks split into shorter decks therefore cut
+   little. Splitting adds one wake-up a deck, and shortening the clock removes only idle
+   nanoseconds, so the macro deck at tt with a 6.5 ns clock and six accesses took 665 s against
+   the old deck's 1108 s for eleven.
+
+   The solver's relative tolerance sets the timepoints of every access. The macro deck at tt
+   (six accesses, 6.5 ns clock, hand runs of 26 December 2026 on a loaded machine) gave the
+   following figures at each setting.
+
+   ======================  ==========  ==========  =======  =========  ==========  ==========  ==========
+   Setting                 Timepoints  Iterations  CPU (s)  access_ns  Read cycle  Write cycl  Energy
+                                                                       (ns)        (ns)        (pJ)
+   ======================  ==========  ==========  =======  =========  ==========  ==========  ==========
+   reltol 1e-4, trtol 20   2537        11023       665      4.624      5.438       4.141       9.003
+   reltol 2e-4, trtol 20   1820        8391        499      4.660      5.497       4.184       8.970
+   reltol 5e-4, trtol 20   1258        6408        397      4.700      5.594       4.244       9.013
+   reltol 1e-3, trtol 20   983         5544        342      4.716      5.594       4.233       9.015
+   reltol 1e-3, trtol 7    1435        6831        416      4.678      5.544       4.225       8.958
+   ======================  ==========  ==========  =======  =========  ==========  ==========  ==========
+
+   A looser tolerance lengthens every delay a little, because the larger steps of the gear
+   method damp the edges. The handshake deck at ss, where the write cycle has the least room,
+   gave 6.84, 6.97 and 7.11 ns of write cycle and 8.07, 8.23 and 8.34 ns of read cycle at
+   1e-4, 2e-4 and 5e-4, so 5e-4 would put write_cycle over its 7 ns on the solver alone. The
+   whole-macro decks and tm_proof run at 2e-4.
+
+   The whole-macro decks were rebuilt as follows (scripts/gen_benches.py).
+
+   * Five decks of two to six accesses run side by side (macro, macro_tm, handshake,
+     handshake_late, handshake_race), with every access of the old macro and handshake
+     programs. A deck that reads a row that another deck writes starts it as a stored word, and
+     macro_tm also reads a stored row 0, which an aliased write to row 4 or 8 would overwrite.
+   * benches/whole_macro.py writes each deck at the run's own point, so the bench clock follows
+     the corner: 7.0 ns at tt, 11.0 at ss, 5.5 at ff, 9.0 at sf and 8.5 at fs, and 11 ns at any
+     other point. Every deck prints clock_margin_pct, the clock over its slowest cycle, which a
+     project row holds to 20 % or more.
+   * A fast bench clock gives the reset synchroniser four edges from 12 to 18 ns, and the first
+     access edge comes at 21 ns in place of 44 ns.
+   * The read energy is taken over 11 ns from the read's edge, on the macro deck's last read, as
+     before.
+
 5. Write margin, fault and crossings
 ====================================
 

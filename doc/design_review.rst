@@ -208,3 +208,32 @@ listed below with the fix taken and the run that covers it.
      - The tm_proof bench measures the normal split of the shifted column's own read and applies
        85 % of it.
      - tm_proof bench at tt
+
+4. Review of the drawn column
+=============================
+
+The landed design was run whole on a clean clone and its extracted column was read net by net.
+The findings on the floorplan, the read path and the energy of the drawn column (R20, R21 and
+R23 to R29) stand open until the column is drawn again at the cell's pitch. The finding on the
+sign-off's CPU time is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - A shorter bench clock cannot bring CI to 30 minutes. A clean clone's CI read 22,600 s of
+       CPU and took 62 minutes, with each whole-macro deck spending 44 ns in its wake-up.
+     - medium
+     - Five whole-macro decks of two to six accesses run side by side, each written at the
+       run's own point with a bench clock set from the cycles measured at it and a wake-up
+       through a fast clock. The retention bench starts from its solved state. The model bench
+       runs shorter decks. The whole-macro decks run at a relative tolerance of 2e-4, whose
+       effect on the figures is measured (design notes 4.8).
+     - CI's CPU listing with every deck against its 10-minute cap, and the clean-clone CI run
+       of 26 December 2026 (design notes 4.8)

@@ -68,7 +68,7 @@ MACRO_DECKS = {
             ("write", 2, 0x33CC),
             ("read", 2, None),
             ("read", 0, None),
-            ("read", 1, None),            # every Q bit toggles: read energy taken here, last
+            ("read_energy", 1, None),     # every Q bit toggles
         ],
     },
     "macro_tm": {
@@ -85,8 +85,9 @@ MACRO_DECKS = {
     },
 }
 STORED_LEVEL = 0.85    # stored ones start at this share of VDD, zeros at 0 V
-# The read energy is the supply charge over this long from the read's edge, so that VDDP's
-# recovery after the read counts at every corner whatever the bench clock
+# The read energy is the supply charge over this long from the read's edge. The slots of the
+# read and of the access before it are as long, so that the read neither pays the end of the
+# last recovery nor leaves its own outside, whatever the bench clock.
 ENERGY_WINDOW = 11e-9
 
 # Edges of the handshake bench that come from the macro itself: each one clocks a read of the
@@ -268,14 +269,19 @@ def program_stimulus(program, period, ret_fall=RET_FALL):
     ready = wake + WAKE_LAST + WAKE_CLOCK / 2
     start = wake + WAKE
 
-    edges, index = [], 0
+    edges, index, stretched = [], 0, 0
+    stretch = max(0.0, ENERGY_WINDOW - period)
     for item in program:
-        edges.append(start + index * period)
+        if item[0] == "read_energy" and edges:
+            stretched += 1
+        edges.append(start + index * period + stretched * stretch)
+        for number in range(slots(item[0])):
+            edge = edges[-1] + number * period
+            clock += [(edge, 1), (edge + period / 2, 0)]
         index += slots(item[0])
-    end = start + index * period
-    for number in range(index + 1):
-        edge = start + number * period
-        clock += [(edge, 1), (edge + period / 2, 0)]
+        stretched += item[0] == "read_energy"
+    end = start + index * period + stretched * stretch
+    clock += [(end, 1), (end + period / 2, 0)]
 
     def request(time, kind, row, data):
         for bit in range(4):
@@ -474,8 +480,8 @@ def macro_bench(name="macro", point=TYPICAL, cells=None):
     stimulus, pins, edges = program_stimulus(program, period)
     stop = edges[-1] + slots(program[-1][0]) * period
     kinds = [(kind, row) for kind, row, _ in program]
-    if ("read", 1) in kinds:
-        stop = max(stop, edges[kinds.index(("read", 1))] + ENERGY_WINDOW)
+    if ("read_energy", 1) in kinds:
+        stop = max(stop, edges[kinds.index(("read_energy", 1))] + ENERGY_WINDOW)
     lines += drivers(pins) + macro_instance()
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
@@ -499,8 +505,8 @@ def macro_bench(name="macro", point=TYPICAL, cells=None):
     lines.append(".meas tran access_ns param='access_s * 1e9'")
     lines += cycle_measures(read_cycles, write_cycles, period)
 
-    if ("read", 1) in kinds:
-        energy_edge = edges[kinds.index(("read", 1))]
+    if ("read_energy", 1) in kinds:
+        energy_edge = edges[kinds.index(("read_energy", 1))]
         write_edge = edges[kinds.index(("write", 1))]
         lines += ["", "* " + "-" * 60, "*  Read energy of a word that toggles every Q bit", "* " + "-" * 60,
                   f".meas tran charge integ i(vvdd) from={seconds(energy_edge - 0.2e-9)} to={seconds(energy_edge + ENERGY_WINDOW - 0.2e-9)}",

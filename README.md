@@ -154,9 +154,9 @@ decks include. The test command is
 make check
 ```
 
-It runs the pytest tests, then `signoff run signoff/passim_column.toml` on the drawn column and
-`signoff run signoff/passim.toml`, both whole, and prints the CPU time of every bench run of the
-macro. The last line of the sign-off is its verdict. Only SIGNOFF PASS is signed off.
+It runs the pytest tests, then `signoff run signoff/passim_column.toml` on the drawn column on
+one core beside `signoff run signoff/passim.toml` on every core, both whole, and prints the CPU
+time of every bench run of the macro, with each deck against the 10-minute cap of a deck. The last line of the sign-off is its verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 `.ci/run` installs what the build uses and runs both.
 
