@@ -332,6 +332,30 @@ run that showed it is named where one exists.
    * The read energy is taken over 11 ns from the read's edge, on the macro deck's last read, as
      before.
 
+4.9 A deck ended inside its last access
+   handshake_late deck at tt: the read-back of its last tapped read failed as out of interval.
+   The deck stopped one bench clock after its last edge, but a write with a read at the rise of
+   RDY takes two. A deck now stops at the end of its last access.
+
+4.10 A deck's errors figure taken for an ngspice error
+   macro deck at ss: the command bench reported a failed run on a clean log, because the
+   pattern for ngspice's error lines also took the figure line ``errors = 0``. The pattern now
+   takes ``error`` as a whole word only.
+
+4.11 Reads that follow closely find VDDP still recovering
+   macro deck at tt with a 6.5 ns bench clock: the read cycle was 5.44 ns against 4.98 ns at
+   11 ns, only 16 % under the clock, and the access grew from 4.18 to 4.62 ns. A read that
+   starts a few nanoseconds after the last access meets VDDP still recovering from that
+   access's sag, 0.921 V at least against 0.938 V. The bench clocks were set again from the
+   cycles measured at the new clocks, and every deck prints its clock_margin_pct.
+
+4.12 Read energy over one short bench clock
+   macro deck at tt with a 7 ns bench clock: the read energy came to 9.34 pJ over one clock
+   from the read's edge, and to 11.84 pJ over 11 ns from the edge of a read that came 7 ns after
+   the last one. The first window leaves out the end of the read's own VDDP recovery, and the
+   second takes in the end of the last read's. The read energy is again taken as the old bench
+   took it: the read and the access before it each get an 11 ns slot.
+
 5. Write margin, fault and crossings
 ====================================
 
@@ -1725,5 +1749,5 @@ beside T_SKEW for comparison.
 
    At sf the model's TM split now lies under the transistors'. split_error_pct, the figure of
    the row model_split, did not move at any corner. The model's default T_FIX_TM in
-   model/passim_model.sv is still the earlier tt figure of 0.403 ns, and the screening record of
-   section 12.6 used the earlier TM splits.
+   model/passim_model.sv is now the tt figure of 0.398 ns. The screening record of section 12.6
+   was not run again and used the earlier TM splits.
