@@ -79,32 +79,36 @@ corner.
 =========
 
 The following diagram shows a write of row 8 clocked at 88 ns and a read of row 0 clocked at
-99 ns in the macro bench at tt (hand run of the sign-off deck with a few nodes written out,
-folder /tmp/runs/main/wave_macro_tt, the same deck and netlist as the sign-off run full3). RDY
+99 ns in the macro bench at tt (a hand run of the sign-off's macro deck of 25 December 2026,
+with its 11 ns bench clock and a few nodes written out). RDY
 falls with the access edge and rises once the bitlines are restored. Q1 changes from 1 to 0 at
 the read.
 
 .. image:: plots/timing_tt.png
 
 The read and write cycles, from the rise of CLK to the rise of RDY, are the minimum cycle of each
-access. They are given in the following table from the handshake bench, with the read access
-from the macro bench, both on the extracted column (sign-off run of 25 December 2026, folder
-/tmp/runs/main/full3).
+access. They are given in the following table with the read access, all on the extracted
+column, from runs of one bench at one corner on 26 December 2026 (``signoff sim
+signoff/passim.toml BENCH --corner CORNER``). The handshake column is the cycle that the project
+rows hold (handshake and handshake_race benches). A read that follows another read within a
+bench clock finds VDDP still recovering, and the macro column gives the longer cycles of the
+macro and macro_tm benches, whose reads come back to back. Each bench clock leaves at least
+26 % over the slowest cycle of its deck.
 
-======  ============  =============  ==============
-Corner  Access (ns)   Read cycle     Write cycle
-                      (ns)           (ns)
-======  ============  =============  ==============
-tt      4.18          4.98           4.21
-ss      7.17          8.21           6.84
-ff      3.23          3.66           3.02
-fs      5.15          6.29           5.39
-sf      5.89          6.56           5.44
-======  ============  =============  ==============
+======  ============  ==============  ============  =============  ============
+Corner  Access (ns)   Read cycle,     Read cycle,   Write cycle    Bench clock
+                      handshake (ns)  macro (ns)    (ns)           (ns)
+======  ============  ==============  ============  =============  ============
+tt      4.52          5.11            5.43          4.51           7.0
+ss      7.15          8.25            8.47          6.97           11.0
+ff      3.75          3.81            4.05          3.33           5.5
+fs      5.46          6.52            6.73          5.72           8.5
+sf      6.26          6.83            7.08          5.76           9.0
+======  ============  ==============  ============  =============  ============
 
 The access time at ss, sf and fs and the read cycle at ss exceed the specification's 5 ns and the
-7 ns target (section 10). The access time at each corner is plotted below, with the 5 ns limit
-dashed and the 3.5 ns stretch dotted.
+7 ns target (section 10). The access time of the macro bench at each corner is plotted below,
+with the 5 ns limit dashed and the 3.5 ns stretch dotted.
 
 .. image:: plots/access_corners.png
 
@@ -112,8 +116,12 @@ dashed and the 3.5 ns stretch dotted.
 =============================
 
 Every row of the specification and every project row is given in the following table with its
-limit, its figure, the run that made it and the netlist it was taken on. The sign-off run is
-that of 25 December 2026 (folder /tmp/runs/main/full3) unless another is named. "Extracted"
+limit, its figure, the run that made it and the netlist it was taken on. The rows of the macro,
+macro_tm, handshake, handshake_late, handshake_race and tm_proof benches come from runs of one
+bench at one corner on 26 December 2026 (``signoff sim signoff/passim.toml BENCH --corner
+CORNER``), the column's rows from its own sign-off run of 25 December 2026 (``signoff run
+signoff/passim_column.toml``), and the others from the sign-off run of the same day (``signoff
+run signoff/passim.toml``) unless another is named. "Extracted"
 means that the bench simulates the drawn column's extraction (capacitance only) and the other
 blocks as schematics, "schematic" that it holds no drawn block, and "model" that the figure
 comes from the real-number model against the transistors.
@@ -122,9 +130,9 @@ comes from the real-number model against the transistors.
 Row                                        Limit       Figure                 Run                            Netlist
 =========================================  ==========  =====================  =============================  =========
 Write and read-back errors, tt             0           0                      macro, tt                      extracted
-Write and read-back errors, every corner   0           0                      macro, all corners             extracted
-Read access, CLK to Q                      5.0 ns      7.17 ns (not met)      macro, ss                      extracted
-Read access, stretch                       3.5 ns      7.17 ns (printed)      macro, ss                      extracted
+Write and read-back errors, every corner   0           0                      macro, macro_tm, all corners   extracted
+Read access, CLK to Q                      5.0 ns      7.15 ns (not met)      macro_tm, ss                   extracted
+Read access, stretch                       3.5 ns      7.15 ns (printed)      macro_tm, ss                   extracted
 Sense amplifier offset sigma               12 mV       5.75 mV                offset, tt, 30 samples         extracted
 Split at SE, normal mode                   90 mV min   122.8 mV               split, sf                      extracted
 Test-mode split ratio                      50 to 75 %  60.4 to 64.5 %         split, all corners             extracted
@@ -133,7 +141,7 @@ Write margin with assist                   300 mV min  542.6 mV               wr
 Retention leakage per bit                  1 nA        0.961 nA               retention, ff, 1.32 V, 105 C   extracted
 Retention leakage per bit, stretch         0.4 nA      0.961 nA (printed)     retention, ff, 1.32 V, 105 C   extracted
 Retention data kept and read back          0           0                      retention, all corners         extracted
-Read energy of a 16-bit read               4 pJ        10.05 pJ (not met)     macro, tt                      extracted
+Read energy of a 16-bit read               4 pJ        10.17 pJ (not met)     macro, tt                      extracted
 Model split against the transistors        15 %        5.32 %                 model, fs (model_fs_a)         model
 Test-mode proof, normal mode               0           0                      tm_proof, tt                   extracted
 Test-mode proof, test mode                 1 min       1                      tm_proof, tt                   extracted
@@ -142,24 +150,25 @@ Sequencer outputs unknown after reset      0           0                      se
 Sequencer route violations                 0           0                      sequencer_flow, slow and fast  layout
 Sequencer setup slack, slow and fast, 5 %  0 ns min    0.700 ns               sequencer_flow, slow           layout
 Sequencer hold slack, slow and fast, 5 %   0 ns min    0.109 ns               sequencer_flow, fast           layout
-Handshake errors                           0           0                      handshake, all corners         extracted
+Handshake errors                           0           0                      three handshake benches        extracted
 Stray edge during a write                  0           0                      handshake, all corners         extracted
-Word line against precharge                0 ns max    -0.70 ns               handshake, ff                  extracted
-Read cycle, CLK to RDY                     7 ns        8.21 ns (not met)      handshake, ss                  extracted
-Write cycle, CLK to RDY                    7 ns        6.84 ns                handshake, ss                  extracted
+Word line against precharge                0 ns max    -0.71 ns               handshake, ff                  extracted
+Read cycle, CLK to RDY                     7 ns        8.25 ns (not met)      handshake_race, ss             extracted
+Write cycle, CLK to RDY                    7 ns        6.97 ns                handshake, ss                  extracted
+Bench clock over the slowest cycle        20 % min    26.3 %                 macro_tm, fs                   extracted
 Replica RL skew                            20 ps       -2.1 ps                split, sf                      extracted
 Write pulse over the worst flip            2 min       2.49                   write_margin, ss               schematic
 Complement write flip time                 none        110.6 ps (printed)     write_margin, ss               schematic
 Decoder over all 16 addresses              0           0                      decoder, all corners           schematic
 Sleep switch off current                   60 nA       28.8 nA                sleep, ff                      schematic
 Input-referred latch noise, estimate       none        3.21 mV rms (printed)  sa_noise, tt                   schematic
-Column DRC, kit KLayout decks              0           0                      column (col3)                  drawn
-Column LVS                                 match       match                  column (col3)                  drawn
-Bitline capacitance                        30 fF       42.2 fF (not met)      column_bitline, ss (col3)      extracted
+Column DRC, kit KLayout decks              0           0                      column                         drawn
+Column LVS                                 match       match                  column                         drawn
+Bitline capacitance                        30 fF       42.2 fF (not met)      column_bitline, ss             extracted
 =========================================  ==========  =====================  =============================  =========
 
-The sequencer figures come from the folders /tmp/runs/main/m_sequencer_bench, m_sequencer_reset
-and m_sequencer_flow of 26 December 2026, each a `signoff sim` of one bench. The noise figure is
+The sequencer figures come from runs of the sequencer_bench, sequencer_reset and
+sequencer_flow benches on 26 December 2026, each a ``signoff sim`` of one bench. The noise figure is
 an estimate from .noise at one bias point, because ngspice has no periodic noise analysis. The
 offset sigma at ff, 1.32 V and 105 C was 4.63 mV in a run outside CI on the schematic column
 (design notes 2.7).
@@ -168,17 +177,17 @@ The butterfly of the read configuration at tt and 1.08 V (snm bench) is shown be
 
 .. image:: plots/butterfly_tt.png
 
-The write with the assist, the word line swept at ss, 1.08 V and -40 C (write_margin bench, run
-full3), is shown below. The cell flips at a word line of 0.537 V while VDDC sags to 0.68 V.
+The write with the assist, the word line swept at ss, 1.08 V and -40 C (write_margin bench, sign-off
+run of 25 December 2026), is shown below. The cell flips at a word line of 0.537 V while VDDC sags to 0.68 V.
 
 .. image:: plots/write_sweep_ss.png
 
-The split at SE in normal and test mode at each corner (split bench, run full3) is shown below,
+The split at SE in normal and test mode at each corner (split bench, sign-off run of 25 December 2026) is shown below,
 with the 90 mV limit dashed.
 
 .. image:: plots/split_corners.png
 
-The offset of the 30 mismatch samples at tt (offset bench, run full3) is shown below.
+The offset of the 30 mismatch samples at tt (offset bench, sign-off run of 25 December 2026) is shown below.
 
 .. image:: plots/offset_tt.png
 
@@ -198,15 +207,15 @@ then released through two flops on CLK, and RDY rises. CLK must run after wake-u
 only while RDY is high and may fall at any time.
 
 The settling of VDDP, VDDC and VSSC in the retention bench at ff, 1.32 V and 105 C is shown below
-(hand run of the sign-off deck, folder /tmp/runs/main/wave_ret_ff). The bench starts from the
+(a hand run of the sign-off's retention deck of 25 December 2026). The bench starts from the
 solved retention state and wakes the macro at 40 us. VSSC settles near 0.43 V and VDDC near
 1.25 V.
 
 .. image:: plots/retention_ff.png
 
 The following table gives the settled levels, the data retention voltage of the worst of 30
-mismatch samples and the margin of the cell supply over it at each corner (make drv, run drv_3
-of 25 December 2026, design notes 6.1).
+mismatch samples and the margin of the cell supply over it at each corner (make drv, 25 December
+2026, design notes 6.1).
 
 ======  ========  ========  =============  =======  ==========
 Corner  VSSC (V)  VDDC (V)  VDDC-VSSC (V)  DRV (V)  Margin (V)
@@ -218,9 +227,10 @@ sf      0.577     1.052     0.476          0.199    0.277
 fs      0.382     0.916     0.535          0.128    0.407
 ======  ========  ========  =============  =======  ==========
 
-The whole macro draws 0.961 nA a bit in retention at ff, 1.32 V and 105 C (retention bench, run
-full3), against the 1 nA limit. In the run that split it by supply branch (ret_ff_3, 0.955 nA a
-bit, design notes 6.2), the cells with their row supplies and footer took 58 % of it, the
+The whole macro draws 0.961 nA a bit in retention at ff, 1.32 V and 105 C (retention bench,
+sign-off run of 25 December 2026), against the 1 nA limit. In the run that split it by supply
+branch (retention bench at ff, 1.32 V and 105 C, 25 December 2026, 0.955 nA a bit, design notes
+6.2), the cells with their row supplies and footer took 58 % of it, the
 precharge devices 14 % and the sleep switch 12 %.
 
 7. Margin test mode
@@ -240,14 +250,15 @@ A tester uses it as follows.
 
 A macro that reads any bit wrong in either mode is rejected. The tm_proof bench shows the test
 at work on transistors at tt: a column whose latch input carries a threshold shift of 85 % of
-its own normal split (shift 144.9 mV on a split of 170.5 mV, run full3) reads the checkerboard
+its own normal split (shift 144.8 mV on a split of 170.3 mV, tm_proof bench at tt, ``signoff sim`` of 26 December
+2026) reads the checkerboard
 without error in normal mode and with one error in test mode.
 
 The read path model carries the test over many columns (make screening, design notes 12.6).
 Over 1,000,000 columns drawn with the amplifier offset of the offset bench and the cell current
-spread of the kit's mismatch models, no column failed in either mode at any corner (record
-screening_a of 26 December 2026). The TM split at tt, 105.7 mV in the model, lies below the
-normal split at the worst corner, 126.6 mV at sf, so a column that passes the test mode on the
+spread of the kit's mismatch models, no column failed in either mode at any corner (make
+screening, 26 December 2026, on the TM splits of the model bench before its runs were shortened). The TM split at tt, 105.7 mV in the model then (104.6 mV since),
+lies below the normal split at the worst corner, 126.6 mV at sf, so a column that passes the test mode on the
 tester at tt also reads right in normal mode at every corner, and no escape was found.
 
 8. Read path model
@@ -264,17 +275,18 @@ and row driver, replica discharge, SE path, sense amplifier, output latch and Q 
 The model bench takes every parameter at its own corner from block runs of the decoder, row
 drivers and supplies, dummy row, replica, the 16 extracted columns and the sequencer, runs the
 model in Icarus and compares it with the transistor split of the same corner. The following
-table gives the result (runs model_CORNER_a of 26 December 2026, folders under /tmp/runs/main,
-design notes 12).
+table gives the result (``signoff sim signoff/passim.toml model --corner CORNER``, 26 December
+2026, design notes 12). The TM columns come from the runs after the bench was shortened, whose
+T_FIX_TM is measured in the split run's own TM read (design notes 12.7).
 
 ======  ============  ==================  =========  ========  =============  ===========
 Corner  Model (mV)    Transistors (mV)    Error (%)  TM model  TM transistor  Access (ns)
 ======  ============  ==================  =========  ========  =============  ===========
-tt      169.1         161.8               4.51       105.7     100.4          3.98
-ss      169.0         163.3               3.49       106.0     99.9           6.51
-ff      168.1         161.5               4.03       101.6     97.5           3.06
-sf      126.6         122.8               3.04       76.6      75.2           5.49
-fs      185.0         175.6               5.32       121.0     113.3          4.89
+tt      169.1         161.8               4.51       104.6     100.4          3.98
+ss      169.0         163.3               3.49       102.2     99.9           6.51
+ff      168.1         161.5               4.03       100.6     97.5           3.06
+sf      126.6         122.8               3.04       73.9      75.2           5.49
+fs      185.0         175.6               5.32       119.5     113.3          4.89
 ======  ============  ==================  =========  ========  =============  ===========
 
 The model's split lies within 15 % of the transistors' at every corner, as the specification
@@ -286,7 +298,7 @@ requires. Its access time lies 5 to 9 % under the macro bench's, and no row judg
 One full column is drawn (section 8 of the design notes). It is 36.98 um wide and 98.29 um tall
 (3635 um2), passes the kit's KLayout DRC decks with no error and matches its schematic in LVS (207
 devices once parallel fingers are merged, and 75 ports), in the column's sign-off run of 25
-December 2026 (folder /tmp/runs/main/col3). Every macro bench that holds the column simulates
+December 2026 (``signoff run signoff/passim_column.toml``). Every macro bench that holds the column simulates
 this extraction. Its bitline carries 40.6 to 42.2 fF, against the 28.7 fF that the read timing
 was set for.
 
