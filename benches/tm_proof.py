@@ -4,7 +4,6 @@
 # ============================================================
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from gen_benches import TM_CELLS, TM_SHIFT_SHARE, Point, tm_proof_bench  # noqa: E402
-from passim.bench import CORNERS, fail as stop, kit_gates, run, run_point, work_files  # noqa: E402
+from passim.bench import CORNERS, fail as stop, kit_gates, log_figures, run, run_point, work_files  # noqa: E402
 from passim.tm_proof import INPUT_DEVICE, SHIFTED_COLUMN, fingers, shifted_column  # noqa: E402
 
 BENCH = "tm_proof"
@@ -52,19 +51,6 @@ def shifted(folder, netlist):
 #  Run
 # ------------------------------------------------------------
 
-def figures(log):
-    values = {}
-    for name in FIGURES:
-        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
-        try:
-            values[name] = float(found[-1])
-        except (IndexError, ValueError):
-            fail(f"no figure {name} in the log")
-        if not math.isfinite(values[name]):
-            fail(f"{name} is {found[-1]}")
-    return values
-
-
 def main():
     parser = argparse.ArgumentParser(description="Test-mode proof of the macro with a shifted extracted column 0")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(CORNERS))
@@ -83,7 +69,7 @@ def main():
     if void := VOID.search(log):
         fail(f"ngspice: '{void.group(0)}' in {folder / BENCH}.log")
 
-    for name, value in figures(log).items():
+    for name, value in log_figures(BENCH, log, FIGURES).items():
         print(f"{name} = {value:g}")
 
 

@@ -4,7 +4,6 @@
 # ============================================================
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import gen_benches  # noqa: E402
-from passim.bench import CORNERS, fail as stop, kit_gates, run, run_point, work_files  # noqa: E402
+from passim.bench import CORNERS, fail as stop, kit_gates, log_figures, run, run_point, work_files  # noqa: E402
 
 # The blocks under passim_macro, as signoff/passim.toml lists them for these benches
 BLOCKS = ["passim_column", "passim_sequencer", "passim_decoder", "passim_rowdriver", "passim_rowsupply",
@@ -26,20 +25,6 @@ LEVELS = [ROOT / "spice" / "passim_array.sp", ROOT / "spice" / "passim_macro.sp"
 # Lines of a log that void the figures, beyond those that passim.bench checks
 VOID = re.compile(r"(?im)failed!|no such vector|undefined parameter|too (few|many) parameters|unable to open"
                   r"|could not find|unknown subckt|measure.*out of interval")
-
-
-def figures(bench, log, names):
-    """The figures of a batch run, each from its measure line, in order."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-        try:
-            values[name] = float(found[-1])
-        except (IndexError, ValueError):
-            stop(bench, f"no figure {name} in the log")
-        if not math.isfinite(values[name]):
-            stop(bench, f"{name} is {found[-1]}")
-    return values
 
 
 def main():
@@ -62,7 +47,7 @@ def main():
     if void := VOID.search(log):
         stop(bench, f"ngspice: '{void.group(0)}' in {folder / bench}.log")
     print(f"bench_clock_ns = {deck.period * 1e9:g}")
-    for name, value in figures(bench, log, deck.figures).items():
+    for name, value in log_figures(bench, log, deck.figures).items():
         print(f"{name} = {value:g}")
 
 

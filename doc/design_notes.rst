@@ -300,16 +300,17 @@ run that showed it is named where one exists.
    (six accesses, 6.5 ns clock, hand runs of 26 December 2026 on a loaded machine) gave the
    following figures at each setting.
 
-   ======================  ==========  ==========  =======  =========  ==========  ==========  ==========
-   Setting                 Timepoints  Iterations  CPU (s)  access_ns  Read cycle  Write cycl  Energy
-                                                                       (ns)        (ns)        (pJ)
-   ======================  ==========  ==========  =======  =========  ==========  ==========  ==========
-   reltol 1e-4, trtol 20   2537        11023       665      4.624      5.438       4.141       9.003
-   reltol 2e-4, trtol 20   1820        8391        499      4.660      5.497       4.184       8.970
-   reltol 5e-4, trtol 20   1258        6408        397      4.700      5.594       4.244       9.013
-   reltol 1e-3, trtol 20   983         5544        342      4.716      5.594       4.233       9.015
-   reltol 1e-3, trtol 7    1435        6831        416      4.678      5.544       4.225       8.958
-   ======================  ==========  ==========  =======  =========  ==========  ==========  ==========
+   ======================  ==========  ==========  =======  ======  ======  ======  ======
+   Setting                 Timepoints  Iterations  CPU (s)  Access  Read    Write   Energy
+                                                            (ns)    cycle   cycle   (pJ)
+                                                                    (ns)    (ns)
+   ======================  ==========  ==========  =======  ======  ======  ======  ======
+   reltol 1e-4, trtol 20   2537        11023       665      4.624   5.438   4.141   9.003
+   reltol 2e-4, trtol 20   1820        8391        499      4.660   5.497   4.184   8.970
+   reltol 5e-4, trtol 20   1258        6408        397      4.700   5.594   4.244   9.013
+   reltol 1e-3, trtol 20   983         5544        342      4.716   5.594   4.233   9.015
+   reltol 1e-3, trtol 7    1435        6831        416      4.678   5.544   4.225   8.958
+   ======================  ==========  ==========  =======  ======  ======  ======  ======
 
    A looser tolerance lengthens every delay a little, because the larger steps of the gear
    method damp the edges. The handshake deck at ss, where the write cycle has the least room,

@@ -8,6 +8,7 @@ a hand run builds both from the kit, spice/ and the extracted column and synthes
 in build/.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -115,3 +116,18 @@ def kit_gates(bench, folder, netlist, deck):
     gates = Path(folder) / "bench_gates.spice"
     gates.write_text("\n".join(blocks) + "\n")
     return gates
+
+
+def log_figures(bench, log, names):
+    """The last value printed as 'name = value' for each name in a log; a missing or
+    non-finite one ends the bench."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        try:
+            values[name] = float(found[-1])
+        except (IndexError, ValueError):
+            fail(bench, f"no figure {name} in the log")
+        if not math.isfinite(values[name]):
+            fail(bench, f"{name} is {found[-1]}")
+    return values
