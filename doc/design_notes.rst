@@ -293,8 +293,7 @@ run that showed it is named where one exists.
    edge while RDY is low adds about 50 more (21 ns at ff with 0, 3 and 9 fast edges: 335, 551
    and 821 timepoints). A shorter bench clock and decks split into shorter decks therefore cut
    little. Splitting adds one wake-up a deck, and shortening the clock removes only idle
-   nanoseconds, so the macro deck at tt with a 6.5 ns clock and six accesses took 665 s against
-   the old deck's 1108 s for eleven.
+   nanoseconds.
 
    The solver's relative tolerance sets the timepoints of every access. The macro deck at tt
    (six accesses, 6.5 ns clock, hand runs of 26 December 2026 on a loaded machine) gave the
@@ -332,6 +331,51 @@ run that showed it is named where one exists.
      access edge comes at 21 ns in place of 44 ns.
    * The read energy is taken over 11 ns from the read's edge, on the macro deck's last read, as
      before.
+
+   The old and new decks at tt were run side by side on 26 December 2026 (hand runs of the
+   decks that the sign-off writes, ``rusage all`` after each run). The following table gives
+   their cost. Other jobs and other machines' load shared the cores, so the seconds hold only
+   against each other, while the iterations do not depend on the load.
+
+   ================================  ========  ==========  ==========  =======
+   Decks at tt                       Accesses  Timepoints  Iterations  CPU (s)
+   ================================  ========  ==========  ==========  =======
+   macro, old (44 ns wake, 11 ns)    11        4915        20537       1411
+   handshake, old                    8         6069        26264       1872
+   macro, new (7 ns clock, 2e-4)     6         1851        8508        602
+   macro_tm                          6         1711        7990        572
+   handshake                         4         1635        7764        577
+   handshake_late                    2         1441        6888        507
+   handshake_race                    2         1133        5313        399
+   Old decks together                19        10984       46801       3283
+   New decks together                20        7771        36463       2657
+   ================================  ========  ==========  ==========  =======
+
+   The new decks take 22 % fewer iterations and 19 % less CPU at tt, and the longest of them a
+   third of the old handshake deck. The old decks gave the figures of the last sign-off run again
+   (access 4.181 ns, read energy 10.05 pJ, read cycle 5.00 ns, write cycle 4.21 ns). The
+   following table gives the figures that moved with the new decks, from ``signoff sim`` runs of
+   one deck at one corner on 26 December 2026, against the sign-off run of 25 December 2026.
+
+   =============================  ===========  ===========  ===========================================
+   Figure                         Old          New          Why it moved
+   =============================  ===========  ===========  ===========================================
+   Read access, tt                4.18 ns      4.52 ns      reads 7 ns apart find VDDP recovering
+   Read access, ss                7.17 ns      7.15 ns      same 11 ns clock, shorter decks and solver
+   Read access, ff                3.23 ns      3.75 ns      5.5 ns clock, VDDP recovering
+   Read access, sf                5.89 ns      6.26 ns      9 ns clock, VDDP recovering
+   Read access, fs                5.15 ns      5.46 ns      8.5 ns clock, VDDP recovering
+   Read energy, tt                10.05 pJ     10.17 pJ     the solver (2e-4)
+   Read cycle, ss                 8.21 ns      8.25 ns      the solver
+   Read cycle, sf                 6.56 ns      6.83 ns      9 ns clock, VDDP recovering
+   Write cycle, ss                6.84 ns      6.97 ns      the solver
+   Least VDDP in a read, sf       0.818 V      0.817 V      as before
+   =============================  ===========  ===========  ===========================================
+
+   Every error count stayed 0 at every corner, and every row that was met is still met. The
+   sign-off rows that these decks share (function, read_access, read_cycle and write_cycle) hold
+   the new decks through project rows of the same limits (function_tm, read_access_tm,
+   read_cycle_race, write_cycle_late, write_cycle_race and the handshake rows of each deck).
 
 4.9 A deck ended inside its last access
    handshake_late deck at tt: the read-back of its last tapped read failed as out of interval.
