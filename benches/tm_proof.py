@@ -19,7 +19,7 @@ from passim.tm_proof import INPUT_DEVICE, SHIFTED_COLUMN, fingers, shifted_colum
 
 BENCH = "tm_proof"
 AMPLIFIER = ROOT / "spice" / "passim_senseamp.sp"
-FIGURES = ("split_mv", "shift_mv", "normal_errors", "tm_errors")
+FIGURES = ("split_mv", "reference_split_mv", "shift_mv", "shift_share_pct", "gate_gain_mv", "normal_errors", "tm_errors")
 
 # The blocks under passim_macro, as signoff/passim.toml lists them for this bench
 BLOCKS = ["passim_column", "passim_sequencer", "passim_decoder", "passim_rowdriver", "passim_rowsupply",

@@ -14,6 +14,10 @@ DRAIN = "xsense_x1"
 GATE = "xsense_blg"
 SHIFTED_GATE = "xsense_blg_shifted"
 
+# The BLB input gate and the isolation's gate, at which the input split is taken
+BAR_GATE = "xsense_blbg"
+ISOLATION = "xsense_seiso"
+
 
 def subcircuit(netlist, name):
     """The first definition of a subcircuit, as ngspice keeps it, with continuation lines joined."""

@@ -15,6 +15,10 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from passim.tm_proof import BAR_GATE, GATE, ISOLATION  # noqa: E402
+
 BITS = 16
 ROWS = 16
 EDGE = 50e-12          # input edge before the kit buffers
@@ -110,7 +114,8 @@ STRAY_ROW = 3
 STRAY_DATA = 0x5A5A
 
 # The shifted amplifier's BL input device takes its gate through a source, set in the run to
-# this share of the split that the same column shows on an unshifted normal read
+# this share of the least split that the same column shows in unshifted normal reads of the
+# counted rows
 TM_SHIFT_SHARE = 0.85
 # benches/tm_proof.py puts the corner's models and cells and the shifted column in place of this line
 TM_CELLS = "@TM_CELLS@"
@@ -877,13 +882,15 @@ def wake_forced_bench():
 
 
 TM_STORED = {0: 0x5555, 1: 0xAAAA, 2: 0x5555, 3: 0xAAAA}
-TM_PROGRAM = [
-    # Checkerboard down the shifted column (bit 0): rows 0 and 2 hold 1, rows 1 and 3 hold 0.
-    # The first read runs unshifted and sets the shift; the others are counted.
-    ("read", 0, None),
-    ("read", 0, None), ("read", 1, None), ("read", 2, None), ("read", 3, None),
-    ("read_tm", 0, None), ("read_tm", 1, None), ("read_tm", 2, None), ("read_tm", 3, None),
-]
+# Checkerboard down the shifted column (bit 0): rows 0 and 2 hold 1, rows 1 and 3 hold 0.
+# The reference reads run unshifted and set the shift from their least split. Each follows
+# the same read as its counted normal read does, so the two see the same split: the settling
+# read of row 3 leads the reference read of row 0 as the last reference read leads the first
+# counted one.
+TM_SETTLE = [("read", 3, None)]
+TM_REFERENCE = [("read", row, None) for row in TM_STORED]
+TM_COUNTED = [("read", row, None) for row in TM_STORED] + [("read_tm", row, None) for row in TM_STORED]
+TM_PROGRAM = TM_SETTLE + TM_REFERENCE + TM_COUNTED
 
 
 def shifted_copies():
@@ -902,6 +909,14 @@ def shifted_copies():
 def strip(text):
     """A netlist without its banner and comment lines."""
     return "\n".join(line for line in text.split("\n") if line.strip() and not line.startswith("*")) + "\n"
+
+
+def extreme(name, values, least=True):
+    """Control lines that set name to the least (or greatest) of the value expressions."""
+    lines = [f"let {name} = {values[0]}"]
+    for value in values[1:]:
+        lines += [f"if {value} {'<' if least else '>'} {name}", f"  let {name} = {value}", "end"]
+    return lines
 
 
 def tm_proof_bench(share, point=TYPICAL):
@@ -925,39 +940,66 @@ def tm_proof_bench(share, point=TYPICAL):
               "* saves four writes."]
     lines += stored_cells("xmacro.xarray", f"{STORED_LEVEL:g}*vdd", "0*vdd", TM_STORED)[0]
 
-    # Read-back of the shifted column (bit 0), all but the unshifted first read
-    control = []
-    normal_terms, tm_terms = [], []
+    column = "xmacro.xarray"
+    amplifier = f"{column}.xcol0"
+    # Split of column 0 at SE in each read, and the read-back of the counted reads (bit 0).
+    # The gain is how far the input gates separate beyond the split at SE, in the read's own
+    # direction, by the time the isolation is half way off.
+    first = len(TM_SETTLE)
+    counted = first + len(TM_REFERENCE)
+    splits, control, gains, normal_terms, tm_terms = {}, [], [], [], []
     for index, ((kind, row, _), edge) in enumerate(zip(program, edges)):
-        if index == 0:
+        if index < first:
+            continue
+        splits[index] = (f"split_r{index} find split when v(xmacro.se)=$&half rise=1 td={seconds(edge)}")
+        if index < counted:
             continue
         end = edge + period - SAMPLE_AHEAD
-        control.append(f"meas tran col0r{index} find v(q0) at={seconds(end)}")
-        term = f"(col0r{index} {'lt' if bus(TM_STORED[row], 0) else 'gt'} vdd/2)"
+        high = bus(TM_STORED[row], 0)
+        control += [f"meas tran gate_r{index} find gate when v({amplifier}.{ISOLATION})=$&half rise=1 "
+                    f"td={seconds(edge)}",
+                    f"meas tran col0r{index} find v(q0) at={seconds(end)}"]
+        gains.append(f"(gate_r{index} - split_r{index})" if high else f"(split_r{index} - gate_r{index})")
+        term = f"(col0r{index} {'lt' if high else 'gt'} vdd/2)"
         (tm_terms if kind == "read_tm" else normal_terms).append(term)
-    pause = edges[0] + period / 2
-    column = "xmacro.xarray"
-    lines += ["", "* " + "-" * 60, "*  Analysis, split of the first read, then the shift", "* " + "-" * 60,
+    reference = [index for index in splits if index < counted]
+    measured = [index for index in splits if index >= counted]
+    normal = [index for index in measured if program[index][0] == "read"]
+    pause = edges[counted] - SAMPLE_AHEAD
+    lines += ["", "* " + "-" * 60, "*  Analysis: reference reads, the shift, then the counted reads", "* " + "-" * 60,
               *WHOLE_MACRO_OPTIONS,
-              f".save v(clk) v(rdy) v(q0) v(xmacro.se) v({column}.bl0) v({column}.blb0)",
+              f".save v(clk) v(rdy) v(q0) v(xmacro.se) v({column}.bl0) v({column}.blb0) v({amplifier}.{GATE})"
+              f" v({amplifier}.{BAR_GATE}) v({amplifier}.{ISOLATION})",
               ".control",
-              "* The run pauses after the first read, whose split at SE sets the shift; a source",
-              "* altered in a paused run takes effect on resume, a model parameter does not.",
+              "* The run pauses after the reference reads, whose least split at SE sets the shift; a",
+              "* source altered in a paused run takes effect on resume, a model parameter does not.",
               f"stop when time = {seconds(pause)}",
               f"tran 100p {seconds(stop)} uic",
               f"let split = v({column}.bl0) - v({column}.blb0)",
               "let half = vdd / 2",
-              f"meas tran split_v find split when v(xmacro.se)=$&half rise=1 td={seconds(edges[0])}",
-              f"let shift = {share} * abs(split_v)",
+              *(f"meas tran {splits[index]}" for index in reference),
+              *extreme("reference_split", [f"abs(split_r{index})" for index in reference]),
+              f"let shift = {share} * reference_split",
               f"alter v.{column}.xcol0.vshift dc = $&shift",
               "resume",
+              f"let split = v({column}.bl0) - v({column}.blb0)",
+              f"let gate = v({amplifier}.{GATE}) - v({amplifier}.{BAR_GATE})",
+              *(f"meas tran {splits[index]}" for index in measured),
+              *extreme("counted_split", [f"abs(split_r{index})" for index in normal]),
               *control,
+              *extreme("gate_gain", gains, least=False),
               f"let normal_errors = {' + '.join(normal_terms)}",
               f"let tm_errors = {' + '.join(tm_terms)}",
-              "let split_mv = abs(split_v) * 1e3",
+              "let split_mv = counted_split * 1e3",
+              "let reference_split_mv = reference_split * 1e3",
               "let shift_mv = shift * 1e3",
+              "let shift_share_pct = 100 * shift / counted_split",
+              "let gate_gain_mv = gate_gain * 1e3",
               'echo "split_mv = $&split_mv"',
+              'echo "reference_split_mv = $&reference_split_mv"',
               'echo "shift_mv = $&shift_mv"',
+              'echo "shift_share_pct = $&shift_share_pct"',
+              'echo "gate_gain_mv = $&gate_gain_mv"',
               'echo "normal_errors = $&normal_errors"',
               'echo "tm_errors = $&tm_errors"',
               "rusage totalcputime",

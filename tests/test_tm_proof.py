@@ -104,6 +104,44 @@ def test_deck_alters_the_source_of_column_0():
     assert "VDD VDDP VSS passim_column_shifted\nXCOL1" in deck
 
 
+def test_reference_reads_lead_the_counted_ones_alike():
+    program = gen_benches.TM_PROGRAM
+    first = len(gen_benches.TM_SETTLE)
+    counted = first + len(gen_benches.TM_REFERENCE)
+    reference, normal = program[first:counted], program[counted:counted + len(gen_benches.TM_REFERENCE)]
+    assert [item[:2] for item in reference] == [item[:2] for item in normal]
+    assert all(item[0] == "read" for item in reference + normal)
+    # The read before each reference read is the read before its counted read
+    assert [item[:2] for item in program[first - 1:counted - 1]] == [item[:2] for item in program[counted - 1:2 * counted - first - 1]]
+
+
+def test_shift_comes_from_the_least_reference_split():
+    deck = gen_benches.tm_proof_bench(gen_benches.TM_SHIFT_SHARE)
+    control = deck[deck.index(".control"):]
+    pause = control.index("\nresume\n")
+    reference = [f"split_r{index}" for index in range(1, 5)]
+    for name in reference:
+        assert f"meas tran {name} find split" in control[:pause]
+        assert f"abs({name})" in control[:pause]
+    assert f"let shift = {gen_benches.TM_SHIFT_SHARE} * reference_split" in control[:pause]
+    for name in ("split_r5", "split_r6", "split_r7", "split_r8"):
+        assert f"meas tran {name} find split" in control[pause:]
+    assert "let shift_share_pct = 100 * shift / counted_split" in control
+
+
+def test_gate_gain_follows_each_read_direction():
+    deck = gen_benches.tm_proof_bench(gen_benches.TM_SHIFT_SHARE)
+    control = deck[deck.index("\nresume\n"):]
+    # Counted reads 5 to 12 go down rows 0 to 3 twice; rows 0 and 2 hold 1 in column 0 (BL high)
+    for index in range(5, 13):
+        row = (index - 5) % 4
+        gain = f"(gate_r{index} - split_r{index})" if row % 2 == 0 else f"(split_r{index} - gate_r{index})"
+        assert gain in control
+        assert f"meas tran gate_r{index} find gate when v(xmacro.xarray.xcol0.xsense_seiso)" in control
+    assert "let gate = v(xmacro.xarray.xcol0.xsense_blg) - v(xmacro.xarray.xcol0.xsense_blbg)" in control
+    assert "if (split_r6 - gate_r6) > gate_gain" in control
+
+
 def test_bench_blocks_match_the_signoff_entry():
     spec = importlib.util.spec_from_file_location("tm_proof_bench", ROOT / "benches" / "tm_proof.py")
     bench = importlib.util.module_from_spec(spec)
