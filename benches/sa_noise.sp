@@ -3,7 +3,7 @@
 .param vdd=1.2
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../spice/passim_senseamp.sp
+.include ../spice/passim_replica.sp
 .include ../spice/passim_outlatch.sp
 
 * ------------------------------------------------------------
@@ -15,7 +15,13 @@
 * the narrow tail conducts, the delayed wide tail stays off and the
 * reset devices act as loads on X1 and X2, which is the integration
 * phase at reduced current. The noise on X1-X2 is referred to the
-* bitline input over 10 MHz to 5 GHz (a window of about 100 ps).
+* input over 10 MHz to 5 GHz (a window of about 100 ps).
+*
+* The amplifier's own isolation is off at any SE that lets the tail
+* conduct, so its gates float and .noise sees no gain from the bitline.
+* The replica's copy, passim_dummysense, has the same pair, tail and latch
+* with its input devices held on, so the figure is the noise referred to
+* the gates. The kT/C of the gates sampled at isolation is not included.
 VDD     VDD  0  {vdd}
 VDDP    VDDP 0  {vdd}
 VCM     CM   0  {vdd-0.03}
@@ -23,7 +29,7 @@ VIN     BL   CM dc 0 ac 1
 VREF    BLB  CM dc 0
 VSE     SE   0  {0.46*vdd}
 
-XSA     BL BLB SE OUTBL OUTBLB VDDP 0 passim_senseamp
+XSA     BL BLB SE OUTBL OUTBLB VDDP 0 passim_dummysense
 XLATCH  OUTBL OUTBLB Q VDDP 0 passim_outlatch
 XFLOP   QF QFN 0 Q VDDP VDDP 0 sg13g2_dfrbp_1
 

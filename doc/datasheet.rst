@@ -88,7 +88,7 @@ the read.
 
 The read and write cycles, from the rise of CLK to the rise of RDY, are the minimum cycle of each
 access. They are given in the following table with the read access, all on the extracted
-column, from runs of one bench at one corner on 26 December 2026 (``signoff sim
+column, from runs of one bench at one corner on 27 December 2026 (``signoff sim
 signoff/passim.toml BENCH --corner CORNER``). The handshake column is the cycle that the project
 rows hold (handshake and handshake_race benches). A read that follows another read within a
 bench clock finds VDDP still recovering, and the macro column gives the longer cycles of the
@@ -99,14 +99,16 @@ macro and macro_tm benches, whose reads come back to back. Each bench clock leav
 Corner  Access (ns)   Read cycle,     Read cycle,   Write cycle    Bench clock
                       handshake (ns)  macro (ns)    (ns)           (ns)
 ======  ============  ==============  ============  =============  ============
-tt      4.52          5.11            5.43          4.51           7.0
-ss      7.15          8.25            8.47          6.97           11.0
-ff      3.75          3.81            4.05          3.33           5.5
-fs      5.46          6.52            6.73          5.72           8.5
-sf      6.26          6.83            7.08          5.76           9.0
+tt      4.96          5.07            5.38          4.52           7.0
+ss      7.23          8.11            8.30          6.98           11.0
+ff      3.87          3.77            4.05          3.34           5.5
+fs      5.58          6.42            6.71          5.76           8.5
+sf      6.52          6.71            6.97          5.77           9.0
 ======  ============  ==============  ============  =============  ============
 
-The access time at ss, sf and fs and the read cycle at ss exceed the specification's 5 ns and the
+The test-mode read is the slowest read of the macro_tm bench (4.96 ns at tt against 4.54 ns
+for a normal read), because the amplifier decides on its smaller split at SE (section 7). The
+access time at ss, sf and fs and the read cycle at ss exceed the specification's 5 ns and the
 7 ns target (section 10). The access time of the macro bench at each corner is plotted below,
 with the 5 ns limit dashed and the 3.5 ns stretch dotted.
 
@@ -117,11 +119,11 @@ with the 5 ns limit dashed and the 3.5 ns stretch dotted.
 
 Every row of the specification and every project row is given in the following table with its
 limit, its figure, the run that made it and the netlist it was taken on. The rows of the macro,
-macro_tm, handshake, handshake_late, handshake_race and tm_proof benches come from runs of one
-bench at one corner on 26 December 2026 (``signoff sim signoff/passim.toml BENCH --corner
-CORNER``), the column's rows from its own sign-off run of 25 December 2026 (``signoff run
-signoff/passim_column.toml``), and the others from the sign-off run of the same day (``signoff
-run signoff/passim.toml``) unless another is named. "Extracted"
+macro_tm, handshake, handshake_late, handshake_race, tm_proof, offset, split, retention, model
+and sa_noise benches come from runs of one bench at one corner on 27 December 2026 (``signoff
+sim signoff/passim.toml BENCH --corner CORNER``), the column's rows from its own sign-off run of
+the same day (``signoff run signoff/passim_column.toml``), and the others from the sign-off run
+of 25 December 2026 (``signoff run signoff/passim.toml``) unless another is named. "Extracted"
 means that the bench simulates the drawn column's extraction (capacitance only) and the other
 blocks as schematics, "schematic" that it holds no drawn block, and "model" that the figure
 comes from the real-number model against the transistors.
@@ -131,20 +133,20 @@ Row                                        Limit       Figure                 Ru
 =========================================  ==========  =====================  =============================  =========
 Write and read-back errors, tt             0           0                      macro, tt                      extracted
 Write and read-back errors, every corner   0           0                      macro, macro_tm, all corners   extracted
-Read access, CLK to Q                      5.0 ns      7.15 ns (not met)      macro_tm, ss                   extracted
-Read access, stretch                       3.5 ns      7.15 ns (printed)      macro_tm, ss                   extracted
-Sense amplifier offset sigma               12 mV       5.75 mV                offset, tt, 30 samples         extracted
-Split at SE, normal mode                   90 mV min   122.8 mV               split, sf                      extracted
-Test-mode split ratio                      50 to 75 %  60.4 to 64.5 %         split, all corners             extracted
+Read access, CLK to Q                      5.0 ns      7.23 ns (not met)      macro, ss                      extracted
+Read access, stretch                       3.5 ns      7.23 ns (printed)      macro, ss                      extracted
+Sense amplifier offset sigma               12 mV       7.15 mV                offset, tt, 30 samples         extracted
+Split at SE, normal mode                   90 mV min   123.8 mV               split, sf                      extracted
+Test-mode split ratio                      50 to 75 %  60.8 to 64.7 %         split, all corners             extracted
 Read SNM at 1.08 V                         250 mV min  341.7 mV               snm, ff                        schematic
 Write margin with assist                   300 mV min  542.6 mV               write_margin, ss, -40 C        schematic
 Retention leakage per bit                  1 nA        0.961 nA               retention, ff, 1.32 V, 105 C   extracted
 Retention leakage per bit, stretch         0.4 nA      0.961 nA (printed)     retention, ff, 1.32 V, 105 C   extracted
 Retention data kept and read back          0           0                      retention, all corners         extracted
-Read energy of a 16-bit read               4 pJ        10.17 pJ (not met)     macro, tt                      extracted
-Model split against the transistors        15 %        5.32 %                 model, fs (model_fs_a)         model
+Read energy of a 16-bit read               4 pJ        10.35 pJ (not met)     macro, tt                      extracted
+Model split against the transistors        15 %        5.22 %                 model, fs                      model
 Test-mode proof, normal mode               0           0                      tm_proof, tt                   extracted
-Test-mode proof, test mode                 1 min       1                      tm_proof, tt                   extracted
+Test-mode proof, test mode                 1 min       2                      tm_proof, tt                   extracted
 Sequencer bench failures                   0           0                      sequencer_bench, no corner     logic
 Sequencer outputs unknown after reset      0           0                      sequencer_reset, no corner     logic
 Sequencer route violations                 0           0                      sequencer_flow, slow and fast  layout
@@ -153,9 +155,9 @@ Sequencer hold slack, slow and fast, 5 %   0 ns min    0.109 ns               se
 Handshake errors                           0           0                      three handshake benches        extracted
 Stray edge during a write                  0           0                      handshake, all corners         extracted
 Word line against precharge                0 ns max    -0.71 ns               handshake, ff                  extracted
-Read cycle, CLK to RDY                     7 ns        8.25 ns (not met)      handshake_race, ss             extracted
-Write cycle, CLK to RDY                    7 ns        6.97 ns                handshake, ss                  extracted
-Bench clock over the slowest cycle        20 % min    26.3 %                 macro_tm, fs                   extracted
+Read cycle, CLK to RDY                     7 ns        8.11 ns (not met)      handshake_race, ss             extracted
+Write cycle, CLK to RDY                    7 ns        6.98 ns                handshake, ss                  extracted
+Bench clock over the slowest cycle         20 % min    26.8 %                 macro_tm, fs                   extracted
 Replica RL skew                            20 ps       -2.1 ps                split, sf                      extracted
 Write pulse over the worst flip            2 min       2.49                   write_margin, ss               schematic
 Complement write flip time                 none        110.6 ps (printed)     write_margin, ss               schematic
@@ -164,7 +166,7 @@ Sleep switch off current                   60 nA       28.8 nA                sl
 Input-referred latch noise, estimate       none        3.21 mV rms (printed)  sa_noise, tt                   schematic
 Column DRC, kit KLayout decks              0           0                      column                         drawn
 Column LVS                                 match       match                  column                         drawn
-Bitline capacitance                        30 fF       42.2 fF (not met)      column_bitline, ss             extracted
+Bitline capacitance                        30 fF       42.4 fF (not met)      column_bitline, ss             extracted
 =========================================  ==========  =====================  =============================  =========
 
 The sequencer figures come from runs of the sequencer_bench, sequencer_reset and
@@ -182,12 +184,12 @@ run of 25 December 2026), is shown below. The cell flips at a word line of 0.537
 
 .. image:: plots/write_sweep_ss.png
 
-The split at SE in normal and test mode at each corner (split bench, sign-off run of 25 December 2026) is shown below,
+The split at SE in normal and test mode at each corner (split bench, ``signoff sim`` at each corner, 27 December 2026) is shown below,
 with the 90 mV limit dashed.
 
 .. image:: plots/split_corners.png
 
-The offset of the 30 mismatch samples at tt (offset bench, sign-off run of 25 December 2026) is shown below.
+The offset of the 30 mismatch samples at tt (offset bench, ``signoff sim`` at tt, 27 December 2026) is shown below.
 
 .. image:: plots/offset_tt.png
 
@@ -237,9 +239,12 @@ precharge devices 14 % and the sleep switch 12 %.
 ===================
 
 TM is registered with a read and selects eight more replica stacks, so SE fires after about
-half the replica discharge and the amplifiers see 60 to 65 % of the normal split. A column
-with a weak cell or a poorly matched amplifier then reads wrong in test mode while it still
-reads right in normal mode. TM changes only when SE fires, never what a healthy cell reads.
+half the replica discharge and the amplifiers see 60 to 65 % of the normal split. The input
+isolation of each amplifier turns off 103 to 114 ps after SE, so the amplifier decides on the
+split at SE, with a gain of the gate split over it of at most 8.7 mV by then (tm_proof bench at
+tt, and a hand copy of its deck for the delay). A column with a weak cell or a poorly matched amplifier then reads wrong in test mode while
+it still reads right in normal mode. TM changes only when SE fires, never what a healthy cell
+reads.
 
 A tester uses it as follows.
 
@@ -249,17 +254,20 @@ A tester uses it as follows.
 4. Repeat with the inverse checkerboard.
 
 A macro that reads any bit wrong in either mode is rejected. The tm_proof bench shows the test
-at work on transistors at tt: a column whose latch input carries a threshold shift of 85 % of
-its own normal split (shift 144.8 mV on a split of 170.3 mV, tm_proof bench at tt, ``signoff sim`` of 26 December
-2026) reads the checkerboard
-without error in normal mode and with one error in test mode.
+at work on transistors at tt. Column 0 carries a threshold shift on its BL input device of 85 %
+of the least normal split that it shows in unshifted reads of rows 0 to 3 (shift 129.09 mV on
+151.87 mV). It reads rows 0 to 3 without error in normal mode, with a least split of 151.35 mV,
+and with two errors in test mode (``signoff sim signoff/passim.toml tm_proof --corner tt``,
+27 December 2026).
 
 The read path model carries the test over many columns (make screening, design notes 12.6).
 Over 1,000,000 columns drawn with the amplifier offset of the offset bench and the cell current
 spread of the kit's mismatch models, no column failed in either mode at any corner (make
-screening, 26 December 2026, on the TM splits of the model bench before its runs were shortened). The TM split at tt, 105.7 mV in the model then (104.6 mV since),
-lies below the normal split at the worst corner, 126.6 mV at sf, so a column that passes the test mode on the
-tester at tt also reads right in normal mode at every corner, and no escape was found.
+screening, 27 December 2026, design notes 12.6). The TM split at tt, 105.9 mV in the model,
+lies below the normal split at the worst corner, 127.2 mV at sf, so a column that passes the
+test mode on the tester at tt also reads right in normal mode at every corner. The model takes
+the decision on the split at SE and leaves out the growth of the gate split after SE given
+above.
 
 8. Read path model
 ==================
@@ -275,31 +283,31 @@ and row driver, replica discharge, SE path, sense amplifier, output latch and Q 
 The model bench takes every parameter at its own corner from block runs of the decoder, row
 drivers and supplies, dummy row, replica, the 16 extracted columns and the sequencer, runs the
 model in Icarus and compares it with the transistor split of the same corner. The following
-table gives the result (``signoff sim signoff/passim.toml model --corner CORNER``, 26 December
-2026, design notes 12). The TM columns come from the runs after the bench was shortened, whose
-T_FIX_TM is measured in the split run's own TM read (design notes 12.7).
+table gives the result (``signoff sim signoff/passim.toml model --corner CORNER``, 27 December
+2026, design notes 12). T_FIX_TM is measured in the split run's own TM read (design notes
+12.7).
 
 ======  ============  ==================  =========  ========  =============  ===========
 Corner  Model (mV)    Transistors (mV)    Error (%)  TM model  TM transistor  Access (ns)
 ======  ============  ==================  =========  ========  =============  ===========
-tt      169.1         161.8               4.51       104.6     100.4          3.98
-ss      169.0         163.3               3.49       102.2     99.9           6.51
-ff      168.1         161.5               4.03       100.6     97.5           3.06
-sf      126.6         122.8               3.04       73.9      75.2           5.49
-fs      185.0         175.6               5.32       119.5     113.3          4.89
+tt      170.4         163.3               4.34       105.9     101.8          4.05
+ss      170.2         164.2               3.66       103.2     100.6          6.47
+ff      169.8         163.3               3.96       102.5     99.3           3.56
+sf      127.2         123.8               2.70       74.6      75.9           6.01
+fs      186.5         177.2               5.22       120.9     114.6          4.92
 ======  ============  ==================  =========  ========  =============  ===========
 
 The model's split lies within 15 % of the transistors' at every corner, as the specification
-requires. Its access time lies 5 to 9 % under the macro bench's, and no row judges it.
+requires. Its access time lies 3 to 11 % under the macro bench's, and no row judges it.
 
 9. Drawn column
 ===============
 
 One full column is drawn (section 8 of the design notes). It is 36.98 um wide and 98.29 um tall
 (3635 um2), passes the kit's KLayout DRC decks with no error and matches its schematic in LVS (207
-devices once parallel fingers are merged, and 75 ports), in the column's sign-off run of 25
+devices once parallel fingers are merged, and 75 ports), in the column's sign-off run of 27
 December 2026 (``signoff run signoff/passim_column.toml``). Every macro bench that holds the column simulates
-this extraction. Its bitline carries 40.6 to 42.2 fF, against the 28.7 fF that the read timing
+this extraction. Its bitline carries 40.8 to 42.4 fF, against the 28.7 fF that the read timing
 was set for.
 
 .. image:: column_layout.png
@@ -308,15 +316,15 @@ was set for.
 ===========
 
 The following rows are not met on the extracted column, and stand in the sign-off's pending list
-with their attempts (design notes 7.7 and 8.7). Each is printed as unmet by the sign-off.
+with their attempts (design notes 7.7, 8.7 and 8.8). Each is printed as unmet by the sign-off.
 
 ==========================  ==========  ==========  ==================================================
 Row                         Limit       Figure      Cause
 ==========================  ==========  ==========  ==================================================
-Read access, ss             5 ns        7.17 ns     wiring of a 36.98 um column pitch, 42 fF bitline
-Read cycle, ss              7 ns        8.21 ns     the same
-Read energy, tt             4 pJ        10.05 pJ    SE, amplifier and row-line wiring swung each read
-Bitline capacitance         30 fF       42.2 fF     bitline and amplifier input wiring
+Read access, ss             5 ns        7.23 ns     wiring of a 36.98 um column pitch, 42 fF bitline
+Read cycle, ss              7 ns        8.11 ns     the same
+Read energy, tt             4 pJ        10.35 pJ    SE, amplifier and row-line wiring swung each read
+Bitline capacitance         30 fF       42.4 fF     bitline and amplifier input wiring
 ==========================  ==========  ==========  ==================================================
 
 The clean-clone CI run of 26 December 2026 took 57 minutes on 8 cores against the 30 minutes

@@ -839,9 +839,8 @@ drawn column, which the macro bench's figure holds (section 8.7).
 
    In test mode the 131.4 mV shift exceeds the split at SE, but the gate split grows by 62 and
    66 mV before the isolation turns off, so the amplifier still sees the right sign. On the
-   schematic SEISO rose 73 ps after SE (section 8.5) and the proof held. The isolation of the
-   drawn amplifier turns off too late for the proof, and the wiring of the SE path in section
-   8.5 is the likely place where that time is lost.
+   schematic SEISO rose 73 ps after SE (section 8.5) and the proof held. Section 8.8 gives the
+   cause on the drawn amplifier and the repair.
 
 7.6 Smaller amplifier devices raised the offset
    Before the isolation, input pairs of 1 um2 with latch NMOS of 0.5 um2 gave 12.5 mV sigma, and
@@ -929,6 +928,7 @@ folders under /tmp/runs/column2.
    of equal length with a free track on either side. BLG and BLBG run between X1 and X2 in the
    order X1, BLG, BLBG, X2 in the NMOS field and its mirror image in the PMOS field, with a free
    track between each two, so that each input sees its own side's X node at the same distance.
+   In the PMOS field SEISO takes the track between BLBG and BLG (section 8.8).
    The Metal4 lines of X1 and X2 stand side by side, and those of BLG and BLBG one free line
    apart, each pair over the middle of its terminals. The output lines serve both the amplifier
    and the latch. The isolation devices sit in their own
@@ -1197,6 +1197,111 @@ folders under /tmp/runs/column2.
    the offset sigma is 5.75 mV at tt and the read energy 10.05 pJ. The access time at ss, sf and
    fs and the read cycle at ss stay missed. The next step is a column drawn at a pitch near the
    cell's, with the amplifier folded, which shortens every row line and SE by the same factor.
+
+8.8 Isolation that follows SE
+   The test-mode proof failed on the drawn column. With its shift set from unshifted reference
+   reads of the rows that it counts (section 7.5), the tm_proof deck at tt gave a 150.07 mV
+   split, a 128.12 mV shift (85.4 %), normal_errors 0 and tm_errors 0 (``signoff sim
+   signoff/passim.toml tm_proof --corner tt``, 26 December 2026). Hand copies of the deck that
+   wrote out the amplifier's nodes showed the cause. SE rises slowly, as one inv_16 drives its
+   0.6 pF from a VDDP that has sagged to 1.09 V, and the balanced minimum isolation inverters
+   (PMOS/NMOS 0.6/0.3 um and 1.0/0.5 um) held SEISN high until SE reached about 0.9 V. SEISO
+   crossed half supply 225 to 252 ps after SE, and until then the cell went on separating the
+   input gates. In the shifted reads the gate split at SEISO was 33 to 47 mV above the split at
+   SE (row 0 in test mode 157.8 against 112.7 mV, row 2 145.8 against 99.3 mV), so the
+   amplifier read right.
+
+   The first inverter now trips near the NMOS threshold (0.3/2 um), and the second pulls SEISO
+   up through a 1 um PMOS against a 0.3 um NMOS. Once the isolation turns off early, the
+   couplings into the floating gates count. From its old track beside SE, SEISO coupled 0.80 fF
+   into BLG and 0.52 fF into BLBG, which gave the offset deck a systematic offset of -19.9 mV
+   and put 2 of its 30 samples beyond the search range. Hand runs of the offset deck on the
+   extraction of each placement of the SEISO track in the PMOS field gave the following
+   systematic offsets.
+
+   ==========================================  ================
+   SEISO track                                 Systematic (mV)
+   ==========================================  ================
+   Nearest the row                             +11.3
+   Fourth                                      +21.6
+   Fifth                                       over +27
+   Between BLBG and BLG                        -3.3
+   Ninth                                       below -27
+   Twelfth                                     -25.6
+   Beside SE, as drawn before                  -19.9
+   ==========================================  ================
+
+   SEISO now runs between BLBG and BLG, and a free track between SE and VDDP keeps 3 fF a
+   column off SE. The column keeps its 36.98 by 98.29 um, and its sign-off passes DRC and LVS
+   (``signoff run signoff/passim_column.toml``, 27 December 2026).
+
+   The following table gives the inverter sizes that were tried, in hand runs of the tm_proof
+   deck at tt and the handshake deck at ss with the widths edited in the extracted netlist. The
+   delay is from SE to SEISO at half swing in the macro at tt. The first four rows were run on
+   the old track order, the others on the new one, the fifth without the free track beside SE.
+   The write cycles were run with the replica's dummy amplifier sized as the column's, and the
+   one in parentheses with the dummy described below.
+
+   ======================  ===========  =========  =============  ======================
+   Inverters, PMOS/NMOS    SE to SEISO  tm_errors  Write cycle,   Result
+   (um)                    (ps)                    ss (ns)
+   ======================  ===========  =========  =============  ======================
+   0.6/0.3, 1.0/0.5        225 to 252   0          6.97           the fault
+   0.3/1.5, 3.0/0.3        95 to 105    1          not run        not pursued
+   0.3/2.0, 2.0/0.3        88 to 96     1          not run        not pursued
+   0.3/3.0, 2.0/0.3        73 to 80     2          not run        offset, as above
+   0.3/3.0, 2.0/0.3        not run      2          7.06           write cycle
+   0.15/1.5, 1.0/0.3       not run      not run    7.00           write cycle
+   0.6/4.0, 1.0/0.3        not run      not run    7.00           write cycle
+   0.6/2.0, 1.0/0.5        not run      2          7.01           write cycle
+   0.3/2.0, 1.0/0.3        103 to 114   2          7.01 (6.98)    kept
+   ======================  ===========  =========  =============  ======================
+
+   Every size that followed SE closely put the write cycle at ss at or over its 7 ns, against
+   6.97 ns before. The handshake deck clocks that write 2.5 ns after the RDY of a read, and it
+   started on a VDDP still recovering from the read, at 1.024 V against 1.032 V before. Two
+   causes were measured. The replica's dummy amplifier, isolated like the others, decided
+   later, so DONE and the end of the read came 0.3 ns later (read cycle 8.55 against 8.23 ns),
+   and each amplifier drew about 8 fC more from VDDP in its decision. A VDDP decoupling of
+   960 um2 in place of 800 um2 gave 7.03 ns, because the larger capacitance recovers more
+   slowly through the same sleep switch, whose width the retention leakage row holds. The dummy
+   amplifier now keeps its input devices on and has no isolation inverters (passim_dummysense
+   in the replica), as RBL does not go on separating from a cell after SE. With it the write
+   cycle at ss is 6.98 ns and the read cycle 8.03 ns.
+
+   The following table compares the figures that moved, from ``signoff sim signoff/passim.toml
+   BENCH --corner CORNER`` runs of one bench at one corner on 26 December 2026 (before, the
+   offset from the sign-off run of 25 December 2026) and 27 December 2026 (after).
+
+   =====================================  ==========  ==========  ===========================
+   Figure                                 Before      After       Bench, corner
+   =====================================  ==========  ==========  ===========================
+   tm_errors                              0           2           tm_proof, tt
+   Gain of the gate split over SE (mV)    not run     8.70        tm_proof, tt
+   SE to SEISO (ps)                       225 to 252  103 to 114  tm_proof hand copy, tt
+   Read access (ns)                       4.37        4.54        macro, tt
+   Read access with the TM read (ns)      4.52        4.96        macro_tm, tt
+   Read access (ns)                       7.14        7.23        macro, ss
+   Read cycle (ns)                        8.23        8.03        handshake, ss
+   Write cycle (ns)                       6.97        6.98        handshake, ss
+   Read energy (pJ)                       10.17       10.35       macro, tt
+   Offset sigma, 30 samples (mV)          5.75        7.15        offset, tt
+   Offset mean (mV)                       -8.85       -1.01       offset, tt
+   =====================================  ==========  ==========  ===========================
+
+   An amplifier that decides on the split at SE, with its gates floating, resolves more slowly,
+   most of all on the smaller split of a test-mode read, which now sets the macro_tm access at
+   tt 38 ps inside its 5 ns. The offset samples fall from -18.0 to +11.7 mV. Two earlier
+   extractions with the SEISO track or the inverter sizes moved gave 4.40 and 4.85 mV (offset
+   bench at tt, 26 December 2026), so a sigma of 30 samples moves this much between
+   extractions, and the 12 mV row holds on each.
+
+   The noise bench holds SE at 0.46 VDD, where the new first inverter has already turned the
+   isolation off, and it printed 118 mV rms from input gates that .noise saw with no gain. It
+   now biases the replica's passim_dummysense, the same pair, tail and latch with the input
+   devices held on, and gives 3.21 mV rms referred to the gates, as before (``signoff sim
+   signoff/passim.toml sa_noise --corner tt``, 27 December 2026). The kT/C of the gates sampled
+   at isolation is not in it.
 
 9. Sequencer through the stock flow
 ===================================
@@ -1706,34 +1811,37 @@ beside T_SKEW for comparison.
    read path model at every corner, each with one amplifier offset and 16 cell read currents,
    and counts the columns that fail a checkerboard and its inverse in normal mode and in TM.
    The offset is drawn from the 30 samples of the offset bench at tt, on the extracted column
-   (mean -8.85 mV, sigma 5.75 mV, sign-off run full3). The cell current is drawn from 200
-   mismatch copies of the bit cell at tt, whose read stacks carried 11.74 uA with a sigma of
-   3.64 % (BL 75 mV under VDD, SL at VSS). The split of the weakest of the 16 cells is the
-   corner's split scaled by its current, as the model's split is linear in I_CELL. The tester
-   reads at tt in both modes. An escape is a column that passes the tester and fails a normal
-   read at some corner, an overkill one that fails the tester and reads right at every corner.
+   (mean -1.01 mV, sigma 7.15 mV, ``signoff sim signoff/passim.toml offset --corner tt``, 27
+   December 2026). The cell current is drawn from 200 mismatch copies of the bit cell at tt,
+   whose read stacks carried 11.74 uA with a sigma of 3.64 % (BL 75 mV under VDD, SL at VSS).
+   The split of the weakest of the 16 cells is the corner's split scaled by its current, as the
+   model's split is linear in I_CELL. The tester reads at tt in both modes. An escape is a column
+   that passes the tester and fails a normal read at some corner, an overkill one that fails the
+   tester and reads right at every corner.
 
-   The record of 26 December 2026 (1,000,000 columns, seed 1, folder
-   /tmp/runs/main/screening_a, model runs model_CORNER_a) found no failing column in either
-   mode at any corner, so no escape and no overkill. The following table gives the splits that
-   the draws used and the distance of the TM split from the offset's worse tail.
+   The record of 27 December 2026 (1,000,000 columns, on the model runs of the same day at each
+   corner) found no failing column in either mode at any corner, so no escape and no overkill.
+   The following table gives the splits that the draws used and the distance of the TM split
+   from the offset's worse tail.
 
    ======  ================  ============  =======================
    Corner  Normal (mV)       TM (mV)       TM margin (sigma)
    ======  ================  ============  =======================
-   tt      169.1             105.7         16.9
-   ss      169.0             106.0         16.9
-   ff      168.1             101.6         16.2
-   sf      126.6             76.6          11.8
-   fs      185.0             121.0         19.5
+   tt      170.3             105.9         14.7
+   ss      170.2             103.2         14.3
+   ff      169.8             102.5         14.2
+   sf      127.2             74.6          10.3
+   fs      186.5             120.9         16.8
    ======  ================  ============  =======================
 
-   The TM split at tt (105.7 mV) lies below the normal split at the worst corner (126.6 mV at
+   The TM split at tt (105.9 mV) lies below the normal split at the worst corner (127.2 mV at
    sf), so the tester's TM read is stricter than any normal read in the field, and a column
    that passes it cannot fail in normal mode while its offset and cell currents stay as drawn.
-   No escape was found in 10^6 columns. The record leaves out the
-   offset's change with corner (4.63 mV sigma at ff, 1.32 V and 105 C, on the schematic column),
-   the replica's own mismatch, which moves the split of all 16 columns together, and noise.
+   No escape was found in 10^6 columns. The record takes each decision on the split at SE. On
+   transistors the gate split still grows by up to 8.7 mV after SE before the isolation is off
+   (tm_proof at tt, section 8.8), which the record leaves out, as it leaves out the offset's
+   change with corner (4.63 mV sigma at ff, 1.32 V and 105 C, on the schematic column), the
+   replica's own mismatch, which moves the split of all 16 columns together, and noise.
 
 12.7 CPU time
    The model bench took 414 to 482 s of CPU a corner in the clean-clone CI run of 26 December

@@ -205,8 +205,8 @@ listed below with the fix taken and the run that covers it.
    * - R19
      - The test-mode proof's threshold shift is a fixed number.
      - medium
-     - The tm_proof bench measures the normal split of the shifted column's own read and applies
-       85 % of it.
+     - The tm_proof bench applies 85 % of the least normal split that the shifted column shows in
+       unshifted reads of the rows it counts.
      - tm_proof bench at tt
 
 4. Review of the drawn column
@@ -215,7 +215,7 @@ listed below with the fix taken and the run that covers it.
 The landed design was run whole on a clean clone and its extracted column was read net by net.
 The findings on the floorplan, the read path and the energy of the drawn column (R20, R21 and
 R23 to R29) stand open until the column is drawn again at the cell's pitch. The finding on the
-sign-off's CPU time is listed below.
+sign-off's CPU time and the one on the test mode are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,9 @@ sign-off's CPU time is listed below.
        effect on the figures is measured (design notes 4.8).
      - CI's CPU listing with every deck against its 10-minute cap, and the clean-clone CI run
        of 26 December 2026 (design notes 4.8)
+   * - R30
+     - The drawn amplifier isolates its inputs 0.23 ns after SE, so an 85 % offset passes test
+       mode.
+     - high
+     - Skewed isolation inverters, SEISO between the input lines, an unisolated replica dummy.
+     - tm_proof at tt (design notes 8.8)

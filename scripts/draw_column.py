@@ -109,8 +109,8 @@ SENSEAMP = {
         4,
         ("MTAILI", "TAIL", "SE", "VSS", 300, 130, 1),
         ("MTAILR", "TAIL", "SEDLY", "VSS", 2000, 130, 1),
-        ("MISN1", "SEISN", "SE", "VSS", 300, 130, 1),
-        ("MISN2", "SEISO", "SEISN", "VSS", 500, 130, 1),
+        ("MISN1", "SEISN", "SE", "VSS", 2000, 130, 1),
+        ("MISN2", "SEISO", "SEISN", "VSS", 300, 130, 1),
         ("MDLYN1", "SEDN", "SE", "VSS", 150, 1500, 1),
         ("MDLYN2", "SEDLY", "SEDN", "VSS", 150, 130, 1),
         ("MLN1A", "OUTBL", "OUTBLB", "X1", 2000, 500, 1),
@@ -126,7 +126,7 @@ SENSEAMP = {
             ("MISO2", "BLB", "SEISO", "BLBG", 500, 130, 1),
         ]),
         ("VDDP", [
-            ("MISP1", "SEISN", "SE", "VDDP", 600, 130, 1),
+            ("MISP1", "SEISN", "SE", "VDDP", 300, 130, 1),
             ("MISP2", "SEISO", "SEISN", "VDDP", 1000, 130, 1),
             ("MDLYP1", "SEDN", "SE", "VDDP", 300, 130, 1),
             ("MDLYP2", "SEDLY", "SEDN", "VDDP", 300, 130, 1),
@@ -142,7 +142,10 @@ SENSEAMP = {
     ],
     "nfield": ["SEISN", "SEDN", "SEDLY", None, "OUTBL", "OUTBLB", None, "X1", None, "BLG", None, "BLBG", None, "X2",
                None, "TAIL", "SE", "VSS"],
-    "pfield": ["OUTBLB", "OUTBL", None, "X2", None, "BLBG", None, "BLG", None, "X1", None, "SE", "SEISO", "VDDP", "BL",
+    # SEISO runs between BLBG and BLG, so that its edge couples equally into
+    # both floating gates once the isolation is off. The free track keeps
+    # SE off VDDP.
+    "pfield": ["OUTBLB", "OUTBL", None, "X2", None, "BLBG", "SEISO", "BLG", None, "X1", None, "SE", None, "VDDP", "BL",
                "BLB"],
     "align": {
         "MISP1": ("MISN1", "SEISN"), "MISP2": ("MISN2", "SEISO"),

@@ -67,7 +67,7 @@ def split_supply(text, name, branches):
         for tag, instances, _ in branches:
             if words and words[0] in ((instances,) if isinstance(instances, str) else instances):
                 line = " ".join(f"VDDP_{tag.upper()}" if word == "VDDP" else word for word in words)
-        if line.startswith(".ends"):
+        if words[:2] == [".ends", name]:
             lines += [f"VBR{tag.upper()} VDDP VDDP_{tag.upper()} 0" for tag, _, _ in branches]
         lines.append(line)
     text = "\n".join(lines)

@@ -113,12 +113,11 @@ XSEB2   SE     SEN2   VDDP   VSS   sg13g2_inv_16  $ 16 drawn columns and the lin
 *  Dummy sense amplifier and DONE
 * ------------------------------------------------------------
 * One input on VDDP, the other on RBL, so it resolves on the SE edge and
-* loads RBL as the amplifier loads a bitline. A fixed low input would leave
-* its gate floating behind the isolation device. DONE rises through the
+* loads RBL as the amplifier loads a bitline. DONE rises through the
 * same gate types as Q, one more inverting stage included. It falls as soon
 * as the SE buffer turns, not after the dummy amplifier's own reset, because
 * that fall ends the read cycle.
-XSADUM  VDDP   RBL    SE     DOUT   DOUTB  VDDP   VSS   passim_senseamp
+XSADUM  VDDP   RBL    SE     DOUT   DOUTB  VDDP   VSS   passim_dummysense
 XDINV   DSET   DOUT   VDDP   VSS         sg13g2_inv_1
 XDINVB  DRST   DOUTB  VDDP   VSS         sg13g2_inv_1
 XDNOR1  DNEG   DSET   VSS    VDDP   VSS  sg13g2_nor2_1
@@ -126,3 +125,40 @@ XDNOR2  DPOS   DNEG   SEN2   VDDP   VSS  sg13g2_nor2_1
 XDDRV   DONE   DPOS   VDDP   VSS         sg13g2_buf_2
 
 .ends passim_replica
+
+* ------------------------------------------------------------
+*  Dummy sense amplifier
+* ------------------------------------------------------------
+* passim_senseamp with its input devices held on and no isolation
+* inverters; keep its sizes with the amplifier's. RBL does not go on
+* separating from a cell after SE, so isolating it gains nothing, and
+* with the amplifier's own isolation DONE came 0.3 ns later at ss.
+.subckt passim_dummysense BL BLB SE OUTBL OUTBLB VDDP VSS
+
+* Input devices and pair
+XMISO1  BLG    VSS    BL     BL    sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ on, so RBL sees a bitline's load
+XMISO2  BLBG   VSS    BLB    BLB   sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMIN1   X1     BLG    TAIL   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2
+XMIN2   X2     BLBG   TAIL   VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2
+
+* Two-step tail and its delay
+XMTAILI TAIL   SE     VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMTAILR TAIL   SEDLY  VSS    VSS   sg13_lv_nmos w=2u    l=0.13u ng=1
+XMDLYP1 SEDN   SE     VDDP   VDDP  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMDLYN1 SEDN   SE     VSS    VSS   sg13_lv_nmos w=0.15u l=1.5u  ng=1
+XMDLYP2 SEDLY  SEDN   VDDP   VDDP  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMDLYN2 SEDLY  SEDN   VSS    VSS   sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* Cross-coupled latch
+XMLN1   OUTBL  OUTBLB X1     VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2
+XMLN2   OUTBLB OUTBL  X2     VSS   sg13_lv_nmos w=4u    l=0.5u  ng=2
+XMLP1   OUTBL  OUTBLB VDDP   VDDP  sg13_lv_pmos w=1u    l=0.5u  ng=1
+XMLP2   OUTBLB OUTBL  VDDP   VDDP  sg13_lv_pmos w=1u    l=0.5u  ng=1
+
+* Reset while SE is low
+XMRO1   OUTBL  SE     VDDP   VDDP  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMRO2   OUTBLB SE     VDDP   VDDP  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMRX1   X1     SE     VDDP   VDDP  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMRX2   X2     SE     VDDP   VDDP  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+
+.ends passim_dummysense

@@ -7,19 +7,19 @@
 * ------------------------------------------------------------
 *  Input isolation
 * ------------------------------------------------------------
-* Two small inverters after SE disconnect the input gates from the
-* bitlines, so the pair resolves close to the split at SE. Left connected,
-* the cells kept separating the bitlines through the 200 ps of
-* integration, and the test-mode read saw 35 to 65 mV more than SE did.
-* Disconnected at SE itself, injection and kickback left 0.82 to 0.91 of
-* the split; the 40 ps of delay wins that back. Each well sits on its own
-* bitline, because the bitlines stay at VDD while VDDP is off in retention.
+* Two inverters after SE disconnect the input gates from the
+* bitlines, so the pair decides on the split at SE. The first trips
+* near the NMOS threshold and the second pulls SEISO up hard, so
+* SEISO follows SE closely even as SE rises slowly on a sagging VDDP.
+* Gated by SE itself, kickback left 0.7 to 0.8 of the split. Each well
+* sits on its own bitline, because the bitlines stay at VDD while VDDP
+* is off in retention.
 XMISO1  BLG    SEISO  BL     BL    sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ most split kept of 0.3 to 2 um
 XMISO2  BLBG   SEISO  BLB    BLB   sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMISP1  SEISN  SE     VDDP   VDDP  sg13_lv_pmos w=0.6u  l=0.13u ng=1   $ SEISO turns the isolation off 0.34 ns after SE with minimum devices on the drawn wiring
-XMISN1  SEISN  SE     VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMISP2  SEISO  SEISN  VDDP   VDDP  sg13_lv_pmos w=1.0u  l=0.13u ng=1   $ 8 fF of SEISO wiring
-XMISN2  SEISO  SEISN  VSS    VSS   sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMISP1  SEISN  SE     VDDP   VDDP  sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ weak, puts the trip low
+XMISN1  SEISN  SE     VSS    VSS   sg13_lv_nmos w=2u    l=0.13u ng=1   $ SEISO 103 to 114 ps after SE at tt, drawn
+XMISP2  SEISO  SEISN  VDDP   VDDP  sg13_lv_pmos w=1u    l=0.13u ng=1   $ 7 fF of SEISO wiring
+XMISN2  SEISO  SEISN  VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ reconnects in the precharge, not timed
 
 * ------------------------------------------------------------
 *  Input pair
