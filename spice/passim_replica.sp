@@ -130,9 +130,10 @@ XDDRV   DONE   DPOS   VDDP   VSS         sg13g2_buf_2
 *  Dummy sense amplifier
 * ------------------------------------------------------------
 * passim_senseamp with its input devices held on and no isolation
-* inverters; keep its sizes with the amplifier's. RBL does not go on
-* separating from a cell after SE, so isolating it gains nothing, and
-* with the amplifier's own isolation DONE came 0.3 ns later at ss.
+* inverters; tests/test_dummysense.py holds it to the amplifier's
+* devices. RBL does not go on separating from a cell after SE, so
+* isolating it gains nothing, and with the amplifier's own isolation
+* DONE came 0.3 ns later at ss.
 .subckt passim_dummysense BL BLB SE OUTBL OUTBLB VDDP VSS
 
 * Input devices and pair
