@@ -491,11 +491,15 @@ def macro_bench(name="macro", point=TYPICAL, cells=None):
     lines += ["* " + "-" * 60, "*  Stimulus", "* " + "-" * 60]
     lines += [stimulus.source(pin) for pin in pins]
     lines += words
+    written = sorted({row for kind, row, _ in program if kind == "write"})
     lines += analysis(stop, ["v(clk)", "v(rdy)", *(f"v(q{bit})" for bit in range(BITS)), "v(xmacro.vddp)",
                              "v(xmacro.vssc)", "v(xmacro.se)", "v(xmacro.xarray.bl0)", "v(xmacro.xarray.blb0)",
-                             "i(vvdd)", *(f"v(xmacro.{node})" for node in STAGE_NODES)])
+                             "i(vvdd)", *(f"v(xmacro.{node})" for node in STAGE_NODES), "v(vdd)", "v(xmacro.assist)",
+                             *(f"v(xmacro.wl{row})" for row in written),
+                             *(f"v(xmacro.xarray.vddc{row})" for row in written)])
     body, terms, access, read_cycles, write_cycles = checks(program, edges, period, stored=deck["stored"])
-    figures = ["errors", "access_ns", *cycle_figures(read_cycles, write_cycles), "vddp_min_v", "vssc_write_mv"]
+    figures = ["errors", "access_ns", *cycle_figures(read_cycles, write_cycles), "vddp_min_v", "vssc_write_mv",
+               "cell_supply_write_v", "vddc_assist_mv"]
     lines += ["* " + "-" * 60, "*  Read-back and RDY", "* " + "-" * 60] + body
     lines.append(f".meas tran errors param='{' + '.join(f'({term})' for term in terms)}'")
     lines += ["", "* " + "-" * 60, "*  Access time, CLK 50% to the last Q bit at 50%", "* " + "-" * 60]
@@ -531,6 +535,7 @@ def macro_bench(name="macro", point=TYPICAL, cells=None):
               f".meas tran vddp_min_v min v(xmacro.vddp) from={seconds(first_read)} to={seconds(stop)}",
               f".meas tran vsscw max v(xmacro.vssc) from={seconds(edges[0])} to={seconds(first_read)}",
               ".meas tran vssc_write_mv param='vsscw * 1e3'"]
+    lines += cell_supply_measures(program, edges, period)
     if any(kind == "read_tm" for kind, _ in kinds):
         margin_index = [kind for kind, _ in kinds].index("read_tm")
         normal = edges[kinds.index(("read", kinds[margin_index][1]))]
@@ -543,6 +548,27 @@ def macro_bench(name="macro", point=TYPICAL, cells=None):
         figures += ["se_split_mv", "tm_ratio_pct"]
     lines += ["", ".end", ""]
     return Deck("\n".join(lines), figures, period)
+
+
+def cell_supply_measures(program, edges, period):
+    """The written row's cell supply in each write slot: its peak over the cell ground, which the
+    cells' devices see gate to source, and its peak over VDD while the row's WL and ASSIST are
+    both high, where the assist should hold it below VDD."""
+    lines = ["", "* " + "-" * 60, "*  Cell supply of the written row", "* " + "-" * 60]
+    supply, assist = [], []
+    for index, ((kind, row, _), edge) in enumerate(zip(program, edges)):
+        if kind != "write":
+            continue
+        window = f"from={seconds(edge)} to={seconds(edge + slots(kind) * period)}"
+        vddc = f"v(xmacro.xarray.vddc{row})"
+        lines += [f".meas tran vcs{index} max par('{vddc} - v(xmacro.vssc)') {window}",
+                  f".meas tran vca{index} max par('(v(xmacro.wl{row}) > vdd/2 && v(xmacro.assist) > vdd/2)"
+                  f" ? {vddc} - v(vdd) : -vdd') {window}"]
+        supply.append(f"vcs{index}")
+        assist.append(f"vca{index}")
+    lines += [f".meas tran cell_supply_write_v param='{_max(supply)}'",
+              f".meas tran vddc_assist_mv param='{_max(assist)} * 1e3'"]
+    return lines
 
 
 def handshake_bench(name="handshake", point=TYPICAL, cells=None):

@@ -42,3 +42,22 @@ def test_run_point_follows_the_sign_off(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD")
     monkeypatch.delenv("SIGNOFF_TEMP")
     assert bench.run_point("ff") == ("ff", 1.32, 105.0)
+
+
+def test_cell_supply_of_every_written_row_is_measured():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import gen_benches
+
+    for name, deck in gen_benches.MACRO_DECKS.items():
+        text = gen_benches.macro_bench(name).text
+        written = [row for kind, row, _ in deck["program"] if kind == "write"]
+        supply = [line for line in text.splitlines() if line.startswith(".meas tran vcs")]
+        assist = [line for line in text.splitlines() if line.startswith(".meas tran vca")]
+        assert len(supply) == len(assist) == len(written)
+        for row, over_ground, over_vdd in zip(written, supply, assist):
+            assert f"v(xmacro.xarray.vddc{row}) - v(xmacro.vssc)" in over_ground
+            assert f"v(xmacro.wl{row}) > vdd/2 && v(xmacro.assist) > vdd/2" in over_vdd
+            assert f"v(xmacro.xarray.vddc{row}) - v(vdd)" in over_vdd
+        saved = next(line for line in text.splitlines() if line.startswith(".save"))
+        for row in written:
+            assert f"v(xmacro.xarray.vddc{row})" in saved and f"v(xmacro.wl{row})" in saved
