@@ -58,7 +58,11 @@ short restore timer (PRDONE) has run and DONE has fallen.
 ---------
 
 A rising CLK with WE high starts a write. The write drivers pull BL or BLB low, WL rises, and the
-row's header switches to diode mode while ASSIST is high, so VDDC sags while the cells fight. A
+row's header switches to diode mode while ASSIST is high. The rising word line first lifts VDDC
+above VDD through the column's wiring, by up to 0.21 V at tt and 0.22 V at ff while the header
+is still on (design notes 8.9, a row not met). A capacitor on the header's gate then takes a
+share of VDDC's charge, and VDDC sags below VDD while the cells fight, to 0.96 V at tt and
+1.06 V at ff (hand copies of the macro deck cut after its first write, 27 December 2026). A
 timer tap TA ends the assist before a later tap TW ends WR. Precharge returns only after a dummy
 word line, a copy of the decode and driver path, has fallen, so a precharged bitline never meets
 an open access device. RDY rises after the full restore timer (PDONE), which covers a bitline
@@ -99,14 +103,14 @@ macro and macro_tm benches, whose reads come back to back. Each bench clock leav
 Corner  Access (ns)   Read cycle,     Read cycle,   Write cycle    Bench clock
                       handshake (ns)  macro (ns)    (ns)           (ns)
 ======  ============  ==============  ============  =============  ============
-tt      4.96          5.07            5.38          4.52           7.0
-ss      7.23          8.11            8.30          6.98           11.0
-ff      3.87          3.77            4.05          3.34           5.5
-fs      5.58          6.42            6.71          5.76           8.5
-sf      6.52          6.71            6.97          5.77           9.0
+tt      4.99          5.09            5.39          4.52           7.0
+ss      7.26          8.11            8.28          6.95           11.0
+ff      3.88          3.77            4.05          3.33           5.5
+fs      5.60          6.42            6.70          5.74           8.5
+sf      6.54          6.68            6.98          5.76           9.0
 ======  ============  ==============  ============  =============  ============
 
-The test-mode read is the slowest read of the macro_tm bench (4.96 ns at tt against 4.54 ns
+The test-mode read is the slowest read of the macro_tm bench (4.99 ns at tt against 4.55 ns
 for a normal read), because the amplifier decides on its smaller split at SE (section 7). The
 access time at ss, sf and fs and the read cycle at ss exceed the specification's 5 ns and the
 7 ns target (section 10). The access time of the macro bench at each corner is plotted below,
@@ -117,34 +121,34 @@ with the 5 ns limit dashed and the 3.5 ns stretch dotted.
 5. Electrical characteristics
 =============================
 
-Every row of the specification and every project row is given in the following table with its
-limit, its figure, the run that made it and the netlist it was taken on. The rows of the macro,
-macro_tm, handshake, handshake_late, handshake_race, tm_proof, offset, split, retention, model
-and sa_noise benches come from runs of one bench at one corner on 27 December 2026 (``signoff
-sim signoff/passim.toml BENCH --corner CORNER``), the column's rows from its own sign-off run of
-the same day (``signoff run signoff/passim_column.toml``), and the others from the sign-off run
-of 25 December 2026 (``signoff run signoff/passim.toml``) unless another is named. "Extracted"
-means that the bench simulates the drawn column's extraction (capacitance only) and the other
-blocks as schematics, "schematic" that it holds no drawn block, and "model" that the figure
-comes from the real-number model against the transistors.
+Every row of the specification and every project row is given in the following table with its limit,
+its figure, the run that made it and the netlist it was taken on. The rows of the macro, macro_tm,
+handshake, handshake_late, handshake_race, tm_proof, offset, split, retention, model, write_margin
+and sa_noise benches come from runs of one bench at one corner on 27 December 2026 (``signoff sim
+signoff/passim.toml BENCH --corner CORNER``), the column's rows from its own sign-off run of the
+same day (``signoff run signoff/passim_column.toml``), and the others from the sign-off run of 25
+December 2026 (``signoff run signoff/passim.toml``) unless another is named. "Extracted" means that
+the bench simulates the drawn column's extraction (capacitance only) and the other blocks as
+schematics, "schematic" that it holds no drawn block, and "model" that the figure comes from the
+real-number model against the transistors.
 
 =========================================  ==========  =====================  =============================  =========
 Row                                        Limit       Figure                 Run                            Netlist
 =========================================  ==========  =====================  =============================  =========
 Write and read-back errors, tt             0           0                      macro, tt                      extracted
 Write and read-back errors, every corner   0           0                      macro, macro_tm, all corners   extracted
-Read access, CLK to Q                      5.0 ns      7.23 ns (not met)      macro, ss                      extracted
-Read access, stretch                       3.5 ns      7.23 ns (printed)      macro, ss                      extracted
+Read access, CLK to Q                      5.0 ns      7.26 ns (not met)      macro, ss                      extracted
+Read access, stretch                       3.5 ns      7.26 ns (printed)      macro, ss                      extracted
 Sense amplifier offset sigma               12 mV       7.15 mV                offset, tt, 30 samples         extracted
-Split at SE, normal mode                   90 mV min   123.8 mV               split, sf                      extracted
-Test-mode split ratio                      50 to 75 %  60.8 to 64.7 %         split, all corners             extracted
+Split at SE, normal mode                   90 mV min   121.1 mV               split, sf                      extracted
+Test-mode split ratio                      50 to 75 %  59.7 to 70.2 %         split, all corners             extracted
 Read SNM at 1.08 V                         250 mV min  341.7 mV               snm, ff                        schematic
-Write margin with assist                   300 mV min  542.6 mV               write_margin, ss, -40 C        schematic
-Retention leakage per bit                  1 nA        0.961 nA               retention, ff, 1.32 V, 105 C   extracted
-Retention leakage per bit, stretch         0.4 nA      0.961 nA (printed)     retention, ff, 1.32 V, 105 C   extracted
+Write margin with assist                   300 mV min  543.6 mV               write_margin, ss, -40 C        schematic
+Retention leakage per bit                  1 nA        0.965 nA               retention, ff, 1.32 V, 105 C   extracted
+Retention leakage per bit, stretch         0.4 nA      0.965 nA (printed)     retention, ff, 1.32 V, 105 C   extracted
 Retention data kept and read back          0           0                      retention, all corners         extracted
-Read energy of a 16-bit read               4 pJ        10.35 pJ (not met)     macro, tt                      extracted
-Model split against the transistors        15 %        5.22 %                 model, fs                      model
+Read energy of a 16-bit read               4 pJ        10.36 pJ (not met)     macro, tt                      extracted
+Model split against the transistors        15 %        8.87 %                 model, ss                      model
 Test-mode proof, normal mode               0           0                      tm_proof, tt                   extracted
 Test-mode proof, test mode                 1 min       2                      tm_proof, tt                   extracted
 Sequencer bench failures                   0           0                      sequencer_bench, no corner     logic
@@ -156,11 +160,13 @@ Handshake errors                           0           0                      th
 Stray edge during a write                  0           0                      handshake, all corners         extracted
 Word line against precharge                0 ns max    -0.71 ns               handshake, ff                  extracted
 Read cycle, CLK to RDY                     7 ns        8.11 ns (not met)      handshake_race, ss             extracted
-Write cycle, CLK to RDY                    7 ns        6.98 ns                handshake, ss                  extracted
+Write cycle, CLK to RDY                    7 ns        6.95 ns                handshake, ss                  extracted
+Written VDDC over VSSC in a write          1.6 V       1.53 V                 macro, ff                      extracted
+Written VDDC over VDD in the assist        0 mV        222.6 mV (not met)     macro, ff                      extracted
 Bench clock over the slowest cycle         20 % min    26.8 %                 macro_tm, fs                   extracted
-Replica RL skew                            20 ps       -2.1 ps                split, sf                      extracted
-Write pulse over the worst flip            2 min       2.49                   write_margin, ss               schematic
-Complement write flip time                 none        110.6 ps (printed)     write_margin, ss               schematic
+Replica RL skew                            20 ps       1.4 ps                 split, fs                      extracted
+Write pulse over the worst flip            2 min       2.50                   write_margin, ss               schematic
+Complement write flip time                 none        110.5 ps (printed)     write_margin, ss               schematic
 Decoder over all 16 addresses              0           0                      decoder, all corners           schematic
 Sleep switch off current                   60 nA       28.8 nA                sleep, ff                      schematic
 Input-referred latch noise, estimate       none        3.21 mV rms (printed)  sa_noise, tt                   schematic
@@ -229,8 +235,8 @@ sf      0.577     1.052     0.476          0.199    0.277
 fs      0.382     0.916     0.535          0.128    0.407
 ======  ========  ========  =============  =======  ==========
 
-The whole macro draws 0.961 nA a bit in retention at ff, 1.32 V and 105 C (retention bench,
-sign-off run of 25 December 2026), against the 1 nA limit. In the run that split it by supply
+The whole macro draws 0.965 nA a bit in retention at ff, 1.32 V and 105 C (retention bench,
+``signoff sim`` at ff, 27 December 2026), against the 1 nA limit. In the run that split it by supply
 branch (retention bench at ff, 1.32 V and 105 C, 25 December 2026, 0.955 nA a bit, design notes
 6.2), the cells with their row supplies and footer took 58 % of it, the
 precharge devices 14 % and the sleep switch 12 %.
@@ -239,9 +245,9 @@ precharge devices 14 % and the sleep switch 12 %.
 ===================
 
 TM is registered with a read and selects eight more replica stacks, so SE fires after about
-half the replica discharge and the amplifiers see 60 to 65 % of the normal split. The input
+half the replica discharge and the amplifiers see 60 to 70 % of the normal split. The input
 isolation of each amplifier turns off 103 to 114 ps after SE, so the amplifier decides on the
-split at SE, with a gain of the gate split over it of at most 8.7 mV by then (tm_proof bench at
+split at SE, with a gain of the gate split over it of at most 10.9 mV by then (tm_proof bench at
 tt, and a hand copy of its deck for the delay). A column with a weak cell or a poorly matched amplifier then reads wrong in test mode while
 it still reads right in normal mode. TM changes only when SE fires, never what a healthy cell
 reads.
@@ -255,16 +261,16 @@ A tester uses it as follows.
 
 A macro that reads any bit wrong in either mode is rejected. The tm_proof bench shows the test
 at work on transistors at tt. Column 0 carries a threshold shift on its BL input device of 85 %
-of the least normal split that it shows in unshifted reads of rows 0 to 3 (shift 129.09 mV on
-151.87 mV). It reads rows 0 to 3 without error in normal mode, with a least split of 151.35 mV,
+of the least normal split that it shows in unshifted reads of rows 0 to 3 (shift 124.18 mV on
+146.09 mV). It reads rows 0 to 3 without error in normal mode, with a least split of 145.53 mV,
 and with two errors in test mode (``signoff sim signoff/passim.toml tm_proof --corner tt``,
 27 December 2026).
 
 The read path model carries the test over many columns (make screening, design notes 12.6).
 Over 1,000,000 columns drawn with the amplifier offset of the offset bench and the cell current
 spread of the kit's mismatch models, no column failed in either mode at any corner (make
-screening, 27 December 2026, design notes 12.6). The TM split at tt, 105.9 mV in the model,
-lies below the normal split at the worst corner, 127.2 mV at sf, so a column that passes the
+screening, 27 December 2026, design notes 12.6). The TM split at tt, 101.7 mV in the model,
+lies below the normal split at the worst corner, 124.8 mV at sf, so a column that passes the
 test mode on the tester at tt also reads right in normal mode at every corner. The model takes
 the decision on the split at SE and leaves out the growth of the gate split after SE given
 above.
@@ -290,15 +296,15 @@ table gives the result (``signoff sim signoff/passim.toml model --corner CORNER`
 ======  ============  ==================  =========  ========  =============  ===========
 Corner  Model (mV)    Transistors (mV)    Error (%)  TM model  TM transistor  Access (ns)
 ======  ============  ==================  =========  ========  =============  ===========
-tt      170.4         163.3               4.34       105.9     101.8          4.05
-ss      170.2         164.2               3.66       103.2     100.6          6.47
-ff      169.8         163.3               3.96       102.5     99.3           3.56
-sf      127.2         123.8               2.70       74.6      75.9           6.01
-fs      186.5         177.2               5.22       120.9     114.6          4.92
+tt      163.8         156.0               5.04       101.7     96.5           4.07
+ss      147.0         135.0               8.87       88.8      94.8           6.61
+ff      164.3         157.2               4.46       99.1      94.8           3.61
+sf      124.8         121.1               3.01       73.1      72.3           6.05
+fs      179.4         169.4               5.86       116.0     108.5          4.92
 ======  ============  ==================  =========  ========  =============  ===========
 
 The model's split lies within 15 % of the transistors' at every corner, as the specification
-requires. Its access time lies 3 to 11 % under the macro bench's, and no row judges it.
+requires. Its access time lies 2 to 11 % under the macro bench's, and no row judges it.
 
 9. Drawn column
 ===============
@@ -316,15 +322,16 @@ was set for.
 ===========
 
 The following rows are not met on the extracted column, and stand in the sign-off's pending list
-with their attempts (design notes 7.7, 8.7 and 8.8). Each is printed as unmet by the sign-off.
+with their attempts (design notes 7.7, 8.7, 8.8 and 8.9). Each is printed as unmet by the sign-off.
 
 ==========================  ==========  ==========  ==================================================
 Row                         Limit       Figure      Cause
 ==========================  ==========  ==========  ==================================================
-Read access, ss             5 ns        7.23 ns     wiring of a 36.98 um column pitch, 42 fF bitline
+Read access, ss             5 ns        7.26 ns     wiring of a 36.98 um column pitch, 42 fF bitline
 Read cycle, ss              7 ns        8.11 ns     the same
-Read energy, tt             4 pJ        10.35 pJ    SE, amplifier and row-line wiring swung each read
+Read energy, tt             4 pJ        10.36 pJ    SE, amplifier and row-line wiring swung each read
 Bitline capacitance         30 fF       42.4 fF     bitline and amplifier input wiring
+VDDC over VDD, assist, ff   0 mV        222.6 mV    word line coupling ahead of the header's switch
 ==========================  ==========  ==========  ==================================================
 
 The clean-clone CI run of 26 December 2026 took 57 minutes on 8 cores against the 30 minutes

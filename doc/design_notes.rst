@@ -273,16 +273,16 @@ run that showed it is named where one exists.
    cores and read 22,600 s of CPU. The following table gives its CPU by bench, read from the
    logs that the CPU listing prints.
 
-   ============================================  ===========  =======  ========
-   Bench                                         A run (s)    Runs     All (s)
-   ============================================  ===========  =======  ========
-   handshake                                     1241 to 1493 5        6,920
-   macro                                         1108 to 1268 5        5,990
-   retention                                     704 to 788   6        4,530
-   model                                         414 to 482   5        2,210
-   tm_proof                                      999          1        999
-   offset, split, decoder, write margin, others                        about 1,960
-   ============================================  ===========  =======  ========
+   ============================================  ============  =======  ===========
+   Bench                                         A run (s)     Runs     All (s)
+   ============================================  ============  =======  ===========
+   handshake                                     1241 to 1493  5        6,920
+   macro                                         1108 to 1268  5        5,990
+   retention                                     704 to 788    6        4,530
+   model                                         414 to 482    5        2,210
+   tm_proof                                      999           1        999
+   offset, split, decoder, write margin, others                         about 1,960
+   ============================================  ============  =======  ===========
 
    Hand runs of the decks on this machine show where a whole-macro deck's time goes. Every
    timepoint costs about 0.3 s, of which device evaluation takes 64 % and the sparse LU
@@ -455,7 +455,10 @@ at which that timed write still lands. All figures below are schematic, from
    of the worst of 16 samples at ss is 300 mV, against 549 mV for the DC row. No circuit was
    changed. A stronger write (wider access device or weaker pull-up) is the lever if the
    pulsed margin is to be held to a limit, because the header cannot lower VDDC much within
-   100 ps.
+   100 ps. The charge-share capacitor on the header gate (section 8.9) lowers VDDC within about
+   0.2 ns, after the flip, and the bench's figures at ss stay as they were: a worst flip of
+   123.6 ps and a worst-seed pulsed margin of 282.2 mV (``signoff sim signoff/passim.toml
+   write_margin --corner ss``, 27 December 2026).
 
 5.4 Write pulse over five times the worst flip
    The timer pulse was 5.3 to 7.1 times the worst flip time over the five corners (table of 5.1),
@@ -895,11 +898,12 @@ folders under /tmp/runs/column2.
    cell's own well with its tie. The gate of each pull-down runs on in GatPoly to its pull-up
    and to its read device, so that each storage node needs one gate contact. Q reaches its gate
    between the two NMOS rows and QB above the pull-ups, and the two never cross. The read and
-   source lines run below the read row, the supply line between the middle and top rows and the
-   word line beside the pull-ups, all on Metal3 across the full width. BL and BLB drop from
-   Metal5 onto pads between the read and supply lines, straight over their contacts, and VSSC
-   and VSS drop onto pads of their own in the same band. Each cell has a substrate tie
-   beside it under the VSS line. The following table gives the blocks as drawn.
+   source lines run below the read row and the word line beside the pull-ups, on Metal3 across
+   the full width. The supply line runs on Metal3 between the middle and top rows across the cell
+   only, and on Metal4 at the height of the pad row from there to either edge (section 8.9). BL
+   and BLB drop from Metal5 onto pads between the read and supply lines, straight over their
+   contacts, and VSSC and VSS drop onto pads of their own in the same band. Each cell has a
+   substrate tie beside it under the VSS line. The following table gives the blocks as drawn.
 
    =================  ===========  ==========  ======  ======
    Block              Height (um)  Width (um)  Tracks  Wells
@@ -917,7 +921,8 @@ folders under /tmp/runs/column2.
    between the bitline terminals of the precharge, write driver and isolation devices. The two
    write devices stand side by side, each nearest its bitline line, with the bitline tracks
    next to the row. The word, read and source lines and VDDCn span the full width, so that
-   columns can abut. All 75 ports are labelled on Metal3 in the top cell.
+   columns can abut. All 75 ports are labelled in the top cell, VDDCn on Metal4 and the others
+   on Metal3.
 
 8.2 Sense amplifier
    The input pair, the latch NMOS and the latch PMOS are each split into two halves of half the
@@ -1302,6 +1307,115 @@ folders under /tmp/runs/column2.
    devices held on, and gives 3.21 mV rms referred to the gates, as before (``signoff sim
    signoff/passim.toml sa_noise --corner tt``, 27 December 2026). The kT/C of the gates sampled
    at isolation is not in it.
+
+8.9 Cell supply lifted by the word line
+   The written row's VDDC rose above VDD in every write on the drawn column. The macro decks now
+   hold two project rows on each written row (cell_supply_write and vddc_assist, and their _tm
+   copies): the peak of VDDC less VSSC during its write, at most 1.6 V, the rating of the kit's
+   lv devices between any two terminals, and the peak of VDDC over VDD while its WL and ASSIST
+   are both high, at most 0. On the drawing before this change they gave 1.671 V and +494 mV at
+   tt and 1.849 V and +554 mV at ff (macro bench; 1.663 V, +484 mV and 1.841 V, +544 mV on
+   macro_tm; ``signoff sim signoff/passim.toml BENCH --corner CORNER``, 27 December 2026). At ff
+   the header's drain to well junction was forward biased by the lift above VDD.
+
+   The cause was the drawn WL line beside VDDC on Metal3 across the 36.98 um of the column:
+   7.49 fF from WL0 to VDDC0 in one column, three quarters of VDDC0's 10.1 fF of wiring, or
+   120 fF a row. While WL rose, the 0.6 um header was still on but could not hold VDDC, which
+   rose about 0.19 V in 0.1 ns at tt. The header then entered diode mode with VDDC above VDD,
+   and a diode-connected PMOS only sources current, so VDDC stayed up until the assist ended.
+
+   Two changes were kept. In the layout, VDDC takes Metal3 only across the cell, from 3.3 um
+   left of the cell's centre line to 0.56 um right of the VSS spine, and Via3 up to a Metal4
+   line at the height of the pad row on either side, away from WL. The extraction gives 1.88 fF
+   from WL0 to VDDC0, of 5.77 fF. A first route with the Metal4 line at the supply line's own
+   height and the vias beside the VSSC and VSS spines gave 1.68 fF, but its Metal4 crossed under
+   BL alone and added 1.0 fF to BL. With the left via 0.27 um from the BL climb, BL still took
+   0.065 fF from each supply line, and at 0.77 um it takes 0.027 fF, 0.31 fF over the old
+   drawing, and BLB none. The column keeps its size, DRC and LVS pass, and its bitline row moves
+   from 42.39 to 42.41 fF at ss (``signoff run signoff/passim_column.toml``, 27 December 2026).
+   In the circuit, a 40 fF MIM capacitor on the header gate HG takes a share of VDDC's charge
+   when the row enters diode mode, through XMHGP, widened from 0.3 to 1 um so that the share
+   is made within about 0.2 ns. HG sits at VSS while the header is on and follows VDDC in
+   retention, so the capacitor leaks nothing there. The retention deck starts the header gates
+   at the retention level of VDDC.
+
+   The following table gives each attempt at the two rows, in hand copies of the macro deck at
+   tt and ff cut after the first write (row 0) with the nodes written out, 27 December 2026.
+   The lowest VDDC is the lowest while WL and ASSIST are both high.
+
+   ===============================================  ============  ==========  =============
+   Change                                           Peak over     Over VDD,   Lowest VDDC,
+                                                    VSSC, tt /    tt / ff     tt / ff (V)
+                                                    ff (V)        (mV)
+   ===============================================  ============  ==========  =============
+   Metal4 route alone                               1.40 / 1.54   210 / 231   1.216 / n.r.
+   and 40 fF on HG, XMHGP 1 um (kept)               1.39 / 1.53   206 / 223   0.956 / 1.055
+   and 80 fF on HG, XMHGP 1 um                      1.39 / 1.53   206 / 223   0.905 / 0.959
+   and 60 fF, XMHGP 2 um, DN gate skewed early      1.38 / 1.50   183 / 189   0.892 / 0.997
+   and 108 fF, XMHGP 2 um, DN gate skewed early     1.38 / 1.50   183 / 189   0.773 / 0.849
+   ===============================================  ============  ==========  =============
+
+   n.r.: not run. The Metal4 route alone was run at ff only as the whole macro deck (1.536 V,
+   +231 mV, ``signoff sim``), and its lowest VDDC there was not written out.
+
+   The skewed DN gate had 1.5 um NMOS and a 0.3 um PMOS on WL. With the Metal4 route alone VDDC
+   stayed above VDD for the whole assist at tt and only came back to 1.216 V as ASSIST fell, so
+   the assist did not lower the cell supply at all. With the capacitor it falls below VDD within
+   about 0.2 ns of the word line and reaches 0.96 V at tt. The larger capacitors lower VDDC
+   further but take it to 0.46 V (108 fF) at tt once the falling word line pulls it down too,
+   and the faster switching moved the peak by 23 mV only, so neither was kept.
+   With the kept capacitor VDDC dips to 0.70 V at tt as the word line falls, after ASSIST, and
+   the header brings it back to within 20 mV of VDD by the rise of RDY.
+
+   vddc_assist stays unmet, with its figures in signoff/pending. In every attempt VDDC is
+   already 0.17 to 0.20 V over VDD when WL reaches half swing, while the header is still on.
+   The charge share starts once the row's own WL has switched the header, and no circuit
+   driven by that WL acts before then. What is left of the coupling is the 7.8 um of Metal3
+   across the cell beside WL (about 1.5 fF) and the cell's own WL and VDDC wiring (about 0.4 fF);
+   a column at the cell's pitch keeps the first. Routing VDDC through the cell on Metal2, away
+   from WL, or starting the share from the row's write select ahead of WL are the levers left.
+
+   The following table gives the figures of the kept design from ``signoff sim
+   signoff/passim.toml BENCH --corner CORNER`` runs on 27 December 2026, against the runs before
+   this change (section 8.8).
+
+   =====================================  ==========  ==========  ===========================
+   Figure                                 Before      After       Bench, corner
+   =====================================  ==========  ==========  ===========================
+   VDDC over VSSC in a write (V)          1.849       1.532       macro, ff
+   VDDC over VDD in the assist (mV)       +554        +223        macro, ff
+   VDDC over VSSC in a write (V)          1.671       1.394       macro, tt
+   VDDC over VDD in the assist (mV)       +494        +206        macro, tt
+   Read access (ns)                       4.54        4.55        macro, tt
+   Read access with the TM read (ns)      4.96        4.99        macro_tm, tt
+   Read access (ns)                       7.23        7.26        macro, ss
+   Read cycle (ns)                        8.03        8.04        handshake, ss
+   Read cycle after the raced edge (ns)   8.11        8.11        handshake_race, ss
+   Write cycle (ns)                       6.98        6.95        handshake, ss
+   Read energy (pJ)                       10.35       10.36       macro, tt
+   Split at SE (mV)                       123.8       121.1       split, sf
+   Split at SE (mV)                       164.2       135.0       split, ss
+   Test-mode ratio (%)                    61.2        70.2        split, ss
+   Model split error (%)                  3.66        8.87        model, ss
+   Retention leakage per bit (nA)         0.961       0.965       retention, ff
+   Write margin with assist (mV)          542.6       543.6       write_margin, ss
+   Write pulse over the worst flip        2.49        2.50        write_margin, ss
+   tm_proof least split (mV)              151.35      145.53      tm_proof, tt
+   tm_errors                              2           2           tm_proof, tt
+   =====================================  ==========  ==========  ===========================
+
+   The read access moves by under 1 %. The row's read line now couples 0.38 fF into VDDC in a
+   column, against 1.02 fF, so it lifts VDDC, and with it the read device's gate, less during a
+   read, and the cell read current of the model bench's block run at tt falls from 10.09 to
+   9.73 uA. The split and model figures at
+   ss move most, because the split deck reads row 5 while the array is still powering up, with
+   15 cells of the row undecided (section 12.7). With the larger XMHGP, VDDC of row 5 reaches
+   VDD sooner after HOLD falls, and then falls to 0.96 V as those cells resolve in the read,
+   against 1.05 V before (hand copies of the split deck at ss with the nodes written out); the
+   cell read current there falls from 7.21 to 5.93 uA. Every row still holds. The write margin
+   and the write pulse ratio come from the 25 December 2026 sign-off run before and a
+   ``signoff sim`` run after; the retention leakage's before is from a ``signoff sim`` run of 27
+   December 2026.
 
 9. Sequencer through the stock flow
 ===================================
@@ -1827,19 +1941,19 @@ beside T_SKEW for comparison.
    ======  ================  ============  =======================
    Corner  Normal (mV)       TM (mV)       TM margin (sigma)
    ======  ================  ============  =======================
-   tt      170.3             105.9         14.7
-   ss      170.2             103.2         14.3
-   ff      169.8             102.5         14.2
-   sf      127.2             74.6          10.3
-   fs      186.5             120.9         16.8
+   tt      163.8             101.7         14.1
+   ss      147.0             88.8          12.3
+   ff      164.3             99.1          13.7
+   sf      124.8             73.1          10.1
+   fs      179.4             116.0         16.1
    ======  ================  ============  =======================
 
-   The TM split at tt (105.9 mV) lies below the normal split at the worst corner (127.2 mV at
+   The TM split at tt (101.7 mV) lies below the normal split at the worst corner (124.8 mV at
    sf), so the tester's TM read is stricter than any normal read in the field, and a column
    that passes it cannot fail in normal mode while its offset and cell currents stay as drawn.
    No escape was found in 10^6 columns. The record takes each decision on the split at SE. On
-   transistors the gate split still grows by up to 8.7 mV after SE before the isolation is off
-   (tm_proof at tt, section 8.8), which the record leaves out, as it leaves out the offset's
+   transistors the gate split still grows by up to 10.9 mV after SE before the isolation is off
+   (tm_proof at tt, 27 December 2026, section 8.8), which the record leaves out, as it leaves out the offset's
    change with corner (4.63 mV sigma at ff, 1.32 V and 105 C, on the schematic column), the
    replica's own mismatch, which moves the split of all 16 columns together, and noise.
 

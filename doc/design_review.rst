@@ -215,7 +215,7 @@ listed below with the fix taken and the run that covers it.
 The landed design was run whole on a clean clone and its extracted column was read net by net.
 The findings on the floorplan, the read path and the energy of the drawn column (R20, R21 and
 R23 to R29) stand open until the column is drawn again at the cell's pitch. The finding on the
-sign-off's CPU time and the one on the test mode are listed below.
+sign-off's CPU time, the one on the test mode and the one on the cell supply are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +243,9 @@ sign-off's CPU time and the one on the test mode are listed below.
      - high
      - Skewed isolation inverters, SEISO between the input lines, an unisolated replica dummy.
      - tm_proof at tt (design notes 8.8)
+   * - R31
+     - The word line lifts the written VDDC above VDD, 1.85 V over VSSC at ff.
+     - medium
+     - VDDC on Metal4 off WL; charge-share capacitor on the header gate. VDDC still exceeds VDD
+       as WL rises.
+     - macro, macro_tm (design notes 8.9)

@@ -457,6 +457,10 @@ SUBSTRATE_TIE = 3680
 NWELL_TOP = 2770
 ARRAY = 5780            # BL and BLB lines between the bitline terminals of the periphery
 CELL_SPINE = {"BL": -BITLINE, "BLB": BITLINE, "VSSC": 0, "VSS": SUBSTRATE_TIE}
+# Via3 of the cell supply from Metal3 to Metal4: 0.77 um left of the BL climb, whose Metal4
+# took 0.07 fF from each supply at 0.27 um, and 0.26 um right of the VSS spine, so that the
+# supply crosses BL and BLB alike on Metal3
+VDDC_VIAS = (-3300, SUBSTRATE_TIE + 560)
 
 
 class Cell:
@@ -708,11 +712,25 @@ def draw(library_name="passim_column"):
             if net in PORTS and net not in labelled:
                 drawing.label(METAL3, net, min(xs), y)
                 labelled.add(net)
-    # Word, read, source and supply lines run the full width, to abut the next column
+    # Word, read and source lines run the full width on Metal3, to abut the next column. The
+    # cell supply takes Metal3 only across the cell and Metal4 at the height of the pad row on
+    # either side, away from WL: run beside WL the full width, it took 7.5 fF from WL, three
+    # quarters of its wiring, and a rising word line lifted it above VDD in every write.
     for cell in cells:
         for net, y in cell.lines.items():
-            drawing.box(METAL3, 0, y - TRACK_WIDTH // 2, width, y + TRACK_WIDTH // 2)
-            drawing.label(METAL3, net, STRAP // 2, y)
+            if net.startswith("VDDC"):
+                x0, x1 = ARRAY + VDDC_VIAS[0], ARRAY + VDDC_VIAS[1]
+                low = cell.y + PAD_ROW
+                drawing.box(METAL3, x0 - STRAP // 2, y - TRACK_WIDTH // 2, x1 + STRAP // 2, y + TRACK_WIDTH // 2)
+                for x in (x0, x1):
+                    drawing.square(VIA3, x, y, VIA)
+                    drawing.box(METAL4, x - STRAP // 2, low - STRAP // 2, x + STRAP // 2, y + STRAP // 2)
+                drawing.box(METAL4, 0, low - STRAP // 2, x0 + STRAP // 2, low + STRAP // 2)
+                drawing.box(METAL4, x1 - STRAP // 2, low - STRAP // 2, width, low + STRAP // 2)
+                drawing.label(METAL4, net, STRAP // 2, low)
+            else:
+                drawing.box(METAL3, 0, y - TRACK_WIDTH // 2, width, y + TRACK_WIDTH // 2)
+                drawing.label(METAL3, net, STRAP // 2, y)
             labelled.add(net)
     drawing.label(METAL3, "VSSC", *cells[0].pads["VSSC"])
     labelled.add("VSSC")

@@ -198,6 +198,7 @@ def header(title, generator="scripts/gen_benches.py", blocks=None, note="; the s
     lines = banner(title, generator) + [
         f"* Kit models and gates for a hand run{note}",
         ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+        ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
         ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
     if blocks is None:
         lines.append(".include ../build/rtl/passim_sequencer.sp")
@@ -689,6 +690,9 @@ def retention_start(low):
     lines.append(f".ic v(xmacro.vssc)='{low}' v(xmacro.vddp)=0")
     lines.append(".ic " + " ".join(f"v(xmacro.xarray.sl{row})='vdd'" for row in range(ROWS)) + " v(xmacro.sld)='vdd'")
     lines.append(".ic v(xmacro.hold)='vdd' v(xmacro.pre_n)='vdd' v(xmacro.xsleep.retb)='vdd'")
+    # The header gates follow VDDC through XMHGP in retention, and their charge-share
+    # capacitors would otherwise start empty and pull VDDC down at the start
+    lines.append(".ic " + " ".join(f"v(xmacro.xarray.xrow{row}.hg)='{high}'" for row in range(ROWS)))
     return lines, cells
 
 

@@ -25,7 +25,16 @@ XMDPH   DN    HOLD    DPX   VDD   sg13_lv_pmos  w=0.30u  l=0.30u  ng=1   $ off i
 
 XMHGN1  HG    DN    HGX   VSS   sg13_lv_nmos  w=0.60u  l=0.13u  ng=1   $ header on, stacked: 0.47 nA off at ff 105 C, 1.0 single
 XMHGN2  HGX   DN    VSS   VSS   sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-XMHGP   HG    DN    VDDC  VDD   sg13_lv_pmos  w=0.30u  l=0.13u  ng=1   $ header as diode
+XMHGP   HG    DN    VDDC  VDD   sg13_lv_pmos  w=1.00u  l=0.13u  ng=1   $ header as diode; makes the charge share within about 0.2 ns
+
+* ------------------------------------------------------------
+*  Charge share
+* ------------------------------------------------------------
+* A diode-connected header cannot sink the charge that the rising word
+* line couples into VDDC. HG, at VSS while the header is on, joins VDDC
+* through XMHGP in diode mode and takes a share of that charge. A MIM
+* leaks nothing in retention, where HG follows VDDC.
+XCSHARE HG    VSS   cap_cmim  w=5.2u  l=5.2u   $ about 40 fF: VDDC to 0.96 V at tt within the assist, 1.06 V at ff
 
 * ------------------------------------------------------------
 *  Retention clamps

@@ -13,7 +13,7 @@ One full column is drawn, passes the kit's DRC and matches its schematic in LVS,
 that holds the column simulates its extraction. The drawn column is 36.98 um wide, set by its
 sense amplifier, and its wiring slows the read and raises its energy, so the access time at ss,
 the read energy and the cycle targets are not met on it. A real-number model of the read path
-agrees with the transistors' split within 5.4 % at every corner, and the sequencer passes its
+agrees with the transistors' split within 8.9 % at every corner, and the sequencer passes its
 self-checking bench, its reset test and the kit's stock OpenROAD flow. Figures that are not met
 are listed in section 4 and in `signoff/pending`.
 
@@ -57,33 +57,33 @@ macro is idle.
 
 ## 3. Results
 
-The figures below of the benches that hold the sense amplifier (macro, macro_tm, handshake,
-handshake_late, handshake_race, tm_proof, offset, split, retention, model and sa_noise) come
-from runs of one bench at one corner on 27 December 2026 (`signoff sim signoff/passim.toml BENCH
---corner CORNER`), and the column's rows from its own sign-off run of the same day (`signoff run
-signoff/passim_column.toml`). The others come from the sign-off run of 25 December 2026
-(`signoff run signoff/passim.toml`), whose benches have not changed since, and from `signoff
-sim` runs of the sequencer_bench, sequencer_reset and sequencer_flow benches on 26 December
-2026. In all of them every bench that
-holds the column simulates its extraction (capacitance only). The sign-off tool labels a row "on
-the schematic" whenever any block of the bench has no layout, so the Source column below says
-which benches hold the extracted column. Each row names its bench and the corner of its worst
-figure. Where two decks share a row's accesses, the row gives the worse of the two.
+The figures below of the benches that hold the sense amplifier or the row supply (macro, macro_tm,
+handshake, handshake_late, handshake_race, tm_proof, offset, split, retention, model, write_margin
+and sa_noise) come from runs of one bench at one corner on 27 December 2026 (`signoff sim
+signoff/passim.toml BENCH --corner CORNER`), and the column's rows from its own sign-off run of the
+same day (`signoff run signoff/passim_column.toml`). The others come from the sign-off run of 25
+December 2026 (`signoff run signoff/passim.toml`), whose benches have not changed since, and from
+`signoff sim` runs of the sequencer_bench, sequencer_reset and sequencer_flow benches on 26 December
+2026. In all of them every bench that holds the column simulates its extraction (capacitance only).
+The sign-off tool labels a row "on the schematic" whenever any block of the bench has no layout, so
+the Source column below says which benches hold the extracted column. Each row names its bench and
+the corner of its worst figure. Where two decks share a row's accesses, the row gives the worse of
+the two.
 
 | Row | Limit | Figure | Run | Source | Status |
 |---|---|---|---|---|---|
 | Write and read-back errors, every corner | 0 | 0 at all five corners | macro and macro_tm | extracted column | met |
-| Read access, clock to data | 5.0 ns | 7.23 ns (4.96 at tt, 3.87 at ff) | macro and macro_tm, ss | extracted column | not met |
-| Read access, stretch | 3.5 ns | 7.23 ns | macro, ss | extracted column | printed |
+| Read access, clock to data | 5.0 ns | 7.26 ns (4.99 at tt, 3.88 at ff) | macro and macro_tm, ss | extracted column | not met |
+| Read access, stretch | 3.5 ns | 7.26 ns | macro, ss | extracted column | printed |
 | Sense amplifier offset sigma | 12 mV | 7.15 mV, 30 samples | offset, tt | extracted column | met |
-| Split at SE, normal mode | 90 mV min | 123.8 mV | split, sf | extracted column | met |
-| Test-mode split ratio | 50 to 75 % | 60.8 to 64.7 % | split, all corners | extracted column | met |
+| Split at SE, normal mode | 90 mV min | 121.1 mV | split, sf | extracted column | met |
+| Test-mode split ratio | 50 to 75 % | 59.7 to 70.2 % | split, all corners | extracted column | met |
 | Read SNM at 1.08 V | 250 mV min | 341.7 mV | snm, ff | schematic cell | met |
-| Write margin with assist | 300 mV min | 542.6 mV | write_margin, ss, -40 C | schematic cell | met |
-| Retention leakage per bit | 1 nA | 0.961 nA | retention, ff, 1.32 V, 105 C | extracted column | met |
+| Write margin with assist | 300 mV min | 543.6 mV | write_margin, ss, -40 C | schematic cell | met |
+| Retention leakage per bit | 1 nA | 0.965 nA | retention, ff, 1.32 V, 105 C | extracted column | met |
 | Retention data kept and read back | 0 | 0 at every corner | retention | extracted column | met |
-| Read energy of a 16-bit read | 4 pJ | 10.35 pJ | macro, tt | extracted column | not met |
-| Model split against the transistors | 15 % | 5.22 % (2.70 to 5.22 %) | model, fs | model against extracted column | met |
+| Read energy of a 16-bit read | 4 pJ | 10.36 pJ | macro, tt | extracted column | not met |
+| Model split against the transistors | 15 % | 8.87 % (3.01 to 8.87 %) | model, ss | model against extracted column | met |
 | Sequencer bench failures | 0 | 0 | sequencer_bench, RTL and netlist | logic | met |
 | Sequencer outputs unknown after reset | 0 | 0 of 32 flops and latches | sequencer_reset | synthesised netlist | met |
 | Sequencer route violations | 0 | 0 | sequencer_flow | routed layout | met |
@@ -95,11 +95,13 @@ figure. Where two decks share a row's accesses, the row gives the worse of the t
 | Stray edge during a write (project row) | 0 | 0 at every corner | handshake, every corner | extracted column | met |
 | Word line against precharge (project rows) | 0 ns | -0.71 ns | handshake, ff | extracted column | met |
 | Read cycle, CLK to RDY (project rows) | 7 ns | 8.11 ns | handshake_race, ss | extracted column | not met |
-| Write cycle, CLK to RDY (project rows) | 7 ns | 6.98 ns | handshake, ss | extracted column | met |
+| Write cycle, CLK to RDY (project rows) | 7 ns | 6.95 ns | handshake, ss | extracted column | met |
+| Written row's VDDC over VSSC (project rows) | 1.6 V | 1.53 V | macro, ff | extracted column | met |
+| Written row's VDDC over VDD while WL and ASSIST are high (project rows) | 0 mV | 222.6 mV | macro, ff | extracted column | not met |
 | Bench clock over the slowest cycle of a deck (project rows) | 20 % min | 26.8 % | macro_tm, fs | extracted column | met |
-| Write pulse over the worst flip (project row) | 2 min | 2.49 | write_margin, ss | schematic | met |
+| Write pulse over the worst flip (project row) | 2 min | 2.50 | write_margin, ss | schematic | met |
 | Decoder over all 16 addresses (project row) | 0 | 0 | decoder, every corner | schematic | met |
-| Replica RL skew (project row) | 20 ps | -2.1 ps | split, sf | extracted column | met |
+| Replica RL skew (project row) | 20 ps | 1.4 ps | split, fs | extracted column | met |
 | Sleep switch off current (project row) | 60 nA | 28.8 nA | sleep, ff | schematic | met |
 | Input-referred latch noise (estimate from .noise) | none | 3.21 mV rms | sa_noise, tt | schematic | printed |
 | Column DRC, kit KLayout decks | 0 | 0 | column | drawn | met |
@@ -130,9 +132,14 @@ figure and reason, and the design notes (doc/design_notes.rst) give the cause.
   is 36.98 um wide, set by its sense amplifier, so every row line and SE carry the wiring of that
   width, and the replica, which keeps the split, discharges as slowly as the 42 fF bitline.
   Four recorded attempts are in design notes 8.7.
-- Read energy: 10.35 pJ at tt on the extracted column against 4 pJ (4.74 pJ on the schematic
+- Read energy: 10.36 pJ at tt on the extracted column against 4 pJ (4.74 pJ on the schematic
   after four recorded attempts). The drawn column's wiring on SE, the amplifier's nodes and the
   row lines is swung by every read.
+- The written row's VDDC over VDD while its WL and ASSIST are high (the project rows vddc_assist
+  and vddc_assist_tm): 222.6 mV at ff and 173.6 to 206.3 mV at the other corners against 0. The
+  rising word line lifts VDDC through the drawn column's wiring while the header is still on;
+  a capacitor on the header gate then brings VDDC below VDD within the assist. Three recorded
+  attempts are in design notes 8.9.
 - Bitline capacitance of the drawn column: 42.4 fF against the 28.7 fF that the read timing was
   set for. The devices and the amplifier input wiring alone take 25.3 fF.
 - CI time: a clean-clone CI run on 26 December 2026 took 62 minutes on 8 cores and read
