@@ -37,7 +37,9 @@ RE, WE     in         Read and write request; WE wins when both are high
 TM         in         Margin test mode, registered with a read
 RET        in         Retention and sequencer reset; high at power-up
 Q[15:0]    out        Read data, latched until the next read
-RDY        out        High when the macro is idle and its bitlines are restored
+RDY        out        High when the macro is idle and its bitlines are restored. RDY marks the
+                      restore, not valid data: Q is valid at the access time after CLK
+                      (section 4), which can come after RDY rises
 VDD, VSS   supply     One supply; VDDP, VDDC[15:0] and VSSC are internal
 =========  =========  ==========================================================================
 
@@ -110,11 +112,16 @@ fs      5.60          6.42            6.70          5.74           8.5
 sf      6.54          6.68            6.98          5.76           9.0
 ======  ============  ==============  ============  =============  ============
 
-The test-mode read is the slowest read of the macro_tm bench (4.99 ns at tt against 4.55 ns
-for a normal read), because the amplifier decides on its smaller split at SE (section 7). The
-access time at ss, sf and fs and the read cycle at ss exceed the specification's 5 ns and the
-7 ns target (section 10). The access time of the macro bench at each corner is plotted below,
-with the 5 ns limit dashed and the 3.5 ns stretch dotted.
+The access figures are for a read clocked one bench clock after the previous access, with one
+sg13g2_dfrbp_1 D input on each Q, as the benches load it. A read clocked at the rise of RDY after
+another read starts while VDDP is still recovering from the last read, so its RD and SE come later:
+it is slower than the table gives and, in a whole-macro run outside the project's benches, missed
+the 5 ns limit at tt as well. No bench of the project runs that case. The test-mode read is the
+slowest read of the macro_tm bench (4.99 ns at tt against 4.55 ns for a normal read), because the
+amplifier decides on its smaller split at SE (section 7). The access time at ss, sf and fs and the
+read cycle at ss exceed the specification's 5 ns and the 7 ns target (section 10). The access time
+of the macro bench at each corner is plotted below, with the 5 ns limit dashed and the 3.5 ns
+stretch dotted.
 
 .. image:: plots/access_corners.png
 

@@ -215,7 +215,8 @@ listed below with the fix taken and the run that covers it.
 The landed design was run whole on a clean clone and its extracted column was read net by net.
 The findings on the floorplan, the read path and the energy of the drawn column (R20, R21 and
 R23 to R29) stand open until the column is drawn again at the cell's pitch. The finding on the
-sign-off's CPU time, the one on the test mode and the one on the cell supply are listed below.
+sign-off's CPU time, the one on the test mode, the one on the cell supply and the one on the
+timing documents are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +250,9 @@ sign-off's CPU time, the one on the test mode and the one on the cell supply are
      - VDDC on Metal4 off WL; charge-share capacitor on the header gate. VDDC still exceeds VDD
        as WL rises.
      - macro, macro_tm (design notes 8.9)
+   * - R32
+     - The documents gave access times without conditions and let RDY read as data valid.
+     - low
+     - Access figures named for a read one bench clock after the last; RDY defined as the
+       restore alone.
+     - datasheet sections 2 and 4, README

@@ -52,7 +52,7 @@ macro is idle.
 | TM | in | Margin test mode, registered with a read |
 | RET | in | Retention; high at power-up, may rise only while RDY is high, may fall at any time |
 | Q[15:0] | out | Read data, latched until the next read; invalid in retention |
-| RDY | out | Low from the access edge until the bitlines are restored after the access, in retention and until the sequencer leaves reset |
+| RDY | out | Low from the access edge until the bitlines are restored after the access, in retention and until the sequencer leaves reset. RDY marks the restore, not valid data: Q is valid at the access time after CLK, which can come after RDY rises |
 | VDD, VSS | supply | One supply; the periphery supply VDDP and the cell supplies VDDC are internal |
 
 ## 3. Results
@@ -73,7 +73,7 @@ the two.
 | Row | Limit | Figure | Run | Source | Status |
 |---|---|---|---|---|---|
 | Write and read-back errors, every corner | 0 | 0 at all five corners | macro and macro_tm | extracted column | met |
-| Read access, clock to data | 5.0 ns | 7.26 ns (4.99 at tt, 3.88 at ff) | macro and macro_tm, ss | extracted column | not met |
+| Read access, clock to data | 5.0 ns | 7.26 ns (4.99 at tt, 3.88 at ff), a read clocked one bench clock after the previous access, one sg13g2_dfrbp_1 D input on each Q; a read clocked at the rise of RDY after another read is slower and missed 5 ns at tt as well in a run outside the project's benches | macro and macro_tm, ss | extracted column | not met |
 | Read access, stretch | 3.5 ns | 7.26 ns | macro, ss | extracted column | printed |
 | Sense amplifier offset sigma | 12 mV | 7.15 mV, 30 samples | offset, tt | extracted column | met |
 | Split at SE, normal mode | 90 mV min | 121.1 mV | split, sf | extracted column | met |
@@ -128,10 +128,13 @@ The rows below are not met. Each stands in `signoff/pending` with its
 figure and reason, and the design notes (doc/design_notes.rst) give the cause.
 
 - Read access at ss, sf and fs, and the read cycle at ss, on the extracted column (the rows
-  read_access, read_access_tm, read_cycle and read_cycle_race). The column
-  is 36.98 um wide, set by its sense amplifier, so every row line and SE carry the wiring of that
-  width, and the replica, which keeps the split, discharges as slowly as the 42 fF bitline.
-  Four recorded attempts are in design notes 8.7.
+  read_access, read_access_tm, read_cycle and read_cycle_race). The access figures are for a read
+  clocked one bench clock after the previous access, with one sg13g2_dfrbp_1 D input on each Q. A
+  read clocked at the rise of RDY after another read finds VDDP still recovering and is slower; in a
+  whole-macro run outside the project's benches it missed the 5 ns limit at tt as well, and no bench
+  of the project runs that case. The column is 36.98 um wide, set by its sense amplifier, so every
+  row line and SE carry the wiring of that width, and the replica, which keeps the split, discharges
+  as slowly as the 42 fF bitline. Four recorded attempts are in design notes 8.7.
 - Read energy: 10.36 pJ at tt on the extracted column against 4 pJ (4.74 pJ on the schematic
   after four recorded attempts). The drawn column's wiring on SE, the amplifier's nodes and the
   row lines is swung by every read.
