@@ -1311,12 +1311,13 @@ folders under /tmp/runs/column2.
 8.9 Cell supply lifted by the word line
    The written row's VDDC rose above VDD in every write on the drawn column. The macro decks now
    hold two project rows on each written row (cell_supply_write and vddc_assist, and their _tm
-   copies): the peak of VDDC less VSSC during its write, at most 1.6 V, the rating of the kit's
-   lv devices between any two terminals, and the peak of VDDC over VDD while its WL and ASSIST
-   are both high, at most 0. On the drawing before this change they gave 1.671 V and +494 mV at
-   tt and 1.849 V and +554 mV at ff (macro bench; 1.663 V, +484 mV and 1.841 V, +544 mV on
-   macro_tm; ``signoff sim signoff/passim.toml BENCH --corner CORNER``, 27 December 2026). At ff
-   the header's drain to well junction was forward biased by the lift above VDD.
+   copies): the peak of VDDC less VSSC during its write, at most 1.6 V, the rating of the kit's lv
+   devices between any two terminals, and the peak of VDDC over VDD while its WL and ASSIST are
+   both high, at most 0. As first written, a write whose WL and ASSIST never overlapped gave -VDD
+   and passed that row; it now gives VDD and fails it. On the drawing before this change they gave
+   1.671 V and +494 mV at tt and 1.849 V and +554 mV at ff (macro bench; 1.663 V, +484 mV and 1.841
+   V, +544 mV on macro_tm; ``signoff sim signoff/passim.toml BENCH --corner CORNER``, 27 December
+   2026). At ff the header's drain to well junction was forward biased by the lift above VDD.
 
    The cause was the drawn WL line beside VDDC on Metal3 across the 36.98 um of the column:
    7.49 fF from WL0 to VDDC0 in one column, three quarters of VDDC0's 10.1 fF of wiring, or

@@ -493,11 +493,11 @@ def macro_bench(name="macro", point=TYPICAL, cells=None):
     lines += [stimulus.source(pin) for pin in pins]
     lines += words
     written = sorted({row for kind, row, _ in program if kind == "write"})
-    lines += analysis(stop, ["v(clk)", "v(rdy)", *(f"v(q{bit})" for bit in range(BITS)), "v(xmacro.vddp)",
-                             "v(xmacro.vssc)", "v(xmacro.se)", "v(xmacro.xarray.bl0)", "v(xmacro.xarray.blb0)",
-                             "i(vvdd)", *(f"v(xmacro.{node})" for node in STAGE_NODES), "v(vdd)", "v(xmacro.assist)",
-                             *(f"v(xmacro.wl{row})" for row in written),
-                             *(f"v(xmacro.xarray.vddc{row})" for row in written)])
+    saves = ["v(clk)", "v(rdy)", *(f"v(q{bit})" for bit in range(BITS)), "v(xmacro.vddp)", "v(xmacro.vssc)",
+             "v(xmacro.se)", "v(xmacro.xarray.bl0)", "v(xmacro.xarray.blb0)", "i(vvdd)",
+             *(f"v(xmacro.{node})" for node in STAGE_NODES), "v(vdd)", "v(xmacro.assist)",
+             *(f"v(xmacro.wl{row})" for row in written), *(f"v(xmacro.xarray.vddc{row})" for row in written)]
+    lines += analysis(stop, list(dict.fromkeys(saves)))
     body, terms, access, read_cycles, write_cycles = checks(program, edges, period, stored=deck["stored"])
     figures = ["errors", "access_ns", *cycle_figures(read_cycles, write_cycles), "vddp_min_v", "vssc_write_mv",
                "cell_supply_write_v", "vddc_assist_mv"]
@@ -556,17 +556,21 @@ def cell_supply_measures(program, edges, period):
     cells' devices see gate to source, and its peak over VDD while the row's WL and ASSIST are
     both high, where the assist should hold it below VDD."""
     lines = ["", "* " + "-" * 60, "*  Cell supply of the written row", "* " + "-" * 60]
+    # A write whose WL and ASSIST never overlap gives VDD, which fails the row, rather than
+    # the -VDD that stands for the time outside the window
     supply, assist = [], []
     for index, ((kind, row, _), edge) in enumerate(zip(program, edges)):
         if kind != "write":
             continue
         window = f"from={seconds(edge)} to={seconds(edge + slots(kind) * period)}"
         vddc = f"v(xmacro.xarray.vddc{row})"
+        both = f"v(xmacro.wl{row}) > vdd/2 && v(xmacro.assist) > vdd/2"
         lines += [f".meas tran vcs{index} max par('{vddc} - v(xmacro.vssc)') {window}",
-                  f".meas tran vca{index} max par('(v(xmacro.wl{row}) > vdd/2 && v(xmacro.assist) > vdd/2)"
-                  f" ? {vddc} - v(vdd) : -vdd') {window}"]
+                  f".meas tran vca{index} max par('({both}) ? {vddc} - v(vdd) : -vdd') {window}",
+                  f".meas tran vco{index} max par('({both}) ? 1 : 0') {window}",
+                  f".meas tran vcw{index} param='vco{index} > 0.5 ? vca{index} : vdd'"]
         supply.append(f"vcs{index}")
-        assist.append(f"vca{index}")
+        assist.append(f"vcw{index}")
     lines += [f".meas tran cell_supply_write_v param='{_max(supply)}'",
               f".meas tran vddc_assist_mv param='{_max(assist)} * 1e3'"]
     return lines

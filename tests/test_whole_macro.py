@@ -53,11 +53,19 @@ def test_cell_supply_of_every_written_row_is_measured():
         written = [row for kind, row, _ in deck["program"] if kind == "write"]
         supply = [line for line in text.splitlines() if line.startswith(".meas tran vcs")]
         assist = [line for line in text.splitlines() if line.startswith(".meas tran vca")]
-        assert len(supply) == len(assist) == len(written)
-        for row, over_ground, over_vdd in zip(written, supply, assist):
+        opened = [line for line in text.splitlines() if line.startswith(".meas tran vco")]
+        assert len(supply) == len(assist) == len(opened) == len(written)
+        for row, over_ground, over_vdd, window in zip(written, supply, assist, opened):
             assert f"v(xmacro.xarray.vddc{row}) - v(xmacro.vssc)" in over_ground
             assert f"v(xmacro.wl{row}) > vdd/2 && v(xmacro.assist) > vdd/2" in over_vdd
             assert f"v(xmacro.xarray.vddc{row}) - v(vdd)" in over_vdd
-        saved = next(line for line in text.splitlines() if line.startswith(".save"))
+            assert f"v(xmacro.wl{row}) > vdd/2 && v(xmacro.assist) > vdd/2" in window
+        # A write whose window never opens must fail the row, not pass it at -VDD
+        figure = next(line for line in text.splitlines() if line.startswith(".meas tran vddc_assist_mv"))
+        assert all(f"vcw{name.split('vca')[1].split()[0]}" in figure for name in assist)
+        assert all("? vca" in line and ": vdd'" in line for line in text.splitlines()
+                   if line.startswith(".meas tran vcw"))
+        saved = next(line for line in text.splitlines() if line.startswith(".save")).split()[1:]
+        assert len(saved) == len(set(saved))
         for row in written:
             assert f"v(xmacro.xarray.vddc{row})" in saved and f"v(xmacro.wl{row})" in saved
